@@ -1,0 +1,1 @@
+"""asnear: near- and subthreshold delay distributions of standard cells."""

@@ -1,0 +1,261 @@
+"""Testbench circuits and the per-run decks that time every arc of a cell in one transient."""
+
+import dataclasses
+import re
+import string
+from pathlib import Path
+
+from .engine import Circuit, Deck
+from .kits import kit
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-17 abstol=1e-14 vntol=1e-7"
+POINTS_PER_STEP = 400
+RAIL_BAND = 0.1  # a static level must lie within 10% of the swing from its rail
+
+
+@dataclasses.dataclass(frozen=True)
+class Condition:
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    """One input vector, held for one period. measured names the arc whose related pin moved into it."""
+
+    levels: tuple  # ((pin, level), ...) in input order
+    moved: tuple
+    arc: object = None
+
+    @property
+    def vector(self):
+        return dict(self.levels)
+
+
+def sequence(cell, arcs):
+    """Input vectors that take every arc's related pin up and down once, from its side state."""
+    inputs = cell.inputs
+    current = {pin: 0 for pin in inputs}
+    steps = [Step(tuple(current.items()), ())]
+    for arc in arcs:
+        side = dict(arc.side)
+        if any(current[pin] != level for pin, level in side.items()):
+            target = current | side
+            moved = tuple(pin for pin in inputs if target[pin] != current[pin])
+            current = target
+            steps.append(Step(tuple(current.items()), moved))
+        for _ in range(2):
+            current = current | {arc.related: 1 - current[arc.related]}
+            steps.append(Step(tuple(current.items()), (arc.related,), arc))
+    return steps
+
+
+def node(port):
+    return re.sub(r"\W", "_", port.lower())
+
+
+def render(template, **fields):
+    text = (DECKS / template).read_text()
+    return string.Template(text).substitute(fields)
+
+
+def dut_nodes(cell, info):
+    """The subcircuit's ports as bench nodes: supplies to vdd or ground, signals by name."""
+    nodes = []
+    for port in cell.ports:
+        if port in info.power_pins:
+            nodes.append("vdd")
+        elif port in info.ground_pins:
+            nodes.append("0")
+        else:
+            nodes.append(node(port))
+    return " ".join(nodes)
+
+
+def table_circuit(cell, process, vdd=None):
+    info = kit(cell.kit)
+    vdd = info.nominal_vdd if vdd is None else vdd
+    sources = "\n".join(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+    loads = "\n".join(f"cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs)
+    text = render("table_bench.sp", cell=cell.name, kit=info.name, process=process, models="\n".join(info.model_lines(process)),
+                  netlist=info.spice, vdd=f"{vdd:.6g}", sources=sources, dut_nodes=dut_nodes(cell, info), loads=loads, options=OPTIONS)
+    return circuit_of(text, info)
+
+
+def paper_circuit(cell, process, vdd=None):
+    info = kit(cell.kit)
+    vdd = info.nominal_vdd if vdd is None else vdd
+    from .cells import cell as kit_cell
+
+    driver, fanout = kit_cell(info.cell_name(info.driver)), kit_cell(info.cell_name(info.fanout))
+    sources = "\n".join(f"vs{node(pin)} s{node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+    drivers = "\n".join(f"xdrive_{node(pin)} {inverter_nodes(driver, info, 's' + node(pin), node(pin))} {driver.name}" for pin in cell.inputs)
+    loads = "\n".join(f"xload_{node(pin)} {inverter_nodes(fanout, info, node(pin), 'far_' + node(pin))} {fanout.name}" for pin in cell.outputs)
+    text = render("paper_bench.sp", cell=cell.name, kit=info.name, process=process, models="\n".join(info.model_lines(process)),
+                  netlist=info.spice, vdd=f"{vdd:.6g}", sources=sources, drivers=drivers, dut_nodes=dut_nodes(cell, info),
+                  loads=loads, options=OPTIONS, driver=driver.name, fanout=fanout.name)
+    return circuit_of(text, info)
+
+
+def inverter_nodes(inverter, info, inside, outside):
+    (source,), (sink,) = inverter.inputs, inverter.outputs
+    mapping = {source: inside, sink: outside}
+    return " ".join(mapping.get(port) or ("vdd" if port in info.power_pins else "0") for port in inverter.ports)
+
+
+def circuit_of(text, info):
+    lines = [line for line in text.split("\n")]
+    title, body = lines[0], tuple(line for line in lines[1:] if line.strip())
+    return Circuit(title=title, lines=body, setup=info.setup)
+
+
+def ramp(header, slew, rising):
+    """Rail-to-rail length of a straight input ramp whose table slew is slew."""
+    edge = "rise" if rising else "fall"
+    span = getattr(header, f"slew_upper_threshold_pct_{edge}") - getattr(header, f"slew_lower_threshold_pct_{edge}")
+    if span <= 0:
+        raise ValueError("the upper slew threshold is not above the lower one")
+    return slew * header.slew_derate_from_library * 100 / span
+
+
+def crossing_share(header, rising):
+    """How far along a rail-to-rail ramp the input threshold is crossed."""
+    share = (header.input_threshold_pct_rise if rising else header.input_threshold_pct_fall) / 100
+    return share if rising else 1 - share
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """The times of one run: each step lasts period, and the edge into step k starts at k * period."""
+
+    period: float
+    ramps: dict  # {step index: rail-to-rail ramp length of its edge}
+
+    def start(self, index):
+        return index * self.period
+
+    def end(self, index):
+        return (index + 1) * self.period
+
+
+def pwl(levels, moments, vdd):
+    """PWL points of one source: (start, length, new level) for each of its edges."""
+    points, level = [(0.0, levels[0] * vdd)], levels[0]
+    for start, length, new in moments:
+        points += [(start, level * vdd), (start + length, new * vdd)]
+        level = new
+    return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
+
+
+def source_moments(steps, pin, timing, invert=False):
+    moments = []
+    for index, step in enumerate(steps[1:], 1):
+        if pin in step.moved:
+            level = step.vector[pin]
+            moments.append((timing.start(index), timing.ramps[index], 1 - level if invert else level))
+    first = steps[0].vector[pin]
+    return [1 - first if invert else first], moments
+
+
+def output_thresholds(header, vdd, rising):
+    edge = "rise" if rising else "fall"
+    middle = getattr(header, f"output_threshold_pct_{edge}") / 100 * vdd
+    lower = getattr(header, f"slew_lower_threshold_pct_{edge}") / 100 * vdd
+    upper = getattr(header, f"slew_upper_threshold_pct_{edge}") / 100 * vdd
+    return lower, middle, upper
+
+
+def edge_word(rising):
+    return "rise" if rising else "fall"
+
+
+def timing_commands(cell, steps, timing, header, vdd, input_nodes, table_bench):
+    """meas lines for every step: delay, slew, far crossing, end level, and on the table bench input charge and supply charge."""
+    commands, names = [], []
+    for index, step in enumerate(steps):
+        end = timing.end(index) * (1 - 1e-9)
+        for output in cell.outputs:
+            name = f"lvl_{index}_{node(output)}"
+            commands.append(f"meas tran {name} find v({node(output)}) at={end:.12g}")
+            names.append(name)
+        if index == 0:
+            continue
+        start = timing.start(index)
+        if table_bench:
+            commands.append(f"meas tran ileak_{index} find i(vdd) at={end:.12g}")
+            commands.append(f"meas tran qvdd_{index} integ i(vdd) from={start:.12g} to={end:.12g}")
+            names += [f"ileak_{index}", f"qvdd_{index}"]
+            for pin in step.moved:
+                rising = bool(step.vector[pin])
+                threshold = (header.input_threshold_pct_rise if rising else header.input_threshold_pct_fall) / 100 * vdd
+                commands.append(f"meas tran cross_{index}_{node(pin)} when v({node(pin)})={threshold:.9g} {edge_word(rising)}=1 td={start:.12g}")
+                commands.append(f"meas tran qin_{index}_{node(pin)} integ i(v{node(pin)}) from={start:.12g} to={end:.12g}")
+                names += [f"cross_{index}_{node(pin)}", f"qin_{index}_{node(pin)}"]
+        if step.arc is None:
+            continue
+        arc, previous = step.arc, steps[index - 1].vector
+        rising_in = bool(step.vector[arc.related])
+        before, after = (cell.evaluate(levels)[arc.output] for levels in (previous, step.vector))
+        if before == after:
+            raise ValueError(f"{cell.name}: step {index} moves {arc.related} without moving {arc.output}")
+        rising_out = bool(after)
+        input_threshold = (header.input_threshold_pct_rise if rising_in else header.input_threshold_pct_fall) / 100 * vdd
+        lower, middle, upper = output_thresholds(header, vdd, rising_out)
+        near, far = (lower, upper) if rising_out else (upper, lower)
+        out, word = node(arc.output), edge_word(rising_out)
+        commands += [
+            f"meas tran delay_{index} trig v({input_nodes[arc.related]}) val={input_threshold:.9g} {edge_word(rising_in)}=1 td={start:.12g}"
+            f" targ v({out}) val={middle:.9g} {word}=1 td={start:.12g}",
+            f"meas tran slew_{index} trig v({out}) val={near:.9g} {word}=1 td={start:.12g} targ v({out}) val={far:.9g} {word}=1 td={start:.12g}",
+            f"meas tran far_{index} when v({out})={far:.9g} {word}=1 td={start:.12g}",
+        ]
+        names += [f"delay_{index}", f"slew_{index}", f"far_{index}"]
+    return commands, names
+
+
+def tran_command(timing, count):
+    stop = timing.end(count - 1)
+    return f"tran {stop / (count * POINTS_PER_STEP):.6g} {stop:.12g}"
+
+
+def table_deck(cell, steps, condition, slew, load, period, header):
+    """One run of the table bench: every arc at one input slew and one load."""
+    ramps = {index: ramp(header, slew, bool(step.vector[step.moved[0]])) for index, step in enumerate(steps) if index and step.moved}
+    timing = Timing(period, ramps)
+    if max(ramps.values()) >= period:
+        raise ValueError(f"a step of {period:g} s is shorter than its ramp")
+    commands = [f"option temp={condition.temp:g}"]
+    for pin in cell.inputs:
+        first, moments = source_moments(steps, pin, timing)
+        commands.append(f"alter @v{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
+    more, names = timing_commands(cell, steps, timing, header, condition.vdd, {pin: node(pin) for pin in cell.inputs}, True)
+    commands = commands + [tran_command(timing, len(steps))] + more
+    alters = (("vdd", "dc", condition.vdd),) + tuple((f"cload_{node(pin)}", "capacitance", load) for pin in cell.outputs)
+    return Deck(commands=tuple(commands), values=tuple(names), alters=alters), timing
+
+
+def paper_deck(cell, steps, condition, source_slew, period, header):
+    """One run of the paper bench. The sources drive inverters, so each source moves opposite to its cell pin."""
+    ramps = {index: ramp(header, source_slew, not step.vector[step.moved[0]]) for index, step in enumerate(steps) if index and step.moved}
+    timing = Timing(period, ramps)
+    commands = [f"option temp={condition.temp:g}"]
+    for pin in cell.inputs:
+        first, moments = source_moments(steps, pin, timing, invert=True)
+        commands.append(f"alter @vs{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
+    more, names = timing_commands(cell, steps, timing, header, condition.vdd, {pin: node(pin) for pin in cell.inputs}, False)
+    commands = commands + [tran_command(timing, len(steps))] + more
+    return Deck(commands=tuple(commands), values=tuple(names), alters=(("vdd", "dc", condition.vdd),)), timing
+
+
+def leakage_deck(cell, levels, condition):
+    """DC operating point of one static input state on the table bench; the supply's power is its leakage."""
+    commands = [f"option temp={condition.temp:g}"]
+    for pin in cell.inputs:
+        volts = levels[pin] * condition.vdd
+        commands.append(f"alter @v{node(pin)}[pwl] = [ 0 {volts:.9g} 1 {volts:.9g} ]")
+    # gmin's own conductances would swamp picowatt leakage at its default of 1e-12
+    commands += ["option gmin=1e-15", "op", "let leakage = -v(vdd) * i(vdd)"]
+    commands += [f"let level_{node(pin)} = v({node(pin)})" for pin in cell.outputs]
+    names = ("leakage",) + tuple(f"level_{node(pin)}" for pin in cell.outputs)
+    return Deck(commands=tuple(commands), values=names, alters=(("vdd", "dc", condition.vdd),))

@@ -1,0 +1,58 @@
+Method
+======
+
+asnear times the kit's own transistor netlist of a cell with the kit's own device models in ngspice, and writes what it measures as Liberty. Two testbenches serve. The paper bench follows the reference paper (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section IV). Each input of the cell is driven by the kit's ``inv_1`` from an ideal ramp, and the output drives the kit's ``inv_4``, four times the driver (fanout 4). The table bench drives each input with an ideal ramp and loads each output with a capacitor, as Liberty's tables assume. Both templates lie in ``decks/``.
+
+Kits
+----
+
+=============  ==================  ================================  ===================================  =======
+kit            library             devices                           models                               nominal
+=============  ==================  ================================  ===================================  =======
+sky130         sky130_fd_sc_hd     nfet_01v8, pfet_01v8_hvt (BSIM4)  libs.tech/combined, section tt/ss/ff  1.80 V
+ihp-sg13g2     sg13g2_stdcell      sg13_lv_nmos, sg13_lv_pmos (PSP)  cornerMOSlv.lib, mos_tt/ss/ff (OSDI)  1.20 V
+=============  ==================  ================================  ===================================  =======
+
+Units, thresholds, slew derate and each shipped corner's voltage and temperature are read from the kit's Liberty headers. A header that lacks one of them is an error. The function and pin directions of a cell come from the kit's Liberty function strings, and its area from the kit's LEF. No table of a shipped Liberty file is read, except by the sign-off reference check.
+
+Arcs
+----
+
+Arcs come from the Boolean difference of each output's function. For every input and every assignment of the other inputs under which the output follows that input, there is one arc, with that assignment as its ``when`` and its sense. Every arc is timed for rise and fall. Where a related pin has two or more side states, the Liberty file holds one ``timing()`` group per state and a default group without ``when`` whose every entry is the slowest of the states at that entry.
+
+One transient times every arc of a cell. The input sequence sets each arc's side state and takes its related pin up and down, so a two-input XOR needs about a dozen steps. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck: delay from the input threshold to the output threshold, output slew between the slew thresholds (divided by ``slew_derate_from_library``), the time of the far slew crossing, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply.
+
+Logic check
+-----------
+
+Before any timing at a condition, the nominal cell is run in the paper bench through every input vector in Gray-code order. Each output must end its step within 10% of the supply from the rail that its function gives. A wrong level is retried with the period doubled, at most eight times, so that a slow cell is not mistaken for a wrong one. A cell that still fails is not timed at that condition.
+
+Direct NLDM tables
+------------------
+
+The input slew index runs geometrically over seven points from the header's ``default_max_transition`` down by a factor of 150. The load index runs the same way up to the load at which the slowest output slew of the cell reaches that longest input slew, found from two probe loads at the fastest slew. This is the usual definition of ``max_capacitance``. The step period is the longest ramp plus ten times the slowest delay plus slew of a probe at the longest slew and largest load.
+
+Index points are added where interpolation needs them. After the first grid, every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of the tables. Where delay or slew misses by more than half the arc bound (5% or 2 ps, whichever is larger), the two middle values join their indices and the new rows and columns are simulated. This repeats at most three times and stops at 13 points per axis.
+
+An edge whose output has not crossed its far slew threshold three output slews before the next edge, or whose level is wrong at the end of its step, is rerun with the period doubled, at most three times. A point still unsettled after that fails the run. No value is ever filled in.
+
+Input pin capacitance is the charge drawn from the input source over the swing, for rise and fall apart, at the fastest slew and smallest load, the largest over the side states. Leakage is the supply power at the DC operating point of each static input state. The internal energy of an output edge is the supply energy over its step, less the standing leakage and half the load's CV\ :sup:`2`, the convention of the kit's own sky130 tables.
+
+Engine
+------
+
+ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option temp``, ``tran`` and ``meas`` commands. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value.
+
+Parts not built yet
+-------------------
+
+The parts below are planned and stand on ``signoff/pending``. Their rules, including those found by the second review of the plan, are fixed here so that they are built that way.
+
+Monte Carlo and its statistics
+  Quantiles of the direct samples are taken from the better of a normal and a log-normal fit, with a bootstrap 95% interval, wherever N x min(q, 1 - q) < 10. Both tails count, so the 0.135% quantile is fitted at N = 50 and N = 200 exactly as the 99.865% one.
+
+Surrogate
+  The nominal model and the spread model work on the signed delay divided by a positive time scale from the drive-current base term, never on log delay. Near threshold a slow input ramp gives zero and negative delays (sky130 ``inv_8`` at 0.60 V with a slow rising input), and such points belong in the training and unseen sets. Slew, which is always positive, is fitted in log form. Sensitivities are simulated at the four corners of the slew and load range, and unseen spread points are placed at both off-diagonal corners. Transistors in series get cross second derivatives, and the upper and lower tails of delay over the shared shift vectors are gated as well as mean and standard deviation.
+
+Mapping and timed paths
+  The locked CI libraries (xor2_1 with a21oi_2, and xor2_1 with mux2_1) hold no inverter, so no network of them makes an equality output. The mapping and path gates therefore use a separate library, built from our own runs, that adds the kit's inverter and NAND2 to the sample cells. The locked sign-off libraries stay as they are.

@@ -1,0 +1,3 @@
+[[allow]]
+pattern = "(unclosed"
+reason = "a pattern that does not compile"

@@ -1,0 +1,4 @@
+[[allow]]
+pattern = "out of interval"
+reason = "meas companion line"
+stream = "stderr"

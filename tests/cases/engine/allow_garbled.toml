@@ -1,0 +1,3 @@
+[[allow]]
+pattern = "out of interval"
+reason = 

@@ -1,0 +1,159 @@
+import pytest
+
+from asnear import cells, direct, logic
+from asnear import deck as decks
+from asnear.arcs import arcs
+from asnear.engine import Result
+from asnear.kits import kit
+
+# a 3 x 4 table whose every entry differs, so that a swapped axis or interval shows
+SLEWS = (1.0, 2.0, 4.0)
+LOADS = (10.0, 20.0, 40.0, 80.0)
+VALUES = [[1.0, 2.0, 4.5, 9.0],
+          [1.5, 3.0, 6.5, 12.0],
+          [2.5, 5.5, 10.0, 19.0]]
+
+
+def bilinear(slew, load):
+    """The same interpolation worked out by hand for one cell of the table."""
+    i = 0 if slew < 2 else 1
+    j = 0 if load < 20 else 1 if load < 40 else 2
+    s0, s1, c0, c1 = SLEWS[i], SLEWS[i + 1], LOADS[j], LOADS[j + 1]
+    a, b, c, d = VALUES[i][j], VALUES[i][j + 1], VALUES[i + 1][j], VALUES[i + 1][j + 1]
+    u, v = (slew - s0) / (s1 - s0), (load - c0) / (c1 - c0)
+    return a * (1 - u) * (1 - v) + b * (1 - u) * v + c * u * (1 - v) + d * u * v
+
+
+@pytest.mark.parametrize("slew, load", [(1.5, 15.0), (3.0, 30.0), (3.5, 60.0), (1.2, 70.0), (2.0, 20.0), (4.0, 80.0)])
+def test_interpolation_off_grid(slew, load):
+    assert direct.interpolate(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(bilinear(slew, load), rel=1e-12)
+
+
+def test_interpolation_last_interval_in_both_axes():
+    # slew 3.0 is halfway along the last slew interval and load 60 halfway along the last load interval
+    expected = (6.5 + 12.0 + 10.0 + 19.0) / 4
+    assert direct.interpolate(SLEWS, LOADS, VALUES, 3.0, 60.0) == pytest.approx(expected)
+
+
+def test_interpolation_axes_not_swapped():
+    assert direct.interpolate(SLEWS, LOADS, VALUES, 1.0, 20.0) == 2.0
+    assert direct.interpolate(SLEWS, LOADS, VALUES, 2.0, 10.0) == 1.5
+
+
+def test_interpolation_extrapolates_past_the_ends():
+    assert direct.interpolate(SLEWS, LOADS, VALUES, 1.0, 160.0) == pytest.approx(9.0 + (9.0 - 4.5) * 2)
+    assert direct.interpolate(SLEWS, LOADS, VALUES, 8.0, 10.0) == pytest.approx(2.5 + (2.5 - 1.5) * 2)
+
+
+def test_bound_is_five_percent_or_two_ps():
+    assert direct.bound(100e-12) == pytest.approx(5e-12)
+    assert direct.bound(40e-12) == pytest.approx(2e-12)
+    assert direct.bound(39e-12) == pytest.approx(2e-12)
+    assert direct.bound(41e-12) == pytest.approx(2.05e-12)
+    assert direct.bound(-100e-12) == pytest.approx(5e-12)
+
+
+def fake_run(cell, steps, timing, header, vdd, load, drop=(), change=None):
+    """Values that a settled run of the table bench would give, from the sequence itself."""
+    values = {}
+    for index, step in enumerate(steps):
+        expected = cell.evaluate(step.vector)
+        for output in cell.outputs:
+            values[f"lvl_{index}_{decks.node(output)}"] = expected[output] * vdd
+        if index == 0:
+            continue
+        values[f"ileak_{index}"] = -1e-9
+        values[f"qvdd_{index}"] = -load * vdd * 1.2 - 1e-9 * timing.period
+        for pin in step.moved:
+            rising = bool(step.vector[pin])
+            values[f"cross_{index}_{decks.node(pin)}"] = timing.start(index) + decks.crossing_share(header, rising) * timing.ramps[index]
+            values[f"qin_{index}_{decks.node(pin)}"] = 2e-15 * vdd * (1 + 0.1 * rising)
+        if step.arc is not None:
+            values[f"delay_{index}"] = 50e-12 + index * 1e-12
+            values[f"slew_{index}"] = 30e-12
+            values[f"far_{index}"] = timing.start(index) + 100e-12
+    for name in drop:
+        values.pop(name)
+    values |= change or {}
+    return Result(ok=not drop, values=values, failed_measures=tuple(drop), failure="measure: failed" if drop else "", messages=())
+
+
+@pytest.fixture
+def xor():
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    steps = decks.sequence(cell, arcs(cell))
+    header = kit("sky130").header()
+    timing = decks.Timing(1e-9, {index: decks.ramp(header, 20e-12, True) for index in range(1, len(steps))})
+    return cell, steps, timing, header
+
+
+def test_read_point_settled(xor):
+    cell, steps, timing, header = xor
+    point, problems = direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15), decks.Condition(1.8, 25), 5e-15, header)
+    assert problems == []
+    assert len(point.edges) == 8
+    energy = next(iter(point.edges.values())).energy
+    assert energy == pytest.approx(1.8 * (5e-15 * 1.8 * 1.2) - 0.5 * 5e-15 * 1.8 ** 2)
+    assert point.capacitance[("A", True)][0] == pytest.approx(2.2e-15)
+
+
+def test_read_point_level_just_past_the_band(xor):
+    cell, steps, timing, header = xor
+    inside = {"lvl_1_x": 1.8 * 0.901}
+    outside = {"lvl_1_x": 1.8 * 0.899}
+    assert direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=inside), decks.Condition(1.8, 25), 5e-15, header)[1] == []
+    assert direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=outside), decks.Condition(1.8, 25), 5e-15, header)[1]
+
+
+def test_read_point_late_edge_is_a_problem(xor):
+    cell, steps, timing, header = xor
+    index = next(index for index, step in enumerate(steps) if step.arc is not None)
+    late = {f"far_{index}": timing.end(index) - 2.9 * 30e-12}
+    early = {f"far_{index}": timing.end(index) - 3.1 * 30e-12}
+    assert direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=late), decks.Condition(1.8, 25), 5e-15, header)[1]
+    assert not direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=early), decks.Condition(1.8, 25), 5e-15, header)[1]
+
+
+def test_read_point_failed_measure_is_a_problem(xor):
+    cell, steps, timing, header = xor
+    index = next(index for index, step in enumerate(steps) if step.arc is not None)
+    run = fake_run(cell, steps, timing, header, 1.8, 5e-15, drop=(f"delay_{index}",))
+    assert direct.read_point(cell, steps, timing, run, decks.Condition(1.8, 25), 5e-15, header)[1]
+
+
+def test_read_point_misplaced_input_edge_fails(xor):
+    cell, steps, timing, header = xor
+    moved = {"cross_1_a": timing.start(1) + 0.9 * timing.ramps[1]}
+    with pytest.raises(direct.DirectError, match="crossed its threshold"):
+        direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=moved), decks.Condition(1.8, 25), 5e-15, header)
+
+
+def test_read_point_ngspice_failure_fails(xor):
+    cell, steps, timing, header = xor
+    failed = Result(ok=False, values={}, failed_measures=(), failure="error: no such device", messages=())
+    with pytest.raises(direct.DirectError, match="ngspice failed"):
+        direct.read_point(cell, steps, timing, failed, decks.Condition(1.8, 25), 5e-15, header)
+
+
+def test_logic_judge_band_and_missing_value():
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    steps = logic.steps_of(cell)
+    values = {f"lvl_{index}_x": cell.evaluate(step.vector)["X"] * 1.8 for index, step in enumerate(steps)}
+    assert logic.judge(cell, steps, values, 1.8)[1] == []
+    assert logic.judge(cell, steps, values | {"lvl_1_x": 1.8 * 0.899}, 1.8)[1] == [(1, "X")]
+    assert logic.judge(cell, steps, values | {"lvl_0_x": 1.8 * 0.099}, 1.8)[1] == []
+    assert logic.judge(cell, steps, values | {"lvl_0_x": 1.8 * 0.101}, 1.8)[1] == [(0, "X")]
+    values.pop("lvl_2_x")
+    with pytest.raises(logic.LogicError):
+        logic.judge(cell, steps, values, 1.8)
+
+
+def test_logic_visits_every_vector():
+    for name in ("sky130_fd_sc_hd__fa_1", "sg13g2_mux2_1", "sg13g2_buf_8"):
+        assert logic.all_vectors_visited(cells.cell(name))
+
+
+def test_ramp_follows_thresholds_and_derate():
+    header = kit("sky130").header()
+    assert decks.ramp(header, 60e-12, True) == pytest.approx(100e-12)
+    assert decks.crossing_share(header, True) == pytest.approx(0.5)

@@ -1,0 +1,52 @@
+# asnear
+
+asnear characterises standard cells near and below threshold supply and checks every figure against direct ngspice runs. It simulates the kits' own transistor netlists with the kits' own device models, so every number in its Liberty files comes from its own runs. The cells are those of sky130_fd_sc_hd (sky130A) and sg13g2_stdcell (ihp-sg13g2). The method follows the reference paper (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section IV): each cell is checked for its logic first, then every arc is timed for rise and fall separately.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine. Each builds its own virtual environment in `.venv` from `pyproject.toml`.
+
+```
+make run     # both xor2_1 at their kit's nominal corner: direct Liberty and paper-bench delays
+make test    # the unit tests
+```
+
+`make run` writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, and the measured tables as JSON under `build/results/`. `CORES=N` sets the number of ngspice workers (default: all cores).
+
+Each stage also runs on its own:
+
+| command | does |
+|---|---|
+| `asnear kit sky130` | the kit's shipped corners and header figures (units, thresholds, slew derate) |
+| `asnear cell sky130_fd_sc_hd__xor2_1` | ports, function and transistors of a kit cell |
+| `asnear arcs sg13g2_xor2_1` | its timing arcs, with `when` and sense |
+| `asnear logic CELL --corner C` | the logic check in the paper bench |
+| `asnear direct CELL... --corner C` | the logic check, then the direct NLDM tables and one Liberty file per cell |
+| `asnear merge KIT CORNER [CELL...]` | one library of a corner from its cell files |
+| `asnear paper CELL... [--corner C]` | nominal delays of every arc in the paper bench |
+| `asnear run` | the default job of `make run` |
+
+`--corner` takes a shipped corner name (`tt_025C_1v80`, `typ_1p20V_25C`) and defaults to the kit's nominal one. Results of ngspice runs are cached by deck hash in `build/cache` (or `ASNEAR_CACHE`).
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation, driven through ctypes |
+| OpenSTA (`sta`) and Yosys | read the written Liberty files in the tests |
+| `signoff` | the project's sign-off of its Liberty files |
+| Python 3.11 | numpy, scipy, pandas, liberty-parser, pytest |
+| process kits in `$PDK_ROOT` (default `/opt/pdk`) | sky130A and ihp-sg13g2 |
+
+`signoff` is installed on the machine and is not part of this repository. CI runs `signoff run signoff/ci-sky130.toml` and `signoff run signoff/ci-ihp.toml` whole on the libraries it has just built. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the single list of what is not built yet, which CI prints. No release is made while that list holds a row.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `asnear/` | the package: kits, cells, arcs, logic, deck, engine, direct, paper, liberty, cli |
+| `decks/` | SPICE templates of the paper bench and the table bench |
+| `signoff/` | sign-off configurations, their locked limits and the pending list |
+| `tests/` | pytest tests, with inputs we write in `tests/cases` and files taken from elsewhere in `tests/fixtures` |
+| `doc/` | the method, results and the design review |
+| `scripts/` | measurement scripts that are not tests |
