@@ -6,12 +6,12 @@ import os
 import sys
 import time
 
-from . import corners, direct, engine, liberty, logic, paper
+from . import corners, direct, engine, liberty, logic, paper, report
 from .arcs import arcs as arcs_of
 from .cells import cell as kit_cell
 from .deck import Condition
 from .kits import kit
-from .paths import LIB, RESULTS, RUN_FOLDER
+from .paths import BUILD, LIB, RESULTS, RUN_FOLDER
 
 DEFAULT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sg13g2_xor2_1")
 
@@ -147,7 +147,13 @@ def command_run(arguments):
         info = kit(cell.kit)
         command_merge(argparse.Namespace(kit=info.name, corner=info.nominal_corner.name, cells=[name], source="direct"))
     command_paper(argparse.Namespace(cells=list(DEFAULT_CELLS), corner=None, cores=arguments.cores))
+    command_report(arguments)
     log_step("run", started, "all")
+
+
+def command_report(arguments):
+    path = report.write(BUILD / "report.md")
+    print(f"wrote {path}")
 
 
 def main(argv=None):
@@ -181,6 +187,8 @@ def main(argv=None):
     part.add_argument("cells", nargs="+")
     part.add_argument("--corner")
     part.set_defaults(run=command_paper)
+    part = commands.add_parser("report", help="a short report of the results under build/results")
+    part.set_defaults(run=command_report)
     part = commands.add_parser("run", help="the default job: both xor2_1 at nominal")
     part.set_defaults(run=command_run)
     arguments = parser.parse_args(argv)

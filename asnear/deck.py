@@ -12,6 +12,7 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-17 abstol=1e-14 vntol=1e-7"
 POINTS_PER_STEP = 400
 RAIL_BAND = 0.1  # a static level must lie within 10% of the swing from its rail
+SETTLE_SLEWS = 3  # output slews between the far threshold crossing and the next edge
 
 
 @dataclasses.dataclass(frozen=True)
@@ -249,13 +250,42 @@ def paper_deck(cell, steps, condition, source_slew, period, header):
 
 
 def leakage_deck(cell, levels, condition):
-    """DC operating point of one static input state on the table bench; the supply's power is its leakage."""
+    """DC operating point of one static input state on the table bench; the power of every source is its leakage."""
     commands = [f"option temp={condition.temp:g}"]
     for pin in cell.inputs:
         volts = levels[pin] * condition.vdd
         commands.append(f"alter @v{node(pin)}[pwl] = [ 0 {volts:.9g} 1 {volts:.9g} ]")
-    # gmin's own conductances would swamp picowatt leakage at its default of 1e-12
-    commands += ["option gmin=1e-15", "op", "let leakage = -v(vdd) * i(vdd)"]
+    # gmin's own conductances would swamp picowatt leakage at its default of 1e-12. The input sources count
+    # too: on the thin IHP oxide the gate current they feed is near half of the cell's leakage.
+    drawn = " + ".join(["v(vdd) * i(vdd)"] + [f"v({node(pin)}) * i(v{node(pin)})" for pin in cell.inputs])
+    commands += ["option gmin=1e-15", "op", f"let leakage = -({drawn})"]
     commands += [f"let level_{node(pin)} = v({node(pin)})" for pin in cell.outputs]
     names = ("leakage",) + tuple(f"level_{node(pin)}" for pin in cell.outputs)
     return Deck(commands=tuple(commands), values=names, alters=(("vdd", "dc", condition.vdd),))
+
+
+def measures_only(result):
+    """Whether all that failed in a run is a meas that found no crossing, which a longer step may mend."""
+    return not result.ok and bool(result.failed_measures) and result.failure.startswith("measure")
+
+
+def edges_of(cell, steps, timing, values, vdd):
+    """({step index: (delay, raw slew)}, problems): every end level against the function, and each timed edge settled."""
+    edges, problems = {}, []
+    for index, step in enumerate(steps):
+        expected = cell.evaluate(step.vector)
+        for output in cell.outputs:
+            level = values.get(f"lvl_{index}_{node(output)}")
+            if level is None or abs(level - expected[output] * vdd) > RAIL_BAND * vdd:
+                problems.append(f"{output} not at its level after step {index}")
+        if step.arc is None:
+            continue
+        names = [f"delay_{index}", f"slew_{index}", f"far_{index}"]
+        if any(name not in values for name in names):
+            problems.append(f"step {index}: the output did not cross its thresholds")
+            continue
+        delay, slew, far = (values[name] for name in names)
+        if far + SETTLE_SLEWS * slew > timing.end(index):
+            problems.append(f"step {index}: the output settled too late")
+        edges[index] = (delay, slew)
+    return edges, problems

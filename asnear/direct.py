@@ -21,7 +21,6 @@ MOST_POINTS = 13  # per axis
 RERUNS = 3
 PROBE_DOUBLINGS = 10
 TARGET_SHARE = 0.5  # interpolation error allowed at a cell centre, as a share of the arc bound
-SETTLE_SLEWS = 3  # output slews between the far threshold crossing and the next edge
 ARC_ERROR_PCT = 5
 ARC_ERROR_PS = 2
 PROBE_LOADS = (1e-15, 20e-15)
@@ -49,25 +48,15 @@ class Point:
     reruns: int
 
 
-def measures_only(result):
-    return not result.ok and bool(result.failed_measures) and result.failure.startswith("measure")
-
-
 def read_point(cell, steps, timing, result, condition, load, header):
     """(Point, problems); a problem is an unsettled edge or a wrong level, which a longer step may mend."""
-    values, vdd, problems = result.values, condition.vdd, []
-    if not result.ok and not measures_only(result):
+    values, vdd = result.values, condition.vdd
+    if not result.ok and not decks.measures_only(result):
         raise DirectError(f"{cell.name}: ngspice failed: {result.failure}")
+    timed, problems = decks.edges_of(cell, steps, timing, values, vdd)
     edges, capacitance = {}, {}
     index_of = {id(arc): number for number, arc in enumerate(arcs_of_steps(steps))}
-    for index, step in enumerate(steps):
-        expected = cell.evaluate(step.vector)
-        for output in cell.outputs:
-            level = values.get(f"lvl_{index}_{decks.node(output)}")
-            if level is None or abs(level - expected[output] * vdd) > decks.RAIL_BAND * vdd:
-                problems.append(f"{output} not at its level after step {index}")
-        if index == 0:
-            continue
+    for index, step in enumerate(steps[1:], 1):
         for pin in step.moved:
             rising = bool(step.vector[pin])
             crossed = values.get(f"cross_{index}_{decks.node(pin)}")
@@ -79,15 +68,9 @@ def read_point(cell, steps, timing, result, condition, load, header):
                 raise DirectError(f"{cell.name}: no input charge at step {index}")
             if len(step.moved) == 1:
                 capacitance.setdefault((pin, rising), []).append(abs(charge) / vdd)
-        if step.arc is None:
+        if index not in timed:
             continue
-        names = [f"delay_{index}", f"slew_{index}", f"far_{index}"]
-        if any(name not in values for name in names):
-            problems.append(f"step {index}: the output did not cross its thresholds")
-            continue
-        delay, slew, far = (values[name] for name in names)
-        if far + SETTLE_SLEWS * slew > timing.end(index):
-            problems.append(f"step {index}: the output settled too late")
+        delay, slew = timed[index]
         rising_out = bool(cell.evaluate(step.vector)[step.arc.output])
         supplied = -values[f"qvdd_{index}"] + values[f"ileak_{index}"] * timing.period
         energy = vdd * supplied - 0.5 * load * vdd ** 2
@@ -184,16 +167,21 @@ def slew_index(info):
 def largest_load(bench, slew, longest_slew):
     """The load at which the slowest output slew reaches the longest input slew of the table, by a line through two probes."""
     small, large = PROBE_LOADS
-    probes = {load: bench.probe(slew, load) for load in (small, large)}
-    worst = None
-    for key in probes[small].edges:
-        low, high = probes[small].edges[key].slew, probes[large].edges[key].slew
+    return load_for_slew(bench.probe(slew, small), bench.probe(slew, large), small, large, longest_slew)
+
+
+def load_for_slew(light, heavy, small, large, target):
+    """The least load, over every edge, at which a line through two probes reaches the target slew."""
+    loads = []
+    for key in light.edges:
+        low, high = light.edges[key].slew, heavy.edges[key].slew
         slope = (high - low) / (large - small)
-        if slope <= 0:
-            raise DirectError(f"{bench.cell.name}: output slew does not grow with load")
-        load = small + (longest_slew - low) / slope
-        worst = load if worst is None else min(worst, load)
-    return worst
+        if not slope > 0:
+            raise DirectError("output slew does not grow with load")
+        loads.append(small + (target - low) / slope)
+    if not loads:
+        raise DirectError("no edge was measured")
+    return min(loads)
 
 
 def interpolate(slews, loads, values, slew, load):
@@ -213,24 +201,28 @@ def table_of(points, slews, loads, key, field):
     return [[getattr(points[(slew, load)].edges[key], field) for load in loads] for slew in slews]
 
 
+def centre_misses(points, measured, slews, loads):
+    """(slew and load middles to add, worst miss as a share of the bound) from the simulated cell centres."""
+    new_slews, new_loads, worst = set(), set(), 0.0
+    for (slew, load), point in measured.items():
+        for key, edge in point.edges.items():
+            for field in ("delay", "slew"):
+                table = table_of(points, slews, loads, key, field)
+                miss = abs(interpolate(slews, loads, table, slew, load) - getattr(edge, field)) / bound(getattr(edge, field))
+                worst = max(worst, miss)
+                if miss > TARGET_SHARE:
+                    new_slews.add(slew)
+                    new_loads.add(load)
+    return new_slews, new_loads, worst
+
+
 def refine(bench, points, slews, loads, settle):
     """Adds index points where a cell centre misses bilinear interpolation by more than TARGET_SHARE of the bound."""
     slews, loads, log = list(slews), list(loads), []
     for round_number in range(REFINE_ROUNDS):
-        centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j)
-                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        measured = bench.run([(slew, load) for slew, load, _, _ in centres], settle)
-        new_slews, new_loads, worst = set(), set(), 0.0
-        for slew, load, i, j in centres:
-            point = measured[(slew, load)]
-            for key, edge in point.edges.items():
-                for field in ("delay", "slew"):
-                    table = table_of(points, slews, loads, key, field)
-                    miss = abs(interpolate(slews, loads, table, slew, load) - getattr(edge, field)) / bound(getattr(edge, field))
-                    worst = max(worst, miss)
-                    if miss > TARGET_SHARE:
-                        new_slews.add(slew)
-                        new_loads.add(load)
+        centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        measured = bench.run(centres, settle)
+        new_slews, new_loads, worst = centre_misses(points, measured, slews, loads)
         log.append((round_number, len(centres), worst))
         if not new_slews:
             return slews, loads, log
@@ -242,6 +234,18 @@ def refine(bench, points, slews, loads, settle):
         points |= reused
         points |= bench.run([key for key in missing if key not in reused], settle)
     raise DirectError(f"{bench.cell.name}: the index still misses after {REFINE_ROUNDS} rounds (worst centre at {worst:.2f} of the bound)")
+
+
+def pin_capacitance(point, cell):
+    """{"PIN/rise" or "PIN/fall": farads}, the largest over the side states."""
+    found = {}
+    for pin in cell.inputs:
+        for rising in (True, False):
+            values = point.capacitance.get((pin, rising))
+            if not values:
+                raise DirectError(f"{cell.name}: no {'rise' if rising else 'fall'} capacitance measured on {pin}")
+            found[f"{pin}/{'rise' if rising else 'fall'}"] = max(values)
+    return found
 
 
 def leakage(bench):
@@ -276,14 +280,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
     settle = settle_time(bench.probe(slews[-1], most))
     points = bench.run([(slew, load) for slew in slews for load in loads], settle)
     slews, loads, log = refine(bench, points, slews, loads, settle)
-    first = points[(slews[0], loads[0])]
-    capacitance = {}
-    for pin in cell.inputs:
-        for rising in (True, False):
-            values = first.capacitance.get((pin, rising))
-            if not values:
-                raise DirectError(f"{cell.name}: no {'rise' if rising else 'fall'} capacitance measured on {pin}")
-            capacitance[f"{pin}/{'rise' if rising else 'fall'}"] = max(values)
+    capacitance = pin_capacitance(points[(slews[0], loads[0])], cell)
     arcs = bench.arcs
     tables = []
     for number, arc in enumerate(arcs):

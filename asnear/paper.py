@@ -11,7 +11,6 @@ from .paths import RUN_FOLDER
 
 FIRST_PERIOD = 2e-9
 DOUBLINGS = 10
-SETTLE_SLEWS = 3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -24,26 +23,14 @@ class Row:
 
 def read(cell, steps, timing, result, condition, header):
     """(rows, problems) of one paper-bench run."""
-    if not result.ok and not (result.failed_measures and result.failure.startswith("measure")):
+    if not result.ok and not decks.measures_only(result):
         raise DirectError(f"{cell.name}: ngspice failed: {result.failure}")
-    values, vdd, rows, problems = result.values, condition.vdd, [], []
-    for index, step in enumerate(steps):
-        expected = cell.evaluate(step.vector)
-        for output in cell.outputs:
-            level = values.get(f"lvl_{index}_{decks.node(output)}")
-            if level is None or abs(level - expected[output] * vdd) > decks.RAIL_BAND * vdd:
-                problems.append(f"{output} not at its level after step {index}")
-        if step.arc is None:
-            continue
-        names = [f"delay_{index}", f"slew_{index}", f"far_{index}"]
-        if any(name not in values for name in names):
-            problems.append(f"step {index}: the output did not cross its thresholds")
-            continue
-        delay, slew, far = (values[name] for name in names)
-        if far + SETTLE_SLEWS * slew > timing.end(index):
-            problems.append(f"step {index}: the output settled too late")
-        edge = "rise" if expected[step.arc.output] else "fall"
-        rows.append(Row(step.arc.name, edge, delay, slew / header.slew_derate_from_library))
+    timed, problems = decks.edges_of(cell, steps, timing, result.values, condition.vdd)
+    rows = []
+    for index, (delay, slew) in timed.items():
+        arc = steps[index].arc
+        edge = "rise" if cell.evaluate(steps[index].vector)[arc.output] else "fall"
+        rows.append(Row(arc.name, edge, delay, slew / header.slew_derate_from_library))
     return rows, problems
 
 

@@ -1,5 +1,6 @@
 import dataclasses
 import re
+import subprocess
 
 import pytest
 
@@ -43,3 +44,69 @@ def test_wrong_function_fails_the_logic_check(tmp_path):
     verdict = logic.check(wrong, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
     assert not verdict.passed
     assert "wrong static level" in verdict.failure
+
+
+# second simulations, written by hand as plain batch decks outside the engine
+ENERGY = """* A rise with B low: xor2_1 with a capacitor load, supply charge over the edge
+.lib {root}/libs.tech/combined/sky130.lib.spice tt
+.include {spice}
+.temp 25
+vdd vdd 0 1.8
+va a 0 pwl(0 0 1n 0 {end:.6g} 1.8)
+vb b 0 0
+xdut a b 0 0 vdd vdd x sky130_fd_sc_hd__xor2_1
+cx x 0 5f
+.option method=gear reltol=1e-4
+.tran 1p 4n
+.meas tran charge integ i(vdd) from=1n to=4n
+.meas tran standing find i(vdd) at=3.999n
+.end
+"""
+LEAKAGE = """* xor2_1 with A high and B low: power of every source at the operating point
+.lib {root}/libs.tech/combined/sky130.lib.spice tt
+.include {spice}
+.temp 25
+.option gmin=1e-15
+vdd vdd 0 1.8
+va a 0 1.8
+vb b 0 0
+xdut a b 0 0 vdd vdd x sky130_fd_sc_hd__xor2_1
+.control
+op
+print -(v(vdd)*i(vdd) + v(a)*i(va) + v(b)*i(vb))
+.endc
+.end
+"""
+
+
+def batch(tmp_path, text):
+    info = kit("sky130")
+    deck = tmp_path / "second.sp"
+    deck.write_text(text.format(root=info.root, spice=info.spice, end=1e-9 + 10e-12 / 0.6))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    return {name.lower(): float(value) for name, value in re.findall(r"^\s*([\w()*+\-. ]+?)\s*=\s*([-0-9.eE+]+)", done.stdout, re.M)}
+
+
+def test_energy_and_leakage_against_second_simulations(tmp_path):
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    header = kit("sky130").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path / "run", None)
+    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 10e-12, 5e-15, 3e-9, header)
+    (result,), = engine.run([(bench.circuit, [deck])], 1, tmp_path / "run", None)
+    point, problems = direct.read_point(cell, bench.steps, timing, result, bench.condition, 5e-15, header)
+    assert problems == []
+    number = next(number for number, arc in enumerate(bench.arcs) if arc.related == "A" and arc.when == "!B")
+    energy = point.edges[(number, True)].energy
+
+    second = batch(tmp_path, ENERGY)
+    supplied = -second["charge"] + second["standing"] * 3e-9
+    expected = 1.8 * supplied - 0.5 * 5e-15 * 1.8 ** 2
+    assert energy == pytest.approx(expected, rel=0.03)
+    # the load's own CV2 is about 16 fJ, so an energy with it left in or taken twice would show
+    assert abs(energy - expected) < 0.1 * 0.5 * 5e-15 * 1.8 ** 2
+
+    leakage = dict(direct.leakage(bench))["A&!B"]
+    found = [value for name, value in batch(tmp_path, LEAKAGE).items() if name.startswith("-(")]
+    assert len(found) == 1
+    assert leakage == pytest.approx(found[0], rel=0.01)

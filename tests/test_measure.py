@@ -157,3 +157,68 @@ def test_ramp_follows_thresholds_and_derate():
     header = kit("sky130").header()
     assert decks.ramp(header, 60e-12, True) == pytest.approx(100e-12)
     assert decks.crossing_share(header, True) == pytest.approx(0.5)
+
+
+def point_with(slews):
+    return direct.Point({key: direct.Edge(1e-11, slew, 0.0) for key, slew in slews.items()}, {}, 1e-9, 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_load_takes_the_edge_that_reaches_the_slew_first(order):
+    keys = [(0, True), (0, False)]
+    slow, fast = keys[order[0]], keys[order[1]]
+    light = point_with({slow: 20e-12, fast: 20e-12})
+    heavy = point_with({slow: 220e-12, fast: 120e-12})
+    # slow reaches 1 ns at 1 + 980/200 * 19 fF, fast at 1 + 980/100 * 19 fF
+    found = direct.load_for_slew(light, heavy, 1e-15, 20e-15, 1e-9)
+    assert found == pytest.approx(1e-15 + 980 / 200 * 19e-15)
+
+
+def test_largest_load_refuses_a_flat_or_empty_probe():
+    light, heavy = point_with({(0, True): 20e-12}), point_with({(0, True): 20e-12})
+    with pytest.raises(direct.DirectError):
+        direct.load_for_slew(light, heavy, 1e-15, 20e-15, 1e-9)
+    with pytest.raises(direct.DirectError):
+        direct.load_for_slew(point_with({}), point_with({}), 1e-15, 20e-15, 1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_capacitance_takes_the_largest_side_state(order):
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    values = [3.0e-15, 4.0e-15]
+    capacitance = {(pin, rising): [values[order[0]], values[order[1]]] for pin in cell.inputs for rising in (True, False)}
+    found = direct.pin_capacitance(direct.Point({}, capacitance, 1e-9, 0), cell)
+    assert found == {f"{pin}/{edge}": 4.0e-15 for pin in cell.inputs for edge in ("rise", "fall")}
+    del capacitance[("B", False)]
+    with pytest.raises(direct.DirectError, match="fall capacitance"):
+        direct.pin_capacitance(direct.Point({}, capacitance, 1e-9, 0), cell)
+
+
+def grid_points(values):
+    """Points of a 3 x 4 grid whose delay table is VALUES in picoseconds and whose slews are all 30 ps."""
+    return {(slew, load): direct.Point({(0, True): direct.Edge(values[i][j] * 1e-12, 30e-12, 0.0)}, {}, 1e-9, 0)
+            for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
+
+
+def test_refinement_adds_middles_just_past_half_the_bound():
+    points = grid_points([[row * 100 for row in line] for line in VALUES])
+    slew, load = 1.5, 15.0
+    expected = direct.interpolate(SLEWS, LOADS, [[value * 100 for value in line] for line in VALUES], slew, load)
+    # at 125 ps the bound is 6.25 ps, so a miss of 0.51 x 6.25 ps adds the middles and 0.49 x 6.25 ps does not
+    for share, added in ((0.51, True), (0.49, False)):
+        measured_delay = expected * (1 + 0.05 * share / (1 - 0.05 * share))
+        measured = {(slew, load): direct.Point({(0, True): direct.Edge(measured_delay * 1e-12, 30e-12, 0.0)}, {}, 1e-9, 0)}
+        new_slews, new_loads, worst = direct.centre_misses(points, measured, SLEWS, LOADS)
+        assert bool(new_slews) == added and bool(new_loads) == added
+        assert worst == pytest.approx(share, rel=1e-6)
+
+
+def test_read_point_input_edge_just_past_its_tolerance(xor):
+    cell, steps, timing, header = xor
+    wanted = timing.start(1) + decks.crossing_share(header, True) * timing.ramps[1]
+    condition = decks.Condition(1.8, 25)
+    near = {"cross_1_a": wanted + 0.009 * timing.ramps[1]}
+    far = {"cross_1_a": wanted + 0.011 * timing.ramps[1]}
+    direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=near), condition, 5e-15, header)
+    with pytest.raises(direct.DirectError):
+        direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=far), condition, 5e-15, header)

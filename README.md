@@ -11,7 +11,7 @@ make run     # both xor2_1 at their kit's nominal corner: direct Liberty and pap
 make test    # the unit tests
 ```
 
-`make run` writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, and the measured tables as JSON under `build/results/`. `CORES=N` sets the number of ngspice workers (default: all cores).
+`make run` writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers (default: all cores).
 
 Each stage also runs on its own:
 
@@ -24,7 +24,8 @@ Each stage also runs on its own:
 | `asnear direct CELL... --corner C` | the logic check, then the direct NLDM tables and one Liberty file per cell |
 | `asnear merge KIT CORNER [CELL...]` | one library of a corner from its cell files |
 | `asnear paper CELL... [--corner C]` | nominal delays of every arc in the paper bench |
-| `asnear run` | the default job of `make run` |
+| `asnear report` | a short report of the results under `build/results` in `build/report.md` |
+| `asnear run` | the default job of `make run`, ending with the report |
 
 `--corner` takes a shipped corner name (`tt_025C_1v80`, `typ_1p20V_25C`) and defaults to the kit's nominal one. Results of ngspice runs are cached by deck hash in `build/cache` (or `ASNEAR_CACHE`).
 
