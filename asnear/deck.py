@@ -171,8 +171,17 @@ def edge_word(rising):
     return "rise" if rising else "fall"
 
 
-def timing_commands(cell, steps, timing, header, vdd, input_nodes, table_bench):
-    """meas lines for every step: delay, slew, far crossing, end level, and on the table bench input charge and supply charge."""
+def when(name, signal, volts, rising, start, end, which="LAST"):
+    return f"meas tran {name} when v({signal})={volts:.9g} {edge_word(rising)}={which} from={start:.12g} to={end:.12g}"
+
+
+def timing_commands(cell, steps, timing, header, vdd, table_bench):
+    """meas lines for every step: end levels, threshold crossings of each moved input and timed output, and on the
+    table bench the charge drawn from the inputs and the supply.
+
+    Each crossing is the last one inside its step, as Liberty times a settled edge. An output that a coupled input
+    edge kicks across a slew threshold before it switches (IHP xor2_1 at 0.45 V) would otherwise give its first
+    crossing and a slew several times too long, so the first crossing of the near threshold is kept as well to flag it."""
     commands, names = [], []
     for index, step in enumerate(steps):
         end = timing.end(index) * (1 - 1e-9)
@@ -183,35 +192,31 @@ def timing_commands(cell, steps, timing, header, vdd, input_nodes, table_bench):
         if index == 0:
             continue
         start = timing.start(index)
+        for pin in step.moved:
+            rising = bool(step.vector[pin])
+            threshold = (header.input_threshold_pct_rise if rising else header.input_threshold_pct_fall) / 100 * vdd
+            commands.append(when(f"cross_{index}_{node(pin)}", node(pin), threshold, rising, start, end))
+            names.append(f"cross_{index}_{node(pin)}")
         if table_bench:
             commands.append(f"meas tran ileak_{index} find i(vdd) at={end:.12g}")
             commands.append(f"meas tran qvdd_{index} integ i(vdd) from={start:.12g} to={end:.12g}")
             names += [f"ileak_{index}", f"qvdd_{index}"]
             for pin in step.moved:
-                rising = bool(step.vector[pin])
-                threshold = (header.input_threshold_pct_rise if rising else header.input_threshold_pct_fall) / 100 * vdd
-                commands.append(f"meas tran cross_{index}_{node(pin)} when v({node(pin)})={threshold:.9g} {edge_word(rising)}=1 td={start:.12g}")
                 commands.append(f"meas tran qin_{index}_{node(pin)} integ i(v{node(pin)}) from={start:.12g} to={end:.12g}")
-                names += [f"cross_{index}_{node(pin)}", f"qin_{index}_{node(pin)}"]
+                names.append(f"qin_{index}_{node(pin)}")
         if step.arc is None:
             continue
         arc, previous = step.arc, steps[index - 1].vector
-        rising_in = bool(step.vector[arc.related])
         before, after = (cell.evaluate(levels)[arc.output] for levels in (previous, step.vector))
         if before == after:
             raise ValueError(f"{cell.name}: step {index} moves {arc.related} without moving {arc.output}")
-        rising_out = bool(after)
-        input_threshold = (header.input_threshold_pct_rise if rising_in else header.input_threshold_pct_fall) / 100 * vdd
-        lower, middle, upper = output_thresholds(header, vdd, rising_out)
-        near, far = (lower, upper) if rising_out else (upper, lower)
-        out, word = node(arc.output), edge_word(rising_out)
-        commands += [
-            f"meas tran delay_{index} trig v({input_nodes[arc.related]}) val={input_threshold:.9g} {edge_word(rising_in)}=1 td={start:.12g}"
-            f" targ v({out}) val={middle:.9g} {word}=1 td={start:.12g}",
-            f"meas tran slew_{index} trig v({out}) val={near:.9g} {word}=1 td={start:.12g} targ v({out}) val={far:.9g} {word}=1 td={start:.12g}",
-            f"meas tran far_{index} when v({out})={far:.9g} {word}=1 td={start:.12g}",
-        ]
-        names += [f"delay_{index}", f"slew_{index}", f"far_{index}"]
+        rising = bool(after)
+        lower, middle, upper = output_thresholds(header, vdd, rising)
+        near, far = (lower, upper) if rising else (upper, lower)
+        out = node(arc.output)
+        commands += [when(f"mid_{index}", out, middle, rising, start, end), when(f"near_{index}", out, near, rising, start, end),
+                     when(f"far_{index}", out, far, rising, start, end), when(f"first_{index}", out, near, rising, start, end, "1")]
+        names += [f"mid_{index}", f"near_{index}", f"far_{index}", f"first_{index}"]
     return commands, names
 
 
@@ -230,7 +235,7 @@ def table_deck(cell, steps, condition, slew, load, period, header):
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing)
         commands.append(f"alter @v{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
-    more, names = timing_commands(cell, steps, timing, header, condition.vdd, {pin: node(pin) for pin in cell.inputs}, True)
+    more, names = timing_commands(cell, steps, timing, header, condition.vdd, True)
     commands = commands + [tran_command(timing, len(steps))] + more
     alters = (("vdd", "dc", condition.vdd),) + tuple((f"cload_{node(pin)}", "capacitance", load) for pin in cell.outputs)
     return Deck(commands=tuple(commands), values=tuple(names), alters=alters), timing
@@ -244,7 +249,7 @@ def paper_deck(cell, steps, condition, source_slew, period, header):
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing, invert=True)
         commands.append(f"alter @vs{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
-    more, names = timing_commands(cell, steps, timing, header, condition.vdd, {pin: node(pin) for pin in cell.inputs}, False)
+    more, names = timing_commands(cell, steps, timing, header, condition.vdd, False)
     commands = commands + [tran_command(timing, len(steps))] + more
     return Deck(commands=tuple(commands), values=tuple(names), alters=(("vdd", "dc", condition.vdd),)), timing
 
@@ -270,7 +275,8 @@ def measures_only(result):
 
 
 def edges_of(cell, steps, timing, values, vdd):
-    """({step index: (delay, raw slew)}, problems): every end level against the function, and each timed edge settled."""
+    """({step index: (delay, raw slew, monotonic)}, problems): every end level against the function, and each timed edge
+    settled SETTLE_SLEWS output slews before the next edge."""
     edges, problems = {}, []
     for index, step in enumerate(steps):
         expected = cell.evaluate(step.vector)
@@ -280,12 +286,16 @@ def edges_of(cell, steps, timing, values, vdd):
                 problems.append(f"{output} not at its level after step {index}")
         if step.arc is None:
             continue
-        names = [f"delay_{index}", f"slew_{index}", f"far_{index}"]
+        names = [f"cross_{index}_{node(step.arc.related)}", f"mid_{index}", f"near_{index}", f"far_{index}", f"first_{index}"]
         if any(name not in values for name in names):
-            problems.append(f"step {index}: the output did not cross its thresholds")
+            problems.append(f"step {index}: the output did not cross its thresholds within the step")
             continue
-        delay, slew, far = (values[name] for name in names)
+        crossed, middle, near, far, first = (values[name] for name in names)
+        slew = far - near
+        if not slew > 0:
+            problems.append(f"step {index}: the output crossed its far threshold before its near one")
+            continue
         if far + SETTLE_SLEWS * slew > timing.end(index):
             problems.append(f"step {index}: the output settled too late")
-        edges[index] = (delay, slew)
+        edges[index] = (middle - crossed, slew, near - first <= 1e-3 * slew)
     return edges, problems

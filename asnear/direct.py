@@ -36,6 +36,7 @@ class Edge:
     delay: float
     slew: float
     energy: float
+    monotonic: bool = True
 
 
 @dataclasses.dataclass
@@ -70,11 +71,11 @@ def read_point(cell, steps, timing, result, condition, load, header):
                 capacitance.setdefault((pin, rising), []).append(abs(charge) / vdd)
         if index not in timed:
             continue
-        delay, slew = timed[index]
+        delay, slew, monotonic = timed[index]
         rising_out = bool(cell.evaluate(step.vector)[step.arc.output])
         supplied = -values[f"qvdd_{index}"] + values[f"ileak_{index}"] * timing.period
         energy = vdd * supplied - 0.5 * load * vdd ** 2
-        edges[(index_of[id(step.arc)], rising_out)] = Edge(delay, slew / header.slew_derate_from_library, energy)
+        edges[(index_of[id(step.arc)], rising_out)] = Edge(delay, slew / header.slew_derate_from_library, energy, monotonic)
     return Point(edges, capacitance, timing.period, 0), problems
 
 
@@ -109,31 +110,24 @@ class Bench:
         return longest + settle
 
     def run(self, points, settle):
-        """{(slew, load): Point}, rerunning unsettled points with doubled steps."""
-        found, waiting = {}, {point: self.period(point[0], settle) for point in points}
+        """{(slew, load): Point}, rerunning unsettled points with doubled steps, at most RERUNS times."""
+        found, waiting, last = {}, {point: self.period(point[0], settle) for point in points}, []
         for attempt in range(RERUNS + 1):
-            if not waiting:
-                return found
             keys = list(waiting)
             built = [decks.table_deck(self.cell, self.steps, self.condition, slew, load, waiting[(slew, load)], self.header) for slew, load in keys]
-            chunks = max(1, min(self.cores, len(built)))
-            jobs = [(self.circuit, [deck for deck, _ in built[part::chunks]]) for part in range(chunks)]
-            results = engine.run(jobs, self.cores, self.folder, self.cache)
+            (results,) = engine.run([(self.circuit, [deck for deck, _ in built])], self.cores, self.folder, self.cache)
             self.decks_run += len(built)
-            ordered = {}
-            for part, chunk in enumerate(results):
-                for offset, result in enumerate(chunk):
-                    ordered[part + offset * chunks] = result
             still = {}
-            for position, key in enumerate(keys):
-                point, problems = read_point(self.cell, self.steps, built[position][1], ordered[position], self.condition, key[1], self.header)
+            for key, (_, timing), result in zip(keys, built, results, strict=True):
+                point, problems = read_point(self.cell, self.steps, timing, result, self.condition, key[1], self.header)
                 if problems:
-                    still[key] = waiting[key] * 2
-                    last = problems
+                    still[key], last = waiting[key] * 2, problems
                 else:
                     point.reruns = attempt
                     found[key] = point
             waiting = still
+            if not waiting:
+                return found
         raise DirectError(f"{self.cell.name}: {len(waiting)} points still unsettled after {RERUNS} reruns ({last[0]})")
 
     def probe(self, slew, load):
@@ -181,6 +175,10 @@ def load_for_slew(light, heavy, small, large, target):
         loads.append(small + (target - low) / slope)
     if not loads:
         raise DirectError("no edge was measured")
+    # Below about 1 V the slowest output slew at no load already exceeds a nominal slew index, and the line
+    # gives a load top under the light probe or below zero; such a corner needs its own index.
+    if not min(loads) > small:
+        raise DirectError(f"the output slew passes {target:.3g} s below {small:.3g} F, so this slew index does not fit the corner")
     return min(loads)
 
 
@@ -296,6 +294,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
         "slews": list(slews), "loads": list(loads), "arcs": tables, "capacitance": capacitance,
         "leakage": leakage(bench), "refinement": log, "decks": bench.decks_run,
         "reruns": sum(point.reruns for point in points.values()),
+        "non_monotonic": sum(not edge.monotonic for point in points.values() for edge in point.edges.values()),
     }
 
 

@@ -19,6 +19,7 @@ class Row:
     edge: str  # of the output
     delay: float
     slew: float
+    monotonic: bool = True
 
 
 def read(cell, steps, timing, result, condition, header):
@@ -27,10 +28,10 @@ def read(cell, steps, timing, result, condition, header):
         raise DirectError(f"{cell.name}: ngspice failed: {result.failure}")
     timed, problems = decks.edges_of(cell, steps, timing, result.values, condition.vdd)
     rows = []
-    for index, (delay, slew) in timed.items():
+    for index, (delay, slew, monotonic) in timed.items():
         arc = steps[index].arc
         edge = "rise" if cell.evaluate(steps[index].vector)[arc.output] else "fall"
-        rows.append(Row(arc.name, edge, delay, slew / header.slew_derate_from_library))
+        rows.append(Row(arc.name, edge, delay, slew / header.slew_derate_from_library, monotonic))
     return rows, problems
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the request and the plan, and again after the second review's cases changed it. Each row below is a fault shown with a concrete case, the fix taken into the plan (or the reason for none) and the test or run that covers it. A row whose part is not built yet says so and stands on ``signoff/pending``.
+Three rounds of review found the faults below. The first read the request and the first plan before any design work. The second read the plan and the specification without simulating. The third had only the request and the plan as changed by the second, and ran ngspice, Yosys and hand calculations on its cases. Each row is a fault shown with a concrete case, the fix taken into the plan (or the reason for none) and the test or run that covers it. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 First review
 ------------
@@ -108,10 +108,58 @@ The second review read the plan and the specification without simulating. Each c
    * - S4
      - The locked CI libraries cannot map the parity and compare block. Both IHP sample cells give 0 when all inputs are 0, so no network of them makes an equality output, and neither CI library has an inverter.
      - high
-     - Held by reasoning on the functions: xor2 and mux2 give 0 for all-zero inputs, and neither CI library has an inverter cell. No mapping was run. The mapping and path gates use a separate library from our own runs that adds the kit's inverter and NAND2. The locked libraries stay.
+     - Wrong in its reason, as the third review showed (T6). ``abc -liberty`` refuses any library of two cell classes, whatever the design, and an a21oi_2 with its inputs tied is an inverter. The parity block is mapped onto each locked library with a Yosys ``techmap`` instead.
      - Not built yet; pending as ``asnear:gate:yosys-mapping`` and ``asnear:gate:timed-paths``.
    * - S5
      - The fit rule N x (1 - q) < 10 treats the 0.135% quantile as resolved by 50 samples, so the early delay is read from the smallest sample, about -2.25 sigma instead of -3.
      - medium
      - The fit is used wherever N x min(q, 1 - q) < 10, and both tails are tested.
      - Not built yet; the rule is in ``doc/method.rst`` and the case is pending as ``asnear:monte-carlo``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The direct grid breaks down below about 1 V. With the slew index topped at the header's ``default_max_transition``, the load at which xor2_1's slowest slew reaches it is 70 fF on sky130 at 1.80 V, 0.69 fF at 0.90 V and below zero at 0.80 V and under, and 0.17 fF on IHP at 0.45 V. At 0.60 V sky130 xor2_1 makes 152 ns of slew into 1 fF against a 1.5 ns index.
+     - high
+     - A load top below the light probe (1 fF) stops the flow with an error. At a study corner both tops are set at that corner, from the fanout-4 slew of the kit's ``inv_1`` there, and a load top below four ``inv_1`` inputs is an error (``doc/method.rst``).
+     - The error is built and tested in ``tests/test_measure.py::test_largest_load_refuses_a_slew_index_that_is_too_short``. The per-corner index comes with the study corners; pending as ``asnear:study:supply-temperature``.
+   * - T2
+     - A spread model with two values per axis misses between its corners. On sky130 xor2_1 at 1.80 V, with each transistor shifted by plus and minus one sigma, the sigma of A to X rise (B low) is 1.45, 43.0, 29.7 and 52.8 ps at the four (S, C) corners and 5.34 ps at the centre, where a bilinear fit in log S and log C gives 31.8 ps, 14.7 times the 15% plus 1 ps bound. Unseen points on training corners would not see it.
+     - high
+     - Sensitivities in the nominal model's form (linear in C, cubic in log S over at least three slews), and unseen spread points inside the range and in its last interval.
+     - Not built yet; the rule is in ``doc/method.rst`` and the case is pending as ``asnear:surrogate:sensitivity-corners``.
+   * - T3
+     - The CI budget passes 60 minutes once the planned decks are counted at 0.45 s each on 2 cores (60.2 minutes before any refinement or rerun). The refinement alone turned 49 decks of a cell and corner into 284 (sky130 xor2_1) and 304 (IHP xor2_1).
+     - high
+     - Budgets are kept as deck counts, and the refinement must add points only on the axis that needs them before the CI sample grows. The present CI run takes 11 min 27 s on 2 cores.
+     - ``runs/2026-12-20-ci-taskset.md`` for the present sample. The axis-wise refinement is not built yet and is needed before the CI sample grows (the cells and corners of ``signoff/pending``).
+   * - T4
+     - A tail gate with the distribution family picked separately on each side is decided by that pick. Over 200 shared vectors of a three-stage log-normal sum, the picks differ in 1.1% of seeds, and the 99.865% tail then moves by 16.6% at the median (a calculation, not a Monte Carlo run).
+     - medium
+     - The family is fixed by the direct samples for both sides, and each tail is gated as its distance from the median within 15% plus 1 ps.
+     - Not built yet; the rule is in ``doc/method.rst`` and the case is pending as ``asnear:surrogate:series-cross-terms``.
+   * - T5
+     - First crossings give a wrong slew when the output is not monotonic. On IHP xor2_1 at 0.45 V and 25 C, B falling with A low couples X from 0.450 V down to 0.354 V, below the 80% threshold, before X falls 5.2 ns later. The first crossing gives a slew of 6.13 ns and the last 1.65 ns.
+     - medium
+     - Every crossing is the last inside its step, and the first crossing of the near threshold is kept to count non-monotonic edges.
+     - Built. ``tests/test_benches.py::test_kicked_output_at_low_supply`` runs this case (slew 1.65 ns, one edge flagged) and ``tests/test_measure.py::test_a_kicked_output_is_timed_by_its_last_crossings`` checks the reading.
+   * - T6
+     - The separate mapping library rested on a wrong reason (S4). ``abc -liberty`` stops with "Library with only 2 cell classes cannot be used" for either locked library, even on an 8-bit parity block, while a Yosys ``techmap`` maps that block onto seven sky130 xor2_1.
+     - medium
+     - The parity block is mapped onto each locked library by ``techmap`` and timed there. A further library is used only if a sign-off configuration judges it.
+     - Not built yet; pending as ``asnear:gate:yosys-mapping``.
+   * - T7
+     - Step control was not fixed by the plan. A 12-step xor2_1 deck at a 34.6 ns period with ``tstep`` of a 200th of the period and reltol 1e-4 was 12.2 ps off on its worst edge.
+     - low
+     - Does not hold for the built deck, which carries ``method=gear reltol=1e-4 trtol=1`` in its circuit text (and so in the deck hash) and a maximum step of a 400th of the period. At the same point it is within 0.04 ps of a run with a 0.5 ps maximum step.
+     - ``tests/test_benches.py::test_step_control_against_a_fine_step`` (within 0.1 ps of a 1 ps maximum step at a 34.6 ns period).

@@ -6,12 +6,12 @@ asnear times the kit's own transistor netlist of a cell with the kit's own devic
 Kits
 ----
 
-=============  ==================  ================================  ===================================  =======
-kit            library             devices                           models                               nominal
-=============  ==================  ================================  ===================================  =======
-sky130         sky130_fd_sc_hd     nfet_01v8, pfet_01v8_hvt (BSIM4)  libs.tech/combined, section tt/ss/ff  1.80 V
-ihp-sg13g2     sg13g2_stdcell      sg13_lv_nmos, sg13_lv_pmos (PSP)  cornerMOSlv.lib, mos_tt/ss/ff (OSDI)  1.20 V
-=============  ==================  ================================  ===================================  =======
+==========  ===============  ================================  ====================================  =======
+kit         library          devices                           models                                nominal
+==========  ===============  ================================  ====================================  =======
+sky130      sky130_fd_sc_hd  nfet_01v8, pfet_01v8_hvt (BSIM4)  libs.tech/combined, section tt/ss/ff  1.80 V
+ihp-sg13g2  sg13g2_stdcell   sg13_lv_nmos, sg13_lv_pmos (PSP)  cornerMOSlv.lib, mos_tt/ss/ff (OSDI)  1.20 V
+==========  ===============  ================================  ====================================  =======
 
 Units, thresholds, slew derate and each shipped corner's voltage and temperature are read from the kit's Liberty headers. A header that lacks one of them is an error. The function and pin directions of a cell come from the kit's Liberty function strings, and its area from the kit's LEF. No table of a shipped Liberty file is read, except by the sign-off reference check.
 
@@ -20,7 +20,7 @@ Arcs
 
 Arcs come from the Boolean difference of each output's function. For every input and every assignment of the other inputs under which the output follows that input, there is one arc, with that assignment as its ``when`` and its sense. Every arc is timed for rise and fall. Where a related pin has two or more side states, the Liberty file holds one ``timing()`` group per state and a default group without ``when`` whose every entry is the slowest of the states at that entry.
 
-One transient times every arc of a cell. The input sequence sets each arc's side state and takes its related pin up and down, so a two-input XOR needs about a dozen steps. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck: delay from the input threshold to the output threshold, output slew between the slew thresholds (divided by ``slew_derate_from_library``), the time of the far slew crossing, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply.
+One transient times every arc of a cell. The input sequence sets each arc's side state and takes its related pin up and down, so a two-input XOR needs about a dozen steps. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck. The deck records the time at which the input crosses its threshold, the times at which the output crosses its middle and slew thresholds, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply. Delay runs from the input crossing to the output's middle crossing, and slew between the two slew crossings, divided by ``slew_derate_from_library``. Every crossing is the last one inside its step. Near threshold an input edge can couple the output across a slew threshold before the output switches (IHP xor2_1 at 0.45 V, B falling with A low), and its first crossing would give a slew nearly four times too long. The first crossing of the near threshold is recorded as well, and an edge whose first and last crossings differ is counted as non-monotonic in the results.
 
 Logic check
 -----------
@@ -30,7 +30,9 @@ Before any timing at a condition, the nominal cell is run in the paper bench thr
 Direct NLDM tables
 ------------------
 
-The input slew index runs geometrically over seven points from the header's ``default_max_transition`` down by a factor of 150. The load index runs the same way up to the load at which the slowest output slew of the cell reaches that longest input slew, found from two probe loads at the fastest slew. This is the usual definition of ``max_capacitance``. The step period is the longest ramp plus ten times the slowest delay plus slew of a probe at the longest slew and largest load.
+At a shipped corner the input slew index runs geometrically over seven points from the header's ``default_max_transition`` down by a factor of 150. The load index runs the same way up to the load at which the slowest output slew of the cell reaches that longest input slew, found from two probe loads at the fastest slew. This is the usual definition of ``max_capacitance``. The step period is the longest ramp plus ten times the slowest delay plus slew of a probe at the longest slew and largest load.
+
+Below about 1 V the slowest output slew at no load already exceeds a nominal slew index (sky130 xor2_1 makes 152 ns of slew into 1 fF at 0.60 V), so the load top would fall below the light probe or below zero. The flow stops there with an error. At a study corner both tops will be set at that corner. The slew top is ``default_max_transition`` scaled by the ratio of the fanout-4 output slew of the kit's ``inv_1`` at that corner to the same at the nominal corner, and the load top follows from it as above. A load top below four ``inv_1`` inputs is an error, and ``max_transition`` and ``max_capacitance`` are written from the same runs.
 
 Index points are added where interpolation needs them. After the first grid, every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of the tables. Where delay or slew misses by more than half the arc bound (5% or 2 ps, whichever is larger), the two middle values join their indices and the new rows and columns are simulated. This repeats at most three times and stops at 13 points per axis.
 
@@ -52,7 +54,10 @@ Monte Carlo and its statistics
   Quantiles of the direct samples are taken from the better of a normal and a log-normal fit, with a bootstrap 95% interval, wherever N x min(q, 1 - q) < 10. Both tails count, so the 0.135% quantile is fitted at N = 50 and N = 200 exactly as the 99.865% one.
 
 Surrogate
-  The nominal model and the spread model work on the signed delay divided by a positive time scale from the drive-current base term, never on log delay. Near threshold a slow input ramp gives zero and negative delays (sky130 ``inv_8`` at 0.60 V with a slow rising input), and such points belong in the training and unseen sets. Slew, which is always positive, is fitted in log form. Sensitivities are simulated at the four corners of the slew and load range, and unseen spread points are placed at both off-diagonal corners. Transistors in series get cross second derivatives, and the upper and lower tails of delay over the shared shift vectors are gated as well as mean and standard deviation.
+  The nominal model and the spread model work on the signed delay divided by a positive time scale from the drive-current base term, never on log delay. Near threshold a slow input ramp gives zero and negative delays (sky130 ``inv_8`` at 0.60 V once the slew index reaches microseconds), and such points belong in the training and unseen sets. Slew, which is always positive, is fitted in log form. Sensitivities take the nominal model's form, linear in load and cubic in log slew over at least three slews, and include the four corners of the slew and load range. A fit with two values per axis misses the centre of sky130 xor2_1's range at 1.80 V by 6 times (5.3 ps against 31.8 ps). Unseen spread points lie inside the range and in its last interval, never on a training point. Transistors in series get cross second derivatives. The 0.135% and 99.865% quantiles of delay over the shared shift vectors are gated as their distance from the median, within 15% plus 1 ps, with the distribution family fixed by the direct samples for both sides, because a family chosen separately on each side flips in about 1% of seeds and then moves the tail by 17%.
+
+CI budget
+  Budgets are kept as deck counts. The direct tables of one cell at one nominal corner took 284 decks on sky130 xor2_1 and 304 on IHP xor2_1, against 49 for the first grid, because the refinement adds both middles of every failing cell centre. Before the CI sample grows to four cells and five corners, the refinement must predict each interval's miss from the table's own curvature and add points only on the axis that needs them.
 
 Mapping and timed paths
-  The locked CI libraries (xor2_1 with a21oi_2, and xor2_1 with mux2_1) hold no inverter, so no network of them makes an equality output. The mapping and path gates therefore use a separate library, built from our own runs, that adds the kit's inverter and NAND2 to the sample cells. The locked sign-off libraries stay as they are.
+  Yosys's ``abc -liberty`` refuses a library of two cell classes, which both locked CI libraries are (xor2_1 with a21oi_2, and xor2_1 with mux2_1). The parity and compare block is therefore mapped onto each locked library with a Yosys ``techmap`` (the parity tree maps onto seven sky130 xor2_1, and an a21oi_2 with its inputs tied is an inverter), with constant nets where a cell needs a fixed input, and its longest path is timed there. A library outside the locked ones is used only if it is itself judged by a sign-off configuration.

@@ -1,12 +1,13 @@
 import dataclasses
 import re
-import subprocess
 
 import pytest
 
 from asnear import cells, direct, engine, logic
 from asnear import deck as decks
 from asnear.kits import kit
+
+from second import batch
 
 EPSILON_OX = 3.9 * 8.854e-12
 
@@ -46,7 +47,7 @@ def test_wrong_function_fails_the_logic_check(tmp_path):
     assert "wrong static level" in verdict.failure
 
 
-# second simulations, written by hand as plain batch decks outside the engine
+# second simulations as plain batch decks
 ENERGY = """* A rise with B low: xor2_1 with a capacitor load, supply charge over the edge
 .lib {root}/libs.tech/combined/sky130.lib.spice tt
 .include {spice}
@@ -79,15 +80,6 @@ print -(v(vdd)*i(vdd) + v(a)*i(va) + v(b)*i(vb))
 """
 
 
-def batch(tmp_path, text):
-    info = kit("sky130")
-    deck = tmp_path / "second.sp"
-    deck.write_text(text.format(root=info.root, spice=info.spice, end=1e-9 + 10e-12 / 0.6))
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    return {name.lower(): float(value) for name, value in re.findall(r"^\s*([\w()*+\-. ]+?)\s*=\s*([-0-9.eE+]+)", done.stdout, re.M)}
-
-
 def test_energy_and_leakage_against_second_simulations(tmp_path):
     cell = cells.cell("sky130_fd_sc_hd__xor2_1")
     header = kit("sky130").header()
@@ -99,7 +91,7 @@ def test_energy_and_leakage_against_second_simulations(tmp_path):
     number = next(number for number, arc in enumerate(bench.arcs) if arc.related == "A" and arc.when == "!B")
     energy = point.edges[(number, True)].energy
 
-    second = batch(tmp_path, ENERGY)
+    second = batch(tmp_path, ENERGY, end=1e-9 + 10e-12 / 0.6)
     supplied = -second["charge"] + second["standing"] * 3e-9
     expected = 1.8 * supplied - 0.5 * 5e-15 * 1.8 ** 2
     assert energy == pytest.approx(expected, rel=0.03)
@@ -110,3 +102,40 @@ def test_energy_and_leakage_against_second_simulations(tmp_path):
     found = [value for name, value in batch(tmp_path, LEAKAGE).items() if name.startswith("-(")]
     assert len(found) == 1
     assert leakage == pytest.approx(found[0], rel=0.01)
+
+
+def test_kicked_output_at_low_supply(tmp_path):
+    # IHP xor2_1 at 0.45 V: B falling with A low couples X below its 80% threshold before X falls
+    cell = cells.cell("sg13g2_xor2_1")
+    header = kit("ihp-sg13g2").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(0.45, 25), header, 1, tmp_path, None)
+    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 16.7e-12, 1e-15, 200e-9, header)
+    (result,), = engine.run([(bench.circuit, [deck])], 1, tmp_path, None)
+    point, problems = direct.read_point(cell, bench.steps, timing, result, bench.condition, 1e-15, header)
+    assert problems == []
+    number = next(number for number, arc in enumerate(bench.arcs) if arc.related == "B" and arc.when == "!A")
+    kicked = point.edges[(number, False)]
+    assert not kicked.monotonic
+    # the first crossing of the 80% threshold would give about 6.1 ns
+    assert 1.2e-9 < kicked.slew < 2.5e-9
+    assert sum(not edge.monotonic for edge in point.edges.values()) == 1
+
+
+def test_step_control_against_a_fine_step(tmp_path):
+    # the longest step period of the sky130 nominal table (about 35 ns) with the fastest edge
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    header = kit("sky130").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
+    steps = bench.steps[:3]
+    deck, timing = decks.table_deck(cell, steps, bench.condition, 10e-12, 0.47e-15, 34.6e-9, header)
+    stop = timing.end(len(steps) - 1)
+    fine = engine.Deck(commands=tuple(f"tran 5e-12 {stop:.12g} 0 1e-12" if command.startswith("tran") else command for command in deck.commands),
+                       values=deck.values, alters=deck.alters)
+    ours, finer = engine.run([(bench.circuit, [deck, fine])], 1, tmp_path, None)[0]
+    for result in (ours, finer):
+        assert result.ok, result.failure
+    edges = [direct.read_point(cell, steps, timing, result, bench.condition, 0.47e-15, header)[0].edges for result in (ours, finer)]
+    assert len(edges[0]) == 2
+    for key, edge in edges[0].items():
+        assert abs(edge.delay - edges[1][key].delay) < 0.1e-12
+        assert abs(edge.slew - edges[1][key].slew) < 0.1e-12

@@ -15,7 +15,7 @@ VALUES = [[1.0, 2.0, 4.5, 9.0],
 
 
 def bilinear(slew, load):
-    """The same interpolation worked out by hand for one cell of the table."""
+    """The same interpolation, written out term by term for one cell of the table."""
     i = 0 if slew < 2 else 1
     j = 0 if load < 20 else 1 if load < 40 else 2
     s0, s1, c0, c1 = SLEWS[i], SLEWS[i + 1], LOADS[j], LOADS[j + 1]
@@ -69,9 +69,10 @@ def fake_run(cell, steps, timing, header, vdd, load, drop=(), change=None):
             values[f"cross_{index}_{decks.node(pin)}"] = timing.start(index) + decks.crossing_share(header, rising) * timing.ramps[index]
             values[f"qin_{index}_{decks.node(pin)}"] = 2e-15 * vdd * (1 + 0.1 * rising)
         if step.arc is not None:
-            values[f"delay_{index}"] = 50e-12 + index * 1e-12
-            values[f"slew_{index}"] = 30e-12
-            values[f"far_{index}"] = timing.start(index) + 100e-12
+            crossed = values[f"cross_{index}_{decks.node(step.arc.related)}"]
+            values[f"mid_{index}"] = crossed + 50e-12 + index * 1e-12
+            values[f"first_{index}"] = values[f"near_{index}"] = values[f"mid_{index}"] - 15e-12
+            values[f"far_{index}"] = values[f"near_{index}"] + 30e-12
     for name in drop:
         values.pop(name)
     values |= change or {}
@@ -108,8 +109,10 @@ def test_read_point_level_just_past_the_band(xor):
 def test_read_point_late_edge_is_a_problem(xor):
     cell, steps, timing, header = xor
     index = next(index for index, step in enumerate(steps) if step.arc is not None)
-    late = {f"far_{index}": timing.end(index) - 2.9 * 30e-12}
-    early = {f"far_{index}": timing.end(index) - 3.1 * 30e-12}
+    late = {f"near_{index}": timing.end(index) - 3.9 * 30e-12, f"first_{index}": timing.end(index) - 3.9 * 30e-12,
+            f"far_{index}": timing.end(index) - 2.9 * 30e-12}
+    early = {f"near_{index}": timing.end(index) - 4.1 * 30e-12, f"first_{index}": timing.end(index) - 4.1 * 30e-12,
+             f"far_{index}": timing.end(index) - 3.1 * 30e-12}
     assert direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=late), decks.Condition(1.8, 25), 5e-15, header)[1]
     assert not direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=early), decks.Condition(1.8, 25), 5e-15, header)[1]
 
@@ -117,7 +120,7 @@ def test_read_point_late_edge_is_a_problem(xor):
 def test_read_point_failed_measure_is_a_problem(xor):
     cell, steps, timing, header = xor
     index = next(index for index, step in enumerate(steps) if step.arc is not None)
-    run = fake_run(cell, steps, timing, header, 1.8, 5e-15, drop=(f"delay_{index}",))
+    run = fake_run(cell, steps, timing, header, 1.8, 5e-15, drop=(f"mid_{index}",))
     assert direct.read_point(cell, steps, timing, run, decks.Condition(1.8, 25), 5e-15, header)[1]
 
 
@@ -222,3 +225,112 @@ def test_read_point_input_edge_just_past_its_tolerance(xor):
     direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=near), condition, 5e-15, header)
     with pytest.raises(direct.DirectError):
         direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15, change=far), condition, 5e-15, header)
+
+
+def fake_engine(cell, steps, header, slew, needed):
+    """An engine.run stand-in whose runs settle only when the step period is at least needed."""
+    ramps = {index: decks.ramp(header, slew, bool(step.vector[step.moved[0]])) for index, step in enumerate(steps) if index and step.moved}
+
+    def run(jobs, cores, folder, cache):
+        found = []
+        for _, batch in jobs:
+            results = []
+            for deck in batch:
+                stop = float(next(command for command in deck.commands if command.startswith("tran")).split()[2])
+                timing = decks.Timing(stop / len(steps), ramps)
+                load = dict((name, value) for name, _, value in deck.alters)["cload_x"]
+                late = {} if timing.period >= needed * (1 - 1e-9) else {
+                    f"lvl_{index}_x": 0.9 for index, step in enumerate(steps) if step.arc is not None}
+                results.append(fake_run(cell, steps, timing, header, 1.8, load, change=late))
+            found.append(results)
+        return found
+    return run
+
+
+@pytest.mark.parametrize("doublings, settles", [(3, True), (4, False)])
+def test_reruns_stop_at_three(monkeypatch, tmp_path, doublings, settles):
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    header = kit("sky130").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
+    slew, settle = 20e-12, 1e-9
+    first = bench.period(slew, settle)
+    monkeypatch.setattr(direct.engine, "run", fake_engine(cell, bench.steps, header, slew, first * 2 ** doublings))
+    if settles:
+        points = bench.run([(slew, 5e-15)], settle)
+        assert points[(slew, 5e-15)].reruns == 3
+        assert bench.decks_run == 4
+    else:
+        with pytest.raises(direct.DirectError, match="unsettled after 3 reruns"):
+            bench.run([(slew, 5e-15)], settle)
+
+
+def test_leakage_refuses_failed_runs_and_wrong_levels(monkeypatch, tmp_path):
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), kit("sky130").header(), 1, tmp_path, None)
+
+    def answer(make):
+        def run(jobs, cores, folder, cache):
+            return [[make(deck) for deck in batch] for _, batch in jobs]
+        return run
+
+    def state(deck):
+        levels = [float(command.split()[-2]) for command in deck.commands if command.startswith("alter @v")]
+        return dict(zip(cell.inputs, (round(volts / 1.8) for volts in levels)))
+
+    good = answer(lambda deck: Result(True, {"leakage": 1e-12, "level_x": cell.evaluate(state(deck))["X"] * 1.8}, (), "", ()))
+    monkeypatch.setattr(direct.engine, "run", good)
+    assert [when for when, _ in direct.leakage(bench)] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+    monkeypatch.setattr(direct.engine, "run", answer(lambda deck: Result(False, {}, (), "error: no convergence", ())))
+    with pytest.raises(direct.DirectError, match="leakage run failed"):
+        direct.leakage(bench)
+    monkeypatch.setattr(direct.engine, "run", answer(lambda deck: Result(True, {"leakage": 1e-12, "level_x": 0.9}, (), "", ())))
+    with pytest.raises(direct.DirectError, match="X at 0.9"):
+        direct.leakage(bench)
+    monkeypatch.setattr(direct.engine, "run", answer(lambda deck: Result(
+        True, {"leakage": 0.0, "level_x": cell.evaluate(state(deck))["X"] * 1.8}, (), "", ())))
+    with pytest.raises(direct.DirectError, match="leakage of state"):
+        direct.leakage(bench)
+
+
+def test_paper_reading_refuses_a_failed_run(xor):
+    from asnear import paper
+
+    cell, steps, timing, header = xor
+    failed = Result(ok=False, values={}, failed_measures=(), failure="exit: status 1", messages=())
+    with pytest.raises(direct.DirectError, match="ngspice failed"):
+        paper.read(cell, steps, timing, failed, decks.Condition(1.8, 25), header)
+    rows, problems = paper.read(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15), decks.Condition(1.8, 25), header)
+    assert problems == [] and len(rows) == 8
+    assert {row.edge for row in rows} == {"rise", "fall"}
+
+
+def test_a_kicked_output_is_timed_by_its_last_crossings(xor):
+    cell, steps, timing, header = xor
+    index = next(index for index, step in enumerate(steps) if step.arc is not None)
+    settled = fake_run(cell, steps, timing, header, 1.8, 5e-15)
+    kicked = fake_run(cell, steps, timing, header, 1.8, 5e-15, change={f"first_{index}": timing.start(index) + 1e-12})
+    condition = decks.Condition(1.8, 25)
+    plain, _ = direct.read_point(cell, steps, timing, settled, condition, 5e-15, header)
+    flagged, problems = direct.read_point(cell, steps, timing, kicked, condition, 5e-15, header)
+    assert problems == []
+    key = next(key for key in flagged.edges if not flagged.edges[key].monotonic)
+    assert flagged.edges[key].slew == plain.edges[key].slew == pytest.approx(30e-12)
+    assert sum(not edge.monotonic for edge in flagged.edges.values()) == 1
+
+
+def test_far_before_near_is_a_problem(xor):
+    cell, steps, timing, header = xor
+    index = next(index for index, step in enumerate(steps) if step.arc is not None)
+    swapped = fake_run(cell, steps, timing, header, 1.8, 5e-15, change={f"far_{index}": timing.start(index) + 1e-12})
+    assert direct.read_point(cell, steps, timing, swapped, decks.Condition(1.8, 25), 5e-15, header)[1]
+
+
+def test_largest_load_refuses_a_slew_index_that_is_too_short():
+    light = point_with({(0, True): 150e-9})
+    heavy = point_with({(0, True): 810e-9})
+    # sky130 xor2_1 at 0.60 V: 152 ns of output slew at 1 fF against a 1.5 ns slew index
+    with pytest.raises(direct.DirectError, match="does not fit the corner"):
+        direct.load_for_slew(light, heavy, 1e-15, 10e-15, 1.5e-9)
+    just_above = point_with({(0, True): 1.49e-9})
+    direct.load_for_slew(just_above, point_with({(0, True): 2.0e-9}), 1e-15, 10e-15, 1.5e-9)

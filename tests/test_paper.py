@@ -1,13 +1,11 @@
-import re
-import subprocess
-
 import pytest
 
 from asnear import cells, paper
 from asnear.deck import Condition
-from asnear.kits import kit
 
-# a second simulation of one arc, written by hand as a plain batch deck, outside the engine and the sequence
+from second import batch
+
+# a second simulation of one arc as a plain batch deck, outside the engine and the sequence
 SECOND = """* A to X rise with B low: xor2_1 in the paper bench
 .lib {root}/libs.tech/combined/sky130.lib.spice tt
 .include {spice}
@@ -32,15 +30,8 @@ def test_paper_delay_against_a_second_simulation(tmp_path):
     found = [row for row in rows if row.arc == "A->X when !B" and row.edge == "rise"]
     assert len(found) == 1
 
-    info = kit("sky130")
     # the paper bench's source ramp: 10 ps of 20-80 slew, so 16.7 ps rail to rail
-    deck = tmp_path / "second.sp"
-    deck.write_text(SECOND.format(root=info.root, spice=info.spice, end=2e-9 + 10e-12 / 0.6))
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    measured = re.search(r"^delay\s*=\s*([-0-9.eE+]+)", done.stdout, re.M)
-    assert measured, done.stdout[-2000:] + done.stderr[-2000:]
-    second = float(measured[1])
+    second = batch(tmp_path, SECOND, end=2e-9 + 10e-12 / 0.6)["delay"]
     assert found[0].delay == pytest.approx(second, rel=0.02)
 
     # the other edge of the same arc is far from it, so a swapped edge would show

@@ -1,0 +1,19 @@
+"""Second simulations: plain batch decks run by ngspice itself, outside the engine."""
+
+import re
+import subprocess
+
+from asnear.kits import kit
+
+
+def batch(folder, text, **fields):
+    """{printed name in lower case: value} of a sky130 batch deck, formatted with the kit's paths and fields."""
+    info = kit("sky130")
+    deck = folder / "second.sp"
+    deck.write_text(text.format(root=info.root, spice=info.spice, **fields))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    found = {name.lower(): float(value) for name, value in re.findall(r"^\s*([\w()*+\-. ]+?)\s*=\s*([-0-9.eE+]+)", done.stdout, re.M)}
+    if not found:
+        raise AssertionError(f"the second simulation printed no value:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return found
