@@ -22,7 +22,7 @@ def direct_rows(results):
                      f"{result['slews'][0] * 1e12:.3g} to {result['slews'][-1] * 1e12:.4g}",
                      f"{result['loads'][0] * 1e15:.3g} to {result['loads'][-1] * 1e15:.4g}",
                      misses, capacitance, f"{min(leakage) * 1e12:.3g} to {max(leakage) * 1e12:.3g}",
-                     result["decks"], result["reruns"]])
+                     result["decks"], result["reruns"], result["non_monotonic"]])
     return rows
 
 
@@ -39,7 +39,7 @@ def write(path):
     if direct:
         text += ["## Direct NLDM tables", "",
                  "Worst centre miss is bilinear interpolation against a run at each cell centre, as a share of the arc bound, per round of added points.", "",
-                 table(["cell", "corner", "grid", "slew ps", "load fF", "worst centre miss", "pin capacitance fF", "leakage pW", "decks", "reruns"],
+                 table(["cell", "corner", "grid", "slew ps", "load fF", "worst centre miss", "pin capacitance fF", "leakage pW", "decks", "reruns", "non-monotonic edges"],
                        direct_rows(direct)), ""]
     if paper:
         text += ["## Paper bench, nominal", "", table(["cell", "corner", "arc", "output edge", "delay ps", "slew ps"], paper_rows(paper)), ""]

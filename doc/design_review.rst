@@ -141,7 +141,7 @@ Third review
    * - T3
      - The CI budget passes 60 minutes once the planned decks are counted at 0.45 s each on 2 cores (60.2 minutes before any refinement or rerun). The refinement alone turned 49 decks of a cell and corner into 284 (sky130 xor2_1) and 304 (IHP xor2_1).
      - high
-     - Budgets are kept as deck counts, and the refinement must add points only on the axis that needs them before the CI sample grows. The present CI run takes 11 min 27 s on 2 cores.
+     - Budgets are kept as deck counts, and the refinement must add points only on the axis that needs them before the CI sample grows. The present CI run takes 11 min 50 s on 2 cores.
      - ``runs/2026-12-20-ci-taskset.md`` for the present sample. The axis-wise refinement is not built yet and is needed before the CI sample grows (the cells and corners of ``signoff/pending``).
    * - T4
      - A tail gate with the distribution family picked separately on each side is decided by that pick. Over 200 shared vectors of a three-stage log-normal sum, the picks differ in 1.1% of seeds, and the 99.865% tail then moves by 16.6% at the median (a calculation, not a Monte Carlo run).

@@ -4,27 +4,27 @@ Results
 Direct NLDM tables at the nominal corners
 -----------------------------------------
 
-Both xor2_1 cells were characterised at their kit's nominal corner with nominal devices by ``make ci-libs`` inside ``.ci/run``, at commit 0cc283a, from an empty cache, under ``taskset -c 0,1`` with ``CORES=2`` and an empty ``HOME``. The worst centre miss is the largest error of bilinear interpolation against a run at a cell centre, as a share of the arc bound (5% or 2 ps), before and after the added index points.
+Both xor2_1 cells were characterised at their kit's nominal corner with nominal devices by ``make ci-libs`` inside ``.ci/run``, at commit f8b4a1a, from an empty cache, under ``taskset -c 0,1`` with ``CORES=2`` and an empty ``HOME``. The worst centre miss is the largest error of bilinear interpolation against a run at a cell centre, as a share of the arc bound (5% or 2 ps), before and after the added index points.
 
 ==========================  =============  =======  ============  =============  =================  =============  =====
 cell                        corner         grid     slew (ps)     load (fF)      worst centre miss  leakage (pW)   decks
 ==========================  =============  =======  ============  =============  =================  =============  =====
-sky130_fd_sc_hd__xor2_1     tt_025C_1v80   11 x 13  10 to 1500    0.468 to 70.2  1.28, then 0.42    0.629 to 3.18  284
+sky130_fd_sc_hd__xor2_1     tt_025C_1v80   11 x 13  10 to 1500    0.468 to 70.2  1.28, then 0.43    0.629 to 3.18  284
 sg13g2_xor2_1               typ_1p20V_25C  12 x 13  16.7 to 2507  2.05 to 307    0.80, then 0.31    164 to 186     304
 ==========================  =============  =======  ============  =============  =================  =============  =====
 
-No run needed a rerun for settling. Pin capacitance came out at 3.85 fF (A) and 3.36 fF (B) on sky130, and 5.86 fF (A) and 5.42 fF (B) on IHP, the larger of rise and fall. The hand calculation from gate oxide and gate area of the four transistors on sky130 pin A gives 4.1 fF (``tests/test_benches.py``).
+No run needed a rerun for settling, and no timed edge crossed a slew threshold twice. Pin capacitance came out at 3.85 fF (A) and 3.36 fF (B) on sky130, and 5.86 fF (A) and 5.42 fF (B) on IHP, the larger of rise and fall. The hand calculation from gate oxide and gate area of the four transistors on sky130 pin A gives 4.1 fF (``tests/test_benches.py``).
 
 Sign-off of the same libraries
 ------------------------------
 
-``signoff run`` on both CI configurations, in the same CI run. The arc bound is the specification's 5% or 2 ps; the reference bound is its 25% median on plain netlists.
+``signoff run`` on both CI configurations, in the same CI run. The arc bound is the specification's 5% or 2 ps, and the reference bound its 25% median on plain netlists. The worst single-state figure is the largest difference between a table entry and ``signoff``'s own run of a side state that the entry's ``when`` fixes.
 
 ==========  =============  =====================  ===================================  ============================
 config      corner         arcs items passed      worst single-state delay or slew     kit median error (reference)
 ==========  =============  =====================  ===================================  ============================
 ci-sky130   tt_025C_1v80   55 of 55               1.4% (slew, A to X rise, between)    9.5%
-ci-ihp      typ_1p20V_25C  54 of 54               1.6% (delay, A to X rise when B)     2.3%
+ci-ihp      typ_1p20V_25C  54 of 54               1.7% (delay, A to X rise when B)     2.3%
 ==========  =============  =====================  ===================================  ============================
 
 The arcs items include pin capacitance, leakage per state and rise plus fall energy, which ``signoff`` compares only within a factor of 1.35. Our own tests compare energy and leakage of sky130 xor2_1 with hand-written second simulations, to 3% and 1% (``tests/test_benches.py``). Both verdicts were SIGNOFF OPEN: every failed item is a cell or corner that is not built yet and stands on ``signoff/pending``.
@@ -32,7 +32,7 @@ The arcs items include pin capacitance, leakage per state and rise plus fall ene
 Paper bench, nominal
 --------------------
 
-Command ``asnear --cores 2 paper sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1`` at commit 0cc283a, from an empty cache. Delay runs from the cell's input pin, as shaped by its driving ``inv_1``, to its output pin loaded by ``inv_4``, at the 50% thresholds of the kit's header. The ideal source ramp is the table's fastest slew (10 ps on sky130, 16.7 ps on IHP).
+Command ``asnear --cores 2 paper sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1`` at commit f8b4a1a, from an empty cache. Delay runs from the cell's input pin, as shaped by its driving ``inv_1``, to its output pin loaded by ``inv_4``, at the 50% thresholds of the kit's header. The ideal source ramp is the table's fastest slew (10 ps on sky130, 16.7 ps on IHP).
 
 ========================  ==============  ===========  ==========  =========
 cell                      arc             output edge  delay (ps)  slew (ps)
@@ -44,7 +44,7 @@ sky130_fd_sc_hd__xor2_1   A->X when B     fall         75.38       81.99
 sky130_fd_sc_hd__xor2_1   B->X when !A    rise         201.57      224.04
 sky130_fd_sc_hd__xor2_1   B->X when !A    fall         115.08      51.54
 sky130_fd_sc_hd__xor2_1   B->X when A     rise         183.10      210.26
-sky130_fd_sc_hd__xor2_1   B->X when A     fall         72.59       82.36
+sky130_fd_sc_hd__xor2_1   B->X when A     fall         72.59       82.35
 sg13g2_xor2_1             A->X when !B    rise         133.24      143.74
 sg13g2_xor2_1             A->X when !B    fall         116.88      65.91
 sg13g2_xor2_1             A->X when B     rise         112.19      152.58
