@@ -19,14 +19,21 @@ def oxide_thickness(model):
     return float(re.search(r"toxe\s*=\s*([0-9.eE+-]+)", text[start.end():])[1])
 
 
-def test_pin_capacitance_against_gate_geometry(tmp_path):
-    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
-    header = kit("sky130").header()
-    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
-    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 10e-12, 1e-15, 4e-9, header)
-    (result,), = engine.run([(bench.circuit, [deck])], 1, tmp_path, None)
-    point, problems = direct.read_point(cell, bench.steps, timing, result, bench.condition, 1e-15, header)
+def one_point(folder, name, vdd, slew, load, period):
+    """(bench, Point) of one table-bench run, which must settle."""
+    cell = cells.cell(name)
+    header = kit(cell.kit).header()
+    bench = direct.Bench(cell, "tt", decks.Condition(vdd, 25), header, 1, folder, None)
+    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, slew, load, period, header)
+    (result,), = engine.run([(bench.circuit, [deck])], 1, folder, None)
+    point, problems = direct.read_point(cell, bench.steps, timing, result, bench.condition, load, header)
     assert problems == []
+    return bench, point
+
+
+def test_pin_capacitance_against_gate_geometry(tmp_path):
+    bench, point = one_point(tmp_path, "sky130_fd_sc_hd__xor2_1", 1.8, 10e-12, 1e-15, 4e-9)
+    cell = bench.cell
     measured = max(point.capacitance[("A", True)])
 
     # gate oxide of every transistor whose gate is A: two 0.65/0.15 nfets, two 1.0/0.15 pfets
@@ -49,10 +56,7 @@ def test_wrong_function_fails_the_logic_check(tmp_path):
 
 # second simulations as plain batch decks
 ENERGY = """* A rise with B low: xor2_1 with a capacitor load, supply charge over the edge
-.lib {root}/libs.tech/combined/sky130.lib.spice tt
-.include {spice}
-.temp 25
-vdd vdd 0 1.8
+{header}
 va a 0 pwl(0 0 1n 0 {end:.6g} 1.8)
 vb b 0 0
 xdut a b 0 0 vdd vdd x sky130_fd_sc_hd__xor2_1
@@ -64,11 +68,8 @@ cx x 0 5f
 .end
 """
 LEAKAGE = """* xor2_1 with A high and B low: power of every source at the operating point
-.lib {root}/libs.tech/combined/sky130.lib.spice tt
-.include {spice}
-.temp 25
+{header}
 .option gmin=1e-15
-vdd vdd 0 1.8
 va a 0 1.8
 vb b 0 0
 xdut a b 0 0 vdd vdd x sky130_fd_sc_hd__xor2_1
@@ -81,13 +82,7 @@ print -(v(vdd)*i(vdd) + v(a)*i(va) + v(b)*i(vb))
 
 
 def test_energy_and_leakage_against_second_simulations(tmp_path):
-    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
-    header = kit("sky130").header()
-    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path / "run", None)
-    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 10e-12, 5e-15, 3e-9, header)
-    (result,), = engine.run([(bench.circuit, [deck])], 1, tmp_path / "run", None)
-    point, problems = direct.read_point(cell, bench.steps, timing, result, bench.condition, 5e-15, header)
-    assert problems == []
+    bench, point = one_point(tmp_path / "run", "sky130_fd_sc_hd__xor2_1", 1.8, 10e-12, 5e-15, 3e-9)
     number = next(number for number, arc in enumerate(bench.arcs) if arc.related == "A" and arc.when == "!B")
     energy = point.edges[(number, True)].energy
 
@@ -106,13 +101,7 @@ def test_energy_and_leakage_against_second_simulations(tmp_path):
 
 def test_kicked_output_at_low_supply(tmp_path):
     # IHP xor2_1 at 0.45 V: B falling with A low couples X below its 80% threshold before X falls
-    cell = cells.cell("sg13g2_xor2_1")
-    header = kit("ihp-sg13g2").header()
-    bench = direct.Bench(cell, "tt", decks.Condition(0.45, 25), header, 1, tmp_path, None)
-    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 16.7e-12, 1e-15, 200e-9, header)
-    (result,), = engine.run([(bench.circuit, [deck])], 1, tmp_path, None)
-    point, problems = direct.read_point(cell, bench.steps, timing, result, bench.condition, 1e-15, header)
-    assert problems == []
+    bench, point = one_point(tmp_path, "sg13g2_xor2_1", 0.45, 16.7e-12, 1e-15, 200e-9)
     number = next(number for number, arc in enumerate(bench.arcs) if arc.related == "B" and arc.when == "!A")
     kicked = point.edges[(number, False)]
     assert not kicked.monotonic

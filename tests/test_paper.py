@@ -7,10 +7,7 @@ from second import batch
 
 # a second simulation of one arc as a plain batch deck, outside the engine and the sequence
 SECOND = """* A to X rise with B low: xor2_1 in the paper bench
-.lib {root}/libs.tech/combined/sky130.lib.spice tt
-.include {spice}
-.temp 25
-vdd vdd 0 1.8
+{header}
 vsa sa 0 pwl(0 1.8 2n 1.8 {end:.6g} 0)
 vsb sb 0 1.8
 xia sa 0 0 vdd vdd a sky130_fd_sc_hd__inv_1
