@@ -782,6 +782,11 @@ def _dispatch(processes, tasks, keys, context, folder, caps):
 
 def _stop(processes: list[_Process]):
     for entry in processes:
-        entry.connection.send(None)
+        # a worker killed from outside has closed its end already
+        if entry.process.is_alive():
+            try:
+                entry.connection.send(None)
+            except (BrokenPipeError, ConnectionResetError):
+                entry.process.terminate()
     for entry in processes:
         entry.process.join()
