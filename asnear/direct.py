@@ -79,6 +79,11 @@ def read_point(cell, steps, timing, result, condition, load, header):
     return Point(edges, capacitance, timing.period, 0), problems
 
 
+def simulated(results):
+    """Decks that ngspice ran, leaving out cache hits."""
+    return sum(not result.cached for result in results)
+
+
 def arcs_of_steps(steps):
     found = []
     for step in steps:
@@ -116,7 +121,7 @@ class Bench:
             keys = list(waiting)
             built = [decks.table_deck(self.cell, self.steps, self.condition, slew, load, waiting[(slew, load)], self.header) for slew, load in keys]
             (results,) = engine.run([(self.circuit, [deck for deck, _ in built])], self.cores, self.folder, self.cache)
-            self.decks_run += len(built)
+            self.decks_run += simulated(results)
             still = {}
             for key, (_, timing), result in zip(keys, built, results, strict=True):
                 point, problems = read_point(self.cell, self.steps, timing, result, self.condition, key[1], self.header)
@@ -136,7 +141,7 @@ class Bench:
         for attempt in range(PROBE_DOUBLINGS + 1):
             deck, timing = decks.table_deck(self.cell, self.steps, self.condition, slew, load, self.period(slew, settle), self.header)
             (result,), = engine.run([(self.circuit, [deck])], self.cores, self.folder, self.cache)
-            self.decks_run += 1
+            self.decks_run += simulated([result])
             point, problems = read_point(self.cell, self.steps, timing, result, self.condition, load, self.header)
             if not problems:
                 return point
@@ -216,9 +221,12 @@ def centre_misses(points, measured, slews, loads):
 
 def refine(bench, points, slews, loads, settle):
     """Adds index points where a cell centre misses bilinear interpolation by more than TARGET_SHARE of the bound."""
-    slews, loads, log = list(slews), list(loads), []
+    slews, loads, log, checked = list(slews), list(loads), [], set()
     for round_number in range(REFINE_ROUNDS):
+        # a cell whose four corners did not move keeps its centre, which passed the round before
         centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        centres = [centre for centre in centres if centre not in checked]
+        checked.update(centres)
         measured = bench.run(centres, settle)
         new_slews, new_loads, worst = centre_misses(points, measured, slews, loads)
         log.append((round_number, len(centres), worst))
@@ -251,7 +259,7 @@ def leakage(bench):
     states = [dict(zip(bench.cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(bench.cell.inputs))]
     built = [decks.leakage_deck(bench.cell, state, bench.condition) for state in states]
     (results,) = engine.run([(bench.circuit, built)], bench.cores, bench.folder, bench.cache)
-    bench.decks_run += len(built)
+    bench.decks_run += simulated(results)
     found = []
     for state, result in zip(states, results):
         if not result.ok:

@@ -334,3 +334,33 @@ def test_largest_load_refuses_a_slew_index_that_is_too_short():
         direct.load_for_slew(light, heavy, 1e-15, 10e-15, 1.5e-9)
     just_above = point_with({(0, True): 1.49e-9})
     direct.load_for_slew(just_above, point_with({(0, True): 2.0e-9}), 1e-15, 10e-15, 1.5e-9)
+
+
+class TentBench:
+    """A bench stand-in whose delay is bilinear in slew and load but for a tent inside the first cell."""
+
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+
+    def __init__(self):
+        self.calls = []
+
+    @staticmethod
+    def delay(slew, load):
+        tent = max(0.0, 1 - abs(slew - 1.5) / 0.5) * max(0.0, 1 - abs(load - 15.0) / 5.0)
+        return (100 + 10 * slew + 2 * load + 0.5 * slew * load + 40 * tent) * 1e-12
+
+    def run(self, points, settle):
+        self.calls.append(list(points))
+        return {(slew, load): direct.Point({(0, True): direct.Edge(self.delay(slew, load), 30e-12, 0.0)}, {}, 1e-9, 0)
+                for slew, load in points}
+
+
+def test_refinement_runs_only_the_centres_it_has_not_seen():
+    bench = TentBench()
+    points = bench.run([(slew, load) for slew in SLEWS for load in LOADS], 1e-9)
+    slews, loads, log = direct.refine(bench, points, SLEWS, LOADS, 1e-9)
+    assert (slews, loads) == ([1.0, 1.5, 2.0, 4.0], [10.0, 15.0, 20.0, 40.0, 80.0])
+    # round 0 checks the 6 first centres; round 1 the 10 new ones, not the 2 cells whose corners did not move
+    assert [count for _, count, _ in log] == [6, 10]
+    assert log[0][2] > direct.TARGET_SHARE and log[1][2] <= direct.TARGET_SHARE
+    assert (3.0, 30.0) in bench.calls[1] and all((3.0, 30.0) not in call for call in bench.calls[2:])
