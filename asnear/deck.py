@@ -1,16 +1,20 @@
 """Testbench circuits and the per-run decks that time every arc of a cell in one transient."""
 
+import collections
 import dataclasses
 import re
 import string
 from pathlib import Path
 
+import scipy.optimize
+
 from .engine import Circuit, Deck
 from .kits import kit
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
-OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-17 abstol=1e-14 vntol=1e-7"
-POINTS_PER_STEP = 400
+OPTIONS = "method=gear reltol=2e-4 trtol=1 chgtol=1e-17 abstol=1e-14 vntol=1e-7"
+CHARGE_TOLERANCE = 1e-17 / 0.6  # coulombs per volt of supply
+POINTS_PER_STEP = 25  # the print step; ngspice's own error control sets the steps on an edge
 RAIL_BAND = 0.1  # a static level must lie within 10% of the swing from its rail
 SETTLE_SLEWS = 3  # output slews between the far threshold crossing and the next edge
 
@@ -34,22 +38,119 @@ class Step:
         return dict(self.levels)
 
 
-def sequence(cell, arcs):
-    """Input vectors that take every arc's related pin up and down once, from its side state."""
-    inputs = cell.inputs
-    current = {pin: 0 for pin in inputs}
-    steps = [Step(tuple(current.items()), ())]
+def start_vectors(cell, arcs):
+    """{(start vector, related pin): arcs}: the vector each timed edge leaves, as a sorted tuple of levels."""
+    found = {}
     for arc in arcs:
-        side = dict(arc.side)
-        if any(current[pin] != level for pin, level in side.items()):
-            target = current | side
-            moved = tuple(pin for pin in inputs if target[pin] != current[pin])
-            current = target
-            steps.append(Step(tuple(current.items()), moved))
-        for _ in range(2):
-            current = current | {arc.related: 1 - current[arc.related]}
-            steps.append(Step(tuple(current.items()), (arc.related,), arc))
+        for level in (0, 1):
+            start = tuple(arc.levels(level)[pin] for pin in cell.inputs)
+            found.setdefault((start, arc.related), []).append(arc)
+    return found
+
+
+def histories(cell, arcs):
+    """Every (previous vector, start vector, related pin, arc) to be timed: each arc edge after each one-input
+    change that can lead to its start vector."""
+    wanted = []
+    for (start, related), timed in start_vectors(cell, arcs).items():
+        for position in range(len(cell.inputs)):
+            previous = start[:position] + (1 - start[position],) + start[position + 1:]
+            wanted += [(previous, start, related, arc) for arc in timed]
+    return wanted
+
+
+def flip(vector, position):
+    return vector[:position] + (1 - vector[position],) + vector[position + 1:]
+
+
+def sequence(cell, arcs):
+    """One input moving per step, through every arc edge after every one-input change into its start vector.
+
+    Internal nodes keep the charge that the previous vector left (the node between the series nMOS of sky130
+    xor2_1 after a B fall), so an edge can be slower after one history than after another. The walk is an Euler
+    circuit over the wanted (previous, start, next) triples, with shortest linking walks where the triples alone
+    do not balance, so each triple costs about one step."""
+    inputs = cell.inputs
+    wanted = collections.defaultdict(list)
+    for previous, start, related, arc in histories(cell, arcs):
+        wanted[(previous, start), (start, flip(start, inputs.index(related)))].append(arc)
+    moves = collections.defaultdict(list)
+    for (here, there), timed in wanted.items():
+        moves[here] += [there] * len(timed)
+
+    # balance every state by the cheapest set of linking walks from those entered more often than left
+    balance = collections.Counter()
+    for here, targets in moves.items():
+        balance[here] += len(targets)
+        for there in targets:
+            balance[there] -= 1
+    short = [state for state in sorted(balance, key=str) for _ in range(-balance[state])]
+    spare = [state for state in sorted(balance, key=str) for _ in range(balance[state])]
+    links = [[linking_walk(here, {there}, len(inputs)) for there in spare] for here in short]
+    origin = (None, (0,) * len(inputs))
+    walk = [origin]
+    if short:
+        # The walk need not close, so one spare state may be its start and one short state its end.
+        best = None
+        for left_out in range(len(short)):
+            for first in range(len(spare)):
+                cost = [[len(links[row][column]) for column in range(len(spare)) if column != first]
+                        for row in range(len(short)) if row != left_out]
+                rows, columns = scipy.optimize.linear_sum_assignment(cost) if cost else ([], [])
+                total = sum(cost[row][column] for row, column in zip(rows, columns))
+                total += len(linking_walk(origin, {spare[first]}, len(inputs)))
+                if best is None or total < best[0]:
+                    kept_rows = [row for row in range(len(short)) if row != left_out]
+                    kept_columns = [column for column in range(len(spare)) if column != first]
+                    best = (total, first, [(kept_rows[row], kept_columns[column]) for row, column in zip(rows, columns)])
+        _, first, pairs = best
+        walk = linking_walk(origin, {spare[first]}, len(inputs))
+        for row, column in pairs:
+            path = links[row][column]
+            for before, after in zip(path, path[1:]):
+                moves[before].append(after)
+
+    # Hierholzer on each part in turn, linked by the shortest walks
+    for targets in moves.values():
+        targets.sort(key=str, reverse=True)
+    while any(moves.values()):
+        walk += linking_walk(walk[-1], {state for state, targets in moves.items() if targets}, len(inputs))[1:]
+        stack, circuit = [walk[-1]], []
+        while stack:
+            if moves[stack[-1]]:
+                stack.append(moves[stack[-1]].pop())
+            else:
+                circuit.append(stack.pop())
+        walk += circuit[::-1][1:]
+
+    steps = [Step(tuple(zip(inputs, walk[0][1])), ())]
+    for (previous, start), (_, after) in zip(walk, walk[1:]):
+        related = inputs[next(position for position in range(len(inputs)) if start[position] != after[position])]
+        due = wanted.get(((previous, start), (start, after)))
+        steps.append(Step(tuple(zip(inputs, after)), (related,), due.pop() if due else None))
+    if any(wanted.values()):
+        raise ValueError(f"{cell.name}: the walk missed an arc edge")
     return steps
+
+
+def linking_walk(state, targets, width):
+    """Shortest list of states from state to one in targets, one input moving per step; breadth first."""
+    if state in targets:
+        return [state]
+    seen, frontier = {state}, [[state]]
+    while frontier:
+        following = []
+        for path in frontier:
+            _, now = path[-1]
+            for position in range(width):
+                after = (now, flip(now, position))
+                if after in targets:
+                    return path + [after]
+                if after not in seen:
+                    seen.add(after)
+                    following.append(path + [after])
+        frontier = following
+    raise ValueError("no walk of one-input steps links two arc edges")
 
 
 def node(port):
@@ -220,6 +321,13 @@ def timing_commands(cell, steps, timing, header, vdd, table_bench):
     return commands, names
 
 
+def charge_option(condition):
+    """The charge tolerance of the step control, in proportion to the supply. Node charges scale with the swing,
+    so this keeps the same relative accuracy at every supply; a fixed 1e-17 C costs a fifth more time points at
+    1.8 V for no accuracy that the tables can use."""
+    return f"option chgtol={CHARGE_TOLERANCE * condition.vdd:.3g}"
+
+
 def tran_command(timing, count):
     stop = timing.end(count - 1)
     return f"tran {stop / (count * POINTS_PER_STEP):.6g} {stop:.12g}"
@@ -231,7 +339,7 @@ def table_deck(cell, steps, condition, slew, load, period, header):
     timing = Timing(period, ramps)
     if max(ramps.values()) >= period:
         raise ValueError(f"a step of {period:g} s is shorter than its ramp")
-    commands = [f"option temp={condition.temp:g}"]
+    commands = [f"option temp={condition.temp:g}", charge_option(condition)]
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing)
         commands.append(f"alter @v{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
@@ -245,7 +353,7 @@ def paper_deck(cell, steps, condition, source_slew, period, header):
     """One run of the paper bench. The sources drive inverters, so each source moves opposite to its cell pin."""
     ramps = {index: ramp(header, source_slew, not step.vector[step.moved[0]]) for index, step in enumerate(steps) if index and step.moved}
     timing = Timing(period, ramps)
-    commands = [f"option temp={condition.temp:g}"]
+    commands = [f"option temp={condition.temp:g}", charge_option(condition)]
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing, invert=True)
         commands.append(f"alter @vs{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")

@@ -14,13 +14,16 @@ from .kits import header_attributes, kit
 from .logicexpr import conjunction
 from .paths import RUN_FOLDER
 
-GRID_POINTS = 7
+GRID_POINTS = 5  # first grid; refinement adds the rest where the tables bend
 SPAN = 150  # last index value over the first, on both axes
 REFINE_ROUNDS = 3
 MOST_POINTS = 13  # per axis
 RERUNS = 3
 PROBE_DOUBLINGS = 10
 TARGET_SHARE = 0.5  # interpolation error allowed at a cell centre, as a share of the arc bound
+PREDICTED_SHARE = 0.5  # per axis, from the tables' own bends, before any centre is simulated
+BLAME_SHARE = 0.8  # a missing centre splits each axis whose predicted share is this close to the larger
+UNSEEN_SHARE = 0.1  # below this neither predicted share explains a miss
 ARC_ERROR_PCT = 5
 ARC_ERROR_PS = 2
 PROBE_LOADS = (1e-15, 20e-15)
@@ -33,10 +36,13 @@ class DirectError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Edge:
+    """The slowest of an arc edge's histories; history is the largest spread between them, in arc bounds."""
+
     delay: float
     slew: float
     energy: float
     monotonic: bool = True
+    history: float = 0.0
 
 
 @dataclasses.dataclass
@@ -55,8 +61,8 @@ def read_point(cell, steps, timing, result, condition, load, header):
     if not result.ok and not decks.measures_only(result):
         raise DirectError(f"{cell.name}: ngspice failed: {result.failure}")
     timed, problems = decks.edges_of(cell, steps, timing, values, vdd)
-    edges, capacitance = {}, {}
-    index_of = {id(arc): number for number, arc in enumerate(arcs_of_steps(steps))}
+    histories, capacitance = {}, {}
+    number_of = {arc: number for number, arc in enumerate(arcs_of(cell))}
     for index, step in enumerate(steps[1:], 1):
         for pin in step.moved:
             rising = bool(step.vector[pin])
@@ -75,21 +81,21 @@ def read_point(cell, steps, timing, result, condition, load, header):
         rising_out = bool(cell.evaluate(step.vector)[step.arc.output])
         supplied = -values[f"qvdd_{index}"] + values[f"ileak_{index}"] * timing.period
         energy = vdd * supplied - 0.5 * load * vdd ** 2
-        edges[(index_of[id(step.arc)], rising_out)] = Edge(delay, slew / header.slew_derate_from_library, energy, monotonic)
-    return Point(edges, capacitance, timing.period, 0), problems
+        key = (number_of[step.arc], rising_out)
+        histories.setdefault(key, []).append(Edge(delay, slew / header.slew_derate_from_library, energy, monotonic))
+    return Point({key: slowest(found) for key, found in histories.items()}, capacitance, timing.period, 0), problems
+
+
+def slowest(histories):
+    """One Edge from the runs of an arc edge after each of its histories: the largest delay, slew and energy."""
+    delays, slews = [edge.delay for edge in histories], [edge.slew for edge in histories]
+    spread = max((max(delays) - min(delays)) / bound(max(delays)), (max(slews) - min(slews)) / bound(max(slews)))
+    return Edge(max(delays), max(slews), max(edge.energy for edge in histories), all(edge.monotonic for edge in histories), spread)
 
 
 def simulated(results):
     """Decks that ngspice ran, leaving out cache hits."""
     return sum(not result.cached for result in results)
-
-
-def arcs_of_steps(steps):
-    found = []
-    for step in steps:
-        if step.arc is not None and all(step.arc is not other for other in found):
-            found.append(step.arc)
-    return found
 
 
 @dataclasses.dataclass
@@ -114,10 +120,10 @@ class Bench:
         longest = max(decks.ramp(self.header, slew, rising) for rising in (True, False))
         return longest + settle
 
-    def run(self, points, settle):
-        """{(slew, load): Point}, rerunning unsettled points with doubled steps, at most RERUNS times."""
+    def run(self, points, settle, reruns=RERUNS):
+        """{(slew, load): Point}, rerunning unsettled points with doubled steps, at most reruns times."""
         found, waiting, last = {}, {point: self.period(point[0], settle) for point in points}, []
-        for attempt in range(RERUNS + 1):
+        for attempt in range(reruns + 1):
             keys = list(waiting)
             built = [decks.table_deck(self.cell, self.steps, self.condition, slew, load, waiting[(slew, load)], self.header) for slew, load in keys]
             (results,) = engine.run([(self.circuit, [deck for deck, _ in built])], self.cores, self.folder, self.cache)
@@ -133,20 +139,7 @@ class Bench:
             waiting = still
             if not waiting:
                 return found
-        raise DirectError(f"{self.cell.name}: {len(waiting)} points still unsettled after {RERUNS} reruns ({last[0]})")
-
-    def probe(self, slew, load):
-        """The settling time that one point needs, from doubled steps."""
-        settle = FIRST_PERIOD
-        for attempt in range(PROBE_DOUBLINGS + 1):
-            deck, timing = decks.table_deck(self.cell, self.steps, self.condition, slew, load, self.period(slew, settle), self.header)
-            (result,), = engine.run([(self.circuit, [deck])], self.cores, self.folder, self.cache)
-            self.decks_run += simulated([result])
-            point, problems = read_point(self.cell, self.steps, timing, result, self.condition, load, self.header)
-            if not problems:
-                return point
-            settle *= 2
-        raise DirectError(f"{self.cell.name}: unsettled after {PROBE_DOUBLINGS} doublings ({problems[0]})")
+        raise DirectError(f"{self.cell.name}: {len(waiting)} points still unsettled after {reruns} reruns ({last[0]})")
 
 
 def settle_time(point):
@@ -166,7 +159,8 @@ def slew_index(info):
 def largest_load(bench, slew, longest_slew):
     """The load at which the slowest output slew reaches the longest input slew of the table, by a line through two probes."""
     small, large = PROBE_LOADS
-    return load_for_slew(bench.probe(slew, small), bench.probe(slew, large), small, large, longest_slew)
+    probes = bench.run([(slew, small), (slew, large)], FIRST_PERIOD, PROBE_DOUBLINGS)
+    return load_for_slew(probes[(slew, small)], probes[(slew, large)], small, large, longest_slew)
 
 
 def load_for_slew(light, heavy, small, large, target):
@@ -204,41 +198,154 @@ def table_of(points, slews, loads, key, field):
     return [[getattr(points[(slew, load)].edges[key], field) for load in loads] for slew in slews]
 
 
-def centre_misses(points, measured, slews, loads):
-    """(slew and load middles to add, worst miss as a share of the bound) from the simulated cell centres."""
-    new_slews, new_loads, worst = set(), set(), 0.0
-    for (slew, load), point in measured.items():
-        for key, edge in point.edges.items():
+def default_groups(arcs):
+    """{(output, related): arc numbers} of every pin pair with two or more side states, whose Liberty default
+    group holds the entry-wise slowest of them."""
+    groups = {}
+    for number, arc in enumerate(arcs):
+        groups.setdefault((arc.output, arc.related), []).append(number)
+    return {pair: numbers for pair, numbers in groups.items() if len(numbers) > 1}
+
+
+def checked_values(edges, arcs):
+    """{name: value} of every delay and slew that the tables hold at one point, default groups included."""
+    found = {}
+    for (number, rising), edge in edges.items():
+        for field in ("delay", "slew"):
+            found[(number, rising, field)] = getattr(edge, field)
+    for pair, numbers in default_groups(arcs).items():
+        for rising in (True, False):
             for field in ("delay", "slew"):
-                table = table_of(points, slews, loads, key, field)
-                miss = abs(interpolate(slews, loads, table, slew, load) - getattr(edge, field)) / bound(getattr(edge, field))
-                worst = max(worst, miss)
-                if miss > TARGET_SHARE:
-                    new_slews.add(slew)
-                    new_loads.add(load)
-    return new_slews, new_loads, worst
+                found[(pair, rising, field)] = max(found[(number, rising, field)] for number in numbers)
+    return found
+
+
+def table_set(points, slews, loads, arcs):
+    """{name: array over (slew, load)} of every table that checked_values names."""
+    grid = [[checked_values(points[(slew, load)].edges, arcs) for load in loads] for slew in slews]
+    return {name: np.array([[entry[name] for entry in row] for row in grid]) for name in grid[0][0]}
+
+
+def bounds(values):
+    return np.maximum(ARC_ERROR_PCT / 100 * np.abs(values), ARC_ERROR_PS * 1e-12)
+
+
+def axis_errors(values, index):
+    """Predicted signed error of linear interpolation at the middle of each interval of index, down the first
+    axis of values: the polynomial through the interval's ends and their neighbours (four points inside, three
+    at an end) at the middle, less the straight line's middle. It overstates the miss where the bend eases
+    towards the long end of a geometric index, which costs points but never lets a miss through unchecked."""
+    values, index = np.asarray(values, dtype=float), np.asarray(index, dtype=float)
+    count = len(index)
+    errors = np.zeros((count - 1,) + values.shape[1:])
+    if count < 3:
+        return errors
+    for interval in range(count - 1):
+        first, last = max(interval - 1, 0), min(interval + 2, count - 1)
+        if last - first < 2:
+            first = max(last - 2, 0)
+        stencil = index[first:last + 1]
+        middle = (index[interval] + index[interval + 1]) / 2
+        weights = [np.prod([(middle - other) / (node - other) for other in stencil if other != node]) for node in stencil]
+        curve = np.tensordot(weights, values[first:last + 1], axes=1)
+        errors[interval] = curve - (values[interval] + values[interval + 1]) / 2
+    return errors
+
+
+def cell_errors(tables, slews, loads):
+    """{name: (slew errors, load errors)}, each an array over cells (slew interval, load interval): the predicted
+    signed miss at each cell centre from either axis, as a share of the bound."""
+    found = {}
+    for name, values in tables.items():
+        down = axis_errors(values, slews)
+        across = axis_errors(values.T, loads).T
+        centres = (values[:-1, :-1] + values[1:, :-1] + values[:-1, 1:] + values[1:, 1:]) / 4
+        found[name] = ((down[:, :-1] + down[:, 1:]) / 2 / bounds(centres), (across[:-1, :] + across[1:, :]) / 2 / bounds(centres))
+    return found
+
+
+def cell_shares(tables, slews, loads):
+    """(slew shares, load shares, total shares) over cells, the worst over every table; the total adds the two
+    axes with their signs."""
+    shape = (len(slews) - 1, len(loads) - 1)
+    along_slews, along_loads, total = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    for down, across in cell_errors(tables, slews, loads).values():
+        along_slews = np.maximum(along_slews, np.abs(down))
+        along_loads = np.maximum(along_loads, np.abs(across))
+        total = np.maximum(total, np.abs(down + across))
+    return along_slews, along_loads, total
+
+
+def centre_miss(tables, slews, loads, centre, point, arcs):
+    """Worst miss of bilinear interpolation at a simulated centre, as a share of the bound, over every table."""
+    worst = 0.0
+    for name, value in checked_values(point.edges, arcs).items():
+        worst = max(worst, abs(interpolate(slews, loads, tables[name], *centre) - value) / bound(value))
+    return worst
+
+
+def middles(index, intervals):
+    return {(index[interval] + index[interval + 1]) / 2 for interval in intervals}
+
+
+def grow(bench, points, slews, loads, new_slews, new_loads, settle, measured=None):
+    """The index with the new points, and every missing grid point simulated, reusing centres that now lie on it."""
+    if len(slews) + len(new_slews) > MOST_POINTS or len(loads) + len(new_loads) > MOST_POINTS:
+        raise DirectError(f"{bench.cell.name}: more than {MOST_POINTS} index points needed")
+    slews, loads = sorted(set(slews) | new_slews), sorted(set(loads) | new_loads)
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in points]
+    reused = {key: measured[key] for key in missing if measured and key in measured}
+    points |= reused
+    points |= bench.run([key for key in missing if key not in reused], settle)
+    return slews, loads
 
 
 def refine(bench, points, slews, loads, settle):
-    """Adds index points where a cell centre misses bilinear interpolation by more than TARGET_SHARE of the bound."""
-    slews, loads, log, checked = list(slews), list(loads), [], set()
+    """Adds index points until bilinear interpolation misses no simulated cell centre by more than TARGET_SHARE
+    of the bound, default groups included.
+
+    Points are first added where the tables' own second differences predict a miss, on that axis alone. Then
+    every cell centre is simulated, and a cell that still misses is split on the axis that its predicted share
+    blames. A centre whose four corners did not move keeps its simulated miss."""
+    slews, loads, log = list(slews), list(loads), []
     for round_number in range(REFINE_ROUNDS):
-        # a cell whose four corners did not move keeps its centre, which passed the round before
-        centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        centres = [centre for centre in centres if centre not in checked]
-        checked.update(centres)
-        measured = bench.run(centres, settle)
-        new_slews, new_loads, worst = centre_misses(points, measured, slews, loads)
-        log.append((round_number, len(centres), worst))
-        if not new_slews:
+        along_slews, along_loads, _ = cell_shares(table_set(points, slews, loads, bench.arcs), slews, loads)
+        new_slews = middles(slews, np.nonzero(along_slews.max(axis=1) > PREDICTED_SHARE)[0])
+        new_loads = middles(loads, np.nonzero(along_loads.max(axis=0) > PREDICTED_SHARE)[0])
+        log.append({"kind": "predicted", "round": round_number, "centres": 0,
+                    "worst": float(max(along_slews.max(), along_loads.max())), "added": [len(new_slews), len(new_loads)]})
+        if not new_slews and not new_loads:
+            break
+        slews, loads = grow(bench, points, slews, loads, new_slews, new_loads, settle)
+
+    misses, measured = {}, {}
+    for round_number in range(REFINE_ROUNDS):
+        cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        centre_of = {cell: ((slews[cell[0]] + slews[cell[0] + 1]) / 2, (loads[cell[1]] + loads[cell[1] + 1]) / 2) for cell in cells}
+        fresh = [centre for centre in centre_of.values() if centre not in misses]
+        measured |= bench.run(fresh, settle)
+        tables = table_set(points, slews, loads, bench.arcs)
+        for centre in fresh:
+            misses[centre] = centre_miss(tables, slews, loads, centre, measured[centre], bench.arcs)
+        worst = max(misses[centre] for centre in centre_of.values())
+        failing = [cell for cell in cells if misses[centre_of[cell]] > TARGET_SHARE]
+        along_slews, along_loads, _ = cell_shares(tables, slews, loads)
+        new_slews, new_loads = set(), set()
+        for i, j in failing:
+            # a bend that the tables do not show (a kink where side states or histories swap) splits both axes
+            larger = max(along_slews[i, j], along_loads[i, j], UNSEEN_SHARE)
+            if along_slews[i, j] >= BLAME_SHARE * larger:
+                new_slews |= middles(slews, [i])
+            if along_loads[i, j] >= BLAME_SHARE * larger:
+                new_loads |= middles(loads, [j])
+            if larger == UNSEEN_SHARE:
+                new_slews |= middles(slews, [i])
+                new_loads |= middles(loads, [j])
+        log.append({"kind": "measured", "round": round_number, "centres": len(fresh), "worst": worst,
+                    "added": [len(new_slews), len(new_loads)]})
+        if not failing:
             return slews, loads, log
-        if len(slews) + len(new_slews) > MOST_POINTS or len(loads) + len(new_loads) > MOST_POINTS:
-            raise DirectError(f"{bench.cell.name}: more than {MOST_POINTS} index points needed (worst centre at {worst:.2f} of the bound)")
-        slews, loads = sorted(set(slews) | new_slews), sorted(set(loads) | new_loads)
-        missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in points]
-        reused = {key: measured[key] for key in missing if key in measured}
-        points |= reused
-        points |= bench.run([key for key in missing if key not in reused], settle)
+        slews, loads = grow(bench, points, slews, loads, new_slews, new_loads, settle, measured)
     raise DirectError(f"{bench.cell.name}: the index still misses after {REFINE_ROUNDS} rounds (worst centre at {worst:.2f} of the bound)")
 
 
@@ -283,7 +390,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
     slews = slew_index(info)
     most = largest_load(bench, slews[0], slews[-1])
     loads = tuple(np.geomspace(most / SPAN, most, GRID_POINTS))
-    settle = settle_time(bench.probe(slews[-1], most))
+    settle = settle_time(bench.run([(slews[-1], most)], FIRST_PERIOD, PROBE_DOUBLINGS)[(slews[-1], most)])
     points = bench.run([(slew, load) for slew in slews for load in loads], settle)
     slews, loads, log = refine(bench, points, slews, loads, settle)
     capacitance = pin_capacitance(points[(slews[0], loads[0])], cell)
@@ -303,6 +410,8 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
         "leakage": leakage(bench), "refinement": log, "decks": bench.decks_run,
         "reruns": sum(point.reruns for point in points.values()),
         "non_monotonic": sum(not edge.monotonic for point in points.values() for edge in point.edges.values()),
+        "history_splits": sum(edge.history > 1 for point in points.values() for edge in point.edges.values()),
+        "history_worst": max(edge.history for point in points.values() for edge in point.edges.values()),
     }
 
 

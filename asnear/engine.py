@@ -22,9 +22,11 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 from typing import Sequence
 
+import numpy as np
+
 LIBRARY = Path("/usr/local/lib/libngspice.so")
 ALLOW_FILE = Path(__file__).with_name("allow.toml")
-CLASSIFIER_VERSION = 1
+CLASSIFIER_VERSION = 2  # 2: the engine evaluates find, when and integ meas lines itself
 READBACK_TOLERANCE = 1e-9
 
 # Commands that leave the loaded circuit as it was, so no reset is needed after them.
@@ -45,6 +47,16 @@ SCALE = {None: 1, "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6
          "m": Decimal("1e-3"), "mil": Decimal("25.4e-6"), "u": Decimal("1e-6"), "n": Decimal("1e-9"),
          "p": Decimal("1e-12"), "f": Decimal("1e-15"), "a": Decimal("1e-18")}
 NAME = re.compile(r"[^\s\[\]@=]+")
+
+# The meas forms that the engine evaluates itself from the transient's vectors, at about a hundredth of what
+# ngspice's own meas costs (170 of them took 44% of a sky130 xor2_1 table deck). Any other meas goes to ngspice.
+SIGNAL = r"(?P<kind>[vi])\((?P<node>[^()\s]+)\)"
+OWN_MEASURES = {
+    "find": re.compile(rf"meas tran (?P<name>\S+) find {SIGNAL} at=(?P<at>\S+)"),
+    "when": re.compile(rf"meas tran (?P<name>\S+) when {SIGNAL}=(?P<level>\S+) (?P<edge>rise|fall)=(?P<which>LAST|1) "
+                       r"from=(?P<start>\S+) to=(?P<end>\S+)"),
+    "integ": re.compile(rf"meas tran (?P<name>\S+) integ {SIGNAL} from=(?P<start>\S+) to=(?P<end>\S+)"),
+}
 
 
 @dataclass(frozen=True)
@@ -169,6 +181,73 @@ def spice_number(text: str) -> Decimal:
         return Decimal(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
     except InvalidOperation as error:
         raise ValueError(f"not a number: {text!r}") from error
+
+
+def own_measure(command: str):
+    """(form, fields) of a meas line that the engine evaluates itself, else None."""
+    for form, pattern in OWN_MEASURES.items():
+        match = pattern.fullmatch(command.strip())
+        if match:
+            fields = match.groupdict()
+            try:
+                for key in ("at", "level", "start", "end"):
+                    if fields.get(key) is not None:
+                        fields[key] = float(spice_number(fields[key]))
+            except ValueError:
+                return None
+            return form, fields
+    return None
+
+
+def vector_name(kind: str, node: str) -> str:
+    return node if kind == "v" else f"{node}#branch"
+
+
+def value_at(time: np.ndarray, signal: np.ndarray, at: float) -> float | None:
+    if not time[0] <= at <= time[-1]:
+        return None
+    return float(np.interp(at, time, signal))
+
+
+def crossings(time: np.ndarray, signal: np.ndarray, level: float, rising: bool, start: float, end: float) -> list[float]:
+    """Times at which signal passes level in the given sense between start and end, interpolated linearly
+    between time points, as ngspice's meas does: a crossing lies between a point on one side and the next
+    point on or past the level."""
+    inside = np.nonzero((time >= start) & (time <= end))[0]
+    if len(inside) < 2:
+        return []
+    before, after = signal[inside[:-1]], signal[inside[1:]]
+    if rising:
+        found = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        found = np.nonzero((before > level) & (after <= level))[0]
+    first, second = inside[found], inside[found + 1]
+    share = (level - signal[first]) / (signal[second] - signal[first])
+    return [float(value) for value in time[first] + share * (time[second] - time[first])]
+
+
+def integral(time: np.ndarray, signal: np.ndarray, start: float, end: float) -> float | None:
+    """Trapezoidal integral of the piecewise-linear signal from start to end."""
+    if not time[0] <= start < end <= time[-1]:
+        return None
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+
+
+def evaluate_measure(form: str, fields: dict, vectors) -> float | None:
+    """The value of one own meas line from vectors(name) -> array, or None where ngspice's meas would fail."""
+    time = vectors("time")
+    signal = vectors(vector_name(fields["kind"], fields["node"]))
+    if form == "find":
+        return value_at(time, signal, fields["at"])
+    if form == "integ":
+        return integral(time, signal, fields["start"], fields["end"])
+    found = crossings(time, signal, fields["level"], fields["edge"] == "rise", fields["start"], fields["end"])
+    if not found:
+        return None
+    return found[-1] if fields["which"] == "LAST" else found[0]
 
 
 def deck_points(deck: Deck) -> Decimal:
@@ -491,13 +570,21 @@ class Worker:
                 step.failure = f"readback: {target} is {readback[0]!r} after alter to {value!r}"
                 break
 
+        own = {}
         for command in deck.commands if not step.failure else ():
+            measure = own_measure(command)
+            if measure is not None:
+                own[measure[1]["name"].lower()] = measure
+                continue
             if not self._issue(step, command):
                 break
 
         values, problems = {}, []
         if not self._lost():
-            values, problems = self._collect(deck, step)
+            if not step.failure:
+                values = self._measure(own, step)
+            found, problems = self._collect(deck, step, values)
+            values = found
             self._cleanup(step)
         if not self._lost() and step.failure:
             self._dirty = True
@@ -508,7 +595,35 @@ class Worker:
             failure = "measure: " + ", ".join(failed) + " failed"
         return Result(not failure, values, tuple(failed), failure, tuple(step.messages))
 
-    def _collect(self, deck: Deck, step: Step) -> tuple[dict[str, float], list[str]]:
+    def _measure(self, own: dict, step: Step) -> dict[str, float]:
+        """{name: value} of the deck's own meas lines; a line whose crossing or time is missing is a failed measure."""
+        fetched = {}
+
+        def vectors(name):
+            if name not in fetched:
+                pointer = self._library.ngGet_Vec_Info(name.encode())
+                self._classify(step)
+                if not pointer or not pointer.contents.v_realdata or pointer.contents.v_length < 2:
+                    raise KeyError(name)
+                info = pointer.contents
+                fetched[name] = np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+            return fetched[name]
+
+        values = {}
+        for name, (form, fields) in own.items():
+            try:
+                value = evaluate_measure(form, fields, vectors)
+            except KeyError as missing:
+                step.failure = step.failure or f"measure: no vector {missing.args[0]} for {name}"
+                continue
+            if value is None:
+                step.messages.append(f"engine: meas {name} found no value")
+                step.failed_measures.append(name)
+            else:
+                values[name] = value
+        return values
+
+    def _collect(self, deck: Deck, step: Step, own: dict[str, float]) -> tuple[dict[str, float], list[str]]:
         values, problems = {}, []
         plot = self._library.ngSpice_CurPlot()
         present = self._vector_names(plot) if plot else set()
@@ -517,6 +632,14 @@ class Worker:
         if plot == b"const":
             present -= self._constants
         for name in deck.values:
+            if name.lower() in own:
+                if math.isfinite(own[name.lower()]):
+                    values[name] = own[name.lower()]
+                else:
+                    problems.append(f"value: {name} is {own[name.lower()]}")
+                continue
+            if name.lower() in step.failed_measures:
+                continue
             if name.lower() not in present:
                 step.failed_measures.append(name)
                 continue
@@ -610,17 +733,6 @@ class _Process:
         self.task = None
 
 
-def _split(items: list, pieces: int) -> list[list]:
-    size, extra = divmod(len(items), pieces)
-    chunks, start = [], 0
-    for number in range(pieces):
-        end = start + size + (1 if number < extra else 0)
-        if end > start:
-            chunks.append(items[start:end])
-        start = end
-    return chunks
-
-
 # Worker processes outlive a call of run(), so that a circuit loaded by one stage serves the next.
 _POOLS: dict = {}
 
@@ -691,10 +803,8 @@ def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path
             if misses:
                 pending.append((job, circuit, misses))
 
-        # Jobs are cut into about two pieces per worker, so that a large job on one circuit
-        # still spreads over the pool while the other pieces wait for the workers holding it.
-        pieces = max(1, 2 * len(processes) // max(1, len(pending)))
-        tasks = [(job, circuit, chunk) for job, circuit, misses in pending for chunk in _split(misses, pieces)]
+        # One deck a task, so that no worker waits at the end of a batch for another's long chunk.
+        tasks = [(job, circuit, [miss]) for job, circuit, misses in pending for miss in misses]
         for job, index, result in _dispatch(processes, tasks, keys, context, folder, caps):
             results[job][index] = result
             if cache is not None and result.ok:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import models
 from .liberty import Header
 
 
@@ -65,10 +66,15 @@ class KitInfo:
         if process not in ("tt", "ss", "ff"):
             raise KitError(f"{self.name}: process {process!r} is not one of tt, ss, ff")
         if self.name == "sky130":
-            path = self.root / "libs.tech/combined/sky130.lib.spice"
-            return (f".lib {path} {process}",)
+            # The full section loads every device of the kit, several seconds per ngspice instance, and the cells use a handful.
+            path = models.reduced(self.model_files()[0], process, (self.netlist_text,), self.name)
+            return (f".include {path}",)
         path = self.root / "libs.tech/ngspice/models/cornerMOSlv.lib"
         return (f".lib {path} mos_{process}",)
+
+    @functools.cached_property
+    def netlist_text(self):
+        return self.spice.read_text(errors="replace")
 
     def model_files(self):
         if self.name == "sky130":

@@ -23,16 +23,20 @@ class Row:
 
 
 def read(cell, steps, timing, result, condition, header):
-    """(rows, problems) of one paper-bench run."""
+    """(rows, problems) of one paper-bench run; each arc edge takes the slowest of its histories."""
     if not result.ok and not decks.measures_only(result):
         raise DirectError(f"{cell.name}: ngspice failed: {result.failure}")
     timed, problems = decks.edges_of(cell, steps, timing, result.values, condition.vdd)
-    rows = []
+    slowest = {}
     for index, (delay, slew, monotonic) in timed.items():
         arc = steps[index].arc
         edge = "rise" if cell.evaluate(steps[index].vector)[arc.output] else "fall"
-        rows.append(Row(arc.name, edge, delay, slew / header.slew_derate_from_library, monotonic))
-    return rows, problems
+        row = Row(arc.name, edge, delay, slew / header.slew_derate_from_library, monotonic)
+        before = slowest.get((arc.name, edge))
+        if before is not None:
+            row = Row(arc.name, edge, max(delay, before.delay), max(row.slew, before.slew), monotonic and before.monotonic)
+        slowest[(arc.name, edge)] = row
+    return list(slowest.values()), problems
 
 
 def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):

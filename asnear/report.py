@@ -14,7 +14,7 @@ def table(headings, rows):
 def direct_rows(results):
     rows = []
     for result in results:
-        misses = " then ".join(f"{worst:.2f}" for _, _, worst in result["refinement"])
+        misses = " then ".join(f"{entry['worst']:.2f}" for entry in result["refinement"] if entry["kind"] == "measured")
         capacitance = ", ".join(f"{name} {farads * 1e15:.3g}" for name, farads in result["capacitance"].items())
         leakage = [watts for _, watts in result["leakage"]]
         rows.append([result["cell"], f"{result['process']} {result['vdd']:g} V {result['temp']:g} C",
@@ -22,7 +22,8 @@ def direct_rows(results):
                      f"{result['slews'][0] * 1e12:.3g} to {result['slews'][-1] * 1e12:.4g}",
                      f"{result['loads'][0] * 1e15:.3g} to {result['loads'][-1] * 1e15:.4g}",
                      misses, capacitance, f"{min(leakage) * 1e12:.3g} to {max(leakage) * 1e12:.3g}",
-                     result["decks"], result["reruns"], result["non_monotonic"]])
+                     result["decks"], result["reruns"], result["non_monotonic"],
+                     f"{result['history_splits']} (worst {result['history_worst']:.2f})"])
     return rows
 
 
@@ -38,8 +39,10 @@ def write(path):
     text = ["# asnear run report", ""]
     if direct:
         text += ["## Direct NLDM tables", "",
-                 "Worst centre miss is bilinear interpolation against a run at each cell centre, as a share of the arc bound, per round of added points.", "",
-                 table(["cell", "corner", "grid", "slew ps", "load fF", "worst centre miss", "pin capacitance fF", "leakage pW", "decks", "reruns", "non-monotonic edges"],
+                 "Worst centre miss is bilinear interpolation against a run at each cell centre, as a share of the arc bound, per round of added points. "
+                 "History splits count the table entries whose histories differ by more than the arc bound, with the largest spread as a share of it.", "",
+                 table(["cell", "corner", "grid", "slew ps", "load fF", "worst centre miss", "pin capacitance fF", "leakage pW", "decks", "reruns",
+                        "non-monotonic edges", "history splits"],
                        direct_rows(direct)), ""]
     if paper:
         text += ["## Paper bench, nominal", "", table(["cell", "corner", "arc", "output edge", "delay ps", "slew ps"], paper_rows(paper)), ""]

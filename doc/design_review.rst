@@ -59,7 +59,7 @@ First review
      - A 4 x 4 slew and load grid used the whole 5% budget between points.
      - medium
      - The direct tables start from 7 x 7 points and add index points where a cell centre misses bilinear interpolation by more than half the bound. The surrogate models delay as a + b C with a cubic in log S.
-     - The direct part is built: on both xor2_1 at nominal the first 7 x 7 grid missed by 1.28 (sky130) and 0.80 (IHP) of the bound at its worst centre, and after one round of added points by 0.42 and 0.31 (``make ci-libs``, see ``doc/results.rst``). ``signoff`` then passed every between-point item. The surrogate part is pending as ``asnear:surrogate``.
+     - The direct part is built: the tables start from 5 x 5 points and every cell centre of the final grid is simulated and held within half the bound, default groups included (``tests/test_measure.py``, and the worst centre miss of each CI run in ``doc/results.rst``). ``signoff`` then passed every between-point item. The surrogate part is pending as ``asnear:surrogate``.
    * - R10
      - Study and shipped corners shared names, so a direct and a predicted Liberty were written to one file at sky130 1.80 V, 25 C and IHP 1.20 V, 25 C.
      - medium
@@ -142,7 +142,7 @@ Third review
      - The CI budget passes 60 minutes once the planned decks are counted at 0.45 s each on 2 cores (60.2 minutes before any refinement or rerun). The refinement alone turned 49 decks of a cell and corner into 284 (sky130 xor2_1) and 304 (IHP xor2_1).
      - high
      - Budgets are kept as deck counts, and the refinement must add points only on the axis that needs them before the CI sample grows. The present CI run takes 11 min 50 s on 2 cores.
-     - ``runs/2026-12-20-ci-taskset.md`` for the present sample. The axis-wise refinement is not built yet and is needed before the CI sample grows (the cells and corners of ``signoff/pending``).
+     - The axis-wise refinement is built (row C1 below). ``runs/2026-12-20-ci-taskset.md`` holds the present CI run and the projected budget of the full locked sample, which does not fit 60 minutes on 2 cores with direct tables at every corner.
    * - T4
      - A tail gate with the distribution family picked separately on each side is decided by that pick. Over 200 shared vectors of a three-stage log-normal sum, the picks differ in 1.1% of seeds, and the 99.865% tail then moves by 16.6% at the median (a calculation, not a Monte Carlo run).
      - medium
@@ -161,5 +161,35 @@ Third review
    * - T7
      - Step control was not fixed by the plan. A 12-step xor2_1 deck at a 34.6 ns period with ``tstep`` of a 200th of the period and reltol 1e-4 was 12.2 ps off on its worst edge.
      - low
-     - Does not hold for the built deck, which carries ``method=gear reltol=1e-4 trtol=1`` in its circuit text (and so in the deck hash) and a maximum step of a 400th of the period. At the same point it is within 0.04 ps of a run with a 0.5 ps maximum step.
+     - Does not hold for the built deck, which carries ``method=gear trtol=1`` and a charge tolerance in proportion to the supply, and whose print step (a 25th of the period) leaves the steps on each edge to ngspice's error control.
      - ``tests/test_benches.py::test_step_control_against_a_fine_step`` (within 0.1 ps of a 1 ps maximum step at a 34.6 ns period).
+
+Findings after the first landing
+--------------------------------
+
+An independent check drew 12 points off both CI grids with a new seed and simulated each arc in decks of its own, and the cost of the direct tables was measured against what Release 1 still has to build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The table held the faster of two histories. On sky130 xor2_1, B rising with A low was timed after a B fall, which leaves the node between X7 and X9 charged. After an A fall the node is discharged and the edge is 1.3 to 5.6 ps slower on both kits (2.4% at an 18.5 ps slew into 1.24 fF on sky130).
+     - medium
+     - Every arc edge is timed after every one-input change that can lead to its start vector, and the table takes the largest delay and slew over those histories. An entry whose histories differ by more than the arc bound is counted in the results.
+     - ``tests/test_benches.py::test_table_takes_the_slower_history``: the table gives 81.44 ps against 81.43 ps from a hand-written deck after an A fall (78.62 ps after a B fall). ``tests/test_kits_cells_arcs.py::test_sequence_times_every_arc_edge_after_every_history`` on four cells.
+   * - H2
+     - The default group overshot between load indices where two side states swap order. At sky130 slew 12.6 ps and load 37.7 fF, A to X fall read 240.1 ps against 230.6 ps measured, 0.83 of the bound, and nothing checked it.
+     - low
+     - The centre check compares every default group, interpolated, with the slowest of its states' runs at that centre.
+     - ``tests/test_measure.py::test_centre_check_sees_the_default_group_overshoot`` and ``test_default_group_is_the_slower_state_in_both_orders``; the worst centre miss of each CI run includes the default groups.
+   * - C1
+     - The direct tables cost 284 decks and 175 CPU-s (sky130 xor2_1) and 304 decks and 311 CPU-s (IHP xor2_1) at the nominal corners, so the 20 cells and corners of the locked CI sample would take about 40 of CI's 60 minutes on 2 cores before any Monte Carlo.
+     - high
+     - Held in part. Points are added on the axis that needs them, predicted from the tables' own bends before any centre is simulated. The sky130 section is cut to the devices the cells reach (load 6 to 8 s down to 0.3 s). The engine evaluates its find, when and integ lines itself from the vectors (they had cost 44% of a deck). The print step is a 25th of the period, the charge tolerance follows the supply, and the pool hands out one deck at a time. The history walk of H1 takes 17 steps where one history took 10, and the default groups of H2 add about a quarter more points, so the cost came to 0.57 (sky130) and 0.70 (IHP) of the old one, not the third asked for; with one history per edge it would be 0.43 and 0.45. Two workers ran sky130 1.44 and IHP 2.15 times as fast as one, against 1.85 asked for. Two ngspice processes side by side each take about 25% more CPU per deck on this machine (0.23 s alone, 0.29 s each in a pinned pair), which bounds the speed-up near 1.6 whatever the serial part.
+     - ``scripts/compare_cost.py`` at commit 3e09ef7 against this tree, one run, figures in ``doc/results.rst``. The cost target and the two-worker target for sky130 are misses, stated there and in ``runs/2026-12-20-ci-taskset.md``.

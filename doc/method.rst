@@ -15,12 +15,14 @@ ihp-sg13g2  sg13g2_stdcell   sg13_lv_nmos, sg13_lv_pmos (PSP)  cornerMOSlv.lib, 
 
 Units, thresholds, slew derate and each shipped corner's voltage and temperature are read from the kit's Liberty headers. A header that lacks one of them is an error. The function and pin directions of a cell come from the kit's Liberty function strings, and its area from the kit's LEF. No table of a shipped Liberty file is read, except by the sign-off reference check.
 
+Loading the whole sky130 section costs 6 to 8 s per ngspice instance, because it defines every device of the kit. At run time the section is therefore cut down to its parameters and to the subcircuits and model cards that the kit's cell netlist reaches, and that file (under ``build/models``, named by its content hash) is what the benches include. It loads in about 0.3 s. The text of each kept card is the kit's own, and ``tests/test_models.py`` checks that a deck gives the same delay and supply charge on both to a relative 1e-6.
+
 Arcs
 ----
 
 Arcs come from the Boolean difference of each output's function. For every input and every assignment of the other inputs under which the output follows that input, there is one arc, with that assignment as its ``when`` and its sense. Every arc is timed for rise and fall. Where a related pin has two or more side states, the Liberty file holds one ``timing()`` group per state and a default group without ``when`` whose every entry is the slowest of the states at that entry.
 
-One transient times every arc of a cell. The input sequence sets each arc's side state and takes its related pin up and down, so a two-input XOR needs about a dozen steps. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck. The deck records the time at which the input crosses its threshold, the times at which the output crosses its middle and slew thresholds, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply. Delay runs from the input crossing to the output's middle crossing, and slew between the two slew crossings, divided by ``slew_derate_from_library``. Every crossing is the last one inside its step. Near threshold an input edge can couple the output across a slew threshold before the output switches (IHP xor2_1 at 0.45 V, B falling with A low), and its first crossing would give a slew nearly four times too long. The first crossing of the near threshold is recorded as well, and an edge whose first and last crossings differ is counted as non-monotonic in the results.
+One transient times every arc of a cell, moving one input at a time. An edge can depend on the vector before its start vector, because internal nodes keep the charge that vector left. On sky130 xor2_1, B rising with A low is 2.8 ps slower (81.4 ps against 78.6 ps at an 18.5 ps slew into 1.24 fF) after an A fall, which leaves the node between X7 and X9 discharged, than after a B fall, which leaves it charged through X7. Every arc edge is therefore timed after every one-input change that can lead to its start vector, and the table takes the largest delay, the largest slew and the largest energy over those histories. An entry whose histories differ by more than the arc bound is counted in the results. The walk through these (previous, start, next) vectors is an Euler circuit with the shortest linking moves added where the wanted ones do not balance, so a two-input XOR needs 17 steps for its 16 timed histories, and sky130 a21oi_2 needs 49 for 30. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck. The deck records the time at which the input crosses its threshold, the times at which the output crosses its middle and slew thresholds, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply. Delay runs from the input crossing to the output's middle crossing, and slew between the two slew crossings, divided by ``slew_derate_from_library``. Every crossing is the last one inside its step. Near threshold an input edge can couple the output across a slew threshold before the output switches (IHP xor2_1 at 0.45 V, B falling with A low), and its first crossing would give a slew nearly four times too long. The first crossing of the near threshold is recorded as well, and an edge whose first and last crossings differ is counted as non-monotonic in the results.
 
 Logic check
 -----------
@@ -34,7 +36,7 @@ At a shipped corner the input slew index runs geometrically over seven points fr
 
 Below about 1 V the slowest output slew at no load already exceeds a nominal slew index (sky130 xor2_1 makes 152 ns of slew into 1 fF at 0.60 V), so the load top would fall below the light probe or below zero. The flow stops there with an error. At a study corner both tops will be set at that corner. The slew top is ``default_max_transition`` scaled by the ratio of the fanout-4 output slew of the kit's ``inv_1`` at that corner to the same at the nominal corner, and the load top follows from it as above. A load top below four ``inv_1`` inputs is an error, and ``max_transition`` and ``max_capacitance`` are written from the same runs.
 
-Index points are added where interpolation needs them. After the first grid, every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of the tables. Where delay or slew misses by more than half the arc bound (5% or 2 ps, whichever is larger), the two middle values join their indices and the new rows and columns are simulated. This repeats at most three times and stops at 13 points per axis.
+Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. Each phase repeats at most three times, an axis stops at 13 points, and a table that still misses fails the run.
 
 An edge whose output has not crossed its far slew threshold three output slews before the next edge, or whose level is wrong at the end of its step, is rerun with the period doubled, at most three times. A point still unsettled after that fails the run. No value is ever filled in.
 
@@ -43,7 +45,7 @@ Input pin capacitance is the charge drawn from the input source over the swing, 
 Engine
 ------
 
-ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option temp``, ``tran`` and ``meas`` commands. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value.
+ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option``, ``tran`` and ``meas`` commands. The pool hands out one deck at a time, so that no worker waits at the end of a batch. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value. The step control keeps ``method=gear reltol=1e-4 trtol=1`` and sets the charge tolerance in proportion to the supply (1e-17 C at 0.6 V, 3e-17 C at 1.8 V), because node charges scale with the swing. The print step is a 25th of the step period, so that quiet stretches cost few points while ngspice's own error control sets the steps on every edge. ``tests/test_benches.py::test_step_control_against_a_fine_step`` holds the result within 0.1 ps of a run with a 1 ps maximum step.
 
 Parts not built yet
 -------------------
@@ -57,7 +59,7 @@ Surrogate
   The nominal model and the spread model work on the signed delay divided by a positive time scale from the drive-current base term, never on log delay. Near threshold a slow input ramp gives zero and negative delays (sky130 ``inv_8`` at 0.60 V once the slew index reaches microseconds), and such points belong in the training and unseen sets. Slew, which is always positive, is fitted in log form. Sensitivities take the nominal model's form, linear in load and cubic in log slew over at least three slews, and include the four corners of the slew and load range. A fit with two values per axis misses the centre of sky130 xor2_1's range at 1.80 V by 6 times (5.3 ps against 31.8 ps). Unseen spread points lie inside the range and in its last interval, never on a training point. Transistors in series get cross second derivatives. The 0.135% and 99.865% quantiles of delay over the shared shift vectors are gated as their distance from the median, within 15% plus 1 ps, with the distribution family fixed by the direct samples for both sides, because a family chosen separately on each side flips in about 1% of seeds and then moves the tail by 17%.
 
 CI budget
-  Budgets are kept as deck counts. The direct tables of one cell at one nominal corner took 284 decks on sky130 xor2_1 and 304 on IHP xor2_1, against 49 for the first grid, because the refinement adds both middles of every failing cell centre. Before the CI sample grows to four cells and five corners, the refinement must predict each interval's miss from the table's own curvature and add points only on the axis that needs them.
+  Budgets are kept as deck counts and CPU seconds per deck. The projection for the full locked CI sample is in ``runs/2026-12-20-ci-taskset.md``. With direct tables at all 20 cells and corners it does not fit 60 minutes on 2 cores, because the three-input cells need 49 to 55 steps per deck for their histories and IHP's PSP devices cost about three times sky130's per time point. The study corners of the CI sample are therefore to take the surrogate's tables once it exists, with direct tables at the shipped corners only.
 
 Mapping and timed paths
   Yosys's ``abc -liberty`` refuses a library of two cell classes, which both locked CI libraries are (xor2_1 with a21oi_2, and xor2_1 with mux2_1). The parity and compare block is therefore mapped onto each locked library with a Yosys ``techmap`` (the parity tree maps onto seven sky130 xor2_1, and an a21oi_2 with its inputs tied is an inverter), with constant nets where a cell needs a fixed input, and its longest path is timed there. A library outside the locked ones is used only if it is itself judged by a sign-off configuration.

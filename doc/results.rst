@@ -29,6 +29,26 @@ ci-ihp      typ_1p20V_25C  54 of 54               1.7% (delay, A to X rise when 
 
 The arcs items include pin capacitance, leakage per state and rise plus fall energy, which ``signoff`` compares only within a factor of 1.35. Our own tests compare energy and leakage of sky130 xor2_1 with hand-written second simulations, to 3% and 1% (``tests/test_benches.py``). Both verdicts were SIGNOFF OPEN: every failed item is a cell or corner that is not built yet and stands on ``signoff/pending``.
 
+Cost of the direct tables
+-------------------------
+
+``.venv/bin/python scripts/compare_cost.py`` ran commit 3e09ef7 and this tree one after the other on the same 8-core machine, each from an empty cache, for one cell at its kit's nominal corner. CPU time is that of the ``asnear direct`` process and every process it waited for. Time points per deck are those of one table deck at the middle of the first grid with a 20 ns settling time. "One history" replaces the walk of every history by the commit 3e09ef7 walk of one history per arc edge and changes nothing else.
+
+=======================  ================  =====  ======  ======  =====  =======  ======================  =====
+cell                     run               cores  CPU s   wall s  decks  grid     time points per deck    steps
+=======================  ================  =====  ======  ======  =====  =======  ======================  =====
+sky130_fd_sc_hd__xor2_1  3e09ef7           1      130.2   129.5   284    11 x 13  6411                    10
+sky130_fd_sc_hd__xor2_1  this tree         1      74.3    72.0    275    12 x 11  2903                    17
+sky130_fd_sc_hd__xor2_1  one history       1      55.8    53.8    300    13 x 11  1762                    10
+sky130_fd_sc_hd__xor2_1  this tree         2      96.9    50.1    275    12 x 11  2903                    17
+sg13g2_xor2_1            3e09ef7           1      344.1   343.6   304    12 x 13  6202                    10
+sg13g2_xor2_1            this tree         1      242.3   240.4   282    12 x 11  3062                    17
+sg13g2_xor2_1            one history       1      156.0   154.1   282    12 x 11  1838                    10
+sg13g2_xor2_1            this tree         2      216.2   111.7   282    12 x 11  3062                    17
+=======================  ================  =====  ======  ======  =====  =======  ======================  =====
+
+The CPU time came down to 0.57 (sky130) and 0.70 (IHP) of the old, and to 0.43 and 0.45 with one history per edge. Both miss the third that was asked for. The history walk needs 17 steps where one history needed 10, and ngspice's error control spends most time points on the edges, so fewer quiet points saved less than their count suggests. Two workers ran 1.44 (sky130) and 2.15 (IHP) times as fast as one. The machine itself is noisy: three runs of the same old sky130 build took 172, 152 and 130 CPU-s, and two ngspice processes side by side each take about 25% more CPU per deck (0.23 s alone, 0.29 s each when pinned to two cores), so a speed-up of 1.85 is out of reach on sky130 here whatever the serial part.
+
 Paper bench, nominal
 --------------------
 

@@ -115,7 +115,8 @@ def test_step_control_against_a_fine_step(tmp_path):
     cell = cells.cell("sky130_fd_sc_hd__xor2_1")
     header = kit("sky130").header()
     bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
-    steps = bench.steps[:3]
+    timed = [index for index, step in enumerate(bench.steps) if step.arc is not None]
+    steps = bench.steps[:timed[1] + 1]
     deck, timing = decks.table_deck(cell, steps, bench.condition, 10e-12, 0.47e-15, 34.6e-9, header)
     stop = timing.end(len(steps) - 1)
     fine = engine.Deck(commands=tuple(f"tran 5e-12 {stop:.12g} 0 1e-12" if command.startswith("tran") else command for command in deck.commands),
@@ -128,3 +129,54 @@ def test_step_control_against_a_fine_step(tmp_path):
     for key, edge in edges[0].items():
         assert abs(edge.delay - edges[1][key].delay) < 0.1e-12
         assert abs(edge.slew - edges[1][key].slew) < 0.1e-12
+
+
+HISTORY = """* B rise with A low, after {before} fall
+{header}
+va a 0 pwl(0 {a0} {period} {a0} {a_end:.6g} 0)
+vb b 0 pwl(0 {b0} {period} {b0} {b_end:.6g} 0 {second:.6g} 0 {rise_end:.6g} 1.8)
+xdut a b 0 0 vdd vdd x sky130_fd_sc_hd__xor2_1
+cx x 0 1.24f
+.option method=gear reltol=1e-4 trtol=1 chgtol=1e-17 abstol=1e-14 vntol=1e-7
+.tran 1p {stop:.6g}
+.meas tran input when v(b)=0.9 rise=1 from={second:.6g}
+.meas tran output when v(x)=0.9 rise=1 from={second:.6g}
+.end
+"""
+
+
+def test_table_takes_the_slower_history(tmp_path):
+    # B rising with A low is slower after an A fall, which leaves the node between X7 and X9 discharged,
+    # than after a B fall, which leaves it charged through X7
+    slew, load, period = 18.5e-12, 1.24e-15, 4e-9
+    bench, point = one_point(tmp_path / "run", "sky130_fd_sc_hd__xor2_1", 1.8, slew, load, period)
+    number = next(number for number, arc in enumerate(bench.arcs) if arc.related == "B" and arc.when == "!A")
+    table = point.edges[(number, True)]
+
+    ramp = slew / 0.6
+    fields = {"period": period, "second": 2 * period, "rise_end": 2 * period + ramp, "stop": 3 * period}
+    after = {}
+    for before, a0, b0 in (("an A", 1.8, 0), ("a B", 0, 1.8)):
+        found = batch(tmp_path, HISTORY, before=before, a0=a0, b0=b0, a_end=period + ramp, b_end=period + ramp, **fields)
+        after[before] = found["output"] - found["input"]
+    assert after["an A"] - after["a B"] > 1e-12
+    assert abs(table.delay - after["an A"]) < 0.5e-12
+    assert table.history > 0
+
+
+def test_own_measures_against_ngspice_meas(tmp_path):
+    # with two spaces a meas line is no form that the engine evaluates itself, so ngspice's meas evaluates it
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    header = kit("sky130").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
+    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 50e-12, 5e-15, 3e-9, header)
+    spelt = engine.Deck(tuple(command.replace("meas tran", "meas  tran", 1) for command in deck.commands), deck.values, deck.alters)
+    assert sum(engine.own_measure(command) is not None for command in deck.commands) == len(deck.values)
+    assert not any(engine.own_measure(command) for command in spelt.commands)
+    ours, theirs = engine.run([(bench.circuit, [deck, spelt])], 1, tmp_path, None)[0]
+    assert ours.ok and theirs.ok, (ours.failure, theirs.failure)
+    # ngspice keeps a meas result to seven digits. Its integ differs from the trapezoid with interpolated ends by up
+    # to 8e-5 of a supply charge here, far below the energy's own bound.
+    for name in deck.values:
+        tolerance = 1e-4 if name.startswith("q") else 1e-6
+        assert ours.values[name] == pytest.approx(theirs.values[name], rel=tolerance, abs=1e-20), name

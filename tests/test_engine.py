@@ -5,6 +5,7 @@ import shutil
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from asnear import engine
@@ -296,3 +297,51 @@ def test_sky130_state_does_not_leak(kits):
     alone, sequence, _, _, _ = kits
     assert sequence[1].values == alone[0].values
     assert sequence[3].values == alone[0].values
+
+
+# the engine's own meas lines
+TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+WAVE = [0.0, 1.0, 0.0, 1.0, 0.0, 0.0]
+
+
+def own(command):
+    form, fields = engine.own_measure(command)
+    vectors = {"time": np.array(TIME), "x": np.array(WAVE), "vdd#branch": np.array(WAVE) * -1e-3}
+    return engine.evaluate_measure(form, fields, vectors.__getitem__)
+
+
+def test_own_when_picks_first_or_last_and_sense():
+    assert own("meas tran t when v(x)=0.5 rise=1 from=0 to=5") == pytest.approx(0.5)
+    assert own("meas tran t when v(x)=0.5 rise=LAST from=0 to=5") == pytest.approx(2.5)
+    assert own("meas tran t when v(x)=0.5 fall=1 from=0 to=5") == pytest.approx(1.5)
+    assert own("meas tran t when v(x)=0.5 fall=LAST from=0 to=5") == pytest.approx(3.5)
+
+
+def test_own_when_window_just_past_a_point():
+    # the rise through 0.5 between 2 and 3 needs both points inside the window
+    assert own("meas tran t when v(x)=0.5 rise=LAST from=0 to=2.999") == pytest.approx(0.5)
+    assert own("meas tran t when v(x)=0.5 rise=LAST from=0 to=3.0") == pytest.approx(2.5)
+    assert own("meas tran t when v(x)=2 rise=1 from=0 to=5") is None
+
+
+def test_own_find_and_integ():
+    assert own("meas tran v find v(x) at=2.25") == pytest.approx(0.25)
+    assert own("meas tran v find v(x) at=5.5") is None
+    # triangles of area 0.5 each, and half of the one from 2 to 3 is 0.125 up to 2.5
+    assert own("meas tran q integ i(vdd) from=0 to=2.5") == pytest.approx(-1e-3 * (1.0 + 0.125))
+    assert own("meas tran q integ i(vdd) from=2 to=2") is None
+
+
+def test_own_measure_refuses_other_forms():
+    assert engine.own_measure("meas tran d trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1") is None
+    assert engine.own_measure("meas tran t when v(x)=junk rise=1 from=0 to=5") is None
+    assert engine.own_measure("meas tran t when v(x)=0.5 rise=2 from=0 to=5") is None
+
+
+def test_own_measure_failure_is_a_failed_measure(worker):
+    result, = worker.run(circuit("rc.cir"), [Deck(("tran 1p 5n", "meas tran late when v(out)=2 rise=LAST from=0 to=5n"), ("late",))])
+    assert not result.ok and result.failed_measures == ("late",)
+    assert result.failure == "measure: late failed"
+    good, = worker.run(circuit("rc.cir"), [Deck(("tran 1p 5n", "meas tran late when v(out)=0.5 rise=LAST from=0 to=5n"), ("late",))])
+    # the input step of 10 ps crosses its middle at 1.005 ns
+    assert good.ok and good.values["late"] == pytest.approx(1.005e-9 + math.log(2) * 1e-9, rel=1e-3)

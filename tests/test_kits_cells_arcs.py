@@ -4,7 +4,7 @@ import pytest
 
 from asnear import cells, corners, kits, logicexpr
 from asnear.arcs import arcs
-from asnear.deck import sequence
+from asnear.deck import histories, sequence
 
 CASES = Path(__file__).parent / "cases" / "cells"
 
@@ -49,16 +49,27 @@ def test_a21oi_side_states():
     assert {arc.sense for arc in found} == {"negative_unate"}
 
 
-def test_sequence_moves_every_arc_both_ways():
-    cell = cells.cell("sky130_fd_sc_hd__a21oi_2")
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__a21oi_2", "sg13g2_mux2_1", "sg13g2_nand2_2"])
+def test_sequence_times_every_arc_edge_after_every_history(name):
+    cell = cells.cell(name)
     steps = sequence(cell, arcs(cell))
-    for arc in arcs(cell):
-        edges = [step.vector[arc.related] for step in steps if step.arc == arc]
-        assert sorted(edges) == [0, 1]
-    for before, after in zip(steps, steps[1:]):
+    assert all(len(step.moved) == 1 for step in steps[1:])
+    timed = set()
+    for previous, start, after in zip(steps, steps[1:], steps[2:]):
         if after.arc is not None:
             assert after.moved == (after.arc.related,)
-            assert all(before.vector[pin] == level for pin, level in after.arc.side)
+            assert all(start.vector[pin] == level for pin, level in after.arc.side)
+            level = lambda step: tuple(step.vector[pin] for pin in cell.inputs)
+            timed.add((level(previous), level(start), after.arc.related, after.arc))
+    assert steps[1].arc is None
+    assert timed == set(histories(cell, arcs(cell)))
+
+
+def test_xor_walk_is_one_step_per_history():
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    # 4 arcs, 2 edges each, 2 histories of each edge; the walk is an Euler circuit of these 16 plus its first step
+    assert len(histories(cell, arcs(cell))) == 16
+    assert len(sequence(cell, arcs(cell))) == 1 + 17
 
 
 def test_ihp_fingers():

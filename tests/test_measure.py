@@ -203,19 +203,6 @@ def grid_points(values):
             for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
 
 
-def test_refinement_adds_middles_just_past_half_the_bound():
-    points = grid_points([[row * 100 for row in line] for line in VALUES])
-    slew, load = 1.5, 15.0
-    expected = direct.interpolate(SLEWS, LOADS, [[value * 100 for value in line] for line in VALUES], slew, load)
-    # at 125 ps the bound is 6.25 ps, so a miss of 0.51 x 6.25 ps adds the middles and 0.49 x 6.25 ps does not
-    for share, added in ((0.51, True), (0.49, False)):
-        measured_delay = expected * (1 + 0.05 * share / (1 - 0.05 * share))
-        measured = {(slew, load): direct.Point({(0, True): direct.Edge(measured_delay * 1e-12, 30e-12, 0.0)}, {}, 1e-9, 0)}
-        new_slews, new_loads, worst = direct.centre_misses(points, measured, SLEWS, LOADS)
-        assert bool(new_slews) == added and bool(new_loads) == added
-        assert worst == pytest.approx(share, rel=1e-6)
-
-
 def test_read_point_input_edge_just_past_its_tolerance(xor):
     cell, steps, timing, header = xor
     wanted = timing.start(1) + decks.crossing_share(header, True) * timing.ramps[1]
@@ -336,31 +323,128 @@ def test_largest_load_refuses_a_slew_index_that_is_too_short():
     direct.load_for_slew(just_above, point_with({(0, True): 2.0e-9}), 1e-15, 10e-15, 1.5e-9)
 
 
+XOR_KEYS = [(number, rising) for number in range(4) for rising in (True, False)]
+
+
 class TentBench:
-    """A bench stand-in whose delay is bilinear in slew and load but for a tent inside the first cell."""
+    """A bench stand-in for sky130 xor2_1 whose delays are bilinear in slew and load but for a tent inside one cell,
+    which no grid point sees."""
 
     cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    arcs = arcs(cell)
 
-    def __init__(self):
+    def __init__(self, tent=(1.5, 15.0)):
         self.calls = []
+        self.tent = tent
 
-    @staticmethod
-    def delay(slew, load):
-        tent = max(0.0, 1 - abs(slew - 1.5) / 0.5) * max(0.0, 1 - abs(load - 15.0) / 5.0)
+    def delay(self, slew, load):
+        middle_slew, middle_load = self.tent
+        tent = max(0.0, 1 - abs(slew - middle_slew) / 0.5) * max(0.0, 1 - abs(load - middle_load) / 5.0)
         return (100 + 10 * slew + 2 * load + 0.5 * slew * load + 40 * tent) * 1e-12
 
     def run(self, points, settle):
         self.calls.append(list(points))
-        return {(slew, load): direct.Point({(0, True): direct.Edge(self.delay(slew, load), 30e-12, 0.0)}, {}, 1e-9, 0)
-                for slew, load in points}
+        return {(slew, load): direct.Point({key: direct.Edge(self.delay(slew, load) + key[0] * 1e-12, 30e-12, 0.0) for key in XOR_KEYS},
+                                           {}, 1e-9, 0) for slew, load in points}
 
 
-def test_refinement_runs_only_the_centres_it_has_not_seen():
+def test_refinement_splits_a_missing_cell_and_runs_only_new_centres():
     bench = TentBench()
     points = bench.run([(slew, load) for slew in SLEWS for load in LOADS], 1e-9)
     slews, loads, log = direct.refine(bench, points, SLEWS, LOADS, 1e-9)
+    # bilinear tables predict no bend, so the tent is found only by its simulated centre
+    assert [entry["kind"] for entry in log] == ["predicted", "measured", "measured"]
     assert (slews, loads) == ([1.0, 1.5, 2.0, 4.0], [10.0, 15.0, 20.0, 40.0, 80.0])
-    # round 0 checks the 6 first centres; round 1 the 10 new ones, not the 2 cells whose corners did not move
-    assert [count for _, count, _ in log] == [6, 10]
-    assert log[0][2] > direct.TARGET_SHARE and log[1][2] <= direct.TARGET_SHARE
-    assert (3.0, 30.0) in bench.calls[1] and all((3.0, 30.0) not in call for call in bench.calls[2:])
+    # round 0 runs the 6 first centres, round 1 only the 10 of cells whose corners moved
+    assert [entry["centres"] for entry in log[1:]] == [6, 10]
+    assert log[1]["worst"] > direct.TARGET_SHARE >= log[2]["worst"]
+    assert all((3.0, 30.0) not in call for call in bench.calls[2:])
+
+
+@pytest.mark.parametrize("share, splits", [(0.51, True), (0.49, False)])
+def test_refinement_splits_just_past_half_the_bound(share, splits):
+    first_centres = {((a + b) / 2, (c + d) / 2) for a, b in zip(SLEWS, SLEWS[1:]) for c, d in zip(LOADS, LOADS[1:])}
+
+    class Offset(TentBench):
+        def run(self, points, settle):
+            found = super().run(points, settle)
+            for key in found.keys() & first_centres:
+                # every table of the first centres reads high by share of its bound
+                found[key].edges = {name: direct.Edge(edge.delay * (1 + 0.05 * share / (1 - 0.05 * share)), edge.slew, 0.0)
+                                    for name, edge in found[key].edges.items()}
+            return found
+
+    bench = Offset(tent=(100.0, 1000.0))
+    points = bench.run([(slew, load) for slew in SLEWS for load in LOADS], 1e-9)
+    slews, loads, log = direct.refine(bench, points, SLEWS, LOADS, 1e-9)
+    assert log[1]["worst"] == pytest.approx(share, rel=1e-6)
+    assert ((tuple(slews), tuple(loads)) != (SLEWS, LOADS)) == splits
+    assert len(log) == (3 if splits else 2)
+
+
+def test_predicted_miss_of_a_parabola_is_exact():
+    index = [1.0, 2.0, 4.0, 7.0, 8.0]
+    values = [[x * x, 3 * x + 1] for x in index]
+    errors = direct.axis_errors(values, index)
+    # x squared between a and b: the line's middle lies (b - a)^2 / 4 above the curve; a line has no miss
+    assert errors[:, 0] == pytest.approx([-(b - a) ** 2 / 4 for a, b in zip(index, index[1:])])
+    assert errors[:, 1] == pytest.approx([0, 0, 0, 0], abs=1e-12)
+    assert direct.axis_errors([[1.0], [2.0]], [1.0, 2.0]).tolist() == [[0.0]]
+
+
+@pytest.mark.parametrize("bend, added", [(0.51, True), (0.49, False)])
+def test_predicted_bend_just_past_its_share_adds_a_slew(bend, added):
+    # delay = c + k (slew - 1)^2 in ps over slews 1, 2, 4: the miss at the middle of 2..4 is k, its bound 2 ps or 5%
+    class Bent(TentBench):
+        def delay(self, slew, load):
+            return (20 + 2 * bend * (slew - 1) ** 2 * 4 / 4) * 1e-12
+
+    bench = Bent()
+    bench.delay = lambda slew, load: (20 + bend * 2 * (slew - 2) * (slew - 4) / -1 * -1) * 1e-12
+    points = bench.run([(slew, load) for slew in SLEWS for load in LOADS], 1e-9)
+    tables = direct.table_set(points, SLEWS, LOADS, bench.arcs)
+    shares, _, _ = direct.cell_shares(tables, SLEWS, LOADS)
+    # the parabola through 1, 2, 4 is 2 bend (s - 2)(s - 4) + c; its miss at 3 is 2 bend ps, at 1.5 it is 0.5 bend ps
+    assert shares[1, 0] == pytest.approx(2 * bend / 2, rel=1e-3)
+    along_slews, _, _ = direct.cell_shares(tables, SLEWS, LOADS)
+    assert (along_slews.max(axis=1)[1] > direct.PREDICTED_SHARE) == added
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_group_is_the_slower_state_in_both_orders(order):
+    bench = TentBench()
+    edges = {key: direct.Edge(100e-12, 30e-12, 0.0) for key in XOR_KEYS}
+    states = [number for number, arc in enumerate(bench.arcs) if arc.related == "A"]
+    slow, fast = states[order[0]], states[order[1]]
+    edges[(slow, True)] = direct.Edge(130e-12, 40e-12, 0.0)
+    edges[(fast, True)] = direct.Edge(110e-12, 50e-12, 0.0)
+    found = direct.checked_values(edges, bench.arcs)
+    assert found[(("X", "A"), True, "delay")] == 130e-12
+    assert found[(("X", "A"), True, "slew")] == 50e-12
+
+
+def test_centre_check_sees_the_default_group_overshoot():
+    # two side states whose delays cross inside the cell: each is linear, so only the default group misses
+    bench = TentBench()
+    slews, loads = [1.0, 2.0], [10.0, 20.0]
+
+    def point(load):
+        edges = {key: direct.Edge(100e-12, 30e-12, 0.0) for key in XOR_KEYS}
+        edges[(0, True)] = direct.Edge((100 + 4 * (load - 10)) * 1e-12, 30e-12, 0.0)
+        edges[(1, True)] = direct.Edge((140 - 4 * (load - 10)) * 1e-12, 30e-12, 0.0)
+        return direct.Point(edges, {}, 1e-9, 0)
+
+    points = {(slew, load): point(load) for slew in slews for load in loads}
+    tables = direct.table_set(points, slews, loads, bench.arcs)
+    # the default table holds 140 ps at both ends, the slowest state is 120 ps at the middle: 20 ps against 6 ps
+    miss = direct.centre_miss(tables, slews, loads, (1.5, 15.0), point(15.0), bench.arcs)
+    assert miss == pytest.approx(20 / 6, rel=1e-6)
+
+
+def test_history_takes_the_slowest_and_measures_the_spread():
+    faster, slower = direct.Edge(100e-12, 40e-12, 1e-15), direct.Edge(103e-12, 39e-12, 2e-15, monotonic=False)
+    for order in ((faster, slower), (slower, faster)):
+        edge = direct.slowest(list(order))
+        assert (edge.delay, edge.slew, edge.energy, edge.monotonic) == (103e-12, 40e-12, 2e-15, False)
+        # 3 ps of delay against a bound of 5.15 ps; 1 ps of slew against 2 ps
+        assert edge.history == pytest.approx(3 / 5.15)
