@@ -4,47 +4,47 @@ Results
 Direct NLDM tables at the nominal corners
 -----------------------------------------
 
-Both xor2_1 cells were characterised at their kit's nominal corner with nominal devices by ``make ci-libs`` inside ``.ci/run``, at commit f8b4a1a, from an empty cache, under ``taskset -c 0,1`` with ``CORES=2`` and an empty ``HOME``. The worst centre miss is the largest error of bilinear interpolation against a run at a cell centre, as a share of the arc bound (5% or 2 ps), before and after the added index points.
+Both xor2_1 cells were characterised at their kit's nominal corner with nominal devices by ``make ci-libs`` inside ``.ci/run``, at commit 7b3ef51, from an empty cache, under ``taskset -c 0,1`` with ``CORES=2`` and an empty ``HOME``. The worst centre miss is the largest error of bilinear interpolation against a run at a cell centre, as a share of the arc bound (5% or 2 ps), over every table and default group, per round of simulated centres.
 
-==========================  =============  =======  ============  =============  =================  =============  =====
-cell                        corner         grid     slew (ps)     load (fF)      worst centre miss  leakage (pW)   decks
-==========================  =============  =======  ============  =============  =================  =============  =====
-sky130_fd_sc_hd__xor2_1     tt_025C_1v80   11 x 13  10 to 1500    0.468 to 70.2  1.28, then 0.43    0.629 to 3.18  284
-sg13g2_xor2_1               typ_1p20V_25C  12 x 13  16.7 to 2507  2.05 to 307    0.80, then 0.31    164 to 186     304
-==========================  =============  =======  ============  =============  =================  =============  =====
+==========================  =============  =======  ============  =============  =======================  =============  =====
+cell                        corner         grid     slew (ps)     load (fF)      worst centre miss        leakage (pW)   decks
+==========================  =============  =======  ============  =============  =======================  =============  =====
+sky130_fd_sc_hd__xor2_1     tt_025C_1v80   12 x 11  10 to 1500    0.467 to 70.1  0.74, then 0.49          0.629 to 3.18  274
+sg13g2_xor2_1               typ_1p20V_25C  12 x 11  16.7 to 2507  2.04 to 307    0.69, then 0.64, 0.48    164 to 186     281
+==========================  =============  =======  ============  =============  =======================  =============  =====
 
-No run needed a rerun for settling, and no timed edge crossed a slew threshold twice. Pin capacitance came out at 3.85 fF (A) and 3.36 fF (B) on sky130, and 5.86 fF (A) and 5.42 fF (B) on IHP, the larger of rise and fall. The hand calculation from gate oxide and gate area of the four transistors on sky130 pin A gives 4.1 fF (``tests/test_benches.py``).
+No run needed a rerun for settling, and no timed edge crossed a slew threshold twice. No entry's histories differed by more than the arc bound; the largest spread was 0.76 of it on sky130 and 0.70 on IHP. Pin capacitance came out at 3.87 fF (A) and 3.35 fF (B) on sky130, and 6.08 fF (A) and 5.40 fF (B) on IHP, the larger of rise and fall. The hand calculation from gate oxide and gate area of the four transistors on sky130 pin A gives 4.1 fF (``tests/test_benches.py``).
 
 Sign-off of the same libraries
 ------------------------------
 
 ``signoff run`` on both CI configurations, in the same CI run. The arc bound is the specification's 5% or 2 ps, and the reference bound its 25% median on plain netlists. The worst single-state figure is the largest difference between a table entry and ``signoff``'s own run of a side state that the entry's ``when`` fixes.
 
-==========  =============  =====================  ===================================  ============================
-config      corner         arcs items passed      worst single-state delay or slew     kit median error (reference)
-==========  =============  =====================  ===================================  ============================
-ci-sky130   tt_025C_1v80   55 of 55               1.4% (slew, A to X rise, between)    9.5%
-ci-ihp      typ_1p20V_25C  54 of 54               1.7% (delay, A to X rise when B)     2.3%
-==========  =============  =====================  ===================================  ============================
+==========  =============  =====================  =========================================  ============================
+config      corner         arcs items passed      worst single-state delay or slew           kit median error (reference)
+==========  =============  =====================  =========================================  ============================
+ci-sky130   tt_025C_1v80   55 of 55               1.1% (delay, A to X fall when B, between)  7.2%
+ci-ihp      typ_1p20V_25C  54 of 54               1.6% (delay, A to X rise when B)           2.3%
+==========  =============  =====================  =========================================  ============================
 
 The arcs items include pin capacitance, leakage per state and rise plus fall energy, which ``signoff`` compares only within a factor of 1.35. Our own tests compare energy and leakage of sky130 xor2_1 with hand-written second simulations, to 3% and 1% (``tests/test_benches.py``). Both verdicts were SIGNOFF OPEN: every failed item is a cell or corner that is not built yet and stands on ``signoff/pending``.
 
 Cost of the direct tables
 -------------------------
 
-``.venv/bin/python scripts/compare_cost.py`` ran commit 3e09ef7 and this tree one after the other on the same 8-core machine, each from an empty cache, for one cell at its kit's nominal corner. CPU time is that of the ``asnear direct`` process and every process it waited for. Time points per deck are those of one table deck at the middle of the first grid with a 20 ns settling time. "One history" replaces the walk of every history by the commit 3e09ef7 walk of one history per arc edge and changes nothing else.
+``.venv/bin/python scripts/compare_cost.py`` ran commit 3e09ef7 and the tree of commit 7b3ef51 one after the other on the same 8-core machine, each from an empty cache, for one cell at its kit's nominal corner. CPU time is that of the ``asnear direct`` process and every process it waited for. Time points per deck are those of one table deck at the middle of the first grid with a 20 ns settling time. "One history" replaces the walk of every history by the commit 3e09ef7 walk of one history per arc edge and changes nothing else.
 
 =======================  ================  =====  ======  ======  =====  =======  ======================  =====
 cell                     run               cores  CPU s   wall s  decks  grid     time points per deck    steps
 =======================  ================  =====  ======  ======  =====  =======  ======================  =====
 sky130_fd_sc_hd__xor2_1  3e09ef7           1      130.2   129.5   284    11 x 13  6411                    10
-sky130_fd_sc_hd__xor2_1  this tree         1      74.3    72.0    275    12 x 11  2903                    17
+sky130_fd_sc_hd__xor2_1  7b3ef51           1      74.3    72.0    275    12 x 11  2903                    17
 sky130_fd_sc_hd__xor2_1  one history       1      55.8    53.8    300    13 x 11  1762                    10
-sky130_fd_sc_hd__xor2_1  this tree         2      96.9    50.1    275    12 x 11  2903                    17
+sky130_fd_sc_hd__xor2_1  7b3ef51           2      96.9    50.1    275    12 x 11  2903                    17
 sg13g2_xor2_1            3e09ef7           1      344.1   343.6   304    12 x 13  6202                    10
-sg13g2_xor2_1            this tree         1      242.3   240.4   282    12 x 11  3062                    17
+sg13g2_xor2_1            7b3ef51           1      242.3   240.4   282    12 x 11  3062                    17
 sg13g2_xor2_1            one history       1      156.0   154.1   282    12 x 11  1838                    10
-sg13g2_xor2_1            this tree         2      216.2   111.7   282    12 x 11  3062                    17
+sg13g2_xor2_1            7b3ef51           2      216.2   111.7   282    12 x 11  3062                    17
 =======================  ================  =====  ======  ======  =====  =======  ======================  =====
 
 The CPU time came down to 0.57 (sky130) and 0.70 (IHP) of the old, and to 0.43 and 0.45 with one history per edge. Both miss the third that was asked for. The history walk needs 17 steps where one history needed 10, and ngspice's error control spends most time points on the edges, so fewer quiet points saved less than their count suggests. Two workers ran 1.44 (sky130) and 2.15 (IHP) times as fast as one. The machine itself is noisy: three runs of the same old sky130 build took 172, 152 and 130 CPU-s, and two ngspice processes side by side each take about 25% more CPU per deck (0.23 s alone, 0.29 s each when pinned to two cores), so a speed-up of 1.85 is out of reach on sky130 here whatever the serial part.

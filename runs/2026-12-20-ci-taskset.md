@@ -1,22 +1,36 @@
 # CI run on two cores, 2026-12-20
 
-Command `HOME= CORES=2 taskset -c 0,1 .ci/run` on a clean clone of commit f8b4a1a, with an empty asnear cache. Other runs used the machine's remaining cores at the same time.
+Command `HOME= CORES=2 CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 7b3ef51, with a copy of shared/ beside it and an empty asnear cache. Other runs used the machine's remaining cores at the same time.
 
 | step | decks | wall time |
 |---|---|---|
-| install (venv and pip) | none | 86 s |
-| unit tests (`make test`) | small benches only | 141 s |
-| logic, sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 | 1 | 12.1 s |
-| direct tables, sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 | 284 | 144.5 s |
-| logic, sg13g2_xor2_1 at typ_1p20V_25C | 1 | 3.4 s |
-| direct tables, sg13g2_xor2_1 at typ_1p20V_25C | 304 | 299.9 s |
-| `signoff run signoff/ci-sky130.toml` | its own | 6 s |
-| `signoff run signoff/ci-ihp.toml` | its own | 7 s |
-| whole run | | 11 min 50 s |
+| install (venv and pip) | none | 39 s |
+| unit tests (`make test`, 247 tests) | small benches only | 89 s |
+| logic, sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 | 1 | 2.3 s |
+| direct tables, sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 | 274 | 57.3 s |
+| logic, sg13g2_xor2_1 at typ_1p20V_25C | 1 | 2.5 s |
+| direct tables, sg13g2_xor2_1 at typ_1p20V_25C | 281 | 130.6 s |
+| `signoff run signoff/ci-sky130.toml` | its own | 5 s |
+| `signoff run signoff/ci-ihp.toml` | its own | 4 s |
+| whole run | | about 5 min 40 s |
 
 | configuration | verdict |
 |---|---|
-| ci-sky130 | SIGNOFF OPEN: 3 passed; open: liberty (a21oi_2 and four corners not built) |
-| ci-ihp | SIGNOFF OPEN: 3 passed; open: liberty (mux2_1 and four corners not built) |
+| ci-sky130 | SIGNOFF OPEN: 4 passed (lock, logic, reference, arcs 55 of 55); open: liberty (a21oi_2 and four corners not built) |
+| ci-ihp | SIGNOFF OPEN: 4 passed (lock, logic, reference, arcs 54 of 54); open: liberty (mux2_1 and four corners not built) |
 
-The lock check was not applicable in the clone, which has no lock folder beside it. Exit status 0. An earlier run of commit 0cc283a took 11 min 27 s with the same verdicts.
+Exit status 0. The run of commit f8b4a1a, before the direct tables took every history and the cheaper decks, took 11 min 50 s with the same verdicts (its direct tables 144.5 s and 299.9 s).
+
+## Projected budget of the full locked CI sample
+
+The locked CI sample is two cells at five corners per kit (20 cells and corners), with Monte Carlo of 50 samples at the nominal and the three study conditions of each kit. CPU seconds per deck were measured on this tree (one deck of each bench per cell, at the nominal supply and at the kit's lowest CI supply, 25 C, in one worker; `table` at 100 to 150 ps and 10 to 20 fF nominal, 20 ns and 2 fF low). Decks per cell and corner are taken as 280, the count of both xor2_1 at their nominal corners; a21oi_2 and mux2_1 have more arcs and may need more.
+
+| cell | steps per deck | table deck CPU s (nominal, low) | paper deck CPU s (nominal, low) | direct tables, 5 corners x 280 decks | Monte Carlo, 4 conditions x 50 |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__xor2_1 | 17 | 0.25, 0.20 | 0.94, 0.73 | 315 s | 170 s |
+| sky130_fd_sc_hd__a21oi_2 | 49 | 0.75, 0.47 | 2.50, 1.70 | 855 s | 420 s |
+| sg13g2_xor2_1 | 17 | 0.67, 0.47 | 1.44, 1.80 | 800 s | 325 s |
+| sg13g2_mux2_1 | 55 | 2.38, 2.08 | 5.75, 5.30 | 3120 s | 1105 s |
+| total | | | | 5090 s | 2020 s |
+
+With install (1 min) and unit tests (2 to 3 min) and sign-off of both configurations (an estimate of 3 min for ten cells and corners each, against 13 s for one now), CI would need about 7,110 CPU-s of ngspice, or 59 minutes on 2 cores at a perfect speed-up and about 80 minutes at the 1.6 that this machine gives two ngspice processes, with the fixed steps. It does not fit 60 minutes. The study corners are therefore to take the surrogate's tables, which need no direct grid, once Release 2 exists. Until then the CI sample can grow by the shipped corners (2,270 CPU-s of direct tables) and the Monte Carlo (2,020 CPU-s), about 52 minutes in all at a speed-up of 1.6.
