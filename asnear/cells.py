@@ -1,6 +1,7 @@
 """Kit cells: ports, transistors and function."""
 
 import dataclasses
+import difflib
 import functools
 import re
 
@@ -9,6 +10,7 @@ from liberty.parser import parse_liberty
 from . import logicexpr
 from .kits import KitError, kit_of_cell
 
+SUBCIRCUIT_END = re.compile(r"^\.(ends|subckt)\b", re.M | re.I)
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -58,14 +60,26 @@ def number(text):
     return float(match[1]) * (1e6 if match[2] == "meg" else SCALE[match[2]])
 
 
+def line_of(text, at):
+    return text.count("\n", 0, at) + 1
+
+
 def subcircuit_text(path, name):
     """The cards of one .subckt, continuation lines joined."""
     text = path.read_text(errors="replace")
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)^\.ends\b", text, re.M | re.S | re.I)
-    if not found:
-        raise CellError(f"{path}: no .subckt {name}")
+    start = re.search(rf"^\.subckt\s+{re.escape(name)}\s+", text, re.M | re.I)
+    if not start:
+        names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+        nearest = difflib.get_close_matches(name, names, 3)
+        hint = f", the nearest being {', '.join(nearest)}" if nearest else ""
+        raise CellError(f"{path}: no .subckt {name}; a cell name is one of the {len(names)} subcircuits of this file{hint}")
+    end = SUBCIRCUIT_END.search(text, start.end())
+    if not end or end[1].lower() != "ends":
+        after = f"the next .subckt at line {line_of(text, end.start())}" if end else "the end of the file"
+        raise CellError(f"{path}: .subckt {name} at line {line_of(text, start.start())} has no .ends card before {after}; "
+                        f"each subcircuit must close with .ends")
     lines = []
-    for line in (name + " " + found[1]).split("\n"):
+    for line in (name + " " + text[start.end():end.start()]).split("\n"):
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):

@@ -93,11 +93,6 @@ def slowest(histories):
     return Edge(max(delays), max(slews), max(edge.energy for edge in histories), all(edge.monotonic for edge in histories), spread)
 
 
-def simulated(results):
-    """Decks that ngspice ran, leaving out cache hits."""
-    return sum(not result.cached for result in results)
-
-
 @dataclasses.dataclass
 class Bench:
     """The table bench of one cell at one process corner and condition."""
@@ -109,7 +104,6 @@ class Bench:
     cores: int = 1
     folder: object = RUN_FOLDER
     cache: object = None
-    decks_run: int = 0
 
     def __post_init__(self):
         self.arcs = arcs_of(self.cell)
@@ -127,7 +121,6 @@ class Bench:
             keys = list(waiting)
             built = [decks.table_deck(self.cell, self.steps, self.condition, slew, load, waiting[(slew, load)], self.header) for slew, load in keys]
             (results,) = engine.run([(self.circuit, [deck for deck, _ in built])], self.cores, self.folder, self.cache)
-            self.decks_run += simulated(results)
             still = {}
             for key, (_, timing), result in zip(keys, built, results, strict=True):
                 point, problems = read_point(self.cell, self.steps, timing, result, self.condition, key[1], self.header)
@@ -366,7 +359,6 @@ def leakage(bench):
     states = [dict(zip(bench.cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(bench.cell.inputs))]
     built = [decks.leakage_deck(bench.cell, state, bench.condition) for state in states]
     (results,) = engine.run([(bench.circuit, built)], bench.cores, bench.folder, bench.cache)
-    bench.decks_run += simulated(results)
     found = []
     for state, result in zip(states, results):
         if not result.ok:
@@ -407,7 +399,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
     return {
         "cell": cell.name, "kit": info.name, "process": process, "vdd": condition.vdd, "temp": condition.temp,
         "slews": list(slews), "loads": list(loads), "arcs": tables, "capacitance": capacitance,
-        "leakage": leakage(bench), "refinement": log, "decks": bench.decks_run,
+        "leakage": leakage(bench), "refinement": log,
         "reruns": sum(point.reruns for point in points.values()),
         "non_monotonic": sum(not edge.monotonic for point in points.values() for edge in point.edges.values()),
         "history_splits": sum(edge.history > 1 for point in points.values() for edge in point.edges.values()),

@@ -8,6 +8,7 @@ import collections
 import ctypes
 import dataclasses
 import hashlib
+import itertools
 import json
 import math
 import multiprocessing
@@ -15,6 +16,7 @@ import multiprocessing.connection
 import os
 import re
 import shutil
+import sys
 import tomllib
 import traceback
 from dataclasses import dataclass, field
@@ -24,10 +26,17 @@ from typing import Sequence
 
 import numpy as np
 
-LIBRARY = Path("/usr/local/lib/libngspice.so")
+LIBRARY_VARIABLE = "NGSPICE_LIBRARY"
+LIBRARY_PLACES = (Path("/usr/local/lib/libngspice.so"), Path("/usr/lib/x86_64-linux-gnu/libngspice.so"),
+                  Path("/usr/lib/libngspice.so"))
 ALLOW_FILE = Path(__file__).with_name("allow.toml")
-CLASSIFIER_VERSION = 2  # 2: the engine evaluates find, when and integ meas lines itself
+CLASSIFIER_VERSION = 3  # 3: cache records carry their deck key and a digest of their content
 READBACK_TOLERANCE = 1e-9
+
+# progress report
+PROGRESS_ABOVE = 30
+PROGRESS_LARGEST_STEP = 30
+PROGRESS_SHARE = 10
 
 # Commands that leave the loaded circuit as it was, so no reset is needed after them.
 CLEAN_COMMANDS = frozenset({"tran", "op", "meas", "measure", "let", "print", "echo"})
@@ -57,6 +66,43 @@ OWN_MEASURES = {
                        r"from=(?P<start>\S+) to=(?P<end>\S+)"),
     "integ": re.compile(rf"meas tran (?P<name>\S+) integ {SIGNAL} from=(?P<start>\S+) to=(?P<end>\S+)"),
 }
+
+
+class EngineError(RuntimeError):
+    """ngspice cannot be found, started or kept running."""
+
+
+class GarbledRecord(ValueError):
+    """A cache record that fails its checks."""
+
+
+def library_path() -> Path:
+    places = ", ".join(str(place) for place in LIBRARY_PLACES)
+    named = os.environ.get(LIBRARY_VARIABLE)
+    if named:
+        if not Path(named).is_file():
+            raise EngineError(f"{LIBRARY_VARIABLE} names {named}, which is not a file; set it to the path of "
+                              f"libngspice.so, or unset it to take the first found of {places}")
+        return Path(named)
+    for place in LIBRARY_PLACES:
+        if place.is_file():
+            return place
+    raise EngineError(f"libngspice.so is in none of {places}; set {LIBRARY_VARIABLE} to its path")
+
+
+# counts
+_COUNTS = dict.fromkeys(("run", "cached", "rerun", "retried"), 0)
+
+
+def counts() -> dict[str, int]:
+    """Decks run by ngspice, served from the cache, rerun for a garbled record and retried after a lost
+    worker, since the process started or since reset_counts."""
+    return dict(_COUNTS)
+
+
+def reset_counts():
+    for name in _COUNTS:
+        _COUNTS[name] = 0
 
 
 @dataclass(frozen=True)
@@ -166,7 +212,9 @@ def allow_digest(path: Path = ALLOW_FILE) -> str:
 
 
 def cache_folder() -> Path:
-    return Path(os.environ.get("ASNEAR_CACHE") or "build/cache")
+    if os.environ.get("ASNEAR_CACHE"):
+        return Path(os.environ["ASNEAR_CACHE"])
+    return Path(os.environ.get("ASNEAR_BUILD") or "build") / "cache"
 
 
 def readback_differs(written: float, read: float) -> bool:
@@ -354,7 +402,8 @@ def classify(lines: Sequence[str], allow: Sequence[Allow], step: Step):
 class Worker:
     """One libngspice in this process, with its own run folder."""
 
-    def __init__(self, folder: Path, caps: Caps = Caps()):
+    def __init__(self, folder: Path, caps: Caps = Caps(), library: Path | None = None):
+        self.library = Path(library) if library is not None else library_path()
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -393,7 +442,7 @@ class Worker:
         self._close()
         self._copies += 1
         copy = self.folder / f"libngspice-{os.getpid()}-{self._copies}.so"
-        shutil.copyfile(LIBRARY, copy)
+        shutil.copyfile(self.library, copy)
 
         # ngspice reads .spiceinit from the working folder before the home folder, so Init runs
         # inside the run folder to get num_threads=1 and to keep any user's own .spiceinit out.
@@ -420,13 +469,13 @@ class Worker:
 
         banner = next((m.group(1) for m in map(BANNER.search, self._lines) if m), "")
         if not banner:
-            raise RuntimeError(f"no ngspice banner from {LIBRARY}: {self._lines!r}")
+            raise EngineError(f"no ngspice banner from {self.library}: {self._lines!r}")
         if self.version and banner != self.version:
-            raise RuntimeError(f"ngspice changed from {self.version} to {banner}")
+            raise EngineError(f"ngspice changed from {self.version} to {banner}")
         self.version = banner
         self._lines = []
         if self._command("set num_threads=1") != 0 or self._exit_status is not None:
-            raise RuntimeError(f"ngspice refused 'set num_threads=1': {self._lines!r}")
+            raise EngineError(f"ngspice refused 'set num_threads=1': {self._lines!r}")
         self._lines = []
         self._loaded = ""
         self._fresh = True
@@ -676,40 +725,79 @@ def cache_path(cache: Path, key: str) -> Path:
     return Path(cache) / key[:2] / f"{key}.json"
 
 
-def cache_read(path: Path, names: Sequence[str]) -> Result | None:
-    if not path.exists():
-        return None
+def record_digest(key: str, values: dict, messages: Sequence[str]) -> str:
+    content = {"key": key, "values": values, "messages": list(messages)}
+    return hashlib.sha256(json.dumps(content, sort_keys=True, separators=(",", ":"), allow_nan=False).encode()).hexdigest()
+
+
+def cache_read(path: Path, key: str, names: Sequence[str]) -> Result | None:
+    """The cached result at path, None without a record, GarbledRecord for a record that fails its checks."""
     try:
-        record = json.loads(path.read_text())
-        values = record["values"]
-        messages = record["messages"]
-        good = (set(record) == {"values", "messages"}
-                and isinstance(values, dict) and isinstance(messages, list)
-                and all(isinstance(k, str) and type(v) is float and math.isfinite(v) for k, v in values.items())
-                and all(isinstance(m, str) for m in messages)
-                and set(values) == set(names))
-    except (ValueError, KeyError, TypeError):
-        good = False
-    if not good:
-        return Result(False, {}, (), f"cache: garbled record {path}", ())
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        return None
+    except UnicodeDecodeError as error:
+        raise GarbledRecord(f"{path} is not text") from error
+    try:
+        record = json.loads(text)
+    except ValueError as error:
+        raise GarbledRecord(f"{path} does not parse: {error}") from error
+    if not isinstance(record, dict) or set(record) != {"key", "values", "messages", "digest"}:
+        raise GarbledRecord(f"{path} lacks the fields key, values, messages and digest")
+
+    values, messages = record["values"], record["messages"]
+    if not (isinstance(values, dict) and isinstance(messages, list)
+            and all(isinstance(name, str) and type(value) is float and math.isfinite(value) for name, value in values.items())
+            and all(isinstance(message, str) for message in messages)):
+        raise GarbledRecord(f"{path} holds values or messages of the wrong type")
+    if record["digest"] != record_digest(record["key"], values, messages):
+        raise GarbledRecord(f"{path} does not match its digest")
+    if record["key"] != key:
+        raise GarbledRecord(f"{path} is the record of another deck")
+    if set(values) != set(names):
+        raise GarbledRecord(f"{path} holds {sorted(values)} instead of {sorted(names)}")
     return Result(True, values, (), "", tuple(messages), cached=True)
 
 
-def cache_write(path: Path, result: Result):
+def cache_write(path: Path, key: str, result: Result):
     if not result.ok:
         raise ValueError("a failed result is never cached")
     path.parent.mkdir(parents=True, exist_ok=True)
+    record = {"key": key, "values": result.values, "messages": list(result.messages),
+              "digest": record_digest(key, result.values, result.messages)}
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps({"values": result.values, "messages": list(result.messages)}))
+    temporary.write_text(json.dumps(record, sort_keys=True, allow_nan=False))
     os.replace(temporary, path)
 
 
+def cache_set_aside(cache: Path, path: Path) -> Path | None:
+    """Moves a garbled record into the cache's garbled folder under its name and the first free number.
+    None when the record has gone meanwhile."""
+    folder = Path(cache) / "garbled"
+    folder.mkdir(parents=True, exist_ok=True)
+    for number in itertools.count(1):
+        target = folder / f"{path.name}.{number}"
+
+        # Claim the name before the move, since os.replace would overwrite a record that another run
+        # sharing the cache has just set aside under the same number.
+        try:
+            target.open("x").close()
+        except FileExistsError:
+            continue
+        try:
+            os.replace(path, target)
+        except FileNotFoundError:
+            target.unlink()
+            return None
+        return target
+
+
 # pool
-def _serve(connection, folder: Path, caps: Caps):
+def _serve(connection, folder: Path, caps: Caps, library: Path):
     try:
         folder.mkdir(parents=True, exist_ok=True)
         os.chdir(folder)
-        worker = Worker(folder, caps)
+        worker = Worker(folder, caps, library)
         connection.send(("ready", worker.version))
         while True:
             task = connection.recv()
@@ -723,30 +811,42 @@ def _serve(connection, folder: Path, caps: Caps):
 
 
 class _Process:
-    def __init__(self, context, index: int, folder: Path, caps: Caps):
+    def __init__(self, context, index: int, folder: Path, caps: Caps, library: Path):
         self.index = index
         self.connection, child = context.Pipe()
-        self.process = context.Process(target=_serve, args=(child, folder / f"worker-{index}", caps), daemon=True)
+        self.process = context.Process(target=_serve, args=(child, folder / f"worker-{index}", caps, library),
+                                       daemon=True)
         self.process.start()
         child.close()
         self.loaded = ""
         self.task = None
 
+    def send(self, task, keys: dict):
+        self.task = task
+        self.loaded = keys[task[1]]
+        self.connection.send((task[1], [deck for _, deck in task[2]]))
+
 
 # Worker processes outlive a call of run(), so that a circuit loaded by one stage serves the next.
 _POOLS: dict = {}
+_VERSION = ""
 
 
-def _pool(cores: int, folder: Path, caps: Caps, wanted: int) -> tuple[list[_Process], str]:
-    key = (cores, str(folder), caps)
+def ngspice_version() -> str:
+    """The ngspice version that the workers of the last run() reported, empty before any run."""
+    return _VERSION
+
+
+def _pool(cores: int, folder: Path, caps: Caps, library: Path, wanted: int) -> tuple[list[_Process], str]:
+    key = (cores, str(folder), caps, str(library))
     context = multiprocessing.get_context("spawn")
     entry = _POOLS.setdefault(key, {"processes": [], "version": ""})
     processes = entry["processes"]
-    fresh = [_Process(context, index, folder, caps) for index in range(len(processes), min(cores, wanted))]
+    fresh = [_Process(context, index, folder, caps, library) for index in range(len(processes), min(cores, wanted))]
     if fresh:
         version = _wait_ready(fresh)
         if entry["version"] and version != entry["version"]:
-            raise RuntimeError(f"workers report {entry['version']} and {version}")
+            raise EngineError(f"workers report {entry['version']} and {version}")
         entry["version"] = version
         processes.extend(fresh)
     return processes, entry["version"]
@@ -773,6 +873,7 @@ atexit.register(close_pools)
 
 def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path, cache: Path | None,
         caps: Caps = Caps()) -> list[list[Result]]:
+    global _VERSION
     total = sum(len(decks) for _, decks in jobs)
     if total > caps.decks:
         raise ValueError(f"{total} decks in one call, above caps.decks={caps.decks}")
@@ -781,34 +882,54 @@ def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path
     results: list[list[Result | None]] = [[None] * len(decks) for _, decks in jobs]
     if total == 0:
         return results
+    library = library_path()
     folder = Path(folder).resolve()
     context = multiprocessing.get_context("spawn")
-    key = (cores, str(folder), caps)
+    key = (cores, str(folder), caps, str(library))
     try:
-        processes, version = _pool(cores, folder, caps, total)
+        processes, version = _pool(cores, folder, caps, library, total)
+        _VERSION = version
         keys = {circuit: circuit.key() for circuit, _ in jobs}
         identity = classifier_identity()
 
         # cache look-up
-        paths: dict[tuple[int, int], Path] = {}
+        records: dict[tuple[int, int], tuple[Path, str]] = {}
         pending = []
         for job, (circuit, decks) in enumerate(jobs):
             misses = []
             for index, deck in enumerate(decks):
                 if cache is not None:
-                    paths[job, index] = cache_path(cache, deck_key(keys[circuit], deck, version, caps, identity))
-                    results[job][index] = cache_read(paths[job, index], deck.values)
+                    record_key = deck_key(keys[circuit], deck, version, caps, identity)
+                    path = cache_path(cache, record_key)
+                    records[job, index] = path, record_key
+                    try:
+                        results[job][index] = cache_read(path, record_key, deck.values)
+                    except GarbledRecord as garbled:
+                        target = cache_set_aside(cache, path)
+                        _COUNTS["rerun"] += 1
+                        where = f"It was moved to {target}" if target else "It was gone before it could be moved"
+                        print(f"asnear: cache record {garbled}. {where} and its deck runs again.",
+                              file=sys.stderr, flush=True)
                 if results[job][index] is None:
                     misses.append((index, deck))
             if misses:
                 pending.append((job, circuit, misses))
+        cached = total - sum(len(misses) for _, _, misses in pending)
+        _COUNTS["cached"] += cached
 
         # One deck a task, so that no worker waits at the end of a batch for another's long chunk.
         tasks = [(job, circuit, [miss]) for job, circuit, misses in pending for miss in misses]
-        for job, index, result in _dispatch(processes, tasks, keys, context, folder, caps):
+        report = len(tasks) > PROGRESS_ABOVE
+        step = max(1, min(PROGRESS_LARGEST_STEP, total // PROGRESS_SHARE))
+        done = cached
+        for job, index, result in _dispatch(processes, tasks, keys, context, folder, caps, library):
             results[job][index] = result
+            _COUNTS["run"] += 1
             if cache is not None and result.ok:
-                cache_write(paths[job, index], result)
+                cache_write(*records[job, index], result)
+            done += 1
+            if report and (done % step == 0 or done == total):
+                print(f"asnear: {done} of {total} decks ({cached} from the cache)", file=sys.stderr, flush=True)
     except BaseException:
         _drop(key)
         raise
@@ -820,9 +941,9 @@ def _wait_ready(processes: list[_Process]) -> str:
     for entry in processes:
         message = _receive(entry)
         if message[0] != "ready":
-            raise RuntimeError(f"worker {entry.index} did not start: {message[1]}")
+            raise EngineError(f"worker {entry.index} did not start: {message[1]}")
         if version and message[1] != version:
-            raise RuntimeError(f"workers report {version} and {message[1]}")
+            raise EngineError(f"workers report {version} and {message[1]}")
         version = message[1]
     return version
 
@@ -849,8 +970,9 @@ def _choose(entry: _Process, pending: list, processes: list[_Process], keys: dic
     return None
 
 
-def _dispatch(processes, tasks, keys, context, folder, caps):
+def _dispatch(processes, tasks, keys, context, folder, caps, library):
     pending = list(tasks)
+    retried: set[tuple[int, int]] = set()
     while pending or any(entry.task for entry in processes):
         for entry in processes:
             if entry.task or not pending:
@@ -859,9 +981,7 @@ def _dispatch(processes, tasks, keys, context, folder, caps):
             if choice is None:
                 continue
             pending.remove(choice)
-            entry.task = choice
-            entry.loaded = keys[choice[1]]
-            entry.connection.send((choice[1], [deck for _, deck in choice[2]]))
+            entry.send(choice, keys)
 
         waiting = {entry.connection: entry for entry in processes if entry.task}
         waiting.update({entry.process.sentinel: entry for entry in processes if entry.task})
@@ -869,7 +989,7 @@ def _dispatch(processes, tasks, keys, context, folder, caps):
             entry = waiting[ready]
             if entry.task is None:
                 continue
-            job, _, items = entry.task
+            job, circuit, items = entry.task
             message = _receive(entry) if entry.connection.poll() else ("crash", "")
             if message[0] == "done":
                 for (index, _), result in zip(items, message[1], strict=True):
@@ -877,17 +997,24 @@ def _dispatch(processes, tasks, keys, context, folder, caps):
                 entry.task = None
                 continue
             if message[0] == "fail":
-                raise RuntimeError(f"worker {entry.index} failed:\n{message[1]}")
+                raise EngineError(f"worker {entry.index} failed:\n{message[1]}")
 
-            # A crashed worker fails the decks of its task and is replaced by a fresh one.
+            # A lost worker is replaced by a fresh one, which retries the decks of the task once.
+            # A deck lost a second time fails.
             entry.process.join()
             failure = f"crash: worker {entry.index} exited with code {entry.process.exitcode}"
             entry.task = None
-            for index, _ in items:
-                yield job, index, Result(False, {}, (), failure, ())
-            replacement = _Process(context, entry.index, folder, caps)
+            replacement = _Process(context, entry.index, folder, caps, library)
             _wait_ready([replacement])
             processes[processes.index(entry)] = replacement
+            again = [item for item in items if (job, item[0]) not in retried]
+            for index, _ in items:
+                if (job, index) in retried:
+                    yield job, index, Result(False, {}, (), f"{failure} on its retry", ())
+            if again:
+                retried.update((job, index) for index, _ in again)
+                _COUNTS["retried"] += len(again)
+                replacement.send((job, circuit, again), keys)
 
 
 def _stop(processes: list[_Process]):

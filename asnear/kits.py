@@ -139,13 +139,17 @@ class KitInfo:
 
 
 def pdk_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not text:
+        raise KitError(f"PDK_ROOT is set but empty; {PDK_ROOT_ACCEPTED}")
+    root = Path(text)
     if not root.is_dir():
-        raise KitError(f"PDK_ROOT {root} is not a folder")
+        raise KitError(f"PDK_ROOT {root} is not a folder; {PDK_ROOT_ACCEPTED}")
     return root
 
 
 KIT_NAMES = ("sky130", "ihp-sg13g2")
+PDK_ROOT_ACCEPTED = "PDK_ROOT names the folder that holds sky130A and ihp-sg13g2, or is unset for /opt/pdk"
 
 
 @functools.cache
@@ -182,10 +186,11 @@ def kit(name):
             setup=tuple(f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")),
         )
     else:
-        raise KitError(f"unknown kit {name!r}: asnear knows {', '.join(KIT_NAMES)}")
+        raise KitError(f"unknown kit {name!r}; asnear knows {', '.join(KIT_NAMES)}")
     for path in (found.spice, found.liberty_folder, found.lef, *found.model_files()):
         if not path.exists():
-            raise KitError(f"{name}: {path} is missing")
+            raise KitError(f"{name}: {path} is missing; PDK_ROOT {root} must hold {found.root.name} with its "
+                           f"{found.library} cells and device models")
     return found
 
 
@@ -193,7 +198,8 @@ def kit_of_cell(cell):
     for name in KIT_NAMES:
         if cell.startswith(kit(name).prefix):
             return kit(name)
-    raise KitError(f"no kit on this machine has a cell named {cell}")
+    prefixes = " or ".join(kit(name).prefix for name in KIT_NAMES)
+    raise KitError(f"no kit on this machine has a cell named {cell}; a cell name begins with {prefixes}")
 
 
 def header_text(path):

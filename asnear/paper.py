@@ -40,7 +40,7 @@ def read(cell, steps, timing, result, condition, header):
 
 
 def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
-    """(rows, step period, doublings) for the nominal cell."""
+    """(rows, step period, doublings, source slew) for the nominal cell."""
     info = kit(cell.kit)
     header = info.header()
     circuit = decks.paper_circuit(cell, process)
@@ -52,6 +52,6 @@ def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
         (result,), = engine.run([(circuit, [deck])], cores, folder, cache)
         rows, problems = read(cell, steps, timing, result, condition, header)
         if not problems:
-            return rows, period, doublings
+            return rows, period, doublings, source_slew
         period *= 2
     raise DirectError(f"{cell.name}: paper bench unsettled after {DOUBLINGS} doublings ({problems[0]})")

@@ -1,8 +1,17 @@
 """Short report of a run: direct tables and paper-bench delays, from the results under build/results."""
 
 import json
+import subprocess
+from pathlib import Path
 
+from .direct import ARC_ERROR_PCT, ARC_ERROR_PS
 from .paths import RESULTS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class ReportError(Exception):
+    pass
 
 
 def table(headings, rows):
@@ -11,41 +20,82 @@ def table(headings, rows):
     return "\n".join(lines)
 
 
+def commit():
+    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0:
+        return "none (not a git checkout)"
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def field(result, name, source):
+    if name not in result:
+        raise ReportError(f"{source} has no {name!r}; run asnear direct again to write it")
+    return result[name]
+
+
 def direct_rows(results):
     rows = []
-    for result in results:
-        misses = " then ".join(f"{entry['worst']:.2f}" for entry in result["refinement"] if entry["kind"] == "measured")
+    for source, result in results:
+        misses = " then ".join(f"{entry['worst']:.2f}" for entry in field(result, "refinement", source) if entry["kind"] == "measured")
         capacitance = ", ".join(f"{name} {farads * 1e15:.3g}" for name, farads in result["capacitance"].items())
         leakage = [watts for _, watts in result["leakage"]]
-        rows.append([result["cell"], f"{result['process']} {result['vdd']:g} V {result['temp']:g} C",
-                     f"{len(result['slews'])} x {len(result['loads'])}",
+        decks = field(result, "decks", source)
+        rows.append([result["cell"], field(result, "corner", source), f"{len(result['slews'])} x {len(result['loads'])}",
                      f"{result['slews'][0] * 1e12:.3g} to {result['slews'][-1] * 1e12:.4g}",
                      f"{result['loads'][0] * 1e15:.3g} to {result['loads'][-1] * 1e15:.4g}",
                      misses, capacitance, f"{min(leakage) * 1e12:.3g} to {max(leakage) * 1e12:.3g}",
-                     result["decks"], result["reruns"], result["non_monotonic"],
-                     f"{result['history_splits']} (worst {result['history_worst']:.2f})"])
+                     decks["run"], decks["cached"], decks["rerun"], result["reruns"], result["non_monotonic"],
+                     f"{result['history_splits']} (largest {result['history_worst']:.2f})"])
     return rows
 
 
 def paper_rows(rows):
-    return [[row["cell"], row["corner"], row["arc"], row["edge"], f"{row['delay_ps']:.2f}", f"{row['slew_ps']:.2f}"] for row in rows]
+    return [[row["cell"], row["corner"], row["arc"], row["edge"], f"{row['delay_ps']:.2f}", f"{row['slew_ps']:.2f}",
+             f"{row['source_slew_ps']:.3g}", row["load"]] for row in rows]
+
+
+def liberty_rows(results):
+    rows = []
+    for source, result in results:
+        path = Path(field(result, "liberty", source))
+        if not path.is_file():
+            raise ReportError(f"{source} names the Liberty file {path}, which does not exist")
+        rows.append([result["cell"], field(result, "corner", source), str(path)])
+    return rows
+
+
+def read(path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path} cannot be read ({error})") from None
 
 
 def write(path):
-    direct = [json.loads(found.read_text()) for found in sorted((RESULTS / "direct").glob("*/*/*.json"))]
-    paper = [row for found in sorted((RESULTS / "paper").glob("*/*/*.json")) for row in json.loads(found.read_text())]
+    direct = [(found, read(found)) for found in sorted((RESULTS / "direct").glob("*/*/*.json"))]
+    paper = [(found, row) for found in sorted((RESULTS / "paper").glob("*/*/*.json")) for row in read(found)]
     if not direct and not paper:
         raise FileNotFoundError(f"no results under {RESULTS}")
-    text = ["# asnear run report", ""]
+    versions = sorted({field(result, "ngspice", source) for source, result in direct})
+    text = ["# asnear run report", "",
+            f"Commit {commit()}, {', '.join(versions) or 'no direct run'}. The arc bound is {ARC_ERROR_PCT}% of the value or "
+            f"{ARC_ERROR_PS} ps, whichever is larger.", ""]
     if direct:
+        text += ["## Liberty files", "", table(["cell", "corner", "file"], liberty_rows(direct)), ""]
         text += ["## Direct NLDM tables", "",
-                 "Worst centre miss is bilinear interpolation against a run at each cell centre, as a share of the arc bound, per round of added points. "
-                 "History splits count the table entries whose histories differ by more than the arc bound, with the largest spread as a share of it.", "",
-                 table(["cell", "corner", "grid", "slew ps", "load fF", "worst centre miss", "pin capacitance fF", "leakage pW", "decks", "reruns",
-                        "non-monotonic edges", "history splits"],
+                 "The worst centre miss is bilinear interpolation against a run at each cell centre, as a share of the arc bound, "
+                 "per round of simulated centres. Decks are counted as run by ngspice, served from the cache and rerun for a bad "
+                 "cache record; reruns for settling count table points whose step was doubled. History splits count the table "
+                 "entries whose histories differ by more than the arc bound, with the largest spread as a share of it.", "",
+                 table(["cell", "corner", "grid", "slew ps", "load fF", "worst centre miss", "pin capacitance fF", "leakage pW",
+                        "decks run", "decks cached", "decks rerun", "reruns for settling", "non-monotonic edges", "history splits"],
                        direct_rows(direct)), ""]
     if paper:
-        text += ["## Paper bench, nominal", "", table(["cell", "corner", "arc", "output edge", "delay ps", "slew ps"], paper_rows(paper)), ""]
+        text += ["## Paper bench, nominal", "",
+                 "Each input is driven by the kit's inv_1 from an ideal ramp of the source slew, and the output drives the load cell.", "",
+                 table(["cell", "corner", "arc", "output edge", "delay ps", "slew ps", "source slew ps", "load"],
+                       paper_rows([row for _, row in paper])), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))
     return path

@@ -44,7 +44,7 @@ First review
      - The written Liberty had no pin capacitance. In a parity chain of xor2_1 at tt_025C_1v80 each stage drives about 4.4 fF, so OpenSTA would time every stage about 40% short.
      - high
      - The table bench measures input capacitance as charge over swing, rise and fall apart, and it is written at every corner.
-     - ``tests/test_capacitance.py`` compares sky130 xor2_1 pin A with a hand calculation from its gate geometry; ``signoff`` compares it with its own runs within a factor of 1.35. The timed-path gate is not built yet; pending as ``asnear:gate:timed-paths``.
+     - ``tests/test_benches.py::test_pin_capacitance_against_gate_geometry`` compares sky130 xor2_1 pin A with a hand calculation from its gate geometry; ``signoff`` compares it with its own runs within a factor of 1.35. The timed-path gate is not built yet; pending as ``asnear:gate:timed-paths``.
    * - R7
      - The timed-path POCV quantile could not meet 10%. For five stages of s = 0.6 the normal mode overstates the 99.865% point by 16%.
      - high

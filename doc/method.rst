@@ -45,7 +45,7 @@ Input pin capacitance is the charge drawn from the input source over the swing, 
 Engine
 ------
 
-ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option``, ``tran`` and ``meas`` commands. The pool hands out one deck at a time, so that no worker waits at the end of a batch. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value. The step control keeps ``method=gear reltol=1e-4 trtol=1`` and sets the charge tolerance in proportion to the supply (1e-17 C at 0.6 V, 3e-17 C at 1.8 V), because node charges scale with the swing. The print step is a 25th of the step period, so that quiet stretches cost few points while ngspice's own error control sets the steps on every edge. ``tests/test_benches.py::test_step_control_against_a_fine_step`` holds the result within 0.1 ps of a run with a 1 ps maximum step.
+ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option``, ``tran`` and ``meas`` commands. The pool hands out one deck at a time, so that no worker waits at the end of a batch. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value. Each record carries its deck key and a SHA-256 of its own content, and a record that does not parse or match is moved to ``garbled/`` in the cache and its deck runs again. A deck whose worker died is retried once on a fresh worker, and a second loss fails it. Each step logs its decks as run, served from the cache, rerun for a bad record and retried. The step control keeps ``method=gear reltol=1e-4 trtol=1`` and sets the charge tolerance in proportion to the supply (1e-17 C at 0.6 V, 3e-17 C at 1.8 V), because node charges scale with the swing. The print step is a 25th of the step period, so that quiet stretches cost few points while ngspice's own error control sets the steps on every edge. ``tests/test_benches.py::test_step_control_against_a_fine_step`` holds the result within 0.1 ps of a run with a 1 ps maximum step.
 
 Parts not built yet
 -------------------

@@ -82,8 +82,10 @@ def measure(label, tree, name, scratch, cores=1, code=None, prefix=()):
     cpu, wall, path = run(tree, name, folder, cores, code, prefix)
     result = json.loads(path.read_text())
     sample = probe(tree, name, folder, path, prefix)
+    # older results count fresh decks as one number, newer ones by kind
+    decks = result["decks"]["run"] if isinstance(result["decks"], dict) else result["decks"]
     row = {"label": label, "cell": name, "cores": cores, "cpu_s": round(cpu, 1), "wall_s": round(wall, 1),
-           "decks": result["decks"], "grid": f"{len(result['slews'])} x {len(result['loads'])}",
+           "decks": decks, "grid": f"{len(result['slews'])} x {len(result['loads'])}",
            "points_per_deck": int(sample["points"]), "steps": sample["steps"]}
     print(json.dumps(row), flush=True)
     return row

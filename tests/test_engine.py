@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -192,36 +193,283 @@ def test_circuit_key_follows_text_and_files(tmp_path):
     assert with_file.key() not in (key, moved)
 
 
+def test_ngspice_version_of_the_workers(tmp_path, worker):
+    engine.run([(circuit("rc.cir"), [deck("good")])], 1, tmp_path, None)
+    assert engine.ngspice_version() == worker.version
+
+
 def test_cache_hits_and_failures(tmp_path):
     cache = tmp_path / "cache"
     jobs = [(circuit("rc.cir"), [deck("good"), deck("meas_fails")])]
+    engine.reset_counts()
     first, = engine.run(jobs, 1, tmp_path / "runs", cache)
     assert first[0].ok and not first[0].cached
     assert not first[1].ok
     records = list(cache.rglob("*.json"))
     assert len(records) == 1
+    assert engine.counts() == {"run": 2, "cached": 0, "rerun": 0, "retried": 0}
 
     second, = engine.run(jobs, 1, tmp_path / "runs", cache)
     assert second[0].cached and second[0].values == first[0].values
     assert not second[1].cached and not second[1].ok
+    assert engine.counts() == {"run": 3, "cached": 1, "rerun": 0, "retried": 0}
 
     names = deck("good").values
-    assert engine.cache_read(records[0], names) == second[0]
-    assert engine.cache_read(records[0], names + ("other",)).failure.startswith("cache: garbled record")
-    records[0].write_text(json.dumps({"values": {"delay": "fast"}, "messages": []}))
-    assert engine.cache_read(records[0], names).failure.startswith("cache: garbled record")
-    records[0].write_text("{")
-    assert engine.cache_read(records[0], names).failure.startswith("cache: garbled record")
+    key = records[0].stem
+    assert engine.cache_read(records[0], key, names) == second[0]
+    assert engine.cache_read(tmp_path / "absent.json", key, names) is None
+    with pytest.raises(engine.GarbledRecord):
+        engine.cache_read(records[0], key, names + ("other",))
+    with pytest.raises(engine.GarbledRecord):
+        engine.cache_read(records[0], "0" * 64, names)
     with pytest.raises(ValueError):
-        engine.cache_write(tmp_path / "never.json", second[1])
+        engine.cache_write(tmp_path / "never.json", key, second[1])
 
 
+def only_record(cache: Path) -> Path:
+    path, = (path for path in cache.rglob("*.json") if "garbled" not in path.parts)
+    return path
+
+
+def changed_number(record: Path, other: Path):
+    text = record.read_text()
+    delay = json.loads(text)["values"]["delay"]
+    changed = text.replace(repr(delay), repr(delay * 1000))
+    assert changed != text
+    record.write_text(changed)
+
+
+def truncated(record: Path, other: Path):
+    text = record.read_text()
+    record.write_text(text[:len(text) // 2])
+
+
+def from_other_deck(record: Path, other: Path):
+    shutil.copyfile(other, record)
+
+
+def old_format(record: Path, other: Path):
+    values = json.loads(record.read_text())["values"]
+    record.write_text(json.dumps({"values": values, "messages": []}))
+
+
+def not_text(record: Path, other: Path):
+    record.write_bytes(b"\xff\xfe{")
+
+
+@pytest.mark.parametrize("fault", [changed_number, truncated, from_other_deck, old_format, not_text])
+def test_garbled_record_is_set_aside_and_rerun(tmp_path, fault):
+    cache, other_cache = tmp_path / "cache", tmp_path / "other"
+    jobs = [(circuit("rc.cir"), [deck("good")])]
+    (clean,), = engine.run(jobs, 1, tmp_path / "runs", cache)
+    engine.run([(circuit("rc.cir"), [deck("double_resistance")])], 1, tmp_path / "runs", other_cache)
+    record = only_record(cache)
+    fault(record, only_record(other_cache))
+    bad = record.read_bytes()
+
+    engine.reset_counts()
+    (fresh,), = engine.run(jobs, 1, tmp_path / "runs", cache)
+    assert fresh.ok and not fresh.cached
+    assert fresh.values == clean.values
+    assert engine.counts() == {"run": 1, "cached": 0, "rerun": 1, "retried": 0}
+    assert (cache / "garbled" / f"{record.name}.1").read_bytes() == bad
+    assert engine.cache_read(record, record.stem, deck("good").values).values == clean.values
+
+    (again,), = engine.run(jobs, 1, tmp_path / "runs", cache)
+    assert again.cached and again.values == clean.values
+
+
+def test_set_aside_keeps_every_garbled_record(tmp_path):
+    cache = tmp_path / "cache"
+    jobs = [(circuit("rc.cir"), [deck("good")])]
+    engine.run(jobs, 1, tmp_path / "runs", cache)
+    record = only_record(cache)
+    texts = []
+    for number in (1, 2):
+        texts.append(f"{{garbled {number}")
+        record.write_text(texts[-1])
+        (result,), = engine.run(jobs, 1, tmp_path / "runs", cache)
+        assert result.ok and not result.cached
+    assert [(cache / "garbled" / f"{record.name}.{number}").read_text() for number in (1, 2)] == texts
+
+
+def test_changed_digest_is_garbled(tmp_path):
+    cache = tmp_path / "cache"
+    engine.run([(circuit("rc.cir"), [deck("good")])], 1, tmp_path / "runs", cache)
+    record = only_record(cache)
+    content = json.loads(record.read_text())
+    content["digest"] = "0" * 64
+    record.write_text(json.dumps(content))
+    with pytest.raises(engine.GarbledRecord, match="digest"):
+        engine.cache_read(record, record.stem, deck("good").values)
+
+
+# lost workers
 def test_pool_survives_a_crash(tmp_path):
     jobs = [(circuit("rc.cir"), [deck("crash")]), (circuit("rc.cir"), [deck("good"), deck("good")])]
+    engine.reset_counts()
     crashed, good = engine.run(jobs, 2, tmp_path, None)
     assert crashed[0].failure.startswith("crash: worker")
+    assert crashed[0].failure.endswith("on its retry")
     assert all(result.ok for result in good)
     assert good[0].values == good[1].values
+    assert engine.counts()["retried"] == 1
+
+
+def killing(*commands: str) -> Deck:
+    return Deck(commands + deck("good").commands, deck("good").values)
+
+
+def test_lost_deck_passes_on_retry(tmp_path):
+    # ngspice replaces $$ in a command by its own process id, which is the worker's.
+    marker = tmp_path / "killed"
+    script = tmp_path / "kill_once.sh"
+    script.write_text(f'test -e {marker} && exit 0\ntouch {marker}\nkill -9 "$1"\n')
+    engine.reset_counts()
+    (clean, result), = engine.run([(circuit("rc.cir"), [deck("good"), killing(f"shell sh {script} $$")])],
+                                  1, tmp_path / "runs", tmp_path / "cache")
+    assert marker.exists()
+    assert result.ok, result.failure
+    assert result.values == clean.values
+    assert engine.counts() == {"run": 2, "cached": 0, "rerun": 0, "retried": 1}
+
+
+def test_deck_lost_twice_fails(tmp_path):
+    engine.reset_counts()
+    (lost, good), = engine.run([(circuit("rc.cir"), [killing("shell kill -9 $$"), deck("good")])],
+                               1, tmp_path / "runs", tmp_path / "cache")
+    assert not lost.ok and lost.values == {}
+    assert lost.failure.startswith("crash: worker 0 exited with code -9") and lost.failure.endswith("on its retry")
+    assert good.ok, good.failure
+    assert engine.counts() == {"run": 2, "cached": 0, "rerun": 0, "retried": 1}
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 1
+
+
+# counts
+def test_counts_start_at_zero_and_add_up(tmp_path):
+    engine.reset_counts()
+    assert engine.counts() == {"run": 0, "cached": 0, "rerun": 0, "retried": 0}
+    jobs = [(circuit("rc.cir"), [deck("good"), deck("double_resistance")])]
+    engine.run(jobs, 1, tmp_path / "runs", tmp_path / "cache")
+    engine.run(jobs, 1, tmp_path / "runs", tmp_path / "cache")
+    engine.run(jobs, 1, tmp_path / "runs", None)
+    counted = engine.counts()
+    assert counted == {"run": 4, "cached": 2, "rerun": 0, "retried": 0}
+    assert all(type(value) is int for value in counted.values())
+    counted["run"] = 99
+    assert engine.counts()["run"] == 4
+    engine.reset_counts()
+    assert engine.counts() == {"run": 0, "cached": 0, "rerun": 0, "retried": 0}
+
+
+# progress
+PROGRESS = re.compile(r"asnear: (\d+) of (\d+) decks \((\d+) from the cache\)")
+
+
+def marked(number: int) -> Deck:
+    return Deck(("tran 10p 2n", f"let mark = {number}"), ("mark",))
+
+
+def reports(text: str) -> list[tuple[int, int, int]]:
+    lines = text.splitlines()
+    matches = [PROGRESS.fullmatch(line) for line in lines]
+    assert all(matches), lines
+    return [tuple(int(group) for group in match.groups()) for match in matches]
+
+
+def test_progress_of_a_large_call(tmp_path, capsys):
+    (results,) = engine.run([(circuit("rc.cir"), [marked(number) for number in range(35)])], 2, tmp_path, None)
+    assert [result.values for result in results] == [{"mark": float(number)} for number in range(35)]
+    found = reports(capsys.readouterr().err)
+    assert found[-1] == (35, 35, 0)
+    done = [0] + [entry[0] for entry in found]
+    assert done == sorted(done)
+    assert max(later - earlier for earlier, later in zip(done, done[1:])) <= 35 // 10
+
+
+def test_progress_counts_the_cache(tmp_path, capsys):
+    cache = tmp_path / "cache"
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(5)])], 2, tmp_path / "runs", cache)
+    assert capsys.readouterr().err == ""
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(5 + 31)])], 2, tmp_path / "runs", cache)
+    found = reports(capsys.readouterr().err)
+    assert found[-1] == (36, 36, 5)
+    assert all(entry[1:] == (36, 5) for entry in found)
+    done = [5] + [entry[0] for entry in found]
+    assert max(later - earlier for earlier, later in zip(done, done[1:])) <= 3
+
+
+def test_progress_steps_at_most_thirty(tmp_path, capsys):
+    decks = [marked(number) for number in range(400)]
+    engine.run([(circuit("rc.cir"), decks)], 2, tmp_path, None)
+    done = [0] + [entry[0] for entry in reports(capsys.readouterr().err)]
+    assert done[-1] == 400
+    assert max(later - earlier for earlier, later in zip(done, done[1:])) == 30
+
+
+def test_no_progress_for_thirty_decks_to_run(tmp_path, capsys):
+    cache = tmp_path / "cache"
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(30)])], 2, tmp_path / "runs", cache)
+    assert capsys.readouterr().err == ""
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(60)])], 2, tmp_path / "runs", cache)
+    assert capsys.readouterr().err == ""
+
+
+# library and folders
+def test_library_from_the_variable(tmp_path, monkeypatch):
+    named = tmp_path / "libngspice.so"
+    named.write_bytes(b"")
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(named))
+    assert engine.library_path() == named
+
+
+def test_missing_library_in_the_variable_fails(tmp_path, monkeypatch):
+    missing = tmp_path / "nowhere" / "libngspice.so"
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(missing))
+    with pytest.raises(engine.EngineError, match="NGSPICE_LIBRARY") as raised:
+        engine.library_path()
+    assert str(missing) in str(raised.value)
+    with pytest.raises(engine.EngineError):
+        engine.run([(circuit("rc.cir"), [deck("good")])], 1, tmp_path / "runs", None)
+    with pytest.raises(engine.EngineError):
+        Worker(tmp_path / "worker")
+
+
+def test_library_takes_the_first_place_found(tmp_path, monkeypatch):
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    places = [tmp_path / name / "libngspice.so" for name in ("first", "second", "third")]
+    monkeypatch.setattr(engine, "LIBRARY_PLACES", tuple(places))
+    for place in places[1:]:
+        place.parent.mkdir()
+        place.write_bytes(b"")
+    assert engine.library_path() == places[1]
+    places[0].parent.mkdir()
+    places[0].write_bytes(b"")
+    assert engine.library_path() == places[0]
+    places[1].unlink()
+    assert engine.library_path() == places[0]
+
+
+def test_no_library_anywhere_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("NGSPICE_LIBRARY", "")
+    places = tuple(tmp_path / name / "libngspice.so" for name in ("first", "second", "third"))
+    monkeypatch.setattr(engine, "LIBRARY_PLACES", places)
+    with pytest.raises(engine.EngineError) as raised:
+        engine.library_path()
+    assert all(str(place) in str(raised.value) for place in places)
+    assert "NGSPICE_LIBRARY" in str(raised.value)
+
+
+def test_cache_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("ASNEAR_CACHE", raising=False)
+    monkeypatch.delenv("ASNEAR_BUILD", raising=False)
+    assert engine.cache_folder() == Path("build/cache")
+    monkeypatch.setenv("ASNEAR_BUILD", str(tmp_path / "build"))
+    assert engine.cache_folder() == tmp_path / "build" / "cache"
+    monkeypatch.setenv("ASNEAR_CACHE", str(tmp_path / "cache"))
+    assert engine.cache_folder() == tmp_path / "cache"
+    monkeypatch.delenv("ASNEAR_BUILD")
+    assert engine.cache_folder() == tmp_path / "cache"
 
 
 # xor2_1 on both kits
@@ -276,7 +524,7 @@ def kits(tmp_path_factory):
         (sky130_xor(1.8, (".temp 125",)), [rise(1.8)]),
         (ihp_xor(1.2), [rise(1.2, (("n.x1.xn0.nsg13_lv_nmos", "delvto", 0.01),), stop="3n")]),
     ]
-    return engine.run(jobs, 3, tmp_path_factory.mktemp("kits"), None)
+    return engine.run(jobs, 2, tmp_path_factory.mktemp("kits"), None)
 
 
 def test_kit_decks_pass_without_messages(kits):

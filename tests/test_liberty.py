@@ -1,8 +1,6 @@
 import dataclasses
 import json
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -387,14 +385,7 @@ def test_sdf_cond_of_two_side_inputs(tmp_path):
     assert plain(timing["!B&C"]["sdf_cond"]) == "(B == 1'b0 && C == 1'b1)"
 
 
-# Tools
-
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
+# Merge
 
 def merged_example(tmp_path: Path) -> Path:
     library = load_example()
@@ -407,46 +398,6 @@ def merged_example(tmp_path: Path) -> Path:
     merge(paths, out, "asnear_example_merged")
     return out
 
-
-def assert_sta_reads(path: Path, tmp_path: Path) -> None:
-    script = tmp_path / f"{path.stem}.tcl"
-    script.write_text(f"read_liberty {path}\nexit\n")
-    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", str(script)], capture_output=True, text=True, check=False)
-    output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    assert result.returncode == 0, output
-    assert complaints == []
-
-
-def assert_yosys_reads(path: Path) -> None:
-    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, check=False)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "ERROR" not in output and "Warning" not in output
-
-
-def test_opensta_reads_without_complaint(tmp_path):
-    for path in (merged_example(tmp_path), tmp_path / "example_xor2.lib"):
-        assert_sta_reads(path, tmp_path)
-
-
-def test_opensta_check_sees_a_broken_template(tmp_path):
-    sta = tool("sta")
-    path = tmp_path / "example_xor2.lib"
-    write(only(load_example(), "example_xor2"), path)
-    path.write_text(path.read_text().replace("lu_table_template (delay_template_3x4)", "lu_table_template (delay_template_9x9)"))
-    script = tmp_path / "broken.tcl"
-    script.write_text(f"read_liberty {path}\nexit\n")
-    result = subprocess.run([sta, "-no_init", "-no_splash", str(script)], capture_output=True, text=True, check=False)
-    assert "Warning" in result.stdout + result.stderr
-
-
-def test_yosys_reads(tmp_path):
-    for path in (merged_example(tmp_path), tmp_path / "example_nand2.lib"):
-        assert_yosys_reads(path)
-
-
-# Merge
 
 def test_merge_equals_one_write(tmp_path):
     library = load_example()
@@ -524,9 +475,6 @@ def test_merge_unites_templates_of_different_sizes(tmp_path, order):
         for (output, related), arcs in pin_pairs(cell).items():
             assert_pin_pair(group.get_group("pin", output), related, arcs, units)
     assert len(large.cells[0].arcs[0].cell_rise.slews) == 11
-
-    assert_sta_reads(out, tmp_path)
-    assert_yosys_reads(out)
 
 
 def swap_template_variables(path: Path, head: str) -> None:

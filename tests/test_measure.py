@@ -219,6 +219,7 @@ def fake_engine(cell, steps, header, slew, needed):
     ramps = {index: decks.ramp(header, slew, bool(step.vector[step.moved[0]])) for index, step in enumerate(steps) if index and step.moved}
 
     def run(jobs, cores, folder, cache):
+        run.decks += sum(len(batch) for _, batch in jobs)
         found = []
         for _, batch in jobs:
             results = []
@@ -231,6 +232,7 @@ def fake_engine(cell, steps, header, slew, needed):
                 results.append(fake_run(cell, steps, timing, header, 1.8, load, change=late))
             found.append(results)
         return found
+    run.decks = 0
     return run
 
 
@@ -241,11 +243,12 @@ def test_reruns_stop_at_three(monkeypatch, tmp_path, doublings, settles):
     bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
     slew, settle = 20e-12, 1e-9
     first = bench.period(slew, settle)
-    monkeypatch.setattr(direct.engine, "run", fake_engine(cell, bench.steps, header, slew, first * 2 ** doublings))
+    fake = fake_engine(cell, bench.steps, header, slew, first * 2 ** doublings)
+    monkeypatch.setattr(direct.engine, "run", fake)
     if settles:
         points = bench.run([(slew, 5e-15)], settle)
         assert points[(slew, 5e-15)].reruns == 3
-        assert bench.decks_run == 4
+        assert fake.decks == 4
     else:
         with pytest.raises(direct.DirectError, match="unsettled after 3 reruns"):
             bench.run([(slew, 5e-15)], settle)

@@ -23,11 +23,12 @@ xload x 0 0 vdd vdd far sky130_fd_sc_hd__inv_4
 
 def test_paper_delay_against_a_second_simulation(tmp_path):
     cell = cells.cell("sky130_fd_sc_hd__xor2_1")
-    rows, _, _ = paper.nominal(cell, "tt", Condition(1.8, 25), 1, tmp_path / "run", None)
+    rows, _, _, source_slew = paper.nominal(cell, "tt", Condition(1.8, 25), 1, tmp_path / "run", None)
     found = [row for row in rows if row.arc == "A->X when !B" and row.edge == "rise"]
     assert len(found) == 1
 
     # the paper bench's source ramp: 10 ps of 20-80 slew, so 16.7 ps rail to rail
+    assert source_slew == pytest.approx(10e-12)
     second = batch(tmp_path, SECOND, end=2e-9 + 10e-12 / 0.6)["delay"]
     assert found[0].delay == pytest.approx(second, rel=0.02)
 

@@ -1,0 +1,306 @@
+import errno
+import json
+import os
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from asnear import cells, cli, corners, direct, engine, kits, logic
+
+CASES = Path(__file__).parent / "cases"
+XOR = "sky130_fd_sc_hd__xor2_1"
+ZERO_COUNTS = {"run": 0, "cached": 0, "rerun": 0, "retried": 0}
+
+
+@pytest.fixture(autouse=True)
+def private_build(tmp_path, monkeypatch):
+    """Every test writes under its own folder and runs no ngspice."""
+    for name in ("BUILD", "LIB", "RESULTS", "RUN_FOLDER"):
+        monkeypatch.setattr(cli, name, tmp_path / "build" / name.lower())
+    monkeypatch.setenv("ASNEAR_CACHE", str(tmp_path / "cache"))
+
+    def no_simulation(*arguments, **options):
+        raise AssertionError("a CLI test reached ngspice")
+
+    monkeypatch.setattr(engine, "run", no_simulation)
+    monkeypatch.setattr(engine, "counts", lambda: dict(ZERO_COUNTS))
+    monkeypatch.setattr(engine, "reset_counts", lambda: None)
+
+
+def call(capsys, *argv):
+    try:
+        code = cli.main(list(argv))
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def assert_one_line(code, err, *words, exit_code=1):
+    assert code == exit_code
+    assert "Traceback" not in err
+    assert err.count("\n") == 1 and err.endswith("\n")
+    assert err.startswith("asnear: ") and "; " in err
+    for word in words:
+        assert word in err
+
+
+def shell(*argv, **environment):
+    return subprocess.run([sys.executable, "-m", "asnear.cli", *argv], capture_output=True, text=True, timeout=120,
+                          env={**os.environ, **environment})
+
+
+# stored result
+def stored_result():
+    """A characterise() result of sky130 xor2_1 from the writer's example tables, so that no deck runs."""
+    example = json.loads((CASES / "liberty" / "example_cells.json").read_text())
+    xor = next(cell for cell in example["cells"] if cell["name"] == "example_xor2")
+    capacitance = {f"{pin['name']}/{edge}": pin[f"{edge}_capacitance"]
+                   for pin in xor["pins"] if pin["direction"] == "input" for edge in ("rise", "fall")}
+    return {"cell": XOR, "kit": "sky130", "process": "tt", "vdd": 1.8, "temp": 25.0,
+            "slews": example["slews"], "loads": example["loads"], "arcs": xor["arcs"], "capacitance": capacitance,
+            "leakage": xor["leakage"], "refinement": [], "decks": 0, "reruns": 0, "non_monotonic": 0,
+            "history_splits": 0, "history_worst": 0.0}
+
+
+@pytest.fixture
+def stages(monkeypatch):
+    """The logic check passes and the characterisation returns the stored result."""
+    events = []
+
+    def check(*arguments, **options):
+        events.append("logic")
+        return types.SimpleNamespace(passed=True, text=lambda: "pass")
+
+    def characterise(*arguments, **options):
+        events.append("direct")
+        return stored_result()
+
+    monkeypatch.setattr(logic, "check", check)
+    monkeypatch.setattr(direct, "characterise", characterise)
+    return events
+
+
+def outputs():
+    info = kits.kit("sky130")
+    corner = info.nominal_corner.name
+    return cli.cell_lib_path(info, "direct", corner, XOR), cli.RESULTS / "direct" / "sky130" / corner / f"{XOR}.json"
+
+
+def refuse_writes(monkeypatch, matches, error):
+    original = Path.write_text
+
+    def write_text(self, *arguments, **options):
+        if matches(self):
+            raise error
+        return original(self, *arguments, **options)
+
+    monkeypatch.setattr(Path, "write_text", write_text)
+
+
+# probes that must fail cleanly
+def test_unknown_kit(capsys):
+    code, _, err = call(capsys, "kit", "nokit")
+    assert_one_line(code, err, "nokit", "sky130, ihp-sg13g2")
+
+
+def test_cell_of_no_kit(capsys):
+    code, _, err = call(capsys, "cell", "nokit_xor2_1")
+    assert_one_line(code, err, "nokit_xor2_1", "sky130_fd_sc_hd__", "sg13g2_")
+
+
+def test_unknown_cell_of_a_kit(capsys):
+    code, _, err = call(capsys, "arcs", "sky130_fd_sc_hd__xor2_7")
+    assert_one_line(code, err, "no .subckt sky130_fd_sc_hd__xor2_7", "sky130_fd_sc_hd.spice", XOR)
+
+
+@pytest.mark.parametrize("cell, shipped, pattern", [
+    (XOR, "tt_025C_1v80", "tt_025C_0v90"),
+    ("sg13g2_xor2_1", "typ_1p50V_25C", "typ_0p90V_25C"),
+])
+def test_unknown_corner_lists_the_names(capsys, cell, shipped, pattern):
+    code, _, err = call(capsys, "logic", cell, "--corner", "nocorner")
+    assert_one_line(code, err, "'nocorner'", shipped, pattern)
+
+
+def test_supply_far_above_the_kit(capsys):
+    code, _, err = call(capsys, "logic", XOR, "--corner", "tt_025C_9v99")
+    assert_one_line(code, err, "9.99 V", "1.98 V")
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "x", str((os.cpu_count() or 1) + 1)])
+def test_cores_out_of_range(capsys, value):
+    code, _, err = call(capsys, "--cores", value, "kit", "sky130")
+    assert_one_line(code, err, "--cores", f"from 1 to {os.cpu_count()}")
+
+
+def test_missing_subcommand(capsys):
+    code, _, err = call(capsys)
+    assert_one_line(code, err, "--help")
+
+
+def test_merge_without_cell_libraries(capsys):
+    code, _, err = call(capsys, "merge", "sky130", "tt_025C_1v80", "xor2_1")
+    assert_one_line(code, err, f"{XOR}.lib", "asnear direct")
+
+
+def test_report_without_results(capsys):
+    code, _, err = call(capsys, "report")
+    assert_one_line(code, err, "no results", str(cli.RESULTS))
+
+
+@pytest.mark.parametrize("root, words", [
+    ("", ("PDK_ROOT is set but empty", "/opt/pdk")),
+    ("/nonexistent/pdk", ("/nonexistent/pdk is not a folder", "sky130A")),
+])
+def test_bad_pdk_root(root, words):
+    done = shell("kit", "sky130", PDK_ROOT=root)
+    assert_one_line(done.returncode, done.stderr, *words)
+
+
+def test_pdk_root_without_the_kit(tmp_path):
+    done = shell("cell", XOR, PDK_ROOT=str(tmp_path))
+    assert_one_line(done.returncode, done.stderr, f"{tmp_path}/sky130A", "is missing")
+
+
+def test_missing_libngspice(tmp_path):
+    done = shell("--cores", "1", "logic", XOR, NGSPICE_LIBRARY=str(tmp_path / "libngspice.so"),
+                 ASNEAR_BUILD=str(tmp_path / "build"), ASNEAR_CACHE=str(tmp_path / "cache"))
+    assert_one_line(done.returncode, done.stderr, "NGSPICE_LIBRARY", str(tmp_path / "libngspice.so"))
+
+
+def test_entry_point_prints_one_line():
+    done = shell("kit", "nokit")
+    assert_one_line(done.returncode, done.stderr, "nokit")
+
+
+def test_debug_keeps_the_traceback(capsys):
+    with pytest.raises(kits.KitError, match="nokit"):
+        cli.main(["--debug", "kit", "nokit"])
+    done = shell("--debug", "kit", "nokit")
+    assert done.returncode == 1
+    assert "Traceback" in done.stderr
+    assert done.stderr.strip().splitlines()[-1].startswith("asnear.kits.KitError: unknown kit 'nokit'")
+
+
+def interrupt(*arguments, **options):
+    raise KeyboardInterrupt
+
+
+def test_interrupt_stops_the_workers(capsys, monkeypatch, stages):
+    closed = []
+    monkeypatch.setattr(logic, "check", interrupt)
+    monkeypatch.setattr(engine, "close_pools", lambda: closed.append(True))
+    code, _, err = call(capsys, "direct", XOR)
+    assert_one_line(code, err, str(engine.cache_folder()), "rerun", exit_code=130)
+    assert closed == [True]
+    assert not any(path.exists() for path in outputs())
+
+
+def test_interrupt_with_debug_raises(monkeypatch, stages):
+    monkeypatch.setattr(logic, "check", interrupt)
+    monkeypatch.setattr(engine, "close_pools", lambda: None)
+    with pytest.raises(KeyboardInterrupt):
+        cli.main(["--debug", "direct", XOR])
+
+
+# supply range of corners the kit does not ship
+@pytest.mark.parametrize("kit, name", [
+    ("sky130", "tt_025C_1v99"), ("sky130", "tt_025C_0v00"),
+    ("ihp-sg13g2", "typ_1p33V_25C"), ("ihp-sg13g2", "typ_0p00V_25C"),
+])
+def test_supply_just_past_each_end_fails(kit, name):
+    with pytest.raises(kits.KitError, match=name):
+        corners.parse(kit, name)
+
+
+@pytest.mark.parametrize("kit, name, vdd", [
+    ("sky130", "tt_025C_1v98", 1.98), ("sky130", "tt_025C_0v01", 0.01),
+    ("ihp-sg13g2", "typ_1p32V_25C", 1.32), ("ihp-sg13g2", "typ_0p01V_25C", 0.01),
+])
+def test_supply_at_each_end_passes(kit, name, vdd):
+    assert corners.parse(kit, name).vdd == vdd
+
+
+@pytest.mark.parametrize("name, vdd", [("typ_1p50V_25C", 1.50), ("fast_1p65V_m40C", 1.65)])
+def test_shipped_corners_keep_their_supply(name, vdd):
+    assert corners.parse("ihp-sg13g2", name).vdd == vdd
+
+
+def test_study_names_above_nominal_that_the_kit_does_not_ship_fail():
+    with pytest.raises(kits.KitError, match="1.32 V"):
+        corners.parse("ihp-sg13g2", "typ_1p50V_125C")
+
+
+# netlist without .ends
+def test_subcircuit_without_ends_names_file_cell_and_card():
+    path = CASES / "cells" / "no_ends.spice"
+    with pytest.raises(cells.CellError) as raised:
+        cells.subcircuit_text(path, "open_xor")
+    assert all(word in str(raised.value) for word in (str(path), "open_xor", ".ends", "next .subckt at line 6"))
+    with pytest.raises(cells.CellError, match="last_xor .*no .ends card before the end of the file"):
+        cells.subcircuit_text(path, "last_xor")
+
+
+def test_closed_subcircuit_after_an_open_one_reads():
+    lines = cells.subcircuit_text(CASES / "cells" / "no_ends.spice", "closed_xor")
+    assert lines[0] == "closed_xor A B VGND VNB VPB VPWR X" and len(lines) == 3
+
+
+def test_subcircuit_without_ends_fails_the_cell():
+    with pytest.raises(cells.CellError, match="open_xor .*no .ends card"):
+        cells.read_cell("open_xor", kits.kit("sky130"), spice=CASES / "cells" / "no_ends.spice")
+
+
+# order of outputs
+def test_liberty_is_written_before_its_json(capsys, monkeypatch, stages):
+    order = []
+    original = Path.write_text
+
+    def write_text(self, *arguments, **options):
+        order.append(self.suffix)
+        return original(self, *arguments, **options)
+
+    monkeypatch.setattr(Path, "write_text", write_text)
+    code, out, _ = call(capsys, "direct", XOR)
+    library, saved = outputs()
+    assert code == 0 and order == [".lib", ".json"] and library.is_file()
+    assert json.loads(saved.read_text())["liberty"] == str(library)
+    assert f"wrote {library}" in out
+
+
+def test_read_only_liberty_folder_leaves_no_json(capsys, monkeypatch, stages):
+    library, saved = outputs()
+    saved.parent.mkdir(parents=True)
+    saved.write_text("{}")
+    refuse_writes(monkeypatch, lambda path: path.suffix == ".lib", PermissionError(errno.EACCES, "Permission denied", str(library)))
+    code, _, err = call(capsys, "direct", XOR)
+    assert_one_line(code, err, str(library), "Permission denied", "writable")
+    assert not saved.exists() and not library.exists()
+
+
+def test_full_disk_leaves_neither_file(capsys, monkeypatch, stages):
+    library, saved = outputs()
+    # as from a full disk, where open() succeeds and write() fails with no file name
+    refuse_writes(monkeypatch, lambda path: path.suffix == ".json", OSError(errno.ENOSPC, "No space left on device"))
+    code, _, err = call(capsys, "direct", XOR)
+    assert_one_line(code, err, str(saved), "No space left on device")
+    assert not saved.exists() and not library.exists()
+
+
+# step log
+def test_step_line_shows_every_count(capsys, monkeypatch):
+    monkeypatch.setattr(engine, "counts", lambda: {"run": 3, "cached": 12, "rerun": 1, "retried": 2})
+    cli.log_step("direct x", 0.0)
+    assert "decks 3 run, 12 from the cache, 1 rerun, 2 retried" in capsys.readouterr().out
+
+
+def test_counts_are_reset_at_the_start_of_each_step(capsys, monkeypatch, stages):
+    monkeypatch.setattr(engine, "reset_counts", lambda: stages.append("reset"))
+    monkeypatch.setattr(engine, "counts", lambda: stages.append("counts") or dict(ZERO_COUNTS))
+    code, _, _ = call(capsys, "direct", XOR)
+    assert code == 0
+    assert stages == ["reset", "logic", "counts", "reset", "direct", "counts"]

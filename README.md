@@ -4,14 +4,14 @@ asnear characterises standard cells near and below threshold supply and checks e
 
 ## Set-up and use
 
-Two commands do all set-up on a fresh machine. Each builds its own virtual environment in `.venv` from `pyproject.toml`.
+Two commands do all set-up on a fresh machine. Each builds its own virtual environment in `.venv` from `pyproject.toml`, which needs access to the Python package registry to install numpy, scipy, liberty-parser and pytest.
 
 ```
 make run     # both xor2_1 at their kit's nominal corner: direct Liberty and paper-bench delays
 make test    # the unit tests
 ```
 
-`make run` writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers (default: all cores).
+`make run` takes about 6 minutes on 2 cores. It writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried.
 
 Each stage also runs on its own:
 
@@ -27,7 +27,20 @@ Each stage also runs on its own:
 | `asnear report` | a short report of the results under `build/results` in `build/report.md` |
 | `asnear run` | the default job of `make run`, ending with the report |
 
-`--corner` takes a shipped corner name (`tt_025C_1v80`, `typ_1p20V_25C`) and defaults to the kit's nominal one. Results of ngspice runs are cached by deck hash in `build/cache` (or `ASNEAR_CACHE`).
+`--corner` defaults to the kit's nominal corner. It takes a shipped corner name such as `tt_025C_1v80` or `typ_1p20V_25C`, which keeps the conditions the kit ships it with. It also takes a study name in the kit's style, such as `tt_025C_0v90` or `typ_0p90V_25C`, whose supply must be above 0 V and at most 1.1 times the kit's nominal supply. That is 1.98 V on sky130 and 1.32 V on ihp-sg13g2. Below the nominal supply the logic check decides whether a cell still works.
+
+An error in the input or the environment ends the command with exit code 1 and one line on stderr that says what was wrong and what is accepted. The top-level option `--debug` (as in `asnear --debug logic ...`) shows the traceback instead. Ctrl-C stops the ngspice workers and exits with code 130. The decks that finished are kept in the cache, so a rerun resumes from them.
+
+## Environment
+
+| variable | meaning | default |
+|---|---|---|
+| `ASNEAR_BUILD` | the folder where everything is written | `build` |
+| `ASNEAR_CACHE` | the cache of ngspice results, keyed by deck hash | `$ASNEAR_BUILD/cache` |
+| `NGSPICE_LIBRARY` | the path of libngspice | the usual install places, such as `/usr/local/lib/libngspice.so` |
+| `PDK_ROOT` | the folder that holds the process kits | `/opt/pdk` |
+
+The Makefile names its targets under `build`, so `make` works with the default `ASNEAR_BUILD` only.
 
 ## Tools the project needs
 
@@ -36,7 +49,7 @@ Each stage also runs on its own:
 | ngspice 45 with libngspice | every simulation, driven through ctypes |
 | OpenSTA (`sta`) and Yosys | read the written Liberty files in the tests |
 | `signoff` | the project's sign-off of its Liberty files |
-| Python 3.11 | numpy, scipy, pandas, liberty-parser, pytest |
+| Python 3.11 | numpy, scipy, liberty-parser, pytest |
 | process kits in `$PDK_ROOT` (default `/opt/pdk`) | sky130A and ihp-sg13g2 |
 
 `signoff` is installed on the machine and is not part of this repository. CI runs `signoff run signoff/ci-sky130.toml` and `signoff run signoff/ci-ihp.toml` whole on the libraries it has just built. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the single list of what is not built yet, which CI prints. No release is made while that list holds a row.
