@@ -11,7 +11,7 @@ make run     # both xor2_1 at their kit's nominal corner: direct Liberty and pap
 make test    # the unit tests
 ```
 
-`make run` takes about 6 minutes on 2 cores. It writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried.
+`make run` takes about 4 minutes on 2 cores from a fresh clone, the install included (3 min 51 s at commit 09661dd under `taskset -c 2,3` with `CORES=2`). It writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried.
 
 Each stage also runs on its own:
 
