@@ -4,7 +4,7 @@ CORES ?= $(shell nproc)
 ASNEAR = $(VENV)/bin/asnear --cores $(CORES)
 LIB_DIR = build/lib/direct
 
-.PHONY: run test ci-libs signoff-ci clean
+.PHONY: run test ci-libs ci-montecarlo signoff-ci check-vth clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +51,18 @@ $(error two rules write one file: $(TARGETS))
 endif
 
 ci-libs: $(CI_LIBS)
+
+# DC proof of the Vth sampler on both kits: six decks of 1,000 devices
+VTH_CORES ?= 2
+
+check-vth: $(VENV)/.installed
+	$(VENV)/bin/python -m asnear.vth --cores $(VTH_CORES) sky130 ihp-sg13g2
+
+# Monte Carlo of the CI sample at each kit's nominal corner
+CI_SAMPLES = 50
+
+ci-montecarlo: $(VENV)/.installed
+	$(ASNEAR) montecarlo $(CI_CELLS_sky130) $(CI_CELLS_ihp-sg13g2) --samples $(CI_SAMPLES)
 
 signoff-ci: ci-libs
 	signoff run signoff/ci-sky130.toml

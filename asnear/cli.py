@@ -9,7 +9,7 @@ import os
 import sys
 import time
 
-from . import corners, direct, engine, liberty, logic, logicexpr, models, paper, report
+from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, vth
 from .arcs import arcs as arcs_of
 from .cells import CellError
 from .cells import cell as kit_cell
@@ -27,7 +27,7 @@ class InputError(Exception):
 
 # errors of bad input or a bad environment, printed as one line
 INPUT_ERRORS = (InputError, KitError, CellError, direct.DirectError, logic.LogicError, liberty.LibertyError,
-                models.ModelError, logicexpr.ExpressionError, report.ReportError, engine.EngineError)
+                models.ModelError, logicexpr.ExpressionError, report.ReportError, engine.EngineError, vth.VthError)
 
 
 def corner_of(cell, name):
@@ -211,6 +211,58 @@ def command_run(arguments):
     log_step("run", started, STEP_TOTALS)
 
 
+def quantile_record(quantile):
+    return {"ps": quantile.value * 1e12, "low_ps": quantile.low * 1e12, "high_ps": quantile.high * 1e12, "source": quantile.source}
+
+
+def command_montecarlo(arguments):
+    for name in arguments.cells:
+        cell = kit_cell(name)
+        info = kit(cell.kit)
+        corner = corner_of(cell, arguments.corner)
+        started = start_step()
+        outcome = montecarlo.run(cell, corner.process, Condition(corner.vdd, corner.temp), arguments.samples, arguments.cores,
+                                 RUN_FOLDER, engine.cache_folder())
+        counts = end_step()
+        entries = montecarlo.table(cell, corner.name, outcome)
+        record = {
+            "kit": info.name, "cell": name, "corner": corner.name, "samples": arguments.samples, "settled": len(outcome.rows),
+            "reruns": sum(outcome.reruns.values()), "rerun_samples": sum(count > 0 for count in outcome.reruns.values()),
+            "functional_failures": {str(index): text for index, text in outcome.failed.items()},
+            "unsettled": {str(index): text for index, text in outcome.unsettled.items()},
+            "source_slew_ps": outcome.source_slew * 1e12, "load": info.cell_name(info.fanout), "mechanism": vth.mechanism(info),
+            "decks": counts, "ngspice": engine.ngspice_version(),
+            "arcs": [{"arc": entry["arc"], "edge": entry["edge"], "count": entry["summary"].count,
+                      "mean_ps": entry["summary"].mean * 1e12, "max_ps": entry["summary"].max * 1e12,
+                      "sigma_ps": entry["summary"].sigma * 1e12, "sigma_over_mean": entry["summary"].sigma_over_mean,
+                      "fit": entry["summary"].fit.family, "low": quantile_record(entry["summary"].low),
+                      "median": quantile_record(entry["summary"].median), "high": quantile_record(entry["summary"].high)}
+                     for entry in entries],
+        }
+        path = RESULTS / "montecarlo" / info.name / corner.name / f"{name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with naming(path):
+            path.write_text(json.dumps(record, indent=1))
+        log_step(f"montecarlo {name} {corner.name}", started, counts)
+        for row in record["arcs"]:
+            print(f"{name:28s} {corner.name:16s} {row['arc']:24s} {row['edge']:5s} mean {row['mean_ps']:9.2f} ps  "
+                  f"max {row['max_ps']:9.2f} ps  sigma/mean {row['sigma_over_mean']:.4f}")
+        missing = len(outcome.failed) + len(outcome.unsettled)
+        if missing:
+            raise direct.DirectError(f"{name} at {corner.name}: {len(outcome.failed)} samples not functional and "
+                                     f"{len(outcome.unsettled)} unsettled of {arguments.samples}; the statistics above leave them out")
+
+
+def samples_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of samples") from None
+    if not 3 <= count <= montecarlo.MOST_SAMPLES:
+        raise argparse.ArgumentTypeError(f"{count} is out of range; it takes 3 to {montecarlo.MOST_SAMPLES} samples")
+    return count
+
+
 def command_report(arguments):
     if not any(RESULTS.glob("*/*/*/*.json")):
         raise InputError(f"no results under {RESULTS}; asnear direct, paper and run write them there")
@@ -287,6 +339,11 @@ def main(argv=None):
     part.add_argument("cells", nargs="+")
     part.add_argument("--corner")
     part.set_defaults(run=command_paper)
+    part = commands.add_parser("montecarlo", help="per-transistor Vth Monte Carlo of every arc in the paper bench")
+    part.add_argument("cells", nargs="+")
+    part.add_argument("--corner")
+    part.add_argument("--samples", type=samples_count, default=200)
+    part.set_defaults(run=command_montecarlo)
     part = commands.add_parser("report", help="a short report of the results under build/results")
     part.set_defaults(run=command_report)
     part = commands.add_parser("run", help="the default job: both xor2_1 at nominal")

@@ -10,7 +10,7 @@ from .kits import kit
 from .paths import RUN_FOLDER
 
 FIRST_PERIOD = 2e-9
-DOUBLINGS = 10
+DOUBLINGS = 14  # 2 ns to 33 us, enough for sky130 xor2_1 at 0.60 V into inv_4
 
 
 @dataclasses.dataclass(frozen=True)

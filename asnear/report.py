@@ -55,6 +55,17 @@ def paper_rows(rows):
              f"{row['source_slew_ps']:.3g}", row["load"]] for row in rows]
 
 
+def montecarlo_rows(results):
+    rows = []
+    for source, result in results:
+        for arc in field(result, "arcs", source):
+            rows.append([result["cell"], result["corner"], arc["arc"], arc["edge"], f"{arc['count']} of {result['samples']}",
+                         f"{arc['mean_ps']:.2f}", f"{arc['max_ps']:.2f}", f"{arc['sigma_over_mean']:.4f}",
+                         f"{arc['high']['ps']:.2f} ({arc['high']['source']})", result["reruns"],
+                         len(result["functional_failures"]), len(result["unsettled"])])
+    return rows
+
+
 def liberty_rows(results):
     rows = []
     for source, result in results:
@@ -75,7 +86,8 @@ def read(path):
 def write(path):
     direct = [(found, read(found)) for found in sorted((RESULTS / "direct").glob("*/*/*.json"))]
     paper = [(found, row) for found in sorted((RESULTS / "paper").glob("*/*/*.json")) for row in read(found)]
-    if not direct and not paper:
+    samples = [(found, read(found)) for found in sorted((RESULTS / "montecarlo").glob("*/*/*.json"))]
+    if not direct and not paper and not samples:
         raise FileNotFoundError(f"no results under {RESULTS}")
     versions = sorted({field(result, "ngspice", source) for source, result in direct})
     text = ["# asnear run report", "",
@@ -96,6 +108,15 @@ def write(path):
                  "Each input is driven by the kit's inv_1 from an ideal ramp of the source slew, and the output drives the load cell.", "",
                  table(["cell", "corner", "arc", "output edge", "delay ps", "slew ps", "source slew ps", "load"],
                        paper_rows([row for _, row in paper])), ""]
+    if samples:
+        mechanisms = sorted({f"{result['kit']}: {field(result, 'mechanism', source)}" for source, result in samples})
+        text += ["## Monte Carlo, paper bench", "",
+                 "Every transistor of the cell takes its own Gaussian Vth shift, 3 sigma being 10% of its nominal Vth. "
+                 "Delays are taken over the settled samples; a sample whose static level stayed wrong is a functional failure, "
+                 "and one still unsettled after its reruns is counted apart.", "",
+                 *[f"- {line}" for line in mechanisms], "",
+                 table(["cell", "corner", "arc", "output edge", "samples", "mean ps", "max ps", "sigma/mean", "99.865% ps",
+                        "reruns", "functional failures", "unsettled"], montecarlo_rows(samples)), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))
     return path

@@ -34,7 +34,7 @@ First review
      - Slow Monte Carlo samples were dropped as functional failures. At 0.60 V the slowest of 39 samples was 3.3 times nominal, and a step of a few nominal delays cut it.
      - high
      - An unsettled edge reruns its run with the period doubled, at most three times. Only a wrong static level is a functional failure, and a condition still unsettled is a listed miss with its count.
-     - The rerun rule is built for the direct tables (``asnear/direct.py``) and tested in ``tests/test_measure.py`` (an edge 2.9 output slews before the next edge is a problem, 3.1 is not). The Monte Carlo case (every pull-up PFET at +4 sigma) is not built yet; pending as ``asnear:monte-carlo``.
+     - The rerun rule is built for the direct tables and tested in ``tests/test_measure.py`` (an edge 2.9 output slews before the next edge is a problem, 3.1 is not). For Monte Carlo, ``tests/test_montecarlo.py::test_slowest_pull_up_settles_with_a_rerun`` runs sky130 xor2_1 at tt_025C_0v60 with every pull-up PFET at 4 sigma of larger \|Vth\|: it returns every delay, rises at least 1.5 times nominal, with its rerun counted. ``test_wrong_level_after_three_reruns_is_a_functional_failure`` covers the last doubling.
    * - R5
      - libngspice fails silently. A garbled element line is dropped with a warning, ``alter`` of a missing device only prints "no such device", and a missing library fires the exit callback while later commands return 0.
      - high
@@ -69,12 +69,12 @@ First review
      - Direct quantiles from order statistics are biased at small N. With 200 samples the 99.865% point is in effect the sample maximum, 16% low on average.
      - medium
      - Quantiles beyond what N resolves come from the better of a normal and a log-normal fit with a bootstrap interval.
-     - Not built yet; pending as ``asnear:monte-carlo``.
+     - Built. ``tests/test_stats.py``: synthetic normal and log-normal samples at N = 50 and 200, the rule at its limit (N = 7,408 against 7,406 for the 0.135% tail), both tails fitted, and the fit picked by likelihood in both orders.
    * - R12
      - IHP folds fingers into one instance (sg13g2_buf_8's output NMOS has ng = 8) while sky130 lists every finger, so one draw per instance gave the two kits different spreads.
      - medium
      - A transistor is one finger, and an instance of F fingers takes one draw with sigma/sqrt(F).
-     - The finger count is read (``tests/test_kits_cells_arcs.py::test_ihp_fingers``). The draw is not built yet; pending as ``asnear:vth``.
+     - Built. ``tests/test_vth.py::test_eight_fingers_take_a_root_eight_smaller_sigma`` (sg13g2_buf_8 XN1 against xor2_1 XN2 of the same finger geometry), and the DC proof on every device of both xor2_1.
 
 Second review
 -------------
@@ -114,7 +114,7 @@ The second review read the plan and the specification without simulating. Each c
      - The fit rule N x (1 - q) < 10 treats the 0.135% quantile as resolved by 50 samples, so the early delay is read from the smallest sample, about -2.25 sigma instead of -3.
      - medium
      - The fit is used wherever N x min(q, 1 - q) < 10, and both tails are tested.
-     - Not built yet; the rule is in ``doc/method.rst`` and the case is pending as ``asnear:monte-carlo``.
+     - Built. ``tests/test_stats.py::test_tail_rule_at_its_limit`` checks both tails at N = 7,408 (from the samples) and 7,406 (fitted).
 
 Third review
 ------------

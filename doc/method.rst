@@ -42,6 +42,33 @@ An edge whose output has not crossed its far slew threshold three output slews b
 
 Input pin capacitance is the charge drawn from the input source over the swing, for rise and fall apart, at the fastest slew and smallest load, the largest over the side states. Leakage is the power of every source, supply and inputs, at the DC operating point of each static input state, with gmin at 1e-15 so that its own conductances do not swamp picowatts. The inputs count because gate current through the thin IHP oxide is close to half of that cell's leakage. The internal energy of an output edge is the supply energy over its step, less the standing leakage and half the load's CV\ :sup:`2`, the convention of the kit's own sky130 tables.
 
+Threshold variation
+-------------------
+
+Every transistor of the cell under test takes its own Gaussian Vth shift, 3 sigma being 10% of its nominal Vth, NMOS and PMOS drawn independently. The drivers and the load of the paper bench stay nominal. A transistor is one finger, so an instance of F fingers (IHP folds them with ``ng``, sky130 lists each) takes one draw with sigma/sqrt(F). Nominal Vth is extracted per kit, device type and finger geometry at the typical process and 25 C by the constant-current method at \|Vds\| = 50 mV and I = 100 nA x W/L.
+
+==========  ==============  ===========  ===========  ===============
+kit         device          W/L (um)     nominal Vth  sigma per finger
+==========  ==============  ===========  ===========  ===============
+sky130      nfet_01v8       0.65/0.15    0.6938 V     23.13 mV
+sky130      pfet_01v8_hvt   1.0/0.15     0.8970 V     29.90 mV
+ihp-sg13g2  sg13_lv_nmos    0.55/0.13    0.4590 V     15.30 mV
+ihp-sg13g2  sg13_lv_nmos    0.74/0.13    0.4565 V     15.22 mV
+ihp-sg13g2  sg13_lv_pmos    1.0/0.13     0.4507 V     15.02 mV
+ihp-sg13g2  sg13_lv_pmos    1.12/0.13    0.4502 V     15.01 mV
+==========  ==============  ===========  ===========  ===============
+
+Both kits take the shift as an instance ``delvto``: sky130 on the inner BSIM4 ``M`` device of each ``sky130_fd_pr`` subcircuit, IHP on the inner PSP ``N`` device. The kit's subcircuits already set ``delvto`` (sky130's pfet_01v8_hvt holds -14 mV at tt), so the engine reads each device's value after the circuit is loaded and writes that value plus the shift, and reads it back. Seeds come from SHA-256 of kit, cell, instance and sample index, so a sample carries the same shifts at every supply and temperature. On sky130's pfet a ``delvto`` step moves the constant-current Vth by about 0.91 of itself, so its extracted spread is about 9% below the drawn one.
+
+The DC proof (``make check-vth``) runs 1,000 sampled devices of each type and geometry that xor2_1 uses in one circuit, extracts each Vth by the same method and compares the sample sigma with nominal/30, the specification's figure held apart from the sampler's own. The bound is 10%. The planted fault that draws 10% of nominal instead of 10%/3 fails it by a factor of about three, and ``signoff`` runs it as a ``[[fault]]`` of both CI configurations.
+
+Monte Carlo
+-----------
+
+A sample is one paper-bench deck with every transistor's ``delvto`` altered, timed through the same walk of histories as the nominal cell. It starts at the nominal cell's step period. An unsettled edge reruns the sample with the period doubled, at most three times. A sample whose static level is still wrong after that is a functional failure and one whose edge is still late is unsettled; both are counted and left out of the statistics, and a condition with any of them stands on ``signoff/pending`` with the count.
+
+Per arc and output edge the statistics are the mean, max, sigma/mean and the 0.135%, 50% and 99.865% quantiles with bootstrap 95% intervals (1,000 resamples). A quantile comes from the samples only where N x min(q, 1 - q) >= 10, and otherwise from the better of a normal and a log-normal fit by likelihood, named in the results. At N = 50 and 200 both tails are therefore fitted.
+
 Engine
 ------
 
@@ -51,9 +78,6 @@ Parts not built yet
 -------------------
 
 The parts below are planned and stand on ``signoff/pending``. Their rules, including those found by the second review of the plan, are fixed here so that they are built that way.
-
-Monte Carlo and its statistics
-  Quantiles of the direct samples are taken from the better of a normal and a log-normal fit, with a bootstrap 95% interval, wherever N x min(q, 1 - q) < 10. Both tails count, so the 0.135% quantile is fitted at N = 50 and N = 200 exactly as the 99.865% one.
 
 Surrogate
   The nominal model and the spread model work on the signed delay divided by a positive time scale from the drive-current base term, never on log delay. Near threshold a slow input ramp gives zero and negative delays (sky130 ``inv_8`` at 0.60 V once the slew index reaches microseconds), and such points belong in the training and unseen sets. Slew, which is always positive, is fitted in log form. Sensitivities take the nominal model's form, linear in load and cubic in log slew over at least three slews, and include the four corners of the slew and load range. A fit with two values per axis misses the centre of sky130 xor2_1's range at 1.80 V by 6 times (5.3 ps against 31.8 ps). Unseen spread points lie inside the range and in its last interval, never on a training point. Transistors in series get cross second derivatives. The 0.135% and 99.865% quantiles of delay over the shared shift vectors are gated as their distance from the median, within 15% plus 1 ps, with the distribution family fixed by the direct samples for both sides, because a family chosen separately on each side flips in about 1% of seeds and then moves the tail by 17%.

@@ -29,6 +29,51 @@ ci-ihp      typ_1p20V_25C  54 of 54               1.6% (delay, A to X rise when 
 
 The arcs items include pin capacitance, leakage per state and rise plus fall energy, which ``signoff`` compares only within a factor of 1.35. Our own tests compare energy and leakage of sky130 xor2_1 with hand-written second simulations, to 3% and 1% (``tests/test_benches.py``). Both verdicts were SIGNOFF OPEN: every failed item is a cell or corner that is not built yet and stands on ``signoff/pending``.
 
+Monte Carlo of the threshold voltages
+-------------------------------------
+
+The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 6 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, and the same with ``--corner tt_025C_0v60`` and ``--corner typ_0p45V_25C``, at commit COMMIT, 25 C, 200 samples each. The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun; at 0.60 V 44 sky130 samples needed 46 reruns, and at 0.45 V 71 IHP samples needed one each.
+
+=======================  =============  ============  ====  ==========  ===========  ==========  =======================
+cell                     corner         arc           edge  mean        max          sigma/mean  99.865% (fit)
+=======================  =============  ============  ====  ==========  ===========  ==========  =======================
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  fall  128.64 ps   137.61 ps    0.028       139.60 ps (normal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  rise  199.73 ps   235.46 ps    0.039       224.37 ps (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   fall  75.43 ps    80.51 ps     0.028       81.86 ps (normal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   rise  201.38 ps   228.97 ps    0.044       229.32 ps (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  fall  114.90 ps   123.07 ps    0.030       125.31 ps (normal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  rise  205.15 ps   235.31 ps    0.042       232.28 ps (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   fall  72.61 ps    78.63 ps     0.029       79.11 ps (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   rise  183.87 ps   217.67 ps    0.044       209.31 ps (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  fall  360.81 ns   977.04 ns    0.422       1079.65 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  rise  501.27 ns   1817.29 ns   0.371       1259.88 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   fall  143.90 ns   236.34 ns    0.161       224.18 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   rise  469.17 ns   1542.45 ns   0.449       1481.91 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  fall  338.59 ns   877.48 ns    0.421       1020.48 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  rise  527.55 ns   1627.67 ns   0.374       1360.12 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   fall  123.96 ns   188.84 ns    0.151       189.71 ns (lognormal)
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   rise  428.47 ns   1741.03 ns   0.460       1375.34 ns (lognormal)
+sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  fall  117.66 ps   123.37 ps    0.018       124.34 ps (lognormal)
+sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  rise  134.42 ps   143.54 ps    0.023       143.60 ps (normal)
+sg13g2_xor2_1            typ_1p20V_25C  A->X when B   fall  89.17 ps    95.97 ps     0.027       96.34 ps (normal)
+sg13g2_xor2_1            typ_1p20V_25C  A->X when B   rise  113.05 ps   120.99 ps    0.023       121.24 ps (lognormal)
+sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  fall  108.24 ps   114.36 ps    0.021       115.11 ps (lognormal)
+sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  rise  135.43 ps   144.74 ps    0.021       143.92 ps (normal)
+sg13g2_xor2_1            typ_1p20V_25C  B->X when A   fall  82.47 ps    89.76 ps     0.030       89.81 ps (normal)
+sg13g2_xor2_1            typ_1p20V_25C  B->X when A   rise  103.53 ps   109.15 ps    0.022       110.55 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  fall  9221.54 ps  12684.36 ps  0.129       13378.03 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  rise  9127.91 ps  15888.56 ps  0.202       16087.52 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  A->X when B   fall  8815.40 ps  15921.48 ps  0.244       17515.86 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  A->X when B   rise  6643.44 ps  10222.41 ps  0.162       10487.01 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  fall  8515.03 ps  11817.58 ps  0.136       12615.30 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  rise  8922.48 ps  15902.87 ps  0.167       14397.35 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  B->X when A   fall  8311.25 ps  15259.22 ps  0.248       16722.26 ps (lognormal)
+sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6297.06 ps  9059.85 ps   0.146       9620.16 ps (lognormal)
+=======================  =============  ============  ====  ==========  ===========  ==========  =======================
+
+
+At nominal supply the spread is 1.9 to 4.4% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 46% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. Where the sample max lies above the fitted 99.865% point (five of the eight sky130 edges at 0.60 V, three sky130 rising edges at 1.80 V and one IHP edge at 0.45 V), the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. The DC proof of the sampler gave sample sigmas of 0.94 to 1.04 of nominal/30 on the six device geometries of both xor2_1 (``make check-vth``, 1,000 devices each; the values are in ``doc/method.rst``).
+
 Cost of the direct tables
 -------------------------
 
