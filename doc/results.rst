@@ -32,7 +32,7 @@ The arcs items include pin capacitance, leakage per state and rise plus fall ene
 Monte Carlo of the threshold voltages
 -------------------------------------
 
-The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 6 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, and the same with ``--corner tt_025C_0v60`` and ``--corner typ_0p45V_25C``, at commit COMMIT, 25 C, 200 samples each. The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun; at 0.60 V 44 sky130 samples needed 46 reruns, and at 0.45 V 71 IHP samples needed one each.
+The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 6 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, and the same with ``--corner tt_025C_0v60`` and ``--corner typ_0p45V_25C``, at commit 551b2bf, 25 C, 200 samples each. The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun; at 0.60 V 44 sky130 samples needed 46 reruns, and at 0.45 V 71 IHP samples needed one each.
 
 =======================  =============  ============  ====  ==========  ===========  ==========  =======================
 cell                     corner         arc           edge  mean        max          sigma/mean  99.865% (fit)
