@@ -72,7 +72,7 @@ sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6297.06 ps  9059.85 
 =======================  =============  ============  ====  ==========  ===========  ==========  =======================
 
 
-At nominal supply the spread is 1.9 to 4.4% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 46% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. Where the sample max lies above the fitted 99.865% point (five of the eight sky130 edges at 0.60 V, three sky130 rising edges at 1.80 V and one IHP edge at 0.45 V), the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. The DC proof of the sampler gave sample sigmas of 0.94 to 1.04 of nominal/30 on the six device geometries of both xor2_1 (``make check-vth``, 1,000 devices each; the values are in ``doc/method.rst``).
+At nominal supply the spread is 1.9 to 4.4% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 46% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. Where the sample max lies above the fitted 99.865% point (five of the eight sky130 edges at 0.60 V, three sky130 rising edges at 1.80 V and one IHP edge at 0.45 V), the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. One sigma/mean was compared with a hand calculation from the sensitivities of two devices (``tests/test_montecarlo.py::test_sigma_over_mean_against_two_device_sensitivities``): with only X4 and X8 of sky130 xor2_1 varying at 1.80 V, 60 samples gave 0.0382 for A to X rise with B low, against 0.0318 from their plus and minus one sigma runs summed in quadrature, a ratio of 1.20 that the test holds between 0.7 and 1.4. The DC proof of the sampler gave sample sigmas of 0.94 to 1.04 of nominal/30 on the six device geometries of both xor2_1 (``make check-vth``, 1,000 devices each; the values are in ``doc/method.rst``).
 
 Cost of the direct tables
 -------------------------

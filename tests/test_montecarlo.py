@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from asnear import cells, montecarlo
@@ -79,3 +80,29 @@ def test_slowest_pull_up_settles_with_a_rerun(tmp_path):
     assert slow.reruns[0] >= 1
     rises = {row.arc: row.delay for row in slow.rows[0] if row.edge == "rise"}
     assert all(rises[arc] > 1.5 * delay for arc, delay in ((row.arc, row.delay) for row in nominal.rows[0] if row.edge == "rise"))
+
+
+def test_sigma_over_mean_against_two_device_sensitivities(tmp_path):
+    # only X4 (pull-up, gate A) and X8 (output pull-up) vary, so the spread of A to X rise with B low follows
+    # from their two sensitivities: sigma = sqrt((d+ - d-)^2 / 4 summed over both), each from one sigma either way
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    condition = decks.Condition(1.8, 25)
+    chosen = {device.name: montecarlo.vth.sigma("sky130", device) for device in cell.transistors if device.name in ("X4", "X8")}
+
+    def delay(outcome, index=0):
+        return next(row.delay for row in outcome.rows[index] if row.arc == "A->X when !B" and row.edge == "rise")
+
+    nominal = delay(montecarlo.run(cell, "tt", condition, 1, 2, tmp_path, None, shifts=lambda index: {}))
+    squares = 0.0
+    for name, sigma in chosen.items():
+        plus, minus = (delay(montecarlo.run(cell, "tt", condition, 1, 2, tmp_path, None, shifts=lambda index: {name: sign * sigma}))
+                       for sign in (1, -1))
+        squares += ((plus - minus) / 2) ** 2
+    hand = squares ** 0.5 / nominal
+
+    samples = montecarlo.run(cell, "tt", condition, 60, 2, tmp_path, None,
+                             shifts=lambda index: {name: montecarlo.vth.shifts(cell, index)[name] for name in chosen})
+    delays = np.array([delay(samples, index) for index in range(60)])
+    drawn = np.std(delays, ddof=1) / np.mean(delays)
+    assert hand > 0.005
+    assert 0.7 < drawn / hand < 1.4, (drawn, hand)
