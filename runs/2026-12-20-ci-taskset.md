@@ -21,6 +21,23 @@ Command `HOME= CORES=2 CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 
 
 Exit status 0. The run of commit f8b4a1a, before the direct tables took every history and the cheaper decks, took 11 min 50 s with the same verdicts (its direct tables 144.5 s and 299.9 s).
 
+## The same at commit a86fc3d, with the Monte Carlo and the DC proof
+
+Same command and set-up, on a clean clone of commit a86fc3d.
+
+| step | decks | wall time |
+|---|---|---|
+| install | none | 39 s |
+| unit tests (`make test`, 392 passed, 1 listed miss) | small benches only | 169 s |
+| direct tables of both xor2_1 at nominal | 274 and 281, with logic | 197 s |
+| DC proof of the Vth sampler (`make check-vth`, 6 geometries x 1,000 devices) | 6 circuits | 45 s |
+| Monte Carlo, 50 samples of each xor2_1 at nominal | 53 and 56 | 87 s |
+| `signoff run signoff/ci-sky130.toml`, with the planted ten-fold sigma | its own | 103 s |
+| `signoff run signoff/ci-ihp.toml`, the same | its own | 102 s |
+| whole run | | about 12 min 20 s |
+
+Both configurations ended SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs, faults: the planted fault was caught) and only the cells and corners of `signoff/pending` open. Exit status 0. The test of sigma/mean against two device sensitivities came in the next commit and adds about 45 s to the unit tests.
+
 ## Projected budget of the full locked CI sample
 
 The locked CI sample is two cells at five corners per kit (20 cells and corners), with Monte Carlo of 50 samples at the nominal and the three study conditions of each kit. CPU seconds per deck were measured on this tree (one deck of each bench per cell, at the nominal supply and at the kit's lowest CI supply, 25 C, in one worker; `table` at 100 to 150 ps and 10 to 20 fF nominal, 20 ns and 2 fF low). Decks per cell and corner are taken as 280, the count of both xor2_1 at their nominal corners; a21oi_2 and mux2_1 have more arcs and may need more.
