@@ -38,6 +38,9 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
     circuit = decks.paper_circuit(cell, process)
     steps = decks.sequence(cell, arcs_of(cell))
     loaded = vth.loaded(cell, circuit, cores, folder, cache)
+
+    # every geometry's nominal Vth in one run on this pool, before the draws ask for them one at a time
+    vth.extract_nominals([vth.geometry(cell.kit, device) for device in cell.transistors], cores, folder, cache)
     draw = shifts or (lambda index: vth.shifts(cell, index))
 
     outcome = Outcome({}, {}, {}, {}, period, source_slew)

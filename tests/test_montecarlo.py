@@ -17,6 +17,7 @@ def bench(monkeypatch):
     steps = decks.sequence(cell, arcs(cell))
     monkeypatch.setattr(montecarlo.paper, "nominal", lambda *args: ([], 1e-9, 0, 10e-12))
     monkeypatch.setattr(montecarlo.vth, "loaded", lambda *args: {"X0": ("m.xdut.x0.m", 0.01)})
+    monkeypatch.setattr(montecarlo.vth, "extract_nominals", lambda *args: None)
     monkeypatch.setattr(montecarlo.vth, "alters", lambda loaded, shifts: (("m.xdut.x0.m", "delvto", 0.01 + shifts["X0"]),))
     seen = []
 
@@ -92,15 +93,15 @@ def test_sigma_over_mean_against_two_device_sensitivities(tmp_path):
     def delay(outcome, index=0):
         return next(row.delay for row in outcome.rows[index] if row.arc == "A->X when !B" and row.edge == "rise")
 
-    nominal = delay(montecarlo.run(cell, "tt", condition, 1, 2, tmp_path, None, shifts=lambda index: {}))
+    nominal = delay(montecarlo.run(cell, "tt", condition, 1, 2, tmp_path, tmp_path / "cache", shifts=lambda index: {}))
     squares = 0.0
     for name, sigma in chosen.items():
-        plus, minus = (delay(montecarlo.run(cell, "tt", condition, 1, 2, tmp_path, None, shifts=lambda index: {name: sign * sigma}))
+        plus, minus = (delay(montecarlo.run(cell, "tt", condition, 1, 2, tmp_path, tmp_path / "cache", shifts=lambda index: {name: sign * sigma}))
                        for sign in (1, -1))
         squares += ((plus - minus) / 2) ** 2
     hand = squares ** 0.5 / nominal
 
-    samples = montecarlo.run(cell, "tt", condition, 60, 2, tmp_path, None,
+    samples = montecarlo.run(cell, "tt", condition, 60, 2, tmp_path, tmp_path / "cache",
                              shifts=lambda index: {name: montecarlo.vth.shifts(cell, index)[name] for name in chosen})
     delays = np.array([delay(samples, index) for index in range(60)])
     drawn = np.std(delays, ddof=1) / np.mean(delays)
