@@ -4,7 +4,7 @@ CORES ?= $(shell nproc)
 ASNEAR = $(VENV)/bin/asnear --cores $(CORES)
 LIB_DIR = build/lib/direct
 
-.PHONY: run test ci-libs ci-montecarlo signoff-ci check-vth clean
+.PHONY: run test ci-libs cell-libs all-direct ci-montecarlo signoff-ci check-vth clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,10 +20,21 @@ run: $(VENV)/.installed
 # direct libraries: one Liberty per cell and corner, merged per corner
 LIBRARY_sky130 = sky130_fd_sc_hd
 LIBRARY_ihp-sg13g2 = sg13g2_stdcell
-CI_CELLS_sky130 = sky130_fd_sc_hd__xor2_1
-CI_CELLS_ihp-sg13g2 = sg13g2_xor2_1
-CI_CORNERS_sky130 = tt_025C_1v80
-CI_CORNERS_ihp-sg13g2 = typ_1p20V_25C
+CI_CELLS_sky130 = sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__a21oi_2
+CI_CELLS_ihp-sg13g2 = sg13g2_xor2_1 sg13g2_mux2_1
+CI_CORNERS_sky130 = tt_025C_1v80 ss_n40C_1v60
+CI_CORNERS_ihp-sg13g2 = typ_1p20V_25C slow_1p08V_125C
+ALL_CELLS_sky130 = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__a21oi_2 \
+  sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1
+ALL_CELLS_ihp-sg13g2 = sg13g2_buf_8 sg13g2_nand2_2 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_a21oi_1 sg13g2_mux2_1
+ALL_CORNERS_sky130 = tt_025C_1v80 tt_100C_1v80 ss_n40C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 \
+  ss_n40C_1v76 ss_100C_1v40 ss_100C_1v60 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 ff_100C_1v65 ff_100C_1v95
+ALL_CORNERS_ihp-sg13g2 = typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
+
+# SET=all builds every cell at every shipped corner; the default is the CI sample
+SET ?= ci
+CELLS_OF = $(if $(filter all,$(SET)),$(ALL_CELLS_$(1)),$(CI_CELLS_$(1)))
+CORNERS_OF = $(if $(filter all,$(SET)),$(ALL_CORNERS_$(1)),$(CI_CORNERS_$(1)))
 
 cell_lib = $(LIB_DIR)/$(1)/$(2)/cells/$(3).lib
 corner_lib = $(LIB_DIR)/$(1)/$(2)/asnear_direct_$(LIBRARY_$(1))__$(2).lib
@@ -32,6 +43,7 @@ define cell_rule
 $(call cell_lib,$(1),$(2),$(3)): $(VENV)/.installed
 	$(ASNEAR) direct $(3) --corner $(2)
 TARGETS += $(call cell_lib,$(1),$(2),$(3))
+CELL_LIBS += $(call cell_lib,$(1),$(2),$(3))
 endef
 
 define corner_rule
@@ -41,14 +53,25 @@ TARGETS += $(call corner_lib,$(1),$(2))
 CI_LIBS += $(call corner_lib,$(1),$(2))
 endef
 
-$(foreach kit,sky130 ihp-sg13g2,$(foreach corner,$(CI_CORNERS_$(kit)),\
-  $(foreach cell,$(CI_CELLS_$(kit)),$(eval $(call cell_rule,$(kit),$(corner),$(cell))))\
-  $(eval $(call corner_rule,$(kit),$(corner),$(CI_CELLS_$(kit))))))
+$(foreach kit,sky130 ihp-sg13g2,$(foreach corner,$(call CORNERS_OF,$(kit)),\
+  $(foreach cell,$(call CELLS_OF,$(kit)),$(eval $(call cell_rule,$(kit),$(corner),$(cell))))\
+  $(eval $(call corner_rule,$(kit),$(corner),$(call CELLS_OF,$(kit))))))
 
 # two rules writing one file would let a direct and a predicted library overwrite each other
 ifneq ($(words $(TARGETS)),$(words $(sort $(TARGETS))))
 $(error two rules write one file: $(TARGETS))
 endif
+
+cell-libs: $(CELL_LIBS)
+
+# Every cell at every shipped corner, then both direct sign-offs whole. A cell that fails at a corner is
+# left out of that corner's library, which merges whatever cells were built; ALL_JOBS cells run at once.
+ALL_JOBS ?= 1
+
+all-direct: $(VENV)/.installed
+	-$(MAKE) -k -j $(ALL_JOBS) cell-libs SET=all
+	$(foreach kit,sky130 ihp-sg13g2,$(foreach corner,$(ALL_CORNERS_$(kit)),$(ASNEAR) merge $(kit) $(corner);))
+	status=0; for config in sky130-direct ihp-direct; do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 ci-libs: $(CI_LIBS)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import scipy.optimize
 
+from . import engine
 from .engine import Circuit, Deck
 from .kits import kit
 
@@ -250,6 +251,17 @@ def pwl(levels, moments, vdd):
     return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
 
 
+def pwl_commands(source, points):
+    """Commands that give source the PWL points. ngspice keeps only the first 1024 characters of a command, so a
+    longer list is built element by element in a vector that the alter then reads."""
+    line = f"alter @{source}[pwl] = [ {points} ]"
+    if len(line) <= engine.COMMAND_CHARACTERS:
+        return [line]
+    values, vector = points.split(), f"pwl_{source}"
+    return ([f"let {vector} = vector({len(values)})"] + [f"let {vector}[{index}] = {value}" for index, value in enumerate(values)]
+            + [f"alter @{source}[pwl] = {vector}"])
+
+
 def source_moments(steps, pin, timing, invert=False):
     moments = []
     for index, step in enumerate(steps[1:], 1):
@@ -342,7 +354,7 @@ def table_deck(cell, steps, condition, slew, load, period, header):
     commands = [f"option temp={condition.temp:g}", charge_option(condition)]
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing)
-        commands.append(f"alter @v{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
+        commands += pwl_commands(f"v{node(pin)}", pwl(first, moments, condition.vdd))
     more, names = timing_commands(cell, steps, timing, header, condition.vdd, True)
     commands = commands + [tran_command(timing, len(steps))] + more
     alters = (("vdd", "dc", condition.vdd),) + tuple((f"cload_{node(pin)}", "capacitance", load) for pin in cell.outputs)
@@ -356,7 +368,7 @@ def paper_deck(cell, steps, condition, source_slew, period, header):
     commands = [f"option temp={condition.temp:g}", charge_option(condition)]
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing, invert=True)
-        commands.append(f"alter @vs{node(pin)}[pwl] = [ {pwl(first, moments, condition.vdd)} ]")
+        commands += pwl_commands(f"vs{node(pin)}", pwl(first, moments, condition.vdd))
     more, names = timing_commands(cell, steps, timing, header, condition.vdd, False)
     commands = commands + [tran_command(timing, len(steps))] + more
     return Deck(commands=tuple(commands), values=tuple(names), alters=(("vdd", "dc", condition.vdd),)), timing

@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 
+from . import cells
 from . import deck as decks
 from . import engine, liberty
 from .arcs import arcs as arcs_of
@@ -17,7 +18,7 @@ from .paths import RUN_FOLDER
 GRID_POINTS = 5  # first grid; refinement adds the rest where the tables bend
 SPAN = 150  # last index value over the first, on both axes
 REFINE_ROUNDS = 3
-MOST_POINTS = 13  # per axis
+MOST_POINTS = 16  # per axis
 RERUNS = 3
 PROBE_DOUBLINGS = 10
 TARGET_SHARE = 0.5  # interpolation error allowed at a cell centre, as a share of the arc bound
@@ -149,10 +150,29 @@ def slew_index(info):
     return tuple(np.geomspace(longest / SPAN, longest, GRID_POINTS))
 
 
-def largest_load(bench, slew, longest_slew):
+def corner_scale(info, process, condition, cores, folder, cache):
+    """1 at a corner the kit ships. Elsewhere, the slowest output slew of the kit's driving inverter at the
+    fastest nominal slew and the light probe load, over the same at the nominal corner: the factor on the
+    nominal slew index and on the first probe period, so that the table spans the slews that the corner's own
+    cells make."""
+    if any((entry.corner.process, entry.corner.vdd, entry.corner.temp) == (process, condition.vdd, condition.temp)
+           for entry in info.shipped.values()):
+        return 1.0
+    driver = cells.cell(info.cell_name(info.driver))
+    nominal = info.nominal_corner
+    key = (slew_index(info)[0], PROBE_LOADS[0])
+    slowest = []
+    for corner_process, corner_condition in ((nominal.process, decks.Condition(nominal.vdd, nominal.temp)), (process, condition)):
+        bench = Bench(driver, corner_process, corner_condition, info.header(), cores, folder, cache)
+        point = bench.run([key], FIRST_PERIOD, PROBE_DOUBLINGS)[key]
+        slowest.append(max(edge.slew for edge in point.edges.values()))
+    return slowest[1] / slowest[0]
+
+
+def largest_load(bench, slew, longest_slew, first_period=FIRST_PERIOD):
     """The load at which the slowest output slew reaches the longest input slew of the table, by a line through two probes."""
     small, large = PROBE_LOADS
-    probes = bench.run([(slew, small), (slew, large)], FIRST_PERIOD, PROBE_DOUBLINGS)
+    probes = bench.run([(slew, small), (slew, large)], first_period, PROBE_DOUBLINGS)
     return load_for_slew(probes[(slew, small)], probes[(slew, large)], small, large, longest_slew)
 
 
@@ -313,15 +333,15 @@ def refine(bench, points, slews, loads, settle):
 
     misses, measured = {}, {}
     for round_number in range(REFINE_ROUNDS):
-        cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        centre_of = {cell: ((slews[cell[0]] + slews[cell[0] + 1]) / 2, (loads[cell[1]] + loads[cell[1] + 1]) / 2) for cell in cells}
+        grid_cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        centre_of = {cell: ((slews[cell[0]] + slews[cell[0] + 1]) / 2, (loads[cell[1]] + loads[cell[1] + 1]) / 2) for cell in grid_cells}
         fresh = [centre for centre in centre_of.values() if centre not in misses]
         measured |= bench.run(fresh, settle)
         tables = table_set(points, slews, loads, bench.arcs)
         for centre in fresh:
             misses[centre] = centre_miss(tables, slews, loads, centre, measured[centre], bench.arcs)
         worst = max(misses[centre] for centre in centre_of.values())
-        failing = [cell for cell in cells if misses[centre_of[cell]] > TARGET_SHARE]
+        failing = [cell for cell in grid_cells if misses[centre_of[cell]] > TARGET_SHARE]
         along_slews, along_loads, _ = cell_shares(tables, slews, loads)
         new_slews, new_loads = set(), set()
         for i, j in failing:
@@ -379,10 +399,12 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
     info = kit(cell.kit)
     header = info.header()
     bench = Bench(cell, process, condition, header, cores, folder, cache)
-    slews = slew_index(info)
-    most = largest_load(bench, slews[0], slews[-1])
+    scale = corner_scale(info, process, condition, cores, folder, cache)
+    slews = tuple(slew * scale for slew in slew_index(info))
+    first_period = FIRST_PERIOD * max(scale, 1)
+    most = largest_load(bench, slews[0], slews[-1], first_period)
     loads = tuple(np.geomspace(most / SPAN, most, GRID_POINTS))
-    settle = settle_time(bench.run([(slews[-1], most)], FIRST_PERIOD, PROBE_DOUBLINGS)[(slews[-1], most)])
+    settle = settle_time(bench.run([(slews[-1], most)], first_period, PROBE_DOUBLINGS)[(slews[-1], most)])
     points = bench.run([(slew, load) for slew in slews for load in loads], settle)
     slews, loads, log = refine(bench, points, slews, loads, settle)
     capacitance = pin_capacitance(points[(slews[0], loads[0])], cell)
@@ -398,7 +420,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
         tables.append(entry)
     return {
         "cell": cell.name, "kit": info.name, "process": process, "vdd": condition.vdd, "temp": condition.temp,
-        "slews": list(slews), "loads": list(loads), "arcs": tables, "capacitance": capacitance,
+        "slews": list(slews), "loads": list(loads), "slew_scale": scale, "arcs": tables, "capacitance": capacitance,
         "leakage": leakage(bench), "refinement": log,
         "reruns": sum(point.reruns for point in points.values()),
         "non_monotonic": sum(not edge.monotonic for point in points.values() for edge in point.edges.values()),

@@ -43,6 +43,7 @@ CLEAN_COMMANDS = frozenset({"tran", "op", "meas", "measure", "let", "print", "ec
 
 # Front-end variables outlive `reset`, so a deck may not set them.
 REFUSED_COMMANDS = frozenset({"set", "unset"})
+COMMAND_CHARACTERS = 1023  # ngspice mangles a longer command: the alter of a PWL kept a cut number that still parsed
 
 FILE_CARD = re.compile(r"\s*\.(?:lib|include|inc)\s+(\"[^\"]*\"|'[^']*'|\S+)(\s+\S+)?", re.IGNORECASE)
 INCLUDE_CARD = re.compile(r"\s*\.(?:include|inc)\b", re.IGNORECASE)
@@ -319,6 +320,8 @@ def deck_problem(deck: Deck, caps: Caps) -> str:
     for command in deck.commands:
         if "\n" in command or "\r" in command:
             return f"input: command with a line break: {command!r}"
+        if len(command) > COMMAND_CHARACTERS:
+            return f"input: a command of {len(command)} characters; ngspice keeps {COMMAND_CHARACTERS}"
         words = command.split()
         if not words:
             return "input: empty command"
@@ -814,8 +817,9 @@ class _Process:
     def __init__(self, context, index: int, folder: Path, caps: Caps, library: Path):
         self.index = index
         self.connection, child = context.Pipe()
-        self.process = context.Process(target=_serve, args=(child, folder / f"worker-{index}", caps, library),
-                                       daemon=True)
+        # the parent's pid keeps two asnear processes on one build folder out of each other's run folders
+        self.folder = folder / f"worker-{os.getpid()}-{index}"
+        self.process = context.Process(target=_serve, args=(child, self.folder, caps, library), daemon=True)
         self.process.start()
         child.close()
         self.loaded = ""
@@ -837,12 +841,13 @@ def ngspice_version() -> str:
     return _VERSION
 
 
-def _pool(cores: int, folder: Path, caps: Caps, library: Path, wanted: int) -> tuple[list[_Process], str]:
+def _pool(cores: int, folder: Path, caps: Caps, library: Path) -> tuple[list[_Process], str]:
     key = (cores, str(folder), caps, str(library))
     context = multiprocessing.get_context("spawn")
     entry = _POOLS.setdefault(key, {"processes": [], "version": ""})
     processes = entry["processes"]
-    fresh = [_Process(context, index, folder, caps, library) for index in range(len(processes), min(cores, wanted))]
+    # every worker starts at once, so that later workers load while the first call runs
+    fresh = [_Process(context, index, folder, caps, library) for index in range(len(processes), cores)]
     if fresh:
         version = _wait_ready(fresh)
         if entry["version"] and version != entry["version"]:
@@ -858,6 +863,7 @@ def _drop(key):
         if process.process.is_alive():
             process.process.terminate()
         process.process.join()
+        shutil.rmtree(process.folder, ignore_errors=True)
 
 
 def close_pools():
@@ -887,7 +893,7 @@ def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path
     context = multiprocessing.get_context("spawn")
     key = (cores, str(folder), caps, str(library))
     try:
-        processes, version = _pool(cores, folder, caps, library, total)
+        processes, version = _pool(cores, folder, caps, library)
         _VERSION = version
         keys = {circuit: circuit.key() for circuit, _ in jobs}
         identity = classifier_identity()

@@ -36,7 +36,7 @@ At a shipped corner the input slew index runs geometrically over seven points fr
 
 Below about 1 V the slowest output slew at no load already exceeds a nominal slew index (sky130 xor2_1 makes 152 ns of slew into 1 fF at 0.60 V), so the load top would fall below the light probe or below zero. The flow stops there with an error. At a study corner both tops will be set at that corner. The slew top is ``default_max_transition`` scaled by the ratio of the fanout-4 output slew of the kit's ``inv_1`` at that corner to the same at the nominal corner, and the load top follows from it as above. A load top below four ``inv_1`` inputs is an error, and ``max_transition`` and ``max_capacitance`` are written from the same runs.
 
-Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. Each phase repeats at most three times, an axis stops at 13 points, and a table that still misses fails the run.
+Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. Each phase repeats at most three times, an axis stops at 16 points, and a table that still misses fails the run. The sky130 inv_8 at its nominal corner needs 14 load points: its fall delay nears zero at slow input and light load, where the 2 ps floor of the bound is tight.
 
 An edge whose output has not crossed its far slew threshold three output slews before the next edge, or whose level is wrong at the end of its step, is rerun with the period doubled, at most three times. A point still unsettled after that fails the run. No value is ever filled in.
 
@@ -72,7 +72,7 @@ Per arc and output edge the statistics are the mean, max, sigma/mean and the 0.1
 Engine
 ------
 
-ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option``, ``tran`` and ``meas`` commands. The pool hands out one deck at a time, so that no worker waits at the end of a batch. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value. Each record carries its deck key and a SHA-256 of its own content, and a record that does not parse or match is moved to ``garbled/`` in the cache and its deck runs again. A deck whose worker died is retried once on a fresh worker, and a second loss fails it. Each step logs its decks as run, served from the cache, rerun for a bad record and retried. The step control keeps ``method=gear reltol=1e-4 trtol=1`` and sets the charge tolerance in proportion to the supply (1e-17 C at 0.6 V, 3e-17 C at 1.8 V), because node charges scale with the swing. The print step is a 25th of the step period, so that quiet stretches cost few points while ngspice's own error control sets the steps on every edge. ``tests/test_benches.py::test_step_control_against_a_fine_step`` holds the result within 0.1 ps of a run with a 1 ps maximum step.
+ngspice runs as libngspice through ctypes. A worker is one process with its own libngspice, its own run folder and ``set num_threads=1``. A worker loads one bench circuit once, and every run on it is a short deck of ``alter``, ``option``, ``tran`` and ``meas`` commands. The pool hands out one deck at a time, so that no worker waits at the end of a batch. Every line that ngspice writes to stderr is classified, and an error or warning fails the run unless the committed allow-list names it with its reason. The exit callback fails the run and restarts that worker's ngspice. Each altered value is read back. Results are cached by a SHA-256 hash of the deck, the circuit, the model files' sizes and times, the ngspice version, the engine's caps and the classifier version. A failed run is never cached and never given a value. Each record carries its deck key and a SHA-256 of its own content, and a record that does not parse or match is moved to ``garbled/`` in the cache and its deck runs again. A deck whose worker died is retried once on a fresh worker, and a second loss fails it. Each step logs its decks as run, served from the cache, rerun for a bad record and retried. The step control keeps ``method=gear reltol=2e-4 trtol=1`` and sets the charge tolerance in proportion to the supply (1e-17 C at 0.6 V, 3e-17 C at 1.8 V), because node charges scale with the swing. The print step is a 25th of the step period, so that quiet stretches cost few points while ngspice's own error control sets the steps on every edge. ``tests/test_benches.py::test_step_control_against_a_fine_step`` holds the result within 0.1 ps of a run with a 1 ps maximum step at the smallest load. At the largest load a 0.1 ps hold is out of reach at any affordable step: against a run with reltol 1e-5 and a tenth of the print step, the sky130 xor2_1 walk at 10 ps and 70.1 fF is 1.5 ps off in delay and 4.7 ps in slew (0.2 and 0.3%), and ``test_step_control_at_the_largest_load`` holds every edge to a tenth of the arc bound.
 
 Parts not built yet
 -------------------

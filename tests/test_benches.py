@@ -131,6 +131,49 @@ def test_step_control_against_a_fine_step(tmp_path):
         assert abs(edge.slew - edges[1][key].slew) < 0.1e-12
 
 
+def test_step_control_at_the_largest_load(tmp_path):
+    # the largest load of the sky130 nominal table, where a 0.1 ps hold is out of reach: against a run with
+    # reltol 1e-5 and a tenth of the print step, the step control made 1.5 ps of delay and 4.7 ps of slew
+    # (0.2 and 0.3%); the test holds every edge of the walk to a tenth of the arc bound
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    header = kit("sky130").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
+    load = 70.1e-15
+    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 10e-12, load, 32e-9, header)
+    at = next(index for index, command in enumerate(deck.commands) if command.startswith("tran"))
+    _, step, stop = deck.commands[at].split()
+    tight = deck.commands[:at] + ("option reltol=1e-5", f"tran {float(step) / 10:.6g} {stop}") + deck.commands[at + 1:]
+    ours, reference = engine.run([(bench.circuit, [deck, engine.Deck(tight, deck.values, deck.alters)])], 1, tmp_path, None)[0]
+    edges = [direct.read_point(cell, bench.steps, timing, result, bench.condition, load, header)[0].edges for result in (ours, reference)]
+    assert len(edges[0]) == 8
+    assert max(edge.slew for edge in edges[1].values()) > 1e-9
+    for key, edge in edges[0].items():
+        assert abs(edge.delay - edges[1][key].delay) < 0.1 * direct.bound(edges[1][key].delay)
+        assert abs(edge.slew - edges[1][key].slew) < 0.1 * direct.bound(edges[1][key].slew)
+
+
+def test_long_source_lists_reach_ngspice_whole(tmp_path):
+    # the fa_1 walk of 131 steps writes PWL lists of about 1,400 characters; each must arrive whole
+    cell = cells.cell("sky130_fd_sc_hd__fa_1")
+    header = kit("sky130").header()
+    bench = direct.Bench(cell, "tt", decks.Condition(1.8, 25), header, 1, tmp_path, None)
+    deck, timing = decks.table_deck(cell, bench.steps, bench.condition, 10e-12, 1e-15, 2e-9, header)
+    written = {pin: decks.pwl(*decks.source_moments(bench.steps, pin, timing), 1.8).split() for pin in cell.inputs}
+    assert max(len(f"alter @va[pwl] = [ {' '.join(values)} ]") for values in written.values()) > engine.COMMAND_CHARACTERS
+    commands = [command for command in deck.commands if not command.startswith(("tran", "meas"))]
+    names, reads = [], []
+    for pin, values in written.items():
+        source = f"v{decks.node(pin)}"
+        reads += [f"let {source}_length = length(@{source}[pwl])", f"let {source}_last = @{source}[pwl][{len(values) - 2}]"]
+        names += [f"{source}_length", f"{source}_last"]
+    (result,), = engine.run([(bench.circuit, [engine.Deck(tuple(commands + reads), tuple(names), deck.alters)])], 1, tmp_path, None)
+    assert result.ok, result.failure
+    for pin, values in written.items():
+        source = f"v{decks.node(pin)}"
+        assert result.values[f"{source}_length"] == len(values)
+        assert result.values[f"{source}_last"] == pytest.approx(float(values[-2]), rel=1e-12)
+
+
 HISTORY = """* B rise with A low, after {before} fall
 {header}
 va a 0 pwl(0 {a0} {period} {a0} {a_end:.6g} 0)

@@ -135,6 +135,24 @@ def test_bad_caps_fail(caps):
         Caps(**caps)
 
 
+def padded_let(length):
+    """A let of exactly length characters that gives 2 only where ngspice kept its last character."""
+    head, tail = "let kept = 1", "+1"
+    return head + " " * (length - len(head) - len(tail)) + tail
+
+
+@pytest.mark.parametrize("length, refused", [(1023, False), (1024, True)])
+def test_command_length_limit(worker, length, refused):
+    command = padded_let(length)
+    assert len(command) == length
+    result, = worker.run(circuit("rc.cir"), [Deck((command,), ("kept",))])
+    if refused:
+        assert result.failure == f"input: a command of {length} characters; ngspice keeps 1023"
+    else:
+        assert result.ok, result.failure
+        assert result.values["kept"] == 2
+
+
 def test_set_is_refused(worker):
     result, = worker.run(circuit("rc.cir"), [deck("sets_variable")])
     assert result.failure.startswith("input: 'set' is refused")
