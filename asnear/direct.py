@@ -18,7 +18,7 @@ from .paths import RUN_FOLDER
 GRID_POINTS = 5  # first grid; refinement adds the rest where the tables bend
 SPAN = 150  # last index value over the first, on both axes
 REFINE_ROUNDS = 3
-MOST_POINTS = 16  # per axis
+MOST_POINTS = 24  # per axis
 RERUNS = 3
 PROBE_DOUBLINGS = 10
 TARGET_SHARE = 0.5  # interpolation error allowed at a cell centre, as a share of the arc bound
@@ -151,22 +151,23 @@ def slew_index(info):
 
 
 def corner_scale(info, process, condition, cores, folder, cache):
-    """1 at a corner the kit ships. Elsewhere, the slowest output slew of the kit's driving inverter at the
-    fastest nominal slew and the light probe load, over the same at the nominal corner: the factor on the
+    """(factor, fanout-4 load): (1, 0) at a corner the kit ships. Elsewhere, the slowest fanout-4 output slew of the
+    kit's driving inverter at the fastest nominal slew, over the same at the nominal corner: the factor on the
     nominal slew index and on the first probe period, so that the table spans the slews that the corner's own
-    cells make."""
+    cells make. The fanout-4 load is four of the inverter's input capacitance, measured at the nominal corner."""
     if any((entry.corner.process, entry.corner.vdd, entry.corner.temp) == (process, condition.vdd, condition.temp)
            for entry in info.shipped.values()):
-        return 1.0
+        return 1.0, 0.0
     driver = cells.cell(info.cell_name(info.driver))
     nominal = info.nominal_corner
-    key = (slew_index(info)[0], PROBE_LOADS[0])
-    slowest = []
-    for corner_process, corner_condition in ((nominal.process, decks.Condition(nominal.vdd, nominal.temp)), (process, condition)):
-        bench = Bench(driver, corner_process, corner_condition, info.header(), cores, folder, cache)
-        point = bench.run([key], FIRST_PERIOD, PROBE_DOUBLINGS)[key]
-        slowest.append(max(edge.slew for edge in point.edges.values()))
-    return slowest[1] / slowest[0]
+    fastest = slew_index(info)[0]
+    benches = [Bench(driver, corner_process, corner_condition, info.header(), cores, folder, cache)
+               for corner_process, corner_condition in ((nominal.process, decks.Condition(nominal.vdd, nominal.temp)), (process, condition))]
+    light = (fastest, PROBE_LOADS[0])
+    fanout = 4 * max(pin_capacitance(benches[0].run([light], FIRST_PERIOD, PROBE_DOUBLINGS)[light], driver).values())
+    key = (fastest, fanout)
+    slowest = [max(edge.slew for edge in bench.run([key], FIRST_PERIOD, PROBE_DOUBLINGS)[key].edges.values()) for bench in benches]
+    return slowest[1] / slowest[0], fanout
 
 
 def largest_load(bench, slew, longest_slew, first_period=FIRST_PERIOD):
@@ -399,10 +400,12 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
     info = kit(cell.kit)
     header = info.header()
     bench = Bench(cell, process, condition, header, cores, folder, cache)
-    scale = corner_scale(info, process, condition, cores, folder, cache)
+    scale, fanout = corner_scale(info, process, condition, cores, folder, cache)
     slews = tuple(slew * scale for slew in slew_index(info))
     first_period = FIRST_PERIOD * max(scale, 1)
     most = largest_load(bench, slews[0], slews[-1], first_period)
+    if most < fanout:
+        raise DirectError(f"{cell.name}: the load top {most:.3g} F lies below four {info.driver} inputs ({fanout:.3g} F)")
     loads = tuple(np.geomspace(most / SPAN, most, GRID_POINTS))
     settle = settle_time(bench.run([(slews[-1], most)], first_period, PROBE_DOUBLINGS)[(slews[-1], most)])
     points = bench.run([(slew, load) for slew in slews for load in loads], settle)

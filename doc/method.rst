@@ -32,11 +32,11 @@ Before any timing at a condition, the nominal cell is run in the paper bench thr
 Direct NLDM tables
 ------------------
 
-At a shipped corner the input slew index runs geometrically over seven points from the header's ``default_max_transition`` down by a factor of 150. The load index runs the same way up to the load at which the slowest output slew of the cell reaches that longest input slew, found from two probe loads at the fastest slew. This is the usual definition of ``max_capacitance``. The step period is the longest ramp plus ten times the slowest delay plus slew of a probe at the longest slew and largest load.
+At a shipped corner the first input slew index runs geometrically over five points from the nominal header's ``default_max_transition`` down by a factor of 150. The load index runs the same way up to the load at which the slowest output slew of the cell reaches that longest input slew, found from two probe loads at the fastest slew. This is the usual definition of ``max_capacitance``. The step period is the longest ramp plus ten times the slowest delay plus slew of a probe at the longest slew and largest load.
 
-Below about 1 V the slowest output slew at no load already exceeds a nominal slew index (sky130 xor2_1 makes 152 ns of slew into 1 fF at 0.60 V), so the load top would fall below the light probe or below zero. The flow stops there with an error. At a study corner both tops will be set at that corner. The slew top is ``default_max_transition`` scaled by the ratio of the fanout-4 output slew of the kit's ``inv_1`` at that corner to the same at the nominal corner, and the load top follows from it as above. A load top below four ``inv_1`` inputs is an error, and ``max_transition`` and ``max_capacitance`` are written from the same runs.
+Below about 1 V the slowest output slew at no load already exceeds a nominal slew index (sky130 xor2_1 makes 152 ns of slew into 1 fF at 0.60 V), so the load top would fall below the light probe or below zero. At a corner the kit does not ship, the slew index is therefore the nominal one scaled by the ratio of the slowest fanout-4 output slew of the kit's ``inv_1`` at that corner to the same at the nominal corner, both at the fastest nominal slew; the fanout-4 load is four times the largest input capacitance of ``inv_1`` measured at the nominal corner. The first probe period scales with it, and the load top follows from the scaled slew top as above. A load top below the fanout-4 load is an error. Each output pin carries ``max_capacitance`` at the top of its load index; ``max_transition`` is not written yet. The factor came out at 33.5 (sky130, 0.90 V) and 3216 (0.60 V), and at 4.03 (IHP, 0.70 V), 78.8 (0.45 V) and 238 (0.40 V), all at 25 C, with 8.2 fF and 15.0 fF as the fanout-4 loads (``direct.corner_scale`` called on its own, at the commit that added it).
 
-Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. Each phase repeats at most three times, an axis stops at 16 points, and a table that still misses fails the run. The sky130 inv_8 at its nominal corner needs 14 load points: its fall delay nears zero at slow input and light load, where the 2 ps floor of the bound is tight.
+Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. Each phase repeats at most three times, an axis stops at 24 points, and a table that still misses fails the run. The sky130 inv_8 at its nominal corner needs 14 load points: its fall delay nears zero at slow input and light load, where the 2 ps floor of the bound is tight. The sky130 xor2_1 needs 19 slew points at 0.90 V and 20 at 0.60 V, mostly for its output slew tables.
 
 An edge whose output has not crossed its far slew threshold three output slews before the next edge, or whose level is wrong at the end of its step, is rerun with the period doubled, at most three times. A point still unsettled after that fails the run. No value is ever filled in.
 

@@ -94,6 +94,47 @@ sg13g2_xor2_1            7b3ef51           2      216.2   111.7   282    12 x 11
 
 The CPU time came down to 0.57 (sky130) and 0.70 (IHP) of the old, and to 0.43 and 0.45 with one history per edge. Both miss the third that was asked for. The history walk needs 17 steps where one history needed 10, and ngspice's error control spends most time points on the edges, so fewer quiet points saved less than their count suggests. Two workers ran 1.44 (sky130) and 2.15 (IHP) times as fast as one. The machine itself is noisy: three runs of the same old sky130 build took 172, 152 and 130 CPU-s, and two ngspice processes side by side each take about 25% more CPU per deck (0.23 s alone, 0.29 s each when pinned to two cores), so a speed-up of 1.85 is out of reach on sky130 here whatever the serial part.
 
+Two workers against one, repeated. The logic of ``scripts/parallel_speedup.sh`` ran each cell from an empty build folder, one worker and two in turn, pinned to cores 6 and 7, on the tree of commit 7508ef7 (workers start at once, so that the second loads its circuit while the logic check runs), while other runs held cores 0 to 5.
+
+=======================  =======  ========================  ========================  ==============  ================
+cell                     repeats  1 worker, wall (s)        2 workers, wall (s)       ratio of sums   per repeat
+=======================  =======  ========================  ========================  ==============  ================
+sky130_fd_sc_hd__xor2_1  3        112.2, 96.4, 99.0         55.8, 51.7, 57.3          1.87            2.01, 1.87, 1.73
+sg13g2_xor2_1            2        256.0, 286.0              125.6, 131.2              2.11            2.04, 2.18
+=======================  =======  ========================  ========================  ==============  ================
+
+The repeats spread by as much as the gap to 1.85, so one run decides nothing here; over the repeats both kits reach it.
+
+Looser step control. ``scripts/step_control_sweep.py`` ran both xor2_1 at their nominal corners at five points of their last tables, at commit 7508ef7. The reference has reltol 1e-5 and a tenth of the print step. Each entry is the time points of the whole walk, then the largest delay and slew difference from the reference over every arc edge, in ps.
+
+=============  ================  ===================  ===================  ===================  ===================
+kit            point             deck (reltol 2e-4)   reltol 1e-3          reltol 1e-3, trtol 7 trap
+=============  ================  ===================  ===================  ===================  ===================
+sky130         10 ps, 0.47 fF    3013, 0.07, 0.07     1848, 0.07, 0.23     1180, 0.32, 1.15     2348, 0.04, 0.09
+sky130         10 ps, 70.1 fF    3046, 1.49, 4.74     1921, 5.93, 16.73    1215, 13.03, 92.33   2405, 2.40, 3.78
+sky130         1500 ps, 70.1 fF  2908, 1.76, 5.02     1897, 5.34, 14.83    1151, 11.63, 44.54   2281, 2.25, 3.37
+ihp-sg13g2     17 ps, 2.04 fF    3040, 0.03, 0.11     1940, 0.11, 0.41     1266, 0.32, 1.81     2404, 0.03, 0.14
+ihp-sg13g2     17 ps, 307 fF     3284, 1.89, 8.41     2086, 6.79, 24.07    1315, 13.31, 106.34  2571, 4.02, 6.94
+ihp-sg13g2     2507 ps, 307 fF   3263, 1.97, 8.79     2111, 5.79, 26.96    1246, 23.58, 75.66   2546, 1.89, 8.79
+=============  ================  ===================  ===================  ===================  ===================
+
+Loosening reltol to 1e-3 saves a third of the points and triples the error at the largest load; ngspice's default controls (reltol 1e-3, trtol 7) save three fifths and make up to 106 ps of slew error at the largest IHP load. The trapezoidal rule saves a fifth at about the same error, but the energy and leakage figures, which integrate the supply current that the trapezoidal rule is known to ring on, were not compared, so it was not taken.
+
+Predicted centres in place of simulated ones. ``scripts/centre_prediction.py`` ran the refinement of both xor2_1 at their nominal corners from the cache, at commit 7508ef7, and set each simulated centre's miss beside the share that the tables' own bends predicted for its cell.
+
+=======================  ========  ==========================================================
+predicted share          centres   largest simulated miss, sky130 (136) / IHP (144) centres
+=======================  ========  ==========================================================
+below 0.05               5 / 34    0.227 / 0.066
+0.05 to 0.10             26 / 12   0.412 / 0.323
+0.10 to 0.20             45 / 38   0.550 / 0.347
+0.20 to 0.30             29 / 41   0.487 / 0.677
+0.30 to 0.50             25 / 17   0.739 / 0.644
+0.50 to 1.00             6 / 2     0.515 / 0.686
+=======================  ========  ==========================================================
+
+A centre predicted at a tenth of the bound missed by up to 0.41 of it, and one predicted at a fifth by 0.55, past the target of one half. The prediction does not see the kinks where side states or histories swap, so every centre stays simulated. With these three levers closed, the cost stays at 0.57 (sky130) and 0.70 (IHP) of commit 3e09ef7, and 0.43 and 0.45 with one history per edge.
+
 Paper bench, nominal
 --------------------
 

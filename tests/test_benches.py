@@ -223,3 +223,18 @@ def test_own_measures_against_ngspice_meas(tmp_path):
     for name in deck.values:
         tolerance = 1e-4 if name.startswith("q") else 1e-6
         assert ours.values[name] == pytest.approx(theirs.values[name], rel=tolerance, abs=1e-20), name
+
+
+def test_corner_scale_follows_the_supply(tmp_path):
+    # a shipped corner keeps the kit's index without a run; off the shipped list, a lower supply scales it up,
+    # a higher one down
+    info = kit("sky130")
+    nominal = info.nominal_corner
+    assert direct.corner_scale(info, nominal.process, decks.Condition(nominal.vdd, nominal.temp), 1, tmp_path, None) == (1.0, 0.0)
+    found = {vdd: direct.corner_scale(info, "tt", decks.Condition(vdd, 25.0), 1, tmp_path, None) for vdd in (1.62, 1.98, 0.9)}
+    scales = {vdd: scale for vdd, (scale, _) in found.items()}
+    # four inv_1 inputs of about 2 fF each
+    assert 6e-15 < found[0.9][1] < 12e-15
+    assert scales[1.98] < 1 < scales[1.62] < scales[0.9]
+    # near threshold: the slowest output slew of inv_1 came out 33 times that at 1.8 V
+    assert scales[0.9] > 10

@@ -200,6 +200,20 @@ def test_interrupt_stops_the_workers(capsys, monkeypatch, stages):
     assert not any(path.exists() for path in outputs())
 
 
+@pytest.mark.parametrize("rows, words", [
+    ((), "the logic check did not run (ngspice: unknown: a message)"),
+    ((({"A": 0, "B": 0}, {"X": (0, 1.1)}),), "is not functional at"),
+])
+def test_logic_check_that_did_not_run_is_no_functional_failure(capsys, monkeypatch, stages, rows, words):
+    failed = logic.Verdict(XOR, "tt", logic.decks.Condition(1.8, 25.0), False, 2e-9, rows,
+                           "ngspice: unknown: a message" if not rows else "wrong static level: X at vector 0")
+    monkeypatch.setattr(logic, "check", lambda *arguments, **options: failed)
+    code, _, err = call(capsys, "direct", XOR)
+    assert code == 1
+    assert words in err
+    assert not any(path.exists() for path in outputs())
+
+
 def test_interrupt_with_debug_raises(monkeypatch, stages):
     monkeypatch.setattr(logic, "check", interrupt)
     monkeypatch.setattr(engine, "close_pools", lambda: None)

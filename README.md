@@ -13,6 +13,15 @@ make test    # the unit tests
 
 `make run` takes about 4 minutes on 2 cores from a fresh clone, the install included (3 min 51 s at commit 09661dd under `taskset -c 2,3` with `CORES=2`). It writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried.
 
+Two larger targets build more than the default job:
+
+```
+make ci-libs                                # the CI sample: xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP), at each kit's nominal and slow CI corners
+make all-direct ALL_JOBS=3 CORES=2          # every cell at every shipped corner of both kits, then both direct sign-offs whole
+```
+
+`make all-direct` runs `ALL_JOBS` cells at once with `CORES` workers each. A cell that fails at a corner is left out of that corner's library, and the run goes on with the others. It takes hours: the sky130 fa_1 alone needs about 9 minutes per corner on 2 cores.
+
 Each stage also runs on its own:
 
 | command | does |
