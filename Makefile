@@ -31,10 +31,14 @@ ALL_CORNERS_sky130 = tt_025C_1v80 tt_100C_1v80 ss_n40C_1v60 ss_n40C_1v28 ss_n40C
   ss_n40C_1v76 ss_100C_1v40 ss_100C_1v60 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 ff_100C_1v65 ff_100C_1v95
 ALL_CORNERS_ihp-sg13g2 = typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
 
-# SET=all builds every cell at every shipped corner; the default is the CI sample
+CI_STUDY_CORNERS_sky130 = tt_025C_0v90 tt_025C_0v60 tt_125C_0v60
+CI_STUDY_CORNERS_ihp-sg13g2 = typ_0p70V_25C typ_0p45V_25C typ_0p45V_125C
+
+# SET=all builds every cell at every shipped corner, SET=ci-study the CI cells at the CI sample's study
+# corners, which CI itself has no time for; the default is the CI sample at its shipped corners
 SET ?= ci
 CELLS_OF = $(if $(filter all,$(SET)),$(ALL_CELLS_$(1)),$(CI_CELLS_$(1)))
-CORNERS_OF = $(if $(filter all,$(SET)),$(ALL_CORNERS_$(1)),$(CI_CORNERS_$(1)))
+CORNERS_OF = $(if $(filter all,$(SET)),$(ALL_CORNERS_$(1)),$(if $(filter ci-study,$(SET)),$(CI_STUDY_CORNERS_$(1)),$(CI_CORNERS_$(1))))
 
 cell_lib = $(LIB_DIR)/$(1)/$(2)/cells/$(3).lib
 corner_lib = $(LIB_DIR)/$(1)/$(2)/asnear_direct_$(LIBRARY_$(1))__$(2).lib
