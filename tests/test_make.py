@@ -8,11 +8,30 @@ def dry_run(*words):
     return subprocess.run(["make", "-n", "-C", str(ROOT), *words], capture_output=True, text=True)
 
 
-def test_ci_libraries_are_planned():
-    done = dry_run("ci-libs", "VENV=/nonexistent-venv")
+def planned(*words):
+    done = dry_run(*words, "VENV=/nonexistent-venv")
     assert done.returncode == 0, done.stderr
-    assert "direct sky130_fd_sc_hd__xor2_1 --corner tt_025C_1v80" in done.stdout
-    assert "direct sg13g2_xor2_1 --corner typ_1p20V_25C" in done.stdout
+    return {tuple(line.split()[-3::2]) for line in done.stdout.splitlines() if " direct " in line}
+
+
+def test_ci_libraries_are_planned():
+    found = planned("ci-libs")
+    assert found == {(cell, corner) for cell in ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__a21oi_2")
+                     for corner in ("tt_025C_1v80", "ss_n40C_1v60")} | {
+                     (cell, corner) for cell in ("sg13g2_xor2_1", "sg13g2_mux2_1") for corner in ("typ_1p20V_25C", "slow_1p08V_125C")}
+
+
+def test_ci_study_libraries_are_planned():
+    found = planned("ci-libs", "SET=ci-study")
+    assert len(found) == 12
+    assert ("sky130_fd_sc_hd__a21oi_2", "tt_125C_0v60") in found and ("sg13g2_mux2_1", "typ_0p45V_125C") in found
+    assert not any(corner in ("tt_025C_1v80", "typ_1p20V_25C") for _, corner in found)
+
+
+def test_every_cell_at_every_shipped_corner_is_planned():
+    found = planned("cell-libs", "SET=all")
+    assert len(found) == 6 * 16 + 6 * 6
+    assert ("sky130_fd_sc_hd__fa_1", "ff_100C_1v95") in found and ("sg13g2_buf_8", "fast_1p65V_m40C") in found
 
 
 def test_two_rules_for_one_file_fail():
