@@ -56,3 +56,23 @@ kept = 1
 line = "a line without a stream"
 failure = "unknown: a line without a stream"
 kept = 1
+
+[[case]]
+line = "stderr Checking parameters for BSIM 4.5 model xdut.x27:nshort_model.48"
+failure = ""
+kept = 1
+
+[[case]]
+line = "stderr Checking parameters for BSIM 4.5 model xdut.x27:nshort_model.41"
+failure = "unknown: Checking parameters for BSIM 4.5 model xdut.x27:nshort_model.41"
+kept = 1
+
+[[case]]
+line = "stderr Warning: Eta0 = -0.0328129 is negative."
+failure = ""
+kept = 1
+
+[[case]]
+line = "stderr Warning: Eta0 = -0.0328128 is negative."
+failure = "warning: Eta0 = -0.0328128 is negative."
+kept = 1
