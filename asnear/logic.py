@@ -8,7 +8,7 @@ from . import engine
 from .paths import RUN_FOLDER
 
 FIRST_PERIOD = 2e-9
-DOUBLINGS = 8
+DOUBLINGS = 12  # 2 ns to 8 us: sky130 cells at 0.60 V take hundreds of ns an edge
 
 
 class LogicError(Exception):
@@ -72,6 +72,16 @@ def judge(cell, steps, values, vdd):
     return rows, wrong
 
 
+def levels_only(deck):
+    """The paper deck with its level measures alone: an edge that a short step leaves unfinished must not fail
+    the run before its levels are judged and the step doubled."""
+    def wanted(command):
+        words = command.split()
+        return words[:2] != ["meas", "tran"] or words[2].startswith("lvl_")
+    return engine.Deck(commands=tuple(command for command in deck.commands if wanted(command)),
+                       values=tuple(name for name in deck.values if name.startswith("lvl_")), alters=deck.alters)
+
+
 def check(cell, process, condition, header, cores=1, folder=None, cache=None, period=FIRST_PERIOD):
     """Runs the cell through every vector; a wrong level is retried with doubled steps before it fails."""
     circuit = decks.paper_circuit(cell, process)
@@ -79,7 +89,7 @@ def check(cell, process, condition, header, cores=1, folder=None, cache=None, pe
     source_slew = period / 100
     for attempt in range(DOUBLINGS + 1):
         deck, timing = decks.paper_deck(cell, steps, condition, source_slew, period, header)
-        deck = engine.Deck(commands=deck.commands, values=tuple(name for name in deck.values if name.startswith("lvl_")), alters=deck.alters)
+        deck = levels_only(deck)
         (result,), = engine.run([(circuit, [deck])], cores, folder or RUN_FOLDER, cache)
         if not result.ok:
             return Verdict(cell.name, process, condition, False, period, (), f"ngspice: {result.failure}")

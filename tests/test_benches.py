@@ -238,3 +238,11 @@ def test_corner_scale_follows_the_supply(tmp_path):
     assert scales[1.98] < 1 < scales[1.62] < scales[0.9]
     # near threshold: the slowest output slew of inv_1 came out 33 times that at 1.8 V
     assert scales[0.9] > 10
+
+
+def test_logic_check_doubles_its_step_at_low_supply(tmp_path):
+    # at 0.60 V the first 2 ns step leaves the inputs' own edges unfinished; the check doubles it and passes
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    verdict = logic.check(cell, "tt", decks.Condition(0.6, 25.0), kit("sky130").header(), 1, tmp_path, None)
+    assert verdict.passed, verdict.failure
+    assert verdict.period > 100e-9

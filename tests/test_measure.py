@@ -151,6 +151,18 @@ def test_logic_judge_band_and_missing_value():
         logic.judge(cell, steps, values, 1.8)
 
 
+def test_logic_deck_measures_levels_only():
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    steps = logic.steps_of(cell)
+    deck, _ = decks.paper_deck(cell, steps, decks.Condition(0.6, 25.0), 20e-12, 2e-9, kit("sky130").header())
+    kept = logic.levels_only(deck)
+    measures = [command.split()[2] for command in kept.commands if command.startswith("meas tran")]
+    assert measures and all(name.startswith("lvl_") for name in measures)
+    assert set(kept.values) == set(measures)
+    assert any(command.split()[2].startswith("cross_") for command in deck.commands if command.startswith("meas tran"))
+    assert len(kept.commands) - len(measures) == len(deck.commands) - sum(command.startswith("meas tran") for command in deck.commands)
+
+
 def test_logic_visits_every_vector():
     for name in ("sky130_fd_sc_hd__fa_1", "sg13g2_mux2_1", "sg13g2_buf_8"):
         assert logic.all_vectors_visited(cells.cell(name))
