@@ -191,5 +191,25 @@ An independent check drew 12 points off both CI grids with a new seed and simula
    * - C1
      - The direct tables cost 284 decks and 175 CPU-s (sky130 xor2_1) and 304 decks and 311 CPU-s (IHP xor2_1) at the nominal corners, so the 20 cells and corners of the locked CI sample would take about 40 of CI's 60 minutes on 2 cores before any Monte Carlo.
      - high
-     - Held in part. Points are added on the axis that needs them, predicted from the tables' own bends before any centre is simulated. The sky130 section is cut to the devices the cells reach (load 6 to 8 s down to 0.3 s). The engine evaluates its find, when and integ lines itself from the vectors (they had cost 44% of a deck). The print step is a 25th of the period, the charge tolerance follows the supply, and the pool hands out one deck at a time. The history walk of H1 takes 17 steps where one history took 10, and the default groups of H2 add about a quarter more points, so the cost came to 0.57 (sky130) and 0.70 (IHP) of the old one, not the third asked for; with one history per edge it would be 0.43 and 0.45. Two workers ran sky130 1.44 and IHP 2.15 times as fast as one, against 1.85 asked for. Two ngspice processes side by side each take about 25% more CPU per deck on this machine (0.23 s alone, 0.29 s each in a pinned pair), which bounds the speed-up near 1.6 whatever the serial part.
-     - ``scripts/compare_cost.py`` at commit 3e09ef7 against this tree, one run, figures in ``doc/results.rst``. The cost target and the two-worker target for sky130 are misses, stated there and in ``runs/2026-12-20-ci-taskset.md``.
+     - Held in part. Points are added on the axis that needs them, predicted from the tables' own bends before any centre is simulated. The sky130 section is cut to the devices the cells reach (load 6 to 8 s down to 0.3 s). The engine evaluates its find, when and integ lines itself from the vectors (they had cost 44% of a deck). The print step is a 25th of the period, the charge tolerance follows the supply, and the pool hands out one deck at a time. The history walk of H1 takes 17 steps where one history took 10, and the default groups of H2 add about a quarter more points, so the cost came to 0.57 (sky130) and 0.70 (IHP) of the old one, not the third asked for; with one history per edge it would be 0.43 and 0.45. In one run two workers ran sky130 1.44 and IHP 2.15 times as fast as one. With every worker started at once, repeated runs gave 1.87 (sky130, three repeats, 1.73 to 2.01 each) and 2.11 (IHP, two repeats), over the 1.85 asked for, on a machine where single repeats spread by as much as the gap. Looser step control (a third fewer points for three to four times the error at the largest load) and predicted centres in place of simulated ones (a centre predicted at a tenth of the bound missed by 0.41 of it) were measured and not taken.
+     - ``scripts/compare_cost.py`` at commit 3e09ef7 against this tree, one run; ``scripts/parallel_speedup.sh``, ``scripts/step_control_sweep.py`` and ``scripts/centre_prediction.py`` at commit 7508ef7; figures in ``doc/results.rst``. The cost target is a miss, stated there.
+   * - E1
+     - ngspice keeps only the first 1023 characters of a command. The sky130 fa_1 walk of 131 steps writes PWL lists of about 1,400 characters, so the alter of input A kept 127 of 181 values, the last one a cut number that still parsed, and every later crossing of A was missing.
+     - high
+     - The engine refuses a longer command with a message. A PWL list that would be longer is built element by element in a vector that the alter reads.
+     - ``tests/test_engine.py::test_command_length_limit`` (1023 characters run, 1024 are refused) and ``tests/test_benches.py::test_long_source_lists_reach_ngspice_whole`` (every value of the fa_1 lists arrives).
+   * - E2
+     - The sky130 ss and ff cards of nfet_01v8 bins 40 and 48 set a negative Eta0, and BSIM4's parameter check prints a warning for each instance, which failed every ff corner and fa_1 at every ss corner. The logic check then reported the cell as not functional.
+     - medium
+     - The allow list names the two bins' headers and the three values, with the kit's cards as the reason. A logic check whose run failed is reported as not run, never as not functional.
+     - Classification cases in ``tests/cases/engine/lines.toml`` (bin 41 and a fourth value still fail); ``tests/test_cli.py::test_logic_check_that_did_not_run_is_no_functional_failure``.
+   * - E3
+     - At 0.60 V on sky130 the logic check's first 2 ns step leaves the inputs' own edges unfinished, and their crossing measures failed the run before the levels were judged.
+     - medium
+     - The logic deck carries its level measures alone, and the step doubles up to twelve times (8 us).
+     - ``tests/test_measure.py::test_logic_deck_measures_levels_only`` and ``tests/test_benches.py::test_logic_check_doubles_its_step_at_low_supply``.
+   * - E4
+     - Below about 1 V the nominal slew index does not fit a cell: its slowest output slew at no load already passes the longest slew, and the load top fell below the light probe. The sky130 inv_8 needed 14 load points at its nominal corner, and xor2_1 19 and 20 slew points at 0.90 and 0.60 V, past the cap of 13.
+     - medium
+     - At a corner the kit does not ship, the slew index is the nominal one scaled by the fanout-4 slew of the kit's inv_1 there against nominal. An axis stops at 24 points.
+     - ``tests/test_benches.py::test_corner_scale_follows_the_supply``; the CI sample's study corners built by ``make ci-libs SET=ci-study``, record in ``runs/2026-12-20-all-direct.md``.

@@ -27,7 +27,7 @@ One transient times every arc of a cell, moving one input at a time. An edge can
 Logic check
 -----------
 
-Before any timing at a condition, the nominal cell is run in the paper bench through every input vector in Gray-code order. Each output must end its step within 10% of the supply from the rail that its function gives. A wrong level is retried with the period doubled, at most eight times, so that a slow cell is not mistaken for a wrong one. A cell that still fails is not timed at that condition.
+Before any timing at a condition, the nominal cell is run in the paper bench through every input vector in Gray-code order. Each output must end its step within 10% of the supply from the rail that its function gives. The deck measures these levels alone. A wrong level is retried with the period doubled, at most twelve times (from 2 ns to 8 us), so that a slow cell is not mistaken for a wrong one. A cell that still fails is not timed at that condition. A run that ngspice fails is an error of the check, never a functional failure.
 
 Direct NLDM tables
 ------------------

@@ -118,7 +118,7 @@ ihp-sg13g2     17 ps, 307 fF     3284, 1.89, 8.41     2086, 6.79, 24.07    1315,
 ihp-sg13g2     2507 ps, 307 fF   3263, 1.97, 8.79     2111, 5.79, 26.96    1246, 23.58, 75.66   2546, 1.89, 8.79
 =============  ================  ===================  ===================  ===================  ===================
 
-Loosening reltol to 1e-3 saves a third of the points and triples the error at the largest load; ngspice's default controls (reltol 1e-3, trtol 7) save three fifths and make up to 106 ps of slew error at the largest IHP load. The trapezoidal rule saves a fifth at about the same error, but the energy and leakage figures, which integrate the supply current that the trapezoidal rule is known to ring on, were not compared, so it was not taken.
+Loosening reltol to 1e-3 saves a third of the points and makes three to four times the error at the largest load; ngspice's default controls (reltol 1e-3, trtol 7) save three fifths and make up to 106 ps of slew error at the largest IHP load. The trapezoidal rule saves a fifth at about the same error, but the energy and leakage figures, which integrate the supply current that the trapezoidal rule is known to ring on, were not compared, so it was not taken.
 
 Predicted centres in place of simulated ones. ``scripts/centre_prediction.py`` ran the refinement of both xor2_1 at their nominal corners from the cache, at commit 7508ef7, and set each simulated centre's miss beside the share that the tables' own bends predicted for its cell.
 
