@@ -18,6 +18,7 @@ Two larger targets build more than the default job:
 ```
 make ci-libs                                # the CI sample: xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP), at each kit's nominal and slow CI corners
 make all-direct ALL_JOBS=3 CORES=2          # every cell at every shipped corner of both kits, then both direct sign-offs whole
+make ci-libs SET=ci-study                   # the CI cells at the CI sample's study corners, which CI has no time for
 ```
 
 `make all-direct` runs `ALL_JOBS` cells at once with `CORES` workers each. A cell that fails at a corner is left out of that corner's library, and the run goes on with the others. It takes hours: the sky130 fa_1 alone needs about 9 minutes per corner on 2 cores.
