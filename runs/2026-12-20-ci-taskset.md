@@ -51,3 +51,26 @@ The locked CI sample is two cells at five corners per kit (20 cells and corners)
 | total | | | | 5090 s | 2020 s |
 
 With install (1 min) and unit tests (2 to 3 min) and sign-off of both configurations (an estimate of 3 min for ten cells and corners each, against 13 s for one now), CI would need about 7,110 CPU-s of ngspice, or 59 minutes on 2 cores at a perfect speed-up and about 80 minutes at the 1.6 that this machine gives two ngspice processes, with the fixed steps. It does not fit 60 minutes. The study corners are therefore to take the surrogate's tables, which need no direct grid, once Release 2 exists. Until then the CI sample can grow by the shipped corners (2,270 CPU-s of direct tables) and the Monte Carlo (2,020 CPU-s), about 52 minutes in all at a speed-up of 1.6.
+
+## The same at commit a4a3fd1, with the CI sample's new cells and slow corners
+
+Same command and set-up, on a clean clone of commit a4a3fd1, while `make all-direct` work held cores 2 to 7. The CI sample now builds xor2_1 with a21oi_2 (sky130) and mux2_1 (IHP) at each kit's nominal and slow shipped corner, and the Monte Carlo covers all four cells at nominal.
+
+| step | decks | wall time |
+|---|---|---|
+| install | none | 38 s |
+| unit tests (`make test`, 406 passed, 1 listed miss) | small benches only | 219 s |
+| direct tables, sky130 xor2_1 at tt_025C_1v80 and ss_n40C_1v60 | 274 and 196 | 47 s and 31 s |
+| direct tables, sky130 a21oi_2 at the same | 353 and 178 | 120 s and 81 s |
+| direct tables, sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C | 281 and 224 | 130 s and 115 s |
+| direct tables, sg13g2_mux2_1 at the same | 155 and 117 | 247 s and 208 s |
+| whole direct step, logic checks and merges included | | 1041 s |
+| DC proof of the Vth sampler | 6 circuits | 42 s |
+| Monte Carlo, 50 samples of each of the four cells at nominal | 53, 52, 56 and 53 | 331 s |
+| `signoff run signoff/ci-sky130.toml`, with the planted ten-fold sigma | its own | 112 s |
+| `signoff run signoff/ci-ihp.toml`, the same | its own | 106 s |
+| whole run | | 31 min 30 s |
+
+Both configurations ended SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs 221 of 221 and 267 of 267, faults) and only the three study corners of each open, as `signoff/pending` lists them. Exit status 0.
+
+The study corners of the sample, built outside CI by `make ci-libs SET=ci-study` on two cores while other runs held the other six (runs/2026-12-20-all-direct.md), took 770 s of direct tables on sky130 (xor2_1 72, 77 and 46 s at tt_025C_0v90, tt_025C_0v60 and tt_125C_0v60; a21oi_2 183, 188 and 204 s) and at least 1,048 s on IHP (mux2_1 301, 306 and 263 s; xor2_1 178 s at typ_0p45V_125C, while its other two study corners came from the cache of an earlier run and were not timed). With them CI would take at least 62 minutes before their sign-off, past the 60, so they stay out of CI until the surrogate of Release 2 writes those corners.
