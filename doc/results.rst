@@ -15,6 +15,28 @@ sg13g2_xor2_1               typ_1p20V_25C  12 x 11  16.7 to 2507  2.04 to 307   
 
 No run needed a rerun for settling, and no timed edge crossed a slew threshold twice. No entry's histories differed by more than the arc bound; the largest spread was 0.76 of it on sky130 and 0.70 on IHP. Pin capacitance came out at 3.87 fF (A) and 3.35 fF (B) on sky130, and 6.08 fF (A) and 5.40 fF (B) on IHP, the larger of rise and fall. The hand calculation from gate oxide and gate area of the four transistors on sky130 pin A gives 4.1 fF (``tests/test_benches.py``).
 
+The CI sample at all five corners
+--------------------------------
+
+The locked CI sample, xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP) at each kit's nominal, slow shipped and three study corners. The libraries came from ``make ci-libs`` and ``make ci-libs SET=ci-study`` between commits 7508ef7 and 511a7fa; the changes in between touch the classification of ngspice's messages, the logic deck and the cap on index points, not the tables of a corner that ran through. ``signoff run signoff/ci-sky130-study.toml`` and ``signoff/ci-ihp-study.toml`` judged them together, and ``scripts/signoff_summary.py`` tabled the reports. Both verdicts were SIGNOFF PASS. The kit ships no tables at a study corner, so no kit median exists there.
+
+==========  ===============  ============  ==================  ==================
+kit         corner           cells         arcs items passed   kit median (plain)
+==========  ===============  ============  ==================  ==================
+sky130      tt_025C_1v80     2             110 of 110          7.3%
+sky130      ss_n40C_1v60     2             111 of 111          18.2%
+sky130      tt_025C_0v90     2             110 of 110          none
+sky130      tt_025C_0v60     2             110 of 110          none
+sky130      tt_125C_0v60     2             110 of 110          none
+ihp-sg13g2  typ_1p20V_25C    2             133 of 133          1.8%
+ihp-sg13g2  slow_1p08V_125C  2             134 of 134          1.7%
+ihp-sg13g2  typ_0p70V_25C    2             134 of 134          none
+ihp-sg13g2  typ_0p45V_25C    2             134 of 134          none
+ihp-sg13g2  typ_0p45V_125C   2             134 of 134          none
+==========  ===============  ============  ==================  ==================
+
+CI builds the two shipped corners of each kit only; the study corners do not fit its 60 minutes on 2 cores (``runs/2026-12-20-ci-taskset.md``).
+
 Sign-off of the same libraries
 ------------------------------
 
