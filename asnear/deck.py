@@ -252,7 +252,7 @@ def pwl(levels, moments, vdd):
 
 
 def pwl_commands(source, points):
-    """Commands that give source the PWL points. ngspice keeps only the first 1024 characters of a command, so a
+    """Commands that give source the PWL points. ngspice keeps only the first 1023 characters of a command, so a
     longer list is built element by element in a vector that the alter then reads."""
     line = f"alter @{source}[pwl] = [ {points} ]"
     if len(line) <= engine.COMMAND_CHARACTERS:
