@@ -71,10 +71,16 @@ cell-libs: $(CELL_LIBS)
 # Every cell at every shipped corner, then both direct sign-offs whole. A cell that fails at a corner is
 # left out of that corner's library, which merges whatever cells were built; ALL_JOBS cells run at once.
 ALL_JOBS ?= 1
+# Cells built at a corner but left out of its library, because the kit median misses with them there;
+# signoff/pending names each with its measured error.
+LEAVE_OUT_ss_100C_1v40 = sky130_fd_sc_hd__fa_1
+LEAVE_OUT_ss_n40C_1v28 = sky130_fd_sc_hd__fa_1
+LEAVE_OUT_ss_n40C_1v35 = sky130_fd_sc_hd__fa_1
 
 all-direct: $(VENV)/.installed
 	-$(MAKE) -k -j $(ALL_JOBS) cell-libs SET=all
-	$(foreach kit,sky130 ihp-sg13g2,$(foreach corner,$(ALL_CORNERS_$(kit)),$(ASNEAR) merge $(kit) $(corner);))
+	$(foreach kit,sky130 ihp-sg13g2,$(foreach corner,$(ALL_CORNERS_$(kit)),\
+	  $(ASNEAR) merge $(kit) $(corner) $(if $(LEAVE_OUT_$(corner)),--leave-out $(LEAVE_OUT_$(corner))) &&)) true
 	status=0; for config in sky130-direct ihp-direct; do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 ci-libs: $(CI_LIBS)

@@ -167,13 +167,19 @@ def command_merge(arguments):
     folder = LIB / arguments.source / info.name / corner.name / "cells"
     paths = [folder / f"{info.cell_name(name)}.lib" for name in arguments.cells] if arguments.cells else sorted(folder.glob("*.lib"))
     missing = [path.name for path in paths if not path.is_file()]
+    left_out = {info.cell_name(name) for name in arguments.leave_out}
+    unknown = left_out - {path.stem for path in paths}
+    if unknown:
+        raise InputError(f"{', '.join(sorted(unknown))}: no cell library under {folder} to leave out; "
+                         f"--leave-out takes cells built at the corner")
+    paths = [path for path in paths if path.stem not in left_out]
     if not paths or missing:
         raise InputError(f"no cell library {', '.join(missing) or '*.lib'} under {folder}; "
                          f"asnear direct writes them there first")
     out = merged_path(info, arguments.source, corner.name)
     with naming(out):
         liberty.merge(paths, out, library_name(info, arguments.source, corner.name))
-    print(f"wrote {out} ({len(paths)} cells)")
+    print(f"wrote {out} ({len(paths)} cells)" + (f", leaving out {', '.join(sorted(left_out))}" if left_out else ""))
 
 
 def command_paper(arguments):
@@ -336,6 +342,8 @@ def main(argv=None):
     part.add_argument("corner")
     part.add_argument("cells", nargs="*", help="default: every cell library of the corner")
     part.add_argument("--source", default="direct", choices=("direct", "predicted"))
+    part.add_argument("--leave-out", nargs="+", default=[], metavar="CELL",
+                      help="cells left out of this corner's library although built, whose model misses there")
     part.set_defaults(run=command_merge)
     part = commands.add_parser("paper", help="nominal paper-bench delays of every arc")
     part.add_argument("cells", nargs="+")

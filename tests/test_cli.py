@@ -147,6 +147,25 @@ def test_merge_without_cell_libraries(capsys):
     assert_one_line(code, err, f"{XOR}.lib", "asnear direct")
 
 
+def test_merge_leaves_out_a_built_cell(capsys, stages):
+    assert call(capsys, "direct", XOR)[0] == 0
+    info = kits.kit("sky130")
+    corner = info.nominal_corner.name
+    xnor = "sky130_fd_sc_hd__xnor2_1"
+    own = cli.cell_lib_path(info, "direct", corner, XOR)
+    other = own.with_name(f"{xnor}.lib")
+    other.write_text(own.read_text().replace(XOR, xnor))
+    code, out, err = call(capsys, "merge", "sky130", corner, "--leave-out", xnor)
+    assert code == 0, err
+    assert f"(1 cells), leaving out {xnor}" in out
+    merged = cli.merged_path(info, "direct", corner).read_text()
+    assert XOR in merged and xnor not in merged
+    code, _, err = call(capsys, "merge", "sky130", corner, "--leave-out", "fa_1")
+    assert_one_line(code, err, "sky130_fd_sc_hd__fa_1", "to leave out")
+    code, _, err = call(capsys, "merge", "sky130", corner, "--leave-out", XOR, xnor)
+    assert_one_line(code, err, "no cell library")
+
+
 def test_report_without_results(capsys):
     code, _, err = call(capsys, "report")
     assert_one_line(code, err, "no results", str(cli.RESULTS))

@@ -38,3 +38,13 @@ def test_two_rules_for_one_file_fail():
     done = dry_run("ci-libs", "VENV=/nonexistent-venv", "CI_CELLS_sky130=sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xor2_1")
     assert done.returncode != 0
     assert "two rules write one file" in done.stderr
+
+
+def test_all_direct_leaves_out_the_listed_cells():
+    done = dry_run("all-direct", "VENV=/nonexistent-venv")
+    assert done.returncode == 0, done.stderr
+    merges = [part.strip() for part in done.stdout.replace("&&", "\n").splitlines() if " merge " in part]
+    assert len(merges) == 16 + 6
+    left_out = sorted(merge.split()[-3] for merge in merges if "--leave-out" in merge)
+    assert left_out == ["ss_100C_1v40", "ss_n40C_1v28", "ss_n40C_1v35"]
+    assert all(merge.endswith("--leave-out sky130_fd_sc_hd__fa_1") for merge in merges if "--leave-out" in merge)

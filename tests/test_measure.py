@@ -98,6 +98,34 @@ def test_read_point_settled(xor):
     assert point.capacitance[("A", True)][0] == pytest.approx(2.2e-15)
 
 
+def test_energy_leaves_out_the_other_output_load_where_it_rises(monkeypatch):
+    # fa_1: the fake supply charge is 1.2 load swings per step, so the arc's energy is 1.2 C V^2 less half of
+    # its own load's C V^2 and, where the other output rises in the same step, less all of that one's
+    cell = cells.cell("sky130_fd_sc_hd__fa_1")
+    steps = decks.sequence(cell, arcs(cell))
+    header = kit("sky130").header()
+    timing = decks.Timing(1e-9, {index: decks.ramp(header, 20e-12, True) for index in range(1, len(steps))})
+    vdd, load = 1.8, 5e-15
+    monkeypatch.setattr(direct, "slowest", lambda histories: histories)
+    point, problems = direct.read_point(cell, steps, timing, fake_run(cell, steps, timing, header, vdd, load),
+                                        decks.Condition(vdd, 25), load, header)
+    assert problems == []
+    number_of = {arc: number for number, arc in enumerate(arcs(cell))}
+    seen, moves = {}, set()
+    for index, step in enumerate(steps[1:], 1):
+        if step.arc is None:
+            continue
+        before, after = cell.evaluate(steps[index - 1].vector), cell.evaluate(step.vector)
+        other = next(output for output in cell.outputs if output != step.arc.output)
+        moves.add(after[other] - before[other])
+        key = (number_of[step.arc], bool(after[step.arc.output]))
+        hand = vdd * (load * vdd * 1.2) - 0.5 * load * vdd ** 2 - (load * vdd ** 2 if after[other] > before[other] else 0)
+        history = seen.setdefault(key, 0)
+        assert point.edges[key][history].energy == pytest.approx(hand, rel=1e-9)
+        seen[key] += 1
+    assert moves == {-1, 0, 1}
+
+
 def test_read_point_level_just_past_the_band(xor):
     cell, steps, timing, header = xor
     inside = {"lvl_1_x": 1.8 * 0.901}
