@@ -213,3 +213,13 @@ An independent check drew 12 points off both CI grids with a new seed and simula
      - medium
      - At a corner the kit does not ship, the slew index is the nominal one scaled by the fanout-4 slew of the kit's inv_1 there against nominal. An axis stops at 24 points.
      - ``tests/test_benches.py::test_corner_scale_follows_the_supply``; the CI sample's study corners built by ``make ci-libs SET=ci-study``, record in ``runs/2026-12-20-all-direct.md``.
+   * - E5
+     - The energy of an fa_1 arc included the charge of the other output's load where that output rose in the same step, so its rise plus fall energy came out 8 to 15 times signoff's figure at every corner.
+     - medium
+     - The energy of an arc edge leaves out the whole CV\ :sup:`2` of every other output that rises in its step.
+     - ``tests/test_measure.py::test_energy_leaves_out_the_other_output_load_where_it_rises`` (each fa_1 step against the hand figure, with the other output rising, falling and still); fa_1's energy items pass at all 13 corners where it is built (``runs/2026-12-20-all-direct.md``).
+   * - E6
+     - At ss_100C_1v40, ss_n40C_1v28 and ss_n40C_1v35 the sky130 kit median is 27.7%, 27.5% and 25.04% with fa_1, whose own tables differ from the kit's by 36.8 to 43.1% there while they agree with ngspice.
+     - medium
+     - fa_1 is left out of those three libraries (``asnear merge --leave-out``, ``LEAVE_OUT_*`` in the Makefile) and stands on ``signoff/pending`` with the measured medians.
+     - ``tests/test_cli.py::test_merge_leaves_out_a_built_cell``, ``tests/test_make.py::test_all_direct_leaves_out_the_listed_cells``; the sign-off of ``runs/2026-12-20-all-direct.md``.

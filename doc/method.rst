@@ -40,7 +40,7 @@ Index points are added where interpolation needs them, on the axis that needs th
 
 An edge whose output has not crossed its far slew threshold three output slews before the next edge, or whose level is wrong at the end of its step, is rerun with the period doubled, at most three times. A point still unsettled after that fails the run. No value is ever filled in.
 
-Input pin capacitance is the charge drawn from the input source over the swing, for rise and fall apart, at the fastest slew and smallest load, the largest over the side states. Leakage is the power of every source, supply and inputs, at the DC operating point of each static input state, with gmin at 1e-15 so that its own conductances do not swamp picowatts. The inputs count because gate current through the thin IHP oxide is close to half of that cell's leakage. The internal energy of an output edge is the supply energy over its step, less the standing leakage and half the load's CV\ :sup:`2`, the convention of the kit's own sky130 tables.
+Input pin capacitance is the charge drawn from the input source over the swing, for rise and fall apart, at the fastest slew and smallest load, the largest over the side states. Leakage is the power of every source, supply and inputs, at the DC operating point of each static input state, with gmin at 1e-15 so that its own conductances do not swamp picowatts. The inputs count because gate current through the thin IHP oxide is close to half of that cell's leakage. The internal energy of an output edge is the supply energy over its step, less the standing leakage and half the load's CV\ :sup:`2`, the convention of the kit's own sky130 tables. Where another output rises in the same step (fa_1's SUM and COUT), the whole CV\ :sup:`2` of its load comes off too, since the supply charged it and no arc of that output's table is timed there.
 
 Threshold variation
 -------------------

@@ -15,6 +15,20 @@ sg13g2_xor2_1               typ_1p20V_25C  12 x 11  16.7 to 2507  2.04 to 307   
 
 No run needed a rerun for settling, and no timed edge crossed a slew threshold twice. No entry's histories differed by more than the arc bound; the largest spread was 0.76 of it on sky130 and 0.70 on IHP. Pin capacitance came out at 3.87 fF (A) and 3.35 fF (B) on sky130, and 6.08 fF (A) and 5.40 fF (B) on IHP, the larger of rise and fall. The hand calculation from gate oxide and gate area of the four transistors on sky130 pin A gives 4.1 fF (``tests/test_benches.py``).
 
+Every cell at every shipped corner
+----------------------------------
+
+``make all-direct`` at commit 1d9bc3b: six cells of each kit at the 16 sky130 and 6 IHP shipped corners, signed off whole (``runs/2026-12-20-all-direct.md`` has the per-corner and per-cell tables and how the libraries were built). ihp-direct ended SIGNOFF PASS. sky130-direct ended SIGNOFF OPEN on three rows, fa_1 left out at three slow corners where the kit median misses with it.
+
+==========  =======  ====================  ==============================  ======================================================
+kit         corners  arcs items passed     kit median (plain), range       left out
+==========  =======  ====================  ==============================  ======================================================
+sky130      16       6729 of 6729          9.2% (tt_025C_1v80) to 24.3%    fa_1 at ss_100C_1v40, ss_n40C_1v28, ss_n40C_1v35
+ihp-sg13g2  6        1677 of 1677          2.4% to 2.9%                    none
+==========  =======  ====================  ==============================  ======================================================
+
+The sky130 slow corners sit at 21.5 to 24.3% from the kit's tables, close to the specification's 25%, and the fast and typical ones at 9.2 to 11.2%. With fa_1 the three slow corners above come to 27.7%, 27.5% and 25.04%, while fa_1's own arcs items pass against ngspice there.
+
 The CI sample at all five corners
 --------------------------------
 
