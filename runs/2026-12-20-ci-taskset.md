@@ -74,3 +74,20 @@ Same command and set-up, on a clean clone of commit a4a3fd1, while `make all-dir
 Both configurations ended SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs 221 of 221 and 267 of 267, faults) and only the three study corners of each open, as `signoff/pending` lists them. Exit status 0.
 
 The study corners of the sample, built outside CI by `make ci-libs SET=ci-study` on two cores while other runs held the other six (runs/2026-12-20-all-direct.md), took 770 s of direct tables on sky130 (xor2_1 72, 77 and 46 s at tt_025C_0v90, tt_025C_0v60 and tt_125C_0v60; a21oi_2 183, 188 and 204 s) and at least 1,048 s on IHP (mux2_1 301, 306 and 263 s; xor2_1 178 s at typ_0p45V_125C, while its other two study corners came from the cache of an earlier run and were not timed). With them CI would take at least 62 minutes before their sign-off, past the 60, so they stay out of CI until the surrogate of Release 2 writes those corners.
+
+## The same at commits 1d9bc3b and 8b24ec4
+
+Same command and set-up on clean clones; 1d9bc3b under `taskset -c 6,7` and 8b24ec4 under `taskset -c 0,1`, while fa_1 rebuilds or the other CI run held other cores.
+
+| step | 1d9bc3b | 8b24ec4 |
+|---|---|---|
+| install | 42 s | 33 s |
+| unit tests (411 passed, 1 listed miss) | 204 s | 214 s |
+| CI sample, direct Liberty | 1108 s | 969 s |
+| DC proof of the Vth sampler | 35 s | 41 s |
+| Monte Carlo of the four cells at nominal | 285 s | 341 s |
+| `signoff run signoff/ci-sky130.toml` | 87 s | 103 s |
+| `signoff run signoff/ci-ihp.toml` | 94 s | 87 s |
+| whole run | 31 min | 29 min 50 s |
+
+Both runs: exit status 0; both configurations SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs 221 of 221 and 267 of 267, faults), open only on the study corners that `signoff/pending` lists.
