@@ -128,8 +128,6 @@ def characterise_one(name, corner_name, cores):
     log_step(f"logic {name} {corner.name}", started)
     if not verdict.passed:
         print(verdict.text())
-        if not verdict.rows:
-            raise direct.DirectError(f"{name} at {corner.name}: the logic check did not run ({verdict.failure})")
         raise direct.DirectError(f"{name} is not functional at {corner.name}; it is left out of the library there")
     started = start_step()
     result = direct.characterise(cell, corner.process, condition, cores, RUN_FOLDER, engine.cache_folder())

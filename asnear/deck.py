@@ -288,9 +288,9 @@ def when(name, signal, volts, rising, start, end, which="LAST"):
     return f"meas tran {name} when v({signal})={volts:.9g} {edge_word(rising)}={which} from={start:.12g} to={end:.12g}"
 
 
-def timing_commands(cell, steps, timing, header, vdd, table_bench):
-    """meas lines for every step: end levels, threshold crossings of each moved input and timed output, and on the
-    table bench the charge drawn from the inputs and the supply.
+def timing_commands(cell, steps, timing, header, vdd, table_bench, timed=True):
+    """meas lines for every step: end levels and, where timed, threshold crossings of each moved input and timed
+    output, and on the table bench the charge drawn from the inputs and the supply.
 
     Each crossing is the last one inside its step, as Liberty times a settled edge. An output that a coupled input
     edge kicks across a slew threshold before it switches (IHP xor2_1 at 0.45 V) would otherwise give its first
@@ -302,7 +302,7 @@ def timing_commands(cell, steps, timing, header, vdd, table_bench):
             name = f"lvl_{index}_{node(output)}"
             commands.append(f"meas tran {name} find v({node(output)}) at={end:.12g}")
             names.append(name)
-        if index == 0:
+        if index == 0 or not timed:
             continue
         start = timing.start(index)
         for pin in step.moved:
@@ -361,15 +361,16 @@ def table_deck(cell, steps, condition, slew, load, period, header):
     return Deck(commands=tuple(commands), values=tuple(names), alters=alters), timing
 
 
-def paper_deck(cell, steps, condition, source_slew, period, header):
-    """One run of the paper bench. The sources drive inverters, so each source moves opposite to its cell pin."""
+def paper_deck(cell, steps, condition, source_slew, period, header, timed=True):
+    """One run of the paper bench. The sources drive inverters, so each source moves opposite to its cell pin.
+    Untimed, it measures the end levels alone, which is all that the logic check judges."""
     ramps = {index: ramp(header, source_slew, not step.vector[step.moved[0]]) for index, step in enumerate(steps) if index and step.moved}
     timing = Timing(period, ramps)
     commands = [f"option temp={condition.temp:g}", charge_option(condition)]
     for pin in cell.inputs:
         first, moments = source_moments(steps, pin, timing, invert=True)
         commands += pwl_commands(f"vs{node(pin)}", pwl(first, moments, condition.vdd))
-    more, names = timing_commands(cell, steps, timing, header, condition.vdd, False)
+    more, names = timing_commands(cell, steps, timing, header, condition.vdd, False, timed)
     commands = commands + [tran_command(timing, len(steps))] + more
     return Deck(commands=tuple(commands), values=tuple(names), alters=(("vdd", "dc", condition.vdd),)), timing
 

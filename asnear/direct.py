@@ -79,10 +79,10 @@ def read_point(cell, steps, timing, result, condition, load, header):
         if index not in timed:
             continue
         delay, slew, monotonic = timed[index]
-        rising_out = bool(cell.evaluate(step.vector)[step.arc.output])
+        before, after = cell.evaluate(steps[index - 1].vector), cell.evaluate(step.vector)
+        rising_out = bool(after[step.arc.output])
         supplied = -values[f"qvdd_{index}"] + values[f"ileak_{index}"] * timing.period
         # the supply also charges the load of every other output that rises with this edge (fa_1's SUM and COUT)
-        before, after = cell.evaluate(steps[index - 1].vector), cell.evaluate(step.vector)
         others = sum(1 for output in cell.outputs if output != step.arc.output and after[output] and not before[output])
         energy = vdd * supplied - 0.5 * load * vdd ** 2 - others * load * vdd ** 2
         key = (number_of[step.arc], rising_out)

@@ -72,27 +72,19 @@ def judge(cell, steps, values, vdd):
     return rows, wrong
 
 
-def levels_only(deck):
-    """The paper deck with its level measures alone: an edge that a short step leaves unfinished must not fail
-    the run before its levels are judged and the step doubled."""
-    def wanted(command):
-        words = command.split()
-        return words[:2] != ["meas", "tran"] or words[2].startswith("lvl_")
-    return engine.Deck(commands=tuple(command for command in deck.commands if wanted(command)),
-                       values=tuple(name for name in deck.values if name.startswith("lvl_")), alters=deck.alters)
-
-
 def check(cell, process, condition, header, cores=1, folder=None, cache=None, period=FIRST_PERIOD):
     """Runs the cell through every vector; a wrong level is retried with doubled steps before it fails."""
     circuit = decks.paper_circuit(cell, process)
     steps = steps_of(cell)
     source_slew = period / 100
     for attempt in range(DOUBLINGS + 1):
-        deck, timing = decks.paper_deck(cell, steps, condition, source_slew, period, header)
-        deck = levels_only(deck)
+        # the end levels alone: an input edge that a short step leaves unfinished must not fail the run before
+        # the levels are judged and the step doubled
+        deck, timing = decks.paper_deck(cell, steps, condition, source_slew, period, header, timed=False)
         (result,), = engine.run([(circuit, [deck])], cores, folder or RUN_FOLDER, cache)
         if not result.ok:
-            return Verdict(cell.name, process, condition, False, period, (), f"ngspice: {result.failure}")
+            raise LogicError(f"{cell.name} at {process} {condition.vdd:g} V {condition.temp:g} C: the logic check did not run "
+                             f"(ngspice: {result.failure})")
         rows, wrong = judge(cell, steps, result.values, condition.vdd)
         if not wrong:
             return Verdict(cell.name, process, condition, True, period, tuple(rows))

@@ -202,7 +202,7 @@ An independent check drew 12 points off both CI grids with a new seed and simula
      - The sky130 ss and ff cards of nfet_01v8 bins 40 and 48 set a negative Eta0, and BSIM4's parameter check prints a warning for each instance, which failed every ff corner and fa_1 at every ss corner. The logic check then reported the cell as not functional.
      - medium
      - The allow list names the two bins' headers and the three values, with the kit's cards as the reason. A logic check whose run failed is reported as not run, never as not functional.
-     - Classification cases in ``tests/cases/engine/lines.toml`` (bin 41 and a fourth value still fail); ``tests/test_cli.py::test_logic_check_that_did_not_run_is_no_functional_failure``.
+     - Classification cases in ``tests/cases/engine/lines.toml`` (bin 41 and a fourth value still fail); ``tests/test_measure.py::test_logic_check_that_did_not_run_fails`` and ``tests/test_cli.py::test_logic_check_that_did_not_run_is_no_functional_failure``.
    * - E3
      - At 0.60 V on sky130 the logic check's first 2 ns step leaves the inputs' own edges unfinished, and their crossing measures failed the run before the levels were judged.
      - medium

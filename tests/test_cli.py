@@ -219,14 +219,18 @@ def test_interrupt_stops_the_workers(capsys, monkeypatch, stages):
     assert not any(path.exists() for path in outputs())
 
 
-@pytest.mark.parametrize("rows, words", [
-    ((), "the logic check did not run (ngspice: unknown: a message)"),
-    ((({"A": 0, "B": 0}, {"X": (0, 1.1)}),), "is not functional at"),
+@pytest.mark.parametrize("outcome, words", [
+    ("raise", "the logic check did not run (ngspice: unknown: a message)"),
+    ("wrong", "is not functional at"),
 ])
-def test_logic_check_that_did_not_run_is_no_functional_failure(capsys, monkeypatch, stages, rows, words):
-    failed = logic.Verdict(XOR, "tt", logic.decks.Condition(1.8, 25.0), False, 2e-9, rows,
-                           "ngspice: unknown: a message" if not rows else "wrong static level: X at vector 0")
-    monkeypatch.setattr(logic, "check", lambda *arguments, **options: failed)
+def test_logic_check_that_did_not_run_is_no_functional_failure(capsys, monkeypatch, stages, outcome, words):
+    def check(*arguments, **options):
+        if outcome == "raise":
+            raise logic.LogicError(f"{XOR} at tt 1.8 V 25 C: the logic check did not run (ngspice: unknown: a message)")
+        return logic.Verdict(XOR, "tt", logic.decks.Condition(1.8, 25.0), False, 2e-9,
+                             (({"A": 0, "B": 0}, {"X": (0, 1.1)}),), "wrong static level: X at vector 0")
+
+    monkeypatch.setattr(logic, "check", check)
     code, _, err = call(capsys, "direct", XOR)
     assert code == 1
     assert words in err

@@ -182,13 +182,24 @@ def test_logic_judge_band_and_missing_value():
 def test_logic_deck_measures_levels_only():
     cell = cells.cell("sky130_fd_sc_hd__xor2_1")
     steps = logic.steps_of(cell)
-    deck, _ = decks.paper_deck(cell, steps, decks.Condition(0.6, 25.0), 20e-12, 2e-9, kit("sky130").header())
-    kept = logic.levels_only(deck)
-    measures = [command.split()[2] for command in kept.commands if command.startswith("meas tran")]
+    arguments = (cell, steps, decks.Condition(0.6, 25.0), 20e-12, 2e-9, kit("sky130").header())
+    timed, _ = decks.paper_deck(*arguments)
+    levels, _ = decks.paper_deck(*arguments, timed=False)
+    measures = [command.split()[2] for command in levels.commands if command.startswith("meas tran")]
     assert measures and all(name.startswith("lvl_") for name in measures)
-    assert set(kept.values) == set(measures)
-    assert any(command.split()[2].startswith("cross_") for command in deck.commands if command.startswith("meas tran"))
-    assert len(kept.commands) - len(measures) == len(deck.commands) - sum(command.startswith("meas tran") for command in deck.commands)
+    assert set(levels.values) == set(measures)
+    assert any(command.split()[2].startswith("cross_") for command in timed.commands if command.startswith("meas tran"))
+    # the same deck as the timed one, less its crossing measures, in the same order
+    assert levels.commands == tuple(command for command in timed.commands
+                                    if not command.startswith("meas tran") or command.split()[2].startswith("lvl_"))
+
+
+def test_logic_check_that_did_not_run_fails(monkeypatch):
+    cell = cells.cell("sky130_fd_sc_hd__xor2_1")
+    failed = Result(ok=False, values={}, failed_measures=(), failure="unknown: a message", messages=())
+    monkeypatch.setattr(logic.engine, "run", lambda jobs, *arguments, **options: [[failed for _ in decks] for _, decks in jobs])
+    with pytest.raises(logic.LogicError, match="the logic check did not run \\(ngspice: unknown: a message\\)"):
+        logic.check(cell, "tt", decks.Condition(1.8, 25.0), kit("sky130").header())
 
 
 def test_logic_visits_every_vector():
