@@ -9,7 +9,7 @@ import os
 import sys
 import time
 
-from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, vth
+from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, study, vth
 from .arcs import arcs as arcs_of
 from .cells import CellError
 from .cells import cell as kit_cell
@@ -259,6 +259,31 @@ def command_montecarlo(arguments):
                                      f"{len(outcome.unsettled)} unsettled of {arguments.samples}; the statistics above leave them out")
 
 
+def command_study(arguments):
+    for name in arguments.cells:
+        cell = kit_cell(name)
+        info = kit(cell.kit)
+        corner = corner_of(cell, arguments.corner)
+        started = start_step()
+        found = study.record(cell, corner, arguments.samples, arguments.cores, RUN_FOLDER, engine.cache_folder())
+        counts = end_step()
+        found["decks"] = counts
+        path = RESULTS / "study" / f"n{arguments.samples}" / info.name / corner.name / f"{name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+        # written whole under another name first, so that make never sees half a record
+        partial = path.with_suffix(".partial")
+        with naming(partial):
+            partial.write_text(json.dumps(found, indent=1))
+        partial.replace(path)
+        log_step(f"study {name} {corner.name}", started, counts)
+        counted = ""
+        if found["status"] != study.NOT_FUNCTIONAL:
+            counted = (f": {found['settled']} of {found['samples']} settled, {found['reruns']} reruns, "
+                       f"{len(found['functional_failures'])} functional failures, {len(found['unsettled'])} unsettled")
+        print(f"{name} at {corner.name}: {found['status']}{counted}")
+
+
 def samples_count(text):
     try:
         count = int(text)
@@ -352,6 +377,11 @@ def main(argv=None):
     part.add_argument("--corner")
     part.add_argument("--samples", type=samples_count, default=200)
     part.set_defaults(run=command_montecarlo)
+    part = commands.add_parser("study", help="logic check and Monte Carlo of cells at one study condition")
+    part.add_argument("cells", nargs="+")
+    part.add_argument("--corner")
+    part.add_argument("--samples", type=samples_count, default=200)
+    part.set_defaults(run=command_study)
     part = commands.add_parser("report", help="a short report of the results under build/results")
     part.set_defaults(run=command_report)
     part = commands.add_parser("run", help="the default job: both xor2_1 at nominal")

@@ -24,6 +24,7 @@ class Outcome:
     unsettled: dict  # {sample index: what stayed unsettled}
     period: float
     source_slew: float
+    nominal: tuple = ()  # paper.Row of the nominal cell
 
 
 def level_problem(problem):
@@ -34,7 +35,7 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
     """Outcome of samples 0 .. samples - 1; shifts(index) -> {instance: volts} replaces the drawn shifts."""
     info = kit(cell.kit)
     header = info.header()
-    _, period, _, source_slew = paper.nominal(cell, process, condition, cores, folder, cache)
+    nominal, period, _, source_slew = paper.nominal(cell, process, condition, cores, folder, cache)
     circuit = decks.paper_circuit(cell, process)
     steps = decks.sequence(cell, arcs_of(cell))
     loaded = vth.loaded(cell, circuit, cores, folder, cache)
@@ -43,7 +44,7 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
     vth.extract_nominals([vth.geometry(cell.kit, device) for device in cell.transistors], cores, folder, cache)
     draw = shifts or (lambda index: vth.shifts(cell, index))
 
-    outcome = Outcome({}, {}, {}, {}, period, source_slew)
+    outcome = Outcome({}, {}, {}, {}, period, source_slew, tuple(nominal))
     waiting, last = {index: period for index in range(samples)}, {}
     for attempt in range(RERUNS + 1):
         order = sorted(waiting)
