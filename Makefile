@@ -4,7 +4,7 @@ CORES ?= $(shell nproc)
 ASNEAR = $(VENV)/bin/asnear --cores $(CORES)
 LIB_DIR = build/lib/direct
 
-.PHONY: run test ci-libs cell-libs all-direct ci-montecarlo ci-study all-study signoff-ci check-vth clean
+.PHONY: run test ci-libs cell-libs all-direct ci-study all-study signoff-ci check-vth clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -91,12 +91,6 @@ VTH_CORES ?= 2
 check-vth: $(VENV)/.installed
 	$(VENV)/bin/python -m asnear.vth --cores $(VTH_CORES) sky130 ihp-sg13g2
 
-# Monte Carlo of the CI sample at each kit's nominal corner
-CI_SAMPLES = 50
-
-ci-montecarlo: $(VENV)/.installed
-	$(ASNEAR) montecarlo $(CI_CELLS_sky130) $(CI_CELLS_ihp-sg13g2) --samples $(CI_SAMPLES)
-
 # Supply and temperature study: logic check, then Monte Carlo of every arc in the paper bench, one record per cell
 # and condition. all-study runs every cell at every study condition; ci-study the CI sample at its nominal and
 # study corners with fewer samples. Cheap cells come first, so that a run cut short has whole cells.
@@ -105,22 +99,27 @@ STUDY_CORNERS_ihp-sg13g2 = $(foreach temp,25C 125C,$(foreach supply,1p32 1p20 1p
 STUDY_CELLS = sky130_fd_sc_hd__inv_8 sg13g2_buf_8 sg13g2_nand2_2 sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 sky130_fd_sc_hd__xnor2_1 \
   sg13g2_xnor2_1 sg13g2_a21oi_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sg13g2_mux2_1 sky130_fd_sc_hd__fa_1
 STUDY_SAMPLES ?= 200
+CI_SAMPLES = 50
 STUDY_JOBS ?= 1
 STUDY_DIR = build/results/study/n$(STUDY_SAMPLES)
 kit_of = $(if $(filter sg13g2_%,$(1)),ihp-sg13g2,sky130)
-study_record = $(STUDY_DIR)/$(call kit_of,$(1))/$(2)/$(1).json
+study_record = build/results/study/n$(3)/$(call kit_of,$(1))/$(2)/$(1).json
 CI_STUDY_RECORDS = $(foreach kit,sky130 ihp-sg13g2,$(foreach cell,$(CI_CELLS_$(kit)),\
-  $(foreach corner,$(firstword $(CI_CORNERS_$(kit))) $(CI_STUDY_CORNERS_$(kit)),$(call study_record,$(cell),$(corner)))))
-ALL_STUDY_RECORDS = $(foreach cell,$(STUDY_CELLS),$(foreach corner,$(STUDY_CORNERS_$(call kit_of,$(cell))),$(call study_record,$(cell),$(corner))))
+  $(foreach corner,$(firstword $(CI_CORNERS_$(kit))) $(CI_STUDY_CORNERS_$(kit)),$(call study_record,$(cell),$(corner),$(CI_SAMPLES)))))
+ALL_STUDY_RECORDS = $(foreach cell,$(STUDY_CELLS),\
+  $(foreach corner,$(STUDY_CORNERS_$(call kit_of,$(cell))),$(call study_record,$(cell),$(corner),$(STUDY_SAMPLES))))
 
 $(STUDY_DIR)/%.json: $(VENV)/.installed
 	$(ASNEAR) study $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) --samples $(STUDY_SAMPLES)
 
 ci-study: $(VENV)/.installed
-	$(MAKE) $(subst n$(STUDY_SAMPLES)/,n$(CI_SAMPLES)/,$(CI_STUDY_RECORDS)) STUDY_SAMPLES=$(CI_SAMPLES)
+	$(MAKE) $(CI_STUDY_RECORDS) STUDY_SAMPLES=$(CI_SAMPLES)
+	$(ASNEAR) study-report --samples $(CI_SAMPLES) --command "make ci-study" --pending signoff/pending
 
 all-study: $(VENV)/.installed
 	-$(MAKE) -k -j $(STUDY_JOBS) $(ALL_STUDY_RECORDS)
+	$(ASNEAR) study-report --samples $(STUDY_SAMPLES) --command "make all-study" --tables doc/study_tables.rst \
+	  --pending signoff/pending --every-condition
 
 signoff-ci: ci-libs
 	signoff run signoff/ci-sky130.toml

@@ -8,8 +8,9 @@ import json
 import os
 import sys
 import time
+from pathlib import Path
 
-from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, study, vth
+from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, study, study_tables, vth
 from .arcs import arcs as arcs_of
 from .cells import CellError
 from .cells import cell as kit_cell
@@ -27,7 +28,8 @@ class InputError(Exception):
 
 # errors of bad input or a bad environment, printed as one line
 INPUT_ERRORS = (InputError, KitError, CellError, direct.DirectError, logic.LogicError, liberty.LibertyError,
-                models.ModelError, logicexpr.ExpressionError, report.ReportError, engine.EngineError, vth.VthError)
+                models.ModelError, logicexpr.ExpressionError, report.ReportError, engine.EngineError, vth.VthError,
+                study_tables.StudyError)
 
 
 def corner_of(cell, name):
@@ -217,10 +219,6 @@ def command_run(arguments):
     log_step("run", started, STEP_TOTALS)
 
 
-def quantile_record(quantile):
-    return {"ps": quantile.value * 1e12, "low_ps": quantile.low * 1e12, "high_ps": quantile.high * 1e12, "source": quantile.source}
-
-
 def command_montecarlo(arguments):
     for name in arguments.cells:
         cell = kit_cell(name)
@@ -230,7 +228,6 @@ def command_montecarlo(arguments):
         outcome = montecarlo.run(cell, corner.process, Condition(corner.vdd, corner.temp), arguments.samples, arguments.cores,
                                  RUN_FOLDER, engine.cache_folder())
         counts = end_step()
-        entries = montecarlo.table(cell, corner.name, outcome)
         record = {
             "kit": info.name, "cell": name, "corner": corner.name, "samples": arguments.samples, "settled": len(outcome.rows),
             "reruns": sum(outcome.reruns.values()), "rerun_samples": sum(count > 0 for count in outcome.reruns.values()),
@@ -238,12 +235,7 @@ def command_montecarlo(arguments):
             "unsettled": {str(index): text for index, text in outcome.unsettled.items()},
             "source_slew_ps": outcome.source_slew * 1e12, "load": info.cell_name(info.fanout), "mechanism": vth.mechanism(info),
             "decks": counts, "ngspice": engine.ngspice_version(),
-            "arcs": [{"arc": entry["arc"], "edge": entry["edge"], "count": entry["summary"].count,
-                      "mean_ps": entry["summary"].mean * 1e12, "max_ps": entry["summary"].max * 1e12,
-                      "sigma_ps": entry["summary"].sigma * 1e12, "sigma_over_mean": entry["summary"].sigma_over_mean,
-                      "fit": entry["summary"].fit.family, "low": quantile_record(entry["summary"].low),
-                      "median": quantile_record(entry["summary"].median), "high": quantile_record(entry["summary"].high)}
-                     for entry in entries],
+            "arcs": study.arc_records(cell, corner.name, outcome),
         }
         path = RESULTS / "montecarlo" / info.name / corner.name / f"{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -282,6 +274,27 @@ def command_study(arguments):
             counted = (f": {found['settled']} of {found['samples']} settled, {found['reruns']} reruns, "
                        f"{len(found['functional_failures'])} functional failures, {len(found['unsettled'])} unsettled")
         print(f"{name} at {corner.name}: {found['status']}{counted}")
+
+
+def command_study_report(arguments):
+    records = study_tables.load(RESULTS / "study" / f"n{arguments.samples}")
+    out = arguments.tables or BUILD / f"study-n{arguments.samples}.rst"
+    with naming(out):
+        study_tables.write(records, arguments.command, out)
+    print(f"wrote {out} from {len(records)} records")
+    for row in study_tables.pending_rows(records):
+        print(f"pending row: {row}")
+    if arguments.every_condition:
+        missing = study_tables.missing_conditions(records)
+        if missing:
+            raise InputError(f"{len(missing)} study conditions have no record: "
+                             + ", ".join(f"{cell} at {corner}" for cell, corner in missing))
+    if arguments.pending:
+        with naming(arguments.pending):
+            text = arguments.pending.read_text()
+        problems = study_tables.pending_problems(records, text)
+        if problems:
+            raise InputError(f"{arguments.pending} disagrees with the study records: {'; '.join(problems)}")
 
 
 def samples_count(text):
@@ -382,6 +395,14 @@ def main(argv=None):
     part.add_argument("--corner")
     part.add_argument("--samples", type=samples_count, default=200)
     part.set_defaults(run=command_study)
+    part = commands.add_parser("study-report", help="the paper's supply and temperature tables from the study records")
+    part.add_argument("--samples", type=samples_count, default=200, help="the records of this sample count")
+    part.add_argument("--tables", type=Path, help="where the tables go (default: build/study-nSAMPLES.rst)")
+    part.add_argument("--command", default="make all-study", help="the command that made the records, for the tables")
+    part.add_argument("--pending", type=Path, help="the pending list, which must name each condition left unsummarised")
+    part.add_argument("--every-condition", action="store_true",
+                      help="fail unless each cell has a record at every study condition of its kit")
+    part.set_defaults(run=command_study_report)
     part = commands.add_parser("report", help="a short report of the results under build/results")
     part.set_defaults(run=command_report)
     part = commands.add_parser("run", help="the default job: both xor2_1 at nominal")

@@ -185,6 +185,7 @@ class Caps:
 class Allow:
     pattern: re.Pattern
     reason: str
+    followed_by: re.Pattern | None = None  # a later line of the same command that must match, or the line fails
 
 
 def load_allow(path: Path = ALLOW_FILE) -> tuple[Allow, ...]:
@@ -194,17 +195,21 @@ def load_allow(path: Path = ALLOW_FILE) -> tuple[Allow, ...]:
         raise ValueError(f"{path}: expected only [[allow]] tables")
     entries = []
     for number, entry in enumerate(data["allow"], 1):
-        if not isinstance(entry, dict) or set(entry) != {"pattern", "reason"}:
-            raise ValueError(f"{path}: entry {number} needs exactly a pattern and a reason")
-        if not isinstance(entry["pattern"], str) or not entry["pattern"]:
-            raise ValueError(f"{path}: entry {number} has no pattern")
+        if not isinstance(entry, dict) or not {"pattern", "reason"} <= set(entry) <= {"pattern", "reason", "followed_by"}:
+            raise ValueError(f"{path}: entry {number} needs a pattern and a reason, and may have followed_by")
         if not isinstance(entry["reason"], str) or not entry["reason"].strip():
             raise ValueError(f"{path}: entry {number} has no reason")
-        try:
-            pattern = re.compile(entry["pattern"])
-        except re.error as error:
-            raise ValueError(f"{path}: entry {number} pattern does not compile: {error}") from error
-        entries.append(Allow(pattern, entry["reason"]))
+        patterns = {}
+        for key in ("pattern", "followed_by"):
+            if key not in entry:
+                continue
+            if not isinstance(entry[key], str) or not entry[key]:
+                raise ValueError(f"{path}: entry {number} has no {key}")
+            try:
+                patterns[key] = re.compile(entry[key])
+            except re.error as error:
+                raise ValueError(f"{path}: entry {number} {key} does not compile: {error}") from error
+        entries.append(Allow(patterns["pattern"], entry["reason"], patterns.get("followed_by")))
     return tuple(entries)
 
 
@@ -370,9 +375,23 @@ class Step:
     failed_measures: list[str] = field(default_factory=list)
 
 
+def line_text(line: str) -> str:
+    for stream in ("stdout ", "stderr "):
+        if line.startswith(stream):
+            return line[len(stream):].rstrip()
+    return line.rstrip()
+
+
+def allowed(entry: Allow, text: str, later: Sequence[str]) -> bool:
+    if not entry.pattern.fullmatch(text):
+        return False
+    return entry.followed_by is None or any(entry.followed_by.fullmatch(after) for after in later)
+
+
 def classify(lines: Sequence[str], allow: Sequence[Allow], step: Step):
     """Sorts SendChar lines into the step's messages, failed measures and first failure."""
-    for line in lines:
+    texts = [line_text(line) for line in lines]
+    for index, line in enumerate(lines):
         if line.startswith("stdout "):
             text = line[7:]
             match = MEAS_FAILED.fullmatch(text)
@@ -391,7 +410,7 @@ def classify(lines: Sequence[str], allow: Sequence[Allow], step: Step):
             text = line
         step.messages.append(line)
         text = text.rstrip()
-        if any(entry.pattern.fullmatch(text) for entry in allow):
+        if any(allowed(entry, text, texts[index + 1:]) for entry in allow):
             continue
         if not step.failure:
             severity = SEVERITY.match(text)

@@ -15,8 +15,14 @@ vdd vdd 0 1.8"""
 def batch(folder, text, **fields):
     """{printed name in lower case: value} of a sky130 batch deck at 1.8 V and 25 C, its header filled in."""
     info = kit("sky130")
+    return run_deck(folder, text, header=HEADER.format(root=info.root, spice=info.spice), **fields)
+
+
+def run_deck(folder, text, **fields):
+    """{printed name in lower case: value} of a sky130 batch deck, its kit paths filled in."""
+    info = kit("sky130")
     deck = folder / "second.sp"
-    deck.write_text(text.format(header=HEADER.format(root=info.root, spice=info.spice), **fields))
+    deck.write_text(text.format(**{"root": info.root, "spice": info.spice} | fields))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     found = {name.lower(): float(value) for name, value in re.findall(r"^\s*([\w()*+\-. ]+?)\s*=\s*([-0-9.eE+]+)", done.stdout, re.M)}

@@ -176,6 +176,23 @@ def test_first_failing_line_wins():
         assert step.failure == failure and len(step.messages) == 2
 
 
+# a line allowed only where a later line of the same command follows it
+SINGULAR = "stderr Warning: singular matrix:  check node n.xdut.xn0.nsg13_lv_nmos#GP"
+STEPPING = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+
+
+@pytest.mark.parametrize("lines, failure", [
+    ([SINGULAR, *STEPPING], ""),
+    ([SINGULAR, STEPPING[0]], "warning: singular matrix:  check node n.xdut.xn0.nsg13_lv_nmos#GP"),
+    ([*STEPPING, SINGULAR], "warning: singular matrix:  check node n.xdut.xn0.nsg13_lv_nmos#GP"),
+    ([SINGULAR.replace("xdut", "xload"), *STEPPING], "warning: singular matrix:  check node n.xload.xn0.nsg13_lv_nmos#GP"),
+], ids=["mended", "stepping unfinished", "after the stepping", "outside the cell"])
+def test_singular_matrix_only_where_gmin_stepping_mends_it(lines, failure):
+    step = engine.Step()
+    engine.classify(lines, engine.load_allow(), step)
+    assert step.failure == failure and len(step.messages) == 3 - (lines == [SINGULAR, STEPPING[0]])
+
+
 # allow-list
 def test_allow_list_has_reasons():
     entries = engine.load_allow()
@@ -183,7 +200,8 @@ def test_allow_list_has_reasons():
 
 
 @pytest.mark.parametrize("name", ["allow_garbled.toml", "allow_no_reason.toml", "allow_extra_key.toml",
-                                  "allow_bad_pattern.toml", "allow_missing.toml"])
+                                  "allow_bad_pattern.toml", "allow_missing.toml", "allow_bad_followed_by.toml",
+                                  "allow_empty_followed_by.toml"])
 def test_bad_allow_list_fails(name):
     with pytest.raises((ValueError, OSError)):
         engine.load_allow(CASES / name)

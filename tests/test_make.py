@@ -48,3 +48,27 @@ def test_all_direct_leaves_out_the_listed_cells():
     left_out = sorted(merge.split()[-3] for merge in merges if "--leave-out" in merge)
     assert left_out == ["ss_100C_1v40", "ss_n40C_1v28", "ss_n40C_1v35"]
     assert all(merge.endswith("--leave-out sky130_fd_sc_hd__fa_1") for merge in merges if "--leave-out" in merge)
+
+
+def studied(*words):
+    done = dry_run(*words, "VENV=/nonexistent-venv")
+    assert done.returncode == 0, done.stderr
+    return [line.split() for line in done.stdout.splitlines() if " study " in line]
+
+
+def test_ci_study_is_planned():
+    found = studied("ci-study")
+    assert len(found) == 4 * 4
+    assert all(words[-1] == "50" for words in found)
+    conditions = {(words[-5], words[-3]) for words in found}
+    assert ("sky130_fd_sc_hd__a21oi_2", "tt_125C_0v60") in conditions and ("sg13g2_mux2_1", "typ_1p20V_25C") in conditions
+    assert ("sky130_fd_sc_hd__xor2_1", "ss_n40C_1v60") not in conditions
+
+
+def test_every_cell_at_every_study_condition_is_planned():
+    found = studied("all-study")
+    assert len(found) == 12 * 20
+    assert all(words[-1] == "200" for words in found)
+    conditions = {(words[-5], words[-3]) for words in found}
+    assert ("sky130_fd_sc_hd__fa_1", "tt_125C_0v60") in conditions and ("sg13g2_buf_8", "typ_0p40V_125C") in conditions
+    assert ("sky130_fd_sc_hd__inv_8", "tt_025C_1v98") in conditions and ("sg13g2_nand2_2", "typ_1p32V_25C") in conditions

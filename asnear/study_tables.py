@@ -1,0 +1,376 @@
+"""The reference paper's supply and temperature tables from the study records, for each kit."""
+
+import json
+import math
+
+from . import corners, study
+from .corners import STUDY
+from .kits import kit
+from .report import commit
+
+NOMINAL_TEMP = 25.0
+HOT_TEMP = 125.0
+PENDING_PREFIX = "asnear:study:"
+
+COMMON_FIELDS = ("kit", "cell", "corner", "process", "vdd", "temp", "samples", "logic", "status")
+RUN_FIELDS = ("settled", "reruns", "rerun_samples", "functional_failures", "unsettled", "nominal")
+ARC_FIELDS = ("arc", "edge", "count", "mean_ps", "max_ps", "sigma_ps", "sigma_over_mean")
+
+
+class StudyError(Exception):
+    pass
+
+
+def checked(found, source):
+    """A record whose fields agree with its status; anything else is refused."""
+    if not isinstance(found, dict):
+        raise StudyError(f"{source} holds no study record")
+    missing = [name for name in COMMON_FIELDS if name not in found]
+    if missing:
+        raise StudyError(f"{source} has no {', '.join(missing)}")
+    status = found["status"]
+    if status not in study.STATUSES:
+        raise StudyError(f"{source}: unknown status {status!r}")
+    if status == study.NOT_FUNCTIONAL:
+        if found["logic"].get("passed") is not False:
+            raise StudyError(f"{source} is not functional but its logic check passed")
+        return found
+    missing = [name for name in RUN_FIELDS if name not in found]
+    if missing:
+        raise StudyError(f"{source} has no {', '.join(missing)}")
+    lost = len(found["functional_failures"]) + len(found["unsettled"])
+    if found["settled"] + lost != found["samples"]:
+        raise StudyError(f"{source}: {found['settled']} settled and {lost} lost do not add up to {found['samples']} samples")
+    if status == study.NOT_SUMMARISED:
+        if not lost:
+            raise StudyError(f"{source} is not summarised although every sample settled")
+        return found
+    if lost:
+        raise StudyError(f"{source} is summarised from {found['settled']} of {found['samples']} samples")
+    arcs = found.get("arcs")
+    if not arcs:
+        raise StudyError(f"{source} is summarised but has no arcs")
+    for entry in arcs:
+        missing = [name for name in ARC_FIELDS if name not in entry]
+        if missing:
+            raise StudyError(f"{source}: an arc has no {', '.join(missing)}")
+        if entry["count"] != found["samples"]:
+            raise StudyError(f"{source}: {entry['arc']} {entry['edge']} has {entry['count']} of {found['samples']} samples")
+        if not all(math.isfinite(entry[name]) and entry[name] > 0 for name in ("mean_ps", "max_ps")):
+            raise StudyError(f"{source}: {entry['arc']} {entry['edge']} has a delay that is not a positive number")
+    return found
+
+
+def load(folder):
+    """{(kit, cell, vdd, temp): record} of every record under folder."""
+    paths = sorted(folder.glob("*/*/*.json"))
+    if not paths:
+        raise StudyError(f"no study records under {folder}; asnear study writes them there")
+    records = {}
+    for path in paths:
+        try:
+            found = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise StudyError(f"{path} cannot be read ({error})") from None
+        found = checked(found, path)
+        key = (found["kit"], found["cell"], round(found["vdd"], 6), float(found["temp"]))
+        if key in records:
+            raise StudyError(f"{path} repeats {found['cell']} at {found['vdd']} V and {found['temp']} C")
+        records[key] = found
+    return records
+
+
+def worst_ps(found):
+    """Largest sample delay over every arc and edge; the paper's worst case."""
+    return max(entry["max_ps"] for entry in found["arcs"])
+
+
+def mean_ps(found):
+    """Mean delay of the cell: the average over its arcs and edges of each one's sample mean."""
+    return sum(entry["mean_ps"] for entry in found["arcs"]) / len(found["arcs"])
+
+
+def nominal_mean_ps(found):
+    return sum(row["delay_ps"] for row in found["nominal"]) / len(found["nominal"])
+
+
+def change(value, reference):
+    return (value / reference - 1) * 100
+
+
+def crossings(points):
+    """Supplies at which a change of sign lies, from [(vdd, change or None)]: each exact zero, and the linear
+    interpolation between neighbours of opposite sign. Neighbours with a missing change give (upper, lower) pairs."""
+    points = sorted(points, reverse=True)
+    found, undecided = [], []
+    for vdd, value in points:
+        if value == 0:
+            found.append(vdd)
+    for (upper, above), (lower, below) in zip(points, points[1:]):
+        if above is None or below is None:
+            undecided.append((upper, lower))
+        elif above * below < 0:
+            found.append(upper + (lower - upper) * above / (above - below))
+    return sorted(found, reverse=True), undecided
+
+
+def summarised(records, kit_name, cell, vdd, temp):
+    found = records.get((kit_name, cell, round(vdd, 6), float(temp)))
+    return found if found and found["status"] == study.SUMMARISED else None
+
+
+def state(records, kit_name, cell, vdd, temp):
+    found = records.get((kit_name, cell, round(vdd, 6), float(temp)))
+    if found is None:
+        return "not run"
+    return found["status"]
+
+
+def cells_of(records, kit_name):
+    return sorted({cell for (name, cell, _, _) in records if name == kit_name})
+
+
+def ns(ps):
+    return f"{ps / 1e3:.4g}"
+
+
+def percent(value):
+    return f"{value:+.1f}"
+
+
+def rst_table(headings, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(text).ljust(width) for text, width in zip(headings, widths)).rstrip(), rule]
+    lines += ["  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def condition_rows(records, kit_name):
+    rows = []
+    for (name, cell, vdd, temp), found in sorted(records.items(), key=lambda item: (item[0][1], item[0][3], -item[0][2])):
+        if name != kit_name:
+            continue
+        if found["status"] == study.NOT_FUNCTIONAL:
+            rows.append([cell, found["corner"], "not functional", "", "", "", "", "", "", ""])
+            continue
+        figures = ["", "", ""]
+        if found["status"] == study.SUMMARISED:
+            figures = [ns(mean_ps(found)), ns(worst_ps(found)), f"{max(entry['sigma_over_mean'] for entry in found['arcs']):.3f}"]
+        rows.append([cell, found["corner"], found["status"], f"{found['settled']} of {found['samples']}",
+                     f"{found['reruns']} ({found['rerun_samples']})", len(found["functional_failures"]), len(found["unsettled"]),
+                     *figures])
+    return rows
+
+
+def supply_rows(records, kit_name, temp):
+    """The paper's table II: the worst delay at nominal supply and its change at plus and minus 10%."""
+    nominal = kit(kit_name).nominal_vdd
+    high, low = round(1.1 * nominal, 2), round(0.9 * nominal, 2)
+    rows = []
+    for cell in cells_of(records, kit_name):
+        middle = summarised(records, kit_name, cell, nominal, temp)
+        above, below = (summarised(records, kit_name, cell, vdd, temp) for vdd in (high, low))
+        if middle is None:
+            rows.append([cell, state(records, kit_name, cell, high, temp), f"{state(records, kit_name, cell, nominal, temp)}",
+                         state(records, kit_name, cell, low, temp)])
+            continue
+        reference = worst_ps(middle)
+        rows.append([cell, percent(change(worst_ps(above), reference)) if above else state(records, kit_name, cell, high, temp),
+                     ns(reference), percent(change(worst_ps(below), reference)) if below else state(records, kit_name, cell, low, temp)])
+    return [f"{high:.2f} V (%)", f"{nominal:.2f} V (ns)", f"{low:.2f} V (%)"], rows
+
+
+def low_supply_rows(records, kit_name, temp):
+    """The paper's table III carried down to the lowest study supply: the worst delay at each supply from 90% of
+    nominal down, with its change from the supply above."""
+    nominal = kit(kit_name).nominal_vdd
+    supplies = [vdd for vdd in STUDY[kit_name]["supplies"] if vdd <= round(0.9 * nominal, 2) + 1e-9]
+    rows = []
+    for cell in cells_of(records, kit_name):
+        row, before = [cell], None
+        for vdd in supplies:
+            found = summarised(records, kit_name, cell, vdd, temp)
+            if found is None:
+                row.append(state(records, kit_name, cell, vdd, temp))
+                before = None
+                continue
+            worst = worst_ps(found)
+            row.append(ns(worst) + (f" ({percent(change(worst, before))})" if before else ""))
+            before = worst
+        rows.append(row)
+    return [f"{vdd:.2f} V" for vdd in supplies], rows
+
+
+def temperature_rows(records, kit_name):
+    """The paper's figure 8 at nominal supply: mean and worst delay at 25 C and 125 C."""
+    nominal = kit(kit_name).nominal_vdd
+    rows = []
+    for cell in cells_of(records, kit_name):
+        cool, hot = (summarised(records, kit_name, cell, nominal, temp) for temp in (NOMINAL_TEMP, HOT_TEMP))
+        if cool is None or hot is None:
+            rows.append([cell] + [state(records, kit_name, cell, nominal, temp) for temp in (NOMINAL_TEMP, HOT_TEMP)] + [""] * 4)
+            continue
+        rows.append([cell, ns(mean_ps(cool)), ns(mean_ps(hot)), percent(change(mean_ps(hot), mean_ps(cool))),
+                     ns(worst_ps(cool)), ns(worst_ps(hot)), percent(change(worst_ps(hot), worst_ps(cool)))])
+    return rows
+
+
+def temperature_changes(records, kit_name, cell, figure):
+    """[(vdd, change of figure from 25 C to 125 C in %, or None where a condition is not summarised)]."""
+    points = []
+    for vdd in STUDY[kit_name]["supplies"]:
+        cool, hot = (summarised(records, kit_name, cell, vdd, temp) for temp in (NOMINAL_TEMP, HOT_TEMP))
+        points.append((vdd, change(figure(hot), figure(cool)) if cool and hot else None))
+    return points
+
+
+def arc_changes(records, kit_name, cell):
+    """{(arc, edge): [(vdd, change of its sample mean from 25 C to 125 C in %, or None)]}."""
+    supplies = STUDY[kit_name]["supplies"]
+    means, keys = {}, set()
+    for vdd in supplies:
+        means[vdd] = {}
+        for temp in (NOMINAL_TEMP, HOT_TEMP):
+            found = summarised(records, kit_name, cell, vdd, temp)
+            for entry in found["arcs"] if found else []:
+                means[vdd].setdefault((entry["arc"], entry["edge"]), {})[temp] = entry["mean_ps"]
+                keys.add((entry["arc"], entry["edge"]))
+    changes = {}
+    for key in sorted(keys):
+        pairs = [(vdd, means[vdd].get(key, {})) for vdd in supplies]
+        changes[key] = [(vdd, change(pair[HOT_TEMP], pair[NOMINAL_TEMP]) if len(pair) == 2 else None) for vdd, pair in pairs]
+    return changes
+
+
+def crossing_text(points):
+    found, undecided = crossings(points)
+    parts = [f"{vdd:.3f} V" for vdd in found] or ["none"]
+    if undecided:
+        parts.append("undecided between " + ", ".join(f"{upper:.2f} and {lower:.2f} V" for upper, lower in undecided))
+    return "; ".join(parts)
+
+
+def sign_rows(records, kit_name):
+    """Where the delay stops growing with temperature, per cell: from the Monte Carlo mean, from the nominal device,
+    and the spread of the arcs' own crossings."""
+    rows = []
+    for cell in cells_of(records, kit_name):
+        mean_points = temperature_changes(records, kit_name, cell, mean_ps)
+        nominal_points = temperature_changes(records, kit_name, cell, nominal_mean_ps)
+        arc_found = []
+        for points in arc_changes(records, kit_name, cell).values():
+            arc_found += crossings(points)[0]
+        arcs = f"{min(arc_found):.3f} to {max(arc_found):.3f} V" if arc_found else "none"
+        rows.append([cell, crossing_text(mean_points), crossing_text(nominal_points), arcs])
+    return rows
+
+
+def change_rows(records, kit_name):
+    rows = []
+    for cell in cells_of(records, kit_name):
+        rows.append([cell] + ["" if value is None else percent(value) for _, value in temperature_changes(records, kit_name, cell, mean_ps)])
+    return [f"{vdd:.2f}" for vdd in STUDY[kit_name]["supplies"]], rows
+
+
+def missing_conditions(records):
+    """(cell, corner) of every study condition of a kit that a cell with records at some condition lacks."""
+    missing = []
+    for kit_name in sorted({name for name, _, _, _ in records}):
+        table = STUDY[kit_name]
+        for cell in cells_of(records, kit_name):
+            for temp in table["temps"]:
+                for vdd in table["supplies"]:
+                    if (kit_name, cell, round(vdd, 6), float(temp)) not in records:
+                        missing.append((cell, corners.name_of(kit_name, "tt", vdd, temp)))
+    return missing
+
+
+def pending_keys(text):
+    keys = set()
+    for line in text.splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def pending_problems(records, text):
+    """Conditions left unsummarised that have no pending row, and rows of conditions that were summarised."""
+    keys = {key for key in pending_keys(text) if key.startswith(PENDING_PREFIX)}
+    problems = []
+    for found in records.values():
+        key = f"{PENDING_PREFIX}{found['cell']}/{found['corner']}"
+        if found["status"] != study.SUMMARISED and key not in keys:
+            problems.append(f"{key} is {found['status']} and has no row in the pending list")
+        if found["status"] == study.SUMMARISED and key in keys:
+            problems.append(f"{key} stands in the pending list, but the condition was summarised")
+    return problems
+
+
+def pending_rows(records):
+    rows = []
+    for found in sorted(records.values(), key=lambda found: (found["kit"], found["cell"], found["corner"])):
+        key = f"{PENDING_PREFIX}{found['cell']}/{found['corner']}"
+        if found["status"] == study.NOT_FUNCTIONAL:
+            rows.append(f"{key}     not functional: {found['logic']['failure']}")
+        elif found["status"] == study.NOT_SUMMARISED:
+            rows.append(f"{key}     not summarised: {len(found['functional_failures'])} samples not functional and "
+                        f"{len(found['unsettled'])} unsettled of {found['samples']}")
+    return rows
+
+
+def level_rows(records):
+    rows = []
+    for found in sorted(records.values(), key=lambda found: (found["kit"], found["cell"], found["corner"])):
+        if found["status"] != study.NOT_FUNCTIONAL:
+            continue
+        for entry in found["logic"]["levels"]:
+            vector = " ".join(f"{pin}={level}" for pin, level in entry["vector"].items())
+            for pin, output in entry["outputs"].items():
+                rows.append([found["cell"], found["corner"], vector, pin, output["expected"], f"{output['volts']:.4g}"])
+    return rows
+
+
+def write(records, command, path):
+    kits = sorted({name for name, _, _, _ in records})
+    samples = sorted({found["samples"] for found in records.values()})
+    text = [f".. Generated by asnear study-report from the study records of commit {commit()}; do not edit.", "",
+            f"The records were made by ``{command}``, with {' and '.join(map(str, samples))} samples per condition. "
+            "Delays are the paper bench's (driving inv_1 on each input, the kit's inv_4 as load), in ns. "
+            "The worst delay is the largest sample delay over every arc and edge of the cell, and the mean delay "
+            "the average over its arcs and edges of each one's sample mean.", ""]
+    for kit_name in kits:
+        title = f"{kit_name}: {kit(kit_name).library}"
+        text += [title, "-" * len(title), ""]
+        text += ["Conditions", "^^^^^^^^^^", "",
+                 "Reruns count the doublings of the step that slow samples needed, with the number of samples in brackets. "
+                 "A condition with a sample that failed its levels or stayed unsettled is not summarised.", "",
+                 rst_table(["cell", "corner", "status", "settled", "reruns", "not functional", "unsettled", "mean ns",
+                            "worst ns", "largest sigma/mean"], condition_rows(records, kit_name)), ""]
+        for temp in (NOMINAL_TEMP, HOT_TEMP):
+            headings, rows = supply_rows(records, kit_name, temp)
+            text += [f"Supply at plus and minus 10%, {temp:.0f} C (table II)", "^" * 60, "",
+                     rst_table(["cell", *headings], rows), ""]
+        for temp in (NOMINAL_TEMP, HOT_TEMP):
+            headings, rows = low_supply_rows(records, kit_name, temp)
+            text += [f"Low supply, {temp:.0f} C (table III)", "^" * 40, "",
+                     "Worst delay in ns, with its change from the supply above in brackets (%).", "",
+                     rst_table(["cell", *headings], rows), ""]
+        nominal = kit(kit_name).nominal_vdd
+        text += [f"Temperature at {nominal:.2f} V (figure 8)", "^" * 40, "",
+                 rst_table(["cell", "mean 25 C", "mean 125 C", "mean (%)", "worst 25 C", "worst 125 C", "worst (%)"],
+                           temperature_rows(records, kit_name)), ""]
+        headings, rows = change_rows(records, kit_name)
+        text += ["Change of mean delay from 25 C to 125 C", "^" * 40, "", "Per supply in V, in %.", "",
+                 rst_table(["cell", *headings], rows), ""]
+        text += ["Supply of the temperature sign change", "^" * 40, "",
+                 "Interpolated linearly in supply between the study supplies whose changes of delay from 25 C to 125 C "
+                 "differ in sign.", "",
+                 rst_table(["cell", "Monte Carlo mean", "nominal device", "arcs' own"], sign_rows(records, kit_name)), ""]
+    levels = level_rows(records)
+    if levels:
+        text += ["Measured levels of cells that are not functional", "-" * 48, "",
+                 rst_table(["cell", "corner", "inputs", "output", "expected", "volts"], levels), ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text))
+    return path

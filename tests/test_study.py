@@ -1,0 +1,274 @@
+import json
+
+import pytest
+
+from asnear import cells, corners, logic, study, study_tables
+from asnear.deck import Condition
+from asnear.montecarlo import Outcome
+from asnear.paper import Row
+
+from second import run_deck
+
+CELL = "sky130_fd_sc_hd__xor2_1"
+
+
+def record(vdd, temp, arcs=((("A->X", "rise"), 100.0, 120.0), (("A->X", "fall"), 60.0, 70.0)), status=study.SUMMARISED,
+           cell=CELL, samples=4, failed=0, unsettled=0, nominal=None):
+    """A study record of sky130 xor2_1 whose arcs have the given (mean, max) in ps."""
+    found = {"kit": "sky130", "cell": cell, "corner": corners.name_of("sky130", "tt", vdd, temp), "process": "tt",
+             "vdd": vdd, "temp": float(temp), "samples": samples, "status": status,
+             "logic": {"passed": status != study.NOT_FUNCTIONAL, "failure": "", "period_s": 2e-9, "levels": []}}
+    if status == study.NOT_FUNCTIONAL:
+        found["logic"]["failure"] = "wrong static level: X at vector 1"
+        return found
+    found |= {"settled": samples - failed - unsettled, "reruns": 0, "rerun_samples": 0,
+              "functional_failures": {str(index): "X not at its level after step 3" for index in range(failed)},
+              "unsettled": {str(failed + index): "step 3: the output settled too late" for index in range(unsettled)},
+              "nominal": [{"arc": arc, "edge": edge, "delay_ps": mean if nominal is None else nominal, "slew_ps": 10.0}
+                          for (arc, edge), mean, _ in arcs]}
+    if status == study.SUMMARISED:
+        found["arcs"] = [{"arc": arc, "edge": edge, "count": samples, "mean_ps": mean, "max_ps": worst, "sigma_ps": 1.0,
+                          "sigma_over_mean": 1.0 / mean} for (arc, edge), mean, worst in arcs]
+    return found
+
+
+def keyed(*found):
+    return {("sky130", entry["cell"], round(entry["vdd"], 6), float(entry["temp"])): entry for entry in found}
+
+
+def stored(tmp_path, *found):
+    for entry in found:
+        folder = tmp_path / entry["kit"] / entry["corner"]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{entry['cell']}.json").write_text(json.dumps(entry))
+    return tmp_path
+
+
+# crossings of the temperature change
+def test_crossing_interpolated_by_hand():
+    found, undecided = study_tables.crossings([(1.0, 10.0), (0.8, -30.0)])
+    # 1.0 - 0.2 * 10 / 40
+    assert found == pytest.approx([0.95]) and undecided == []
+
+
+def test_crossing_in_both_senses():
+    assert study_tables.crossings([(1.0, -10.0), (0.8, 30.0)])[0] == pytest.approx([0.95])
+    assert study_tables.crossings([(0.8, 30.0), (1.0, -10.0)])[0] == pytest.approx([0.95])
+
+
+def test_no_crossing_just_short_of_zero():
+    assert study_tables.crossings([(1.0, 1e-9), (0.9, 1e-12), (0.8, 5.0)]) == ([], [])
+    assert study_tables.crossings([(1.0, 1e-9), (0.9, -1e-12)])[0] == pytest.approx([0.9], abs=1e-3)
+
+
+def test_exact_zero_is_a_crossing():
+    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0), (0.8, 5.0)]) == ([0.9], [])
+
+
+def test_missing_change_is_undecided():
+    found, undecided = study_tables.crossings([(1.0, 5.0), (0.9, None), (0.8, -5.0)])
+    assert found == [] and undecided == [(1.0, 0.9), (0.9, 0.8)]
+
+
+def test_two_crossings():
+    found, _ = study_tables.crossings([(1.2, -4.0), (1.0, 4.0), (0.8, -4.0)])
+    assert found == pytest.approx([1.1, 0.9])
+
+
+# worst and mean delay of a cell
+def test_worst_is_the_largest_sample_in_both_orders():
+    first = record(1.8, 25, ((("A->X", "rise"), 100.0, 130.0), (("A->X", "fall"), 60.0, 140.0)))
+    second = record(1.8, 25, ((("A->X", "rise"), 100.0, 140.0), (("A->X", "fall"), 60.0, 130.0)))
+    assert study_tables.worst_ps(first) == study_tables.worst_ps(second) == 140.0
+    assert study_tables.mean_ps(first) == 80.0
+
+
+# the paper's tables, by hand
+def test_supply_table_by_hand():
+    records = keyed(record(1.98, 25, ((("A->X", "rise"), 80.0, 90.0),)), record(1.80, 25, ((("A->X", "rise"), 100.0, 120.0),)),
+                    record(1.62, 25, ((("A->X", "rise"), 130.0, 150.0),)))
+    headings, rows = study_tables.supply_rows(records, "sky130", 25)
+    assert headings == ["1.98 V (%)", "1.80 V (ns)", "1.62 V (%)"]
+    # 90 / 120 - 1 and 150 / 120 - 1
+    assert rows == [[CELL, "-25.0", "0.12", "+25.0"]]
+
+
+def test_supply_table_names_a_condition_left_unsummarised():
+    records = keyed(record(1.98, 25, status=study.NOT_SUMMARISED, unsettled=1), record(1.80, 25), record(1.62, 25))
+    _, rows = study_tables.supply_rows(records, "sky130", 25)
+    assert rows[0][1] == study.NOT_SUMMARISED and rows[0][3] != study.NOT_SUMMARISED
+
+
+def test_low_supply_table_by_hand():
+    records = keyed(record(0.70, 25, ((("A->X", "rise"), 100.0, 200.0),)), record(0.60, 25, ((("A->X", "rise"), 300.0, 500.0),)))
+    headings, rows = study_tables.low_supply_rows(records, "sky130", 25)
+    assert headings[0] == "1.62 V" and headings[-1] == "0.60 V"
+    assert rows[0][-2:] == ["0.2", "0.5 (+150.0)"]
+    assert rows[0][1] == "not run"
+
+
+def test_temperature_change_by_hand_and_its_sense():
+    # delay grows with temperature at 1.80 V and falls at 0.60 V
+    cool, hot = ((("A->X", "rise"), 100.0, 120.0),), ((("A->X", "rise"), 110.0, 150.0),)
+    records = keyed(record(1.80, 25, cool), record(1.80, 125, hot), record(0.60, 25, hot), record(0.60, 125, cool))
+    rows = study_tables.temperature_rows(records, "sky130")
+    assert rows == [[CELL, "0.1", "0.11", "+10.0", "0.12", "0.15", "+25.0"]]
+    changes = dict(study_tables.temperature_changes(records, "sky130", CELL, study_tables.mean_ps))
+    assert changes[1.80] == pytest.approx(10.0) and changes[0.60] == pytest.approx(100 / 110 * 100 - 100)
+    assert changes[1.62] is None
+
+
+def test_sign_change_supply_from_records():
+    records = keyed(record(0.80, 25, ((("A->X", "rise"), 100.0, 120.0),)), record(0.80, 125, ((("A->X", "rise"), 104.0, 125.0),)),
+                    record(0.70, 25, ((("A->X", "rise"), 200.0, 220.0),)), record(0.70, 125, ((("A->X", "rise"), 188.0, 215.0),)))
+    (row,) = study_tables.sign_rows(records, "sky130")
+    # +4% at 0.80 V and -6% at 0.70 V: 0.80 - 0.10 * 4 / 10
+    assert row[1].startswith("0.760 V") and "undecided between 1.98 and 1.80 V" in row[1]
+    assert row[3] == "0.760 to 0.760 V"
+
+
+# records refused
+def test_load_of_nothing_fails(tmp_path):
+    with pytest.raises(study_tables.StudyError, match="no study records"):
+        study_tables.load(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    folder = tmp_path / "sky130" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}.json").write_text('{"kit": "sky130", "cell"')
+    with pytest.raises(study_tables.StudyError, match="cannot be read"):
+        study_tables.load(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["status", "vdd", "logic"])
+def test_record_without_a_field_fails(tmp_path, name):
+    found = record(1.8, 25)
+    del found[name]
+    with pytest.raises(study_tables.StudyError, match=f"has no {name}"):
+        study_tables.load(stored(tmp_path, found))
+
+
+def test_summary_from_settled_samples_only_is_refused(tmp_path):
+    found = record(1.8, 25, failed=1)
+    with pytest.raises(study_tables.StudyError, match="summarised from 3 of 4"):
+        study_tables.load(stored(tmp_path, found))
+
+
+def test_counts_that_do_not_add_up_are_refused(tmp_path):
+    found = record(1.8, 25)
+    found["settled"] = 3
+    with pytest.raises(study_tables.StudyError, match="do not add up"):
+        study_tables.load(stored(tmp_path, found))
+
+
+def test_arc_short_of_samples_is_refused(tmp_path):
+    found = record(1.8, 25)
+    found["arcs"][0]["count"] = 3
+    with pytest.raises(study_tables.StudyError, match="3 of 4 samples"):
+        study_tables.load(stored(tmp_path, found))
+
+
+def test_unknown_status_is_refused(tmp_path):
+    found = record(1.8, 25)
+    found["status"] = "fine"
+    with pytest.raises(study_tables.StudyError, match="unknown status"):
+        study_tables.load(stored(tmp_path, found))
+
+
+def test_tables_are_written(tmp_path):
+    folder = stored(tmp_path / "records", record(1.80, 25), record(1.80, 125), record(0.60, 25, status=study.NOT_FUNCTIONAL),
+                    record(0.60, 125, status=study.NOT_SUMMARISED, unsettled=2))
+    text = study_tables.write(study_tables.load(folder), "make all-study", tmp_path / "study.rst").read_text()
+    assert text.startswith(".. Generated by asnear study-report")
+    assert "``make all-study``" in text and "not functional" in text and "2 of 4" in text
+
+
+# the pending list against the records
+def test_pending_rows_must_name_each_condition_left_unsummarised():
+    records = keyed(record(1.80, 25), record(0.60, 25, status=study.NOT_FUNCTIONAL),
+                    record(0.60, 125, status=study.NOT_SUMMARISED, unsettled=1))
+    rows = study_tables.pending_rows(records)
+    assert [row.split()[0] for row in rows] == [f"asnear:study:{CELL}/tt_025C_0v60", f"asnear:study:{CELL}/tt_125C_0v60"]
+    assert study_tables.pending_problems(records, "\n".join(rows)) == []
+    assert len(study_tables.pending_problems(records, rows[0])) == 1
+    # a row of a condition that was summarised must go
+    extra = "\n".join(rows + [f"asnear:study:{CELL}/tt_025C_1v80     stale"])
+    assert study_tables.pending_problems(records, extra) == [
+        f"asnear:study:{CELL}/tt_025C_1v80 stands in the pending list, but the condition was summarised"]
+    # rows of conditions outside this run are left alone
+    assert study_tables.pending_problems(records, "\n".join(rows + [f"asnear:study:{CELL}/tt_025C_0v90  x"])) == []
+
+
+# the record of one condition
+def test_not_functional_record_keeps_the_levels(monkeypatch):
+    cell = cells.cell(CELL)
+    verdict = logic.Verdict(CELL, "tt", Condition(0.3, 25), False, 8e-6, (({"A": 0, "B": 1}, {"X": (1, 0.12)}),),
+                            "wrong static level: X at vector 1")
+    monkeypatch.setattr(study.logic, "check", lambda *args: verdict)
+    monkeypatch.setattr(study.montecarlo, "run", lambda *args: pytest.fail("timed a cell that is not functional"))
+    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 4)
+    assert found["status"] == study.NOT_FUNCTIONAL and "arcs" not in found
+    assert found["logic"]["levels"] == [{"vector": {"A": 0, "B": 1}, "outputs": {"X": {"expected": 1, "volts": 0.12}}}]
+
+
+def test_record_with_a_lost_sample_has_no_statistics(monkeypatch):
+    cell = cells.cell(CELL)
+    verdict = logic.Verdict(CELL, "tt", Condition(0.6, 25), True, 2e-9, ())
+    rows = [Row("A->X when !B", "rise", 1e-9 * (1 + index / 10), 1e-10) for index in range(3)]
+    outcome = Outcome({0: rows[:1], 1: rows[1:2], 2: rows[2:]}, {0: 0, 1: 1, 2: 0}, {}, {3: "step 3: the output settled too late"},
+                      1e-8, 1e-11, (Row("A->X when !B", "rise", 1e-9, 1e-10),))
+    monkeypatch.setattr(study.logic, "check", lambda *args: verdict)
+    monkeypatch.setattr(study.montecarlo, "run", lambda *args: outcome)
+    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 4)
+    assert found["status"] == study.NOT_SUMMARISED and "arcs" not in found
+    assert (found["settled"], found["reruns"], found["rerun_samples"], list(found["unsettled"])) == (3, 1, 1, ["3"])
+    study_tables.checked(found, "this record")
+
+    outcome.unsettled.clear()
+    outcome.rows[3] = rows[:1]
+    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 4)
+    assert found["status"] == study.SUMMARISED and found["arcs"][0]["count"] == 4
+    assert found["arcs"][0]["max_ps"] == pytest.approx(1200.0)
+    study_tables.checked(found, "this record")
+
+
+# a second simulation of the temperature change at 0.60 V
+SECOND = """* A to X rise with B low: xor2_1 in the paper bench at {vdd} V and {temp} C
+.lib {root}/libs.tech/combined/sky130.lib.spice tt
+.include {spice}
+.temp {temp}
+vdd vdd 0 {vdd}
+vsa sa 0 pwl(0 {vdd} {start:.6g} {vdd} {end:.6g} 0)
+vsb sb 0 {vdd}
+xia sa 0 0 vdd vdd a sky130_fd_sc_hd__inv_1
+xib sb 0 0 vdd vdd b sky130_fd_sc_hd__inv_1
+xdut a b 0 0 vdd vdd x sky130_fd_sc_hd__xor2_1
+xload x 0 0 vdd vdd far sky130_fd_sc_hd__inv_4
+.option method=gear reltol=1e-4
+.tran {step:.6g} {stop:.6g}
+.meas tran delay trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
+.end
+"""
+
+
+def test_temperature_change_at_low_supply_against_a_second_simulation(tmp_path):
+    cell = cells.cell(CELL)
+    found = {}
+    for temp in (25, 125):
+        rows, period, _, _ = study.montecarlo.paper.nominal(cell, "tt", Condition(0.6, temp), 1, tmp_path / "run", None)
+        bench = next(row.delay for row in rows if row.arc == "A->X when !B" and row.edge == "rise")
+        stop = 1e-9 + 10 * bench
+        second = run_deck(tmp_path, SECOND, vdd=0.6, temp=temp, half=0.3, start=1e-9, end=1e-9 + 10e-12 / 0.6, step=stop / 5000,
+                          stop=stop)["delay"]
+        assert bench == pytest.approx(second, rel=0.03)
+        found[temp] = bench
+    # the subthreshold delay falls with temperature, by far more than the 3% above (about 30 times here)
+    assert found[125] < 0.5 * found[25]
+
+
+def test_missing_conditions_are_named():
+    records = keyed(*(record(vdd, temp) for vdd in corners.STUDY["sky130"]["supplies"] for temp in (25, 125)))
+    assert study_tables.missing_conditions(records) == []
+    del records[("sky130", CELL, 0.6, 125.0)]
+    assert study_tables.missing_conditions(records) == [(CELL, "tt_125C_0v60")]
