@@ -1,6 +1,7 @@
 """Supply and temperature study: at each condition the logic check, then the Monte Carlo of every arc in the paper bench."""
 
 from . import engine, logic, montecarlo, vth
+from .report import commit
 from .deck import Condition
 from .kits import kit
 from .paths import RUN_FOLDER
@@ -39,7 +40,7 @@ def record(cell, corner, samples, cores=1, folder=RUN_FOLDER, cache=None):
     condition = Condition(corner.vdd, corner.temp)
     verdict = logic.check(cell, corner.process, condition, info.header(), cores, folder, cache)
     found = {"kit": info.name, "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
-             "temp": corner.temp, "samples": samples,
+             "temp": corner.temp, "samples": samples, "commit": commit(),
              "logic": {"passed": verdict.passed, "failure": verdict.failure, "period_s": verdict.period, "levels": levels_of(verdict)}}
     if not verdict.passed:
         return found | {"status": NOT_FUNCTIONAL}

@@ -223,3 +223,8 @@ An independent check drew 12 points off both CI grids with a new seed and simula
      - medium
      - fa_1 is left out of those three libraries (``asnear merge --leave-out``, ``LEAVE_OUT_*`` in the Makefile) and stands on ``signoff/pending`` with the measured medians.
      - ``tests/test_cli.py::test_merge_leaves_out_a_built_cell``, ``tests/test_make.py::test_all_direct_leaves_out_the_listed_cells``; the sign-off of ``runs/2026-12-20-all-direct.md``.
+   * - E7
+     - Sample 120 of 200 of IHP nand2_2 at 1.08 V and 125 C (and one sample at 0.90 V and 125 C) met a singular matrix at the internal gate node of a PSP device on the first Newton step of its operating point. ngspice then completed the gmin stepping that every IHP bench takes, but the warning failed the run, and the study stopped the whole condition.
+     - medium
+     - An allow-list entry may name a later line of the same command that must follow it. The singular-matrix warning at a PSP gate node of the cell under test is allowed only where ``Dynamic gmin stepping completed`` follows, so a singular matrix that the stepping does not mend, or one in the transient, still fails the run.
+     - ``tests/test_engine.py::test_singular_matrix_only_where_gmin_stepping_mends_it`` (mended, stepping unfinished, warning after the stepping, a node outside the cell) and the two cases of a bad ``followed_by`` in ``test_bad_allow_list_fails``; the sample itself runs through in the study of ``runs/2026-12-20-all-study.md``.

@@ -65,9 +65,16 @@ The DC proof (``make check-vth``) runs 1,000 sampled devices of each type and ge
 Monte Carlo
 -----------
 
-A sample is one paper-bench deck with every transistor's ``delvto`` altered, timed through the same walk of histories as the nominal cell. It starts at the nominal cell's step period. An unsettled edge reruns the sample with the period doubled, at most three times. A sample whose static level is still wrong after that is a functional failure and one whose edge is still late is unsettled; both are counted and left out of the statistics, and a condition with any of them stands on ``signoff/pending`` with the count.
+A sample is one paper-bench deck with every transistor's ``delvto`` altered, timed through the same walk of histories as the nominal cell. It starts at the nominal cell's step period. An unsettled edge reruns the sample with the period doubled, at most three times. A sample whose static level is still wrong after that is a functional failure and one whose edge is still late is unsettled. Both are counted, and a condition with any of them gives no statistics at all, because the samples that did settle are the faster ones. It stands on ``signoff/pending`` with the counts.
 
 Per arc and output edge the statistics are the mean, max, sigma/mean and the 0.135%, 50% and 99.865% quantiles with bootstrap 95% intervals (1,000 resamples). A quantile comes from the samples only where N x min(q, 1 - q) >= 10, and otherwise from the better of a normal and a log-normal fit by likelihood, named in the results. At N = 50 and 200 both tails are therefore fitted.
+
+Supply and temperature study
+----------------------------
+
+The study repeats the paper's voltage and temperature runs on both kits at the typical process: the supply at nominal and plus and minus 10%, then down into near- and subthreshold operation, at 25 C and 125 C (sky130 1.98 to 0.60 V, IHP 1.32 to 0.40 V, ten supplies each). At every condition the nominal cell first takes the logic check, and a cell that fails it is recorded as not functional with its measured levels and not timed there. Otherwise the nominal paper bench and the Monte Carlo above run. ``asnear study`` writes one record per cell and condition, with the counts of reruns, functional failures and unsettled samples, and ``asnear study-report`` turns the records into the paper's tables. Every study condition of a kit is run, including the two that fall on shipped corners (tt_025C_1v80 and typ_1p20V_25C, whose conditions the shipped names keep).
+
+The worst delay of a cell at a condition is its largest sample delay over every arc and edge, as the paper takes the maximum for its supply table. The mean delay of a cell is the average over its arcs and edges of each one's sample mean. The supply table gives the worst delay at nominal supply and its change at plus and minus 10%. The low-supply table gives the worst delay at each supply from 90% of nominal down, with its change from the supply above. The temperature figure gives mean and worst delay at 25 C and 125 C at nominal supply, and the change of the mean delay from 25 C to 125 C at every supply. Where that change has opposite signs at two neighbouring supplies, the supply at which it passes zero is interpolated linearly between them, from the Monte Carlo mean, from the nominal device and from each arc's own mean. A pair that includes a condition without statistics is reported as undecided.
 
 Engine
 ------

@@ -19,9 +19,13 @@ Two larger targets build more than the default job:
 make ci-libs                                # the CI sample: xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP), at each kit's nominal and slow CI corners
 make all-direct ALL_JOBS=3 CORES=2          # every cell at every shipped corner of both kits, then both direct sign-offs whole
 make ci-libs SET=ci-study                   # the CI cells at the CI sample's study corners, which CI has no time for
+make ci-study                               # the CI cells' logic check and Monte Carlo (50 samples) at nominal and their study corners
+make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply and temperature, 200 samples, then the tables in doc/
 ```
 
 `make all-direct` runs `ALL_JOBS` cells at once with `CORES` workers each. A cell that fails at a corner is left out of that corner's library, and the run goes on with the others. It takes hours: the sky130 fa_1 alone needs about 9 minutes per corner on 2 cores.
+
+`make all-study` runs `STUDY_JOBS` cells and conditions at once. It writes one record per cell and condition under `build/results/study/n200/`, and `asnear study-report` then writes the paper's supply and temperature tables to `doc/study_tables.rst`. The report fails when a condition has no record or when a condition without statistics has no row on `signoff/pending`. A run that stops resumes from the records and the cache. The 240 conditions take many hours: one Monte Carlo sample of fa_1 is a 131-step transient.
 
 Each stage also runs on its own:
 
@@ -34,6 +38,9 @@ Each stage also runs on its own:
 | `asnear direct CELL... --corner C` | the logic check, then the direct NLDM tables and one Liberty file per cell |
 | `asnear merge KIT CORNER [CELL...]` | one library of a corner from its cell files |
 | `asnear paper CELL... [--corner C]` | nominal delays of every arc in the paper bench |
+| `asnear montecarlo CELL... [--corner C] [--samples N]` | the Vth Monte Carlo of every arc in the paper bench |
+| `asnear study CELL... [--corner C] [--samples N]` | the logic check, then the Monte Carlo, as one study record per cell |
+| `asnear study-report [--samples N]` | the paper's supply and temperature tables from the study records |
 | `asnear report` | a short report of the results under `build/results` in `build/report.md` |
 | `asnear run` | the default job of `make run`, ending with the report |
 
