@@ -119,7 +119,7 @@ ci-study: $(VENV)/.installed
 all-study: $(VENV)/.installed
 	-$(MAKE) -k -j $(STUDY_JOBS) $(ALL_STUDY_RECORDS)
 	$(ASNEAR) study-report --samples $(STUDY_SAMPLES) --command "make all-study" --tables doc/study_tables.rst \
-	  --pending signoff/pending --every-condition
+	  --pending signoff/pending --every-condition $(STUDY_CELLS)
 
 signoff-ci: ci-libs
 	signoff run signoff/ci-sky130.toml

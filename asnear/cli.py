@@ -282,10 +282,15 @@ def command_study_report(arguments):
     with naming(out):
         study_tables.write(records, arguments.command, out)
     print(f"wrote {out} from {len(records)} records")
+    arcs = arguments.arcs or BUILD / f"study-arcs-n{arguments.samples}.rst"
+    with naming(arcs):
+        study_tables.write_arcs(records, arcs)
+    print(f"wrote {arcs}")
     for row in study_tables.pending_rows(records):
         print(f"pending row: {row}")
     if arguments.every_condition:
-        missing = study_tables.missing_conditions(records)
+        wanted = [(kit_cell(name).kit, kit_cell(name).name) for name in arguments.every_condition]
+        missing = study_tables.missing_conditions(records, wanted)
         if missing:
             raise InputError(f"{len(missing)} study conditions have no record: "
                              + ", ".join(f"{cell} at {corner}" for cell, corner in missing))
@@ -398,10 +403,11 @@ def main(argv=None):
     part = commands.add_parser("study-report", help="the paper's supply and temperature tables from the study records")
     part.add_argument("--samples", type=samples_count, default=200, help="the records of this sample count")
     part.add_argument("--tables", type=Path, help="where the tables go (default: build/study-nSAMPLES.rst)")
+    part.add_argument("--arcs", type=Path, help="where the per-arc statistics go (default: build/study-arcs-nSAMPLES.rst)")
     part.add_argument("--command", default="make all-study", help="the command that made the records, for the tables")
     part.add_argument("--pending", type=Path, help="the pending list, which must name each condition left unsummarised")
-    part.add_argument("--every-condition", action="store_true",
-                      help="fail unless each cell has a record at every study condition of its kit")
+    part.add_argument("--every-condition", nargs="+", default=[], metavar="CELL",
+                      help="fail unless each of these cells has a record at every study condition of its kit")
     part.set_defaults(run=command_study_report)
     part = commands.add_parser("report", help="a short report of the results under build/results")
     part.set_defaults(run=command_report)
