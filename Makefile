@@ -112,8 +112,11 @@ ALL_STUDY_RECORDS = $(foreach cell,$(STUDY_CELLS),\
 $(STUDY_DIR)/%.json: $(VENV)/.installed
 	$(ASNEAR) study $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) --samples $(STUDY_SAMPLES)
 
+# Two records at once keep both cores busy through each record's serial logic check, nominal run and rerun tail.
+CI_STUDY_JOBS ?= 2
+
 ci-study: $(VENV)/.installed
-	$(MAKE) $(CI_STUDY_RECORDS) STUDY_SAMPLES=$(CI_SAMPLES)
+	$(MAKE) -j $(CI_STUDY_JOBS) $(CI_STUDY_RECORDS) STUDY_SAMPLES=$(CI_SAMPLES)
 	$(ASNEAR) study-report --samples $(CI_SAMPLES) --command "make ci-study" --pending signoff/pending
 
 all-study: $(VENV)/.installed
