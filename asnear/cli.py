@@ -293,13 +293,15 @@ def command_study_report(arguments):
         missing = study_tables.missing_conditions(records, wanted)
         if missing:
             raise InputError(f"{len(missing)} study conditions have no record: "
-                             + ", ".join(f"{cell} at {corner}" for cell, corner in missing))
+                             + ", ".join(f"{cell} at {corner}" for cell, corner in missing)
+                             + "; asnear study writes them, and make all-study resumes where it stopped")
     if arguments.pending:
         with naming(arguments.pending):
             text = arguments.pending.read_text()
         problems = study_tables.pending_problems(records, text)
         if problems:
-            raise InputError(f"{arguments.pending} disagrees with the study records: {'; '.join(problems)}")
+            raise InputError(f"{arguments.pending} disagrees with the study records: {', '.join(problems)}; a condition "
+                             f"without statistics needs a row {study_tables.PENDING_PREFIX}CELL/CORNER, and a summarised one none")
 
 
 def samples_count(text):

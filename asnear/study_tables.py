@@ -243,11 +243,22 @@ def arc_changes(records, kit_name, cell):
     return changes
 
 
+def spans(pairs):
+    """Neighbouring (upper, lower) supply pairs joined into runs."""
+    joined = []
+    for upper, lower in pairs:
+        if joined and joined[-1][1] == upper:
+            joined[-1] = (joined[-1][0], lower)
+        else:
+            joined.append((upper, lower))
+    return joined
+
+
 def crossing_text(points):
     found, undecided = crossings(points)
     parts = [f"{vdd:.3f} V" for vdd in found] or ["none"]
     if undecided:
-        parts.append("undecided between " + ", ".join(f"{upper:.2f} and {lower:.2f} V" for upper, lower in undecided))
+        parts.append("undecided between " + ", ".join(f"{upper:.2f} and {lower:.2f} V" for upper, lower in spans(undecided)))
     return "; ".join(parts)
 
 

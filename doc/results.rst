@@ -110,6 +110,34 @@ sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6297.06 ps  9059.85 
 
 At nominal supply the spread is 1.9 to 4.4% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 46% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. Where the sample max lies above the fitted 99.865% point (five of the eight sky130 edges at 0.60 V, three sky130 rising edges at 1.80 V and one IHP edge at 0.45 V), the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. One sigma/mean was compared with a hand calculation from the sensitivities of two devices (``tests/test_montecarlo.py::test_sigma_over_mean_against_two_device_sensitivities``): with only X4 and X8 of sky130 xor2_1 varying at 1.80 V, 60 samples gave 0.0382 for A to X rise with B low, against 0.0318 from their plus and minus one sigma runs summed in quadrature, a ratio of 1.20 that the test holds between 0.7 and 1.4. The DC proof of the sampler gave sample sigmas of 0.94 to 1.04 of nominal/30 on the six device geometries of both xor2_1 (``make check-vth``, 1,000 devices each; the values are in ``doc/method.rst``).
 
+The CI sample over supply and temperature
+-----------------------------------------
+
+``make ci-study`` inside ``.ci/run`` at commit 35b1c43, from an empty cache under ``taskset -c 0,1`` with ``CORES=2``: the logic check and 50 Monte Carlo samples of each CI cell at its kit's nominal corner and its three study corners. Every cell passed its logic check and every sample settled with its levels right, so every condition is summarised. Reruns count the doublings of the step that slow samples needed (samples in brackets). The mean is the average over a cell's arcs and edges of each one's sample mean, and the worst the largest sample delay of any arc.
+
+========================  ==============  ========  =========  =========  ==================
+cell                      corner          reruns    mean (ns)  worst (ns)  largest sigma/mean
+========================  ==============  ========  =========  =========  ==================
+sky130_fd_sc_hd__xor2_1   tt_025C_1v80    0 (0)     0.1485     0.2355      0.047
+sky130_fd_sc_hd__xor2_1   tt_025C_0v90    37 (36)   4.138      12.79       0.311
+sky130_fd_sc_hd__xor2_1   tt_025C_0v60    14 (13)   373.4      1817        0.549
+sky130_fd_sc_hd__xor2_1   tt_125C_0v60    47 (46)   13.78      31.96       0.250
+sky130_fd_sc_hd__a21oi_2  tt_025C_1v80    0 (0)     0.07478    0.138       0.030
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v90    0 (0)     1.986      5.732       0.204
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v60    9 (9)     166.5      556.6       0.322
+sky130_fd_sc_hd__a21oi_2  tt_125C_0v60    0 (0)     6.861      13.34       0.163
+sg13g2_xor2_1             typ_1p20V_25C   0 (0)     0.1108     0.1415      0.031
+sg13g2_xor2_1             typ_0p70V_25C   0 (0)     0.5213     0.693       0.084
+sg13g2_xor2_1             typ_0p45V_25C   19 (19)   8.272      14.01       0.229
+sg13g2_xor2_1             typ_0p45V_125C  26 (26)   2.422      3.474       0.155
+sg13g2_mux2_1             typ_1p20V_25C   0 (0)     0.129      0.1836      0.026
+sg13g2_mux2_1             typ_0p70V_25C   0 (0)     0.6513     0.9718      0.070
+sg13g2_mux2_1             typ_0p45V_25C   35 (34)   11.28      21.66       0.201
+sg13g2_mux2_1             typ_0p45V_125C  0 (0)     3.162      5.28        0.129
+========================  ==============  ========  =========  =========  ==================
+
+At the lowest CI supply the mean delay at 125 C is 27 (sky130 xor2_1) to 3.4 (IHP xor2_1) times shorter than at 25 C, the temperature inversion of subthreshold operation. The full study of every cell is in ``doc/study.rst``.
+
 Cost of the direct tables
 -------------------------
 

@@ -341,3 +341,35 @@ def test_counts_are_reset_at_the_start_of_each_step(capsys, monkeypatch, stages)
     code, _, _ = call(capsys, "direct", XOR)
     assert code == 0
     assert stages == ["reset", "logic", "counts", "reset", "direct", "counts"]
+
+
+# study records and their tables
+def test_study_writes_one_record_per_cell_and_condition(capsys, monkeypatch):
+    from test_study import record
+    made = record(0.6, 25, status=cli.study.NOT_FUNCTIONAL)
+    monkeypatch.setattr(cli.study, "record", lambda cell, corner, samples, *rest: made | {"samples": samples})
+    code, out, err = call(capsys, "study", XOR, "--corner", "tt_025C_0v60", "--samples", "4")
+    assert code == 0, err
+    path = cli.RESULTS / "study" / "n4" / "sky130" / "tt_025C_0v60" / f"{XOR}.json"
+    assert json.loads(path.read_text())["status"] == "not functional"
+    assert not list(path.parent.glob("*.partial"))
+    assert f"{XOR} at tt_025C_0v60: not functional" in out
+
+
+def test_study_report_needs_the_pending_rows(capsys, monkeypatch, tmp_path):
+    from test_study import record, stored
+    stored(cli.RESULTS / "study" / "n4", record(1.8, 25), record(0.6, 25, status=cli.study.NOT_FUNCTIONAL))
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n")
+    code, out, err = call(capsys, "study-report", "--samples", "4", "--pending", str(pending))
+    assert_one_line(code, err, f"asnear:study:{XOR}/tt_025C_0v60 is not functional and has no row")
+    assert (cli.BUILD / "study-n4.rst").is_file() and f"pending row: asnear:study:{XOR}/tt_025C_0v60" in out
+    pending.write_text(f"asnear:study:{XOR}/tt_025C_0v60     not functional\n")
+    assert call(capsys, "study-report", "--samples", "4", "--pending", str(pending))[0] == 0
+    code, _, err = call(capsys, "study-report", "--samples", "4", "--every-condition", XOR)
+    assert_one_line(code, err, "18 study conditions have no record", f"{XOR} at tt_025C_1v98")
+
+
+def test_study_report_without_records(capsys):
+    code, _, err = call(capsys, "study-report")
+    assert_one_line(code, err, "no study records", "asnear study")

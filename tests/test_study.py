@@ -123,7 +123,7 @@ def test_sign_change_supply_from_records():
                     record(0.70, 25, ((("A->X", "rise"), 200.0, 220.0),)), record(0.70, 125, ((("A->X", "rise"), 188.0, 215.0),)))
     (row,) = study_tables.sign_rows(records, "sky130")
     # +4% at 0.80 V and -6% at 0.70 V: 0.80 - 0.10 * 4 / 10
-    assert row[1].startswith("0.760 V") and "undecided between 1.98 and 1.80 V" in row[1]
+    assert row[1] == "0.760 V; undecided between 1.98 and 0.80 V, 0.70 and 0.60 V"
     assert row[3] == "0.760 to 0.760 V"
 
 
