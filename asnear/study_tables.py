@@ -269,10 +269,15 @@ def sign_rows(records, kit_name):
     for cell in cells_of(records, kit_name):
         mean_points = temperature_changes(records, kit_name, cell, mean_ps)
         nominal_points = temperature_changes(records, kit_name, cell, nominal_mean_ps)
-        arc_found = []
-        for points in arc_changes(records, kit_name, cell).values():
-            arc_found += crossings(points)[0]
-        arcs = f"{min(arc_found):.3f} to {max(arc_found):.3f} V" if arc_found else "none"
+        arc_found, crossing, edges = [], 0, arc_changes(records, kit_name, cell)
+        for points in edges.values():
+            found = crossings(points)[0]
+            arc_found += found
+            crossing += bool(found)
+        arcs = f"{crossing} of {len(edges)} edges"
+        if arc_found:
+            low, high = min(arc_found), max(arc_found)
+            arcs += f", {low:.3f} V" if low == high else f", {low:.3f} to {high:.3f} V"
         rows.append([cell, crossing_text(mean_points), crossing_text(nominal_points), arcs])
     return rows
 
@@ -378,7 +383,7 @@ def write(records, command, path):
         text += ["Supply of the temperature sign change", "^" * 40, "",
                  "Interpolated linearly in supply between the study supplies whose changes of delay from 25 C to 125 C "
                  "differ in sign.", "",
-                 rst_table(["cell", "Monte Carlo mean", "nominal device", "arcs' own"], sign_rows(records, kit_name)), ""]
+                 rst_table(["cell", "Monte Carlo mean", "nominal device", "arc edges crossing"], sign_rows(records, kit_name)), ""]
     levels = level_rows(records)
     if levels:
         text += ["Measured levels of cells that are not functional", "-" * 48, "",

@@ -124,7 +124,7 @@ def test_sign_change_supply_from_records():
     (row,) = study_tables.sign_rows(records, "sky130")
     # +4% at 0.80 V and -6% at 0.70 V: 0.80 - 0.10 * 4 / 10
     assert row[1] == "0.760 V; undecided between 1.98 and 0.80 V, 0.70 and 0.60 V"
-    assert row[3] == "0.760 to 0.760 V"
+    assert row[3] == "1 of 1 edges, 0.760 V"
 
 
 # records refused
