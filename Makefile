@@ -104,8 +104,10 @@ STUDY_JOBS ?= 1
 STUDY_DIR = build/results/study/n$(STUDY_SAMPLES)
 kit_of = $(if $(filter sg13g2_%,$(1)),ihp-sg13g2,sky130)
 study_record = build/results/study/n$(3)/$(call kit_of,$(1))/$(2)/$(1).json
-CI_STUDY_RECORDS = $(foreach kit,sky130 ihp-sg13g2,$(foreach cell,$(CI_CELLS_$(kit)),\
-  $(foreach corner,$(firstword $(CI_CORNERS_$(kit))) $(CI_STUDY_CORNERS_$(kit)),$(call study_record,$(cell),$(corner),$(CI_SAMPLES)))))
+# the CI cells, dearest first, so that the cheap records fill the second core at the end
+CI_STUDY_CELLS = sg13g2_mux2_1 sky130_fd_sc_hd__a21oi_2 sg13g2_xor2_1 sky130_fd_sc_hd__xor2_1
+CI_STUDY_RECORDS = $(foreach cell,$(CI_STUDY_CELLS),$(foreach corner,\
+  $(firstword $(CI_CORNERS_$(call kit_of,$(cell)))) $(CI_STUDY_CORNERS_$(call kit_of,$(cell))),$(call study_record,$(cell),$(corner),$(CI_SAMPLES))))
 ALL_STUDY_RECORDS = $(foreach cell,$(STUDY_CELLS),\
   $(foreach corner,$(STUDY_CORNERS_$(call kit_of,$(cell))),$(call study_record,$(cell),$(corner),$(STUDY_SAMPLES))))
 

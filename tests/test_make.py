@@ -63,6 +63,9 @@ def test_ci_study_is_planned():
     conditions = {(words[-5], words[-3]) for words in found}
     assert ("sky130_fd_sc_hd__a21oi_2", "tt_125C_0v60") in conditions and ("sg13g2_mux2_1", "typ_1p20V_25C") in conditions
     assert ("sky130_fd_sc_hd__xor2_1", "ss_n40C_1v60") not in conditions
+    # the same cells as the CI libraries
+    cells = {words[-5] for words in found}
+    assert cells == {"sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__a21oi_2", "sg13g2_xor2_1", "sg13g2_mux2_1"}
 
 
 def test_every_cell_at_every_study_condition_is_planned():

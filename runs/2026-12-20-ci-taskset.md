@@ -91,3 +91,20 @@ Same command and set-up on clean clones; 1d9bc3b under `taskset -c 6,7` and 8b24
 | whole run | 31 min | 29 min 50 s |
 
 Both runs: exit status 0; both configurations SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs 221 of 221 and 267 of 267, faults), open only on the study corners that `signoff/pending` lists.
+
+## The same at commits 35b1c43 and ad19728, with the study conditions of the CI sample
+
+Same command and set-up on clean clones under `taskset -c 0,1`, while `make all-study` held cores 2 to 7. The Monte Carlo step is now `make ci-study`: the logic check and 50 samples of each of the four cells at its kit's nominal corner and its three study corners (16 records), then `asnear study-report`, which fails when a condition without statistics has no row on `signoff/pending`. Commit ad19728 runs two cells or records at once (`make -j 2 ci-libs`, and two records at once inside `ci-study`).
+
+| step | 35b1c43 | ad19728 |
+|---|---|---|
+| install | 37 s | 37 s |
+| unit tests (448 passed, 1 listed miss) | 219 s | 219 s |
+| CI sample, direct Liberty | 1022 s | 866 s |
+| DC proof of the Vth sampler | 37 s | 38 s |
+| `make ci-study`, 16 records of 50 samples | 1572 s | 1503 s |
+| `signoff run signoff/ci-sky130.toml` | 104 s | 107 s |
+| `signoff run signoff/ci-ihp.toml` | 90 s | 101 s |
+| whole run | 51 min 21 s | 47 min 51 s |
+
+Both runs: exit status 0; both configurations SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs, faults), open only on the study corners that `signoff/pending` lists. Every one of the 16 study records was summarised, all 50 samples settled with their levels right. In the ad19728 run the four mux2_1 records came last and took 340 to 501 s each beside one another, so later commits start the dearest cell first.
