@@ -99,7 +99,7 @@ Same command and set-up on clean clones under `taskset -c 0,1`, while `make all-
 | step | 35b1c43 | ad19728 |
 |---|---|---|
 | install | 37 s | 37 s |
-| unit tests (448 passed, 1 listed miss) | 219 s | 219 s |
+| unit tests (447 and 448 passed, 1 listed miss) | 219 s | 219 s |
 | CI sample, direct Liberty | 1022 s | 866 s |
 | DC proof of the Vth sampler | 37 s | 38 s |
 | `make ci-study`, 16 records of 50 samples | 1572 s | 1503 s |
@@ -107,4 +107,4 @@ Same command and set-up on clean clones under `taskset -c 0,1`, while `make all-
 | `signoff run signoff/ci-ihp.toml` | 90 s | 101 s |
 | whole run | 51 min 21 s | 47 min 51 s |
 
-Both runs: exit status 0; both configurations SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs, faults), open only on the study corners that `signoff/pending` lists. Every one of the 16 study records was summarised, all 50 samples settled with their levels right. In the ad19728 run the four mux2_1 records came last and took 340 to 501 s each beside one another, so later commits start the dearest cell first.
+Both runs: exit status 0; both configurations SIGNOFF OPEN with 5 checks passed (lock, logic, reference, arcs, faults), open only on the study corners that `signoff/pending` lists, with arcs 221 of 221 and 267 of 267 items. Every one of the 16 study records was summarised, all 50 samples settled with their levels right. In the ad19728 run the four mux2_1 records came last and took 340 to 501 s each beside one another, so later commits start the dearest cell first.
