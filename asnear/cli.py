@@ -301,7 +301,7 @@ def command_study_report(arguments):
         problems = study_tables.pending_problems(records, text)
         if problems:
             raise InputError(f"{arguments.pending} disagrees with the study records: {', '.join(problems)}; a condition "
-                             f"without statistics needs a row {study_tables.PENDING_PREFIX}CELL/CORNER, and a summarised one none")
+                             f"without statistics needs a row {study_tables.PENDING_PREFIX}nSAMPLES:CELL/CORNER, and a summarised one none")
 
 
 def samples_count(text):

@@ -46,9 +46,11 @@ def record(cell, corner, samples, cores=1, folder=RUN_FOLDER, cache=None):
         return found | {"status": NOT_FUNCTIONAL}
 
     outcome = montecarlo.run(cell, corner.process, condition, samples, cores, folder, cache)
+    # a lost sample went through every rerun
+    lost = len(outcome.failed) + len(outcome.unsettled)
     found |= {
-        "settled": len(outcome.rows), "reruns": sum(outcome.reruns.values()),
-        "rerun_samples": sum(count > 0 for count in outcome.reruns.values()),
+        "settled": len(outcome.rows), "reruns": sum(outcome.reruns.values()) + montecarlo.RERUNS * lost,
+        "rerun_samples": sum(count > 0 for count in outcome.reruns.values()) + lost,
         "functional_failures": {str(index): text for index, text in sorted(outcome.failed.items())},
         "unsettled": {str(index): text for index, text in sorted(outcome.unsettled.items())},
         "period_s": outcome.period, "source_slew_ps": outcome.source_slew * 1e12, "load": info.cell_name(info.fanout),

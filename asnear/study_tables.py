@@ -10,6 +10,7 @@ from .report import commit
 
 NOMINAL_TEMP = 25.0
 HOT_TEMP = 125.0
+STUDY_PROCESS = "tt"
 PENDING_PREFIX = "asnear:study:"
 
 COMMON_FIELDS = ("kit", "cell", "corner", "process", "vdd", "temp", "samples", "commit", "logic", "status")
@@ -31,13 +32,17 @@ def checked(found, source):
     status = found["status"]
     if status not in study.STATUSES:
         raise StudyError(f"{source}: unknown status {status!r}")
+    if found["process"] != STUDY_PROCESS:
+        raise StudyError(f"{source} is at process {found['process']!r}; the study runs the typical process only")
+    if (status == study.NOT_FUNCTIONAL) != (found["logic"].get("passed") is False):
+        raise StudyError(f"{source} is {status} but its logic check {'passed' if found['logic'].get('passed') else 'failed'}")
     if status == study.NOT_FUNCTIONAL:
-        if found["logic"].get("passed") is not False:
-            raise StudyError(f"{source} is not functional but its logic check passed")
         return found
     missing = [name for name in RUN_FIELDS if name not in found]
     if missing:
         raise StudyError(f"{source} has no {', '.join(missing)}")
+    if not found["nominal"]:
+        raise StudyError(f"{source} has no nominal delays")
     lost = len(found["functional_failures"]) + len(found["unsettled"])
     if found["settled"] + lost != found["samples"]:
         raise StudyError(f"{source}: {found['settled']} settled and {lost} lost do not add up to {found['samples']} samples")
@@ -50,6 +55,9 @@ def checked(found, source):
     arcs = found.get("arcs")
     if not arcs:
         raise StudyError(f"{source} is summarised but has no arcs")
+    timed = {(row["arc"], row["edge"]) for row in found["nominal"]}
+    if {(entry.get("arc"), entry.get("edge")) for entry in arcs} != timed or len(arcs) != len(timed):
+        raise StudyError(f"{source}: its sample statistics and its nominal delays cover different arc edges")
     for entry in arcs:
         missing = [name for name in ARC_FIELDS if name not in entry]
         if missing:
@@ -99,19 +107,29 @@ def change(value, reference):
 
 
 def crossings(points):
-    """Supplies at which a change of sign lies, from [(vdd, change or None)]: each exact zero, and the linear
-    interpolation between neighbours of opposite sign. Neighbours with a missing change give (upper, lower) pairs."""
+    """Supplies at which a change of sign lies, from [(vdd, change or None)]. Between neighbours of opposite sign it is
+    interpolated linearly; a run of exact zeros between opposite signs gives its middle, and one between equal signs
+    none. Neighbours with a missing change give (upper, lower) pairs."""
     points = sorted(points, reverse=True)
     found, undecided = [], []
-    for vdd, value in points:
-        if value == 0:
-            found.append(vdd)
     for (upper, above), (lower, below) in zip(points, points[1:]):
         if above is None or below is None:
             undecided.append((upper, lower))
-        elif above * below < 0:
-            found.append(upper + (lower - upper) * above / (above - below))
-    return sorted(found, reverse=True), undecided
+    last, zeros = None, []
+    for vdd, value in points:
+        if value is None:
+            last, zeros = None, []
+            continue
+        if value == 0:
+            zeros.append(vdd)
+            continue
+        if last is not None and last[1] * value < 0:
+            if zeros:
+                found.append((zeros[0] + zeros[-1]) / 2)
+            else:
+                found.append(last[0] + (vdd - last[0]) * last[1] / (last[1] - value))
+        last, zeros = (vdd, value), []
+    return found, undecided
 
 
 def summarised(records, kit_name, cell, vdd, temp):
@@ -283,9 +301,17 @@ def sign_rows(records, kit_name):
 
 
 def change_rows(records, kit_name):
+    """Change of mean delay from 25 C to 125 C per supply, or the state of the side that gives none."""
     rows = []
     for cell in cells_of(records, kit_name):
-        rows.append([cell] + ["" if value is None else percent(value) for _, value in temperature_changes(records, kit_name, cell, mean_ps)])
+        row = [cell]
+        for vdd, value in temperature_changes(records, kit_name, cell, mean_ps):
+            if value is not None:
+                row.append(percent(value))
+                continue
+            states = [state(records, kit_name, cell, vdd, temp) for temp in (NOMINAL_TEMP, HOT_TEMP)]
+            row.append(next(found for found in states if found != study.SUMMARISED))
+        rows.append(row)
     return [f"{vdd:.2f}" for vdd in STUDY[kit_name]["supplies"]], rows
 
 
@@ -309,12 +335,18 @@ def pending_keys(text):
     return keys
 
 
+def pending_key(found):
+    """asnear:study:n200:CELL/CORNER. The sample count is part of the key, because a condition can lose a sample
+    among 200 that the first 50 do not reach."""
+    return f"{PENDING_PREFIX}n{found['samples']}:{found['cell']}/{found['corner']}"
+
+
 def pending_problems(records, text):
     """Conditions left unsummarised that have no pending row, and rows of conditions that were summarised."""
     keys = {key for key in pending_keys(text) if key.startswith(PENDING_PREFIX)}
     problems = []
     for found in records.values():
-        key = f"{PENDING_PREFIX}{found['cell']}/{found['corner']}"
+        key = pending_key(found)
         if found["status"] != study.SUMMARISED and key not in keys:
             problems.append(f"{key} is {found['status']} and has no row in the pending list")
         if found["status"] == study.SUMMARISED and key in keys:
@@ -325,7 +357,7 @@ def pending_problems(records, text):
 def pending_rows(records):
     rows = []
     for found in sorted(records.values(), key=lambda found: (found["kit"], found["cell"], found["corner"])):
-        key = f"{PENDING_PREFIX}{found['cell']}/{found['corner']}"
+        key = pending_key(found)
         if found["status"] == study.NOT_FUNCTIONAL:
             rows.append(f"{key}     not functional: {found['logic']['failure']}")
         elif found["status"] == study.NOT_SUMMARISED:

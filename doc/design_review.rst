@@ -228,3 +228,49 @@ An independent check drew 12 points off both CI grids with a new seed and simula
      - medium
      - An allow-list entry may name a later line of the same command that must follow it. The singular-matrix warning at a PSP gate node of the cell under test is allowed only where ``Dynamic gmin stepping completed`` follows, so a singular matrix that the stepping does not mend, or one in the transient, still fails the run.
      - ``tests/test_engine.py::test_singular_matrix_only_where_gmin_stepping_mends_it`` (mended, stepping unfinished, warning after the stepping, a node outside the cell) and the two cases of a bad ``followed_by`` in ``test_bad_allow_list_fails``; the sample itself runs through in the study of ``runs/2026-12-20-all-study.md``.
+
+Review of the study code
+------------------------
+
+A reviewer who had only the study's requirement and its code (records, tables, pending check) wrote a failing case for each fault below, without simulating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A record of the slow process at 1.08 V and 125 C (``asnear study sg13g2_xor2_1 --corner slow_1p08V_125C``) was read as the typical condition of the same supply and temperature, and moved the 125 C supply table by +732%.
+     - high
+     - A record at any process other than the typical one is refused.
+     - ``tests/test_study.py::test_record_of_another_process_is_refused``
+   * - S2
+     - A summarised record whose statistics left out an edge that its nominal delays held (a 300 ps fall) gave a worst delay over part of the cell.
+     - high
+     - The statistics and the nominal delays must cover the same arc edges.
+     - ``test_summarised_record_short_of_an_edge_is_refused``
+   * - S3
+     - A summarised record whose logic check had failed, and one without nominal delays (which then stopped the tables with a division by zero), were accepted.
+     - medium
+     - Both are refused.
+     - ``test_summarised_record_whose_logic_check_failed_is_refused``, ``test_record_without_nominal_delays_is_refused``
+   * - S4
+     - The pending key ``asnear:study:CELL/CORNER`` had no sample count. A condition summarised at 50 samples and not at 200 (a later sample lost) needed a row for the full run that the CI check then refused.
+     - medium
+     - The key carries the sample count, ``asnear:study:n200:CELL/CORNER``.
+     - ``test_pending_rows_must_name_each_condition_left_unsummarised`` (a row of the other count is left alone)
+   * - S5
+     - Exact zeros of the temperature change were each taken as a crossing, so +5, 0, 0, +5 gave two crossings where the sign never changes.
+     - low
+     - A run of zeros between opposite signs gives its middle, and one between equal signs none.
+     - ``test_exact_zeros_between_opposite_signs_give_their_middle``, ``test_exact_zeros_between_equal_signs_are_no_crossing``
+   * - S6
+     - The table of temperature changes showed an empty cell alike for a condition not run, not functional or not summarised, and reruns left out the samples that were lost after every rerun.
+     - low
+     - The cell names the state of the side without statistics, and a lost sample counts its three reruns.
+     - ``test_change_table_names_the_side_without_statistics``, ``test_record_with_a_lost_sample_has_no_statistics``
+

@@ -362,9 +362,9 @@ def test_study_report_needs_the_pending_rows(capsys, monkeypatch, tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# rows\n")
     code, out, err = call(capsys, "study-report", "--samples", "4", "--pending", str(pending))
-    assert_one_line(code, err, f"asnear:study:{XOR}/tt_025C_0v60 is not functional and has no row")
-    assert (cli.BUILD / "study-n4.rst").is_file() and f"pending row: asnear:study:{XOR}/tt_025C_0v60" in out
-    pending.write_text(f"asnear:study:{XOR}/tt_025C_0v60     not functional\n")
+    assert_one_line(code, err, f"asnear:study:n4:{XOR}/tt_025C_0v60 is not functional and has no row")
+    assert (cli.BUILD / "study-n4.rst").is_file() and f"pending row: asnear:study:n4:{XOR}/tt_025C_0v60" in out
+    pending.write_text(f"asnear:study:n4:{XOR}/tt_025C_0v60     not functional\n")
     assert call(capsys, "study-report", "--samples", "4", "--pending", str(pending))[0] == 0
     code, _, err = call(capsys, "study-report", "--samples", "4", "--every-condition", XOR)
     assert_one_line(code, err, "18 study conditions have no record", f"{XOR} at tt_025C_1v98")

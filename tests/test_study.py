@@ -61,8 +61,15 @@ def test_no_crossing_just_short_of_zero():
     assert study_tables.crossings([(1.0, 1e-9), (0.9, -1e-12)])[0] == pytest.approx([0.9], abs=1e-3)
 
 
-def test_exact_zero_is_a_crossing():
-    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0), (0.8, 5.0)]) == ([0.9], [])
+def test_exact_zeros_between_opposite_signs_give_their_middle():
+    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0), (0.8, -5.0)]) == ([0.9], [])
+    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0), (0.8, 0.0), (0.7, -5.0)])[0] == pytest.approx([0.85])
+
+
+def test_exact_zeros_between_equal_signs_are_no_crossing():
+    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0), (0.8, 5.0)]) == ([], [])
+    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0), (0.8, 0.0), (0.7, 5.0)]) == ([], [])
+    assert study_tables.crossings([(1.0, 5.0), (0.9, 0.0)]) == ([], [])
 
 
 def test_missing_change_is_undecided():
@@ -191,15 +198,16 @@ def test_pending_rows_must_name_each_condition_left_unsummarised():
     records = keyed(record(1.80, 25), record(0.60, 25, status=study.NOT_FUNCTIONAL),
                     record(0.60, 125, status=study.NOT_SUMMARISED, unsettled=1))
     rows = study_tables.pending_rows(records)
-    assert [row.split()[0] for row in rows] == [f"asnear:study:{CELL}/tt_025C_0v60", f"asnear:study:{CELL}/tt_125C_0v60"]
+    assert [row.split()[0] for row in rows] == [f"asnear:study:n4:{CELL}/tt_025C_0v60", f"asnear:study:n4:{CELL}/tt_125C_0v60"]
     assert study_tables.pending_problems(records, "\n".join(rows)) == []
     assert len(study_tables.pending_problems(records, rows[0])) == 1
     # a row of a condition that was summarised must go
-    extra = "\n".join(rows + [f"asnear:study:{CELL}/tt_025C_1v80     stale"])
+    extra = "\n".join(rows + [f"asnear:study:n4:{CELL}/tt_025C_1v80     stale"])
     assert study_tables.pending_problems(records, extra) == [
-        f"asnear:study:{CELL}/tt_025C_1v80 stands in the pending list, but the condition was summarised"]
-    # rows of conditions outside this run are left alone
-    assert study_tables.pending_problems(records, "\n".join(rows + [f"asnear:study:{CELL}/tt_025C_0v90  x"])) == []
+        f"asnear:study:n4:{CELL}/tt_025C_1v80 stands in the pending list, but the condition was summarised"]
+    # rows of conditions outside this run are left alone, those of another sample count among them
+    outside = [f"asnear:study:n4:{CELL}/tt_025C_0v90  x", f"asnear:study:n200:{CELL}/tt_025C_1v80  lost a later sample"]
+    assert study_tables.pending_problems(records, "\n".join(rows + outside)) == []
 
 
 # the record of one condition
@@ -224,7 +232,8 @@ def test_record_with_a_lost_sample_has_no_statistics(monkeypatch):
     monkeypatch.setattr(study.montecarlo, "run", lambda *args: outcome)
     found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 4)
     assert found["status"] == study.NOT_SUMMARISED and "arcs" not in found
-    assert (found["settled"], found["reruns"], found["rerun_samples"], list(found["unsettled"])) == (3, 1, 1, ["3"])
+    # the unsettled sample went through all three reruns
+    assert (found["settled"], found["reruns"], found["rerun_samples"], list(found["unsettled"])) == (3, 4, 2, ["3"])
     study_tables.checked(found, "this record")
 
     outcome.unsettled.clear()
@@ -276,3 +285,37 @@ def test_missing_conditions_are_named():
     assert study_tables.missing_conditions(records, [("sky130", CELL)]) == [(CELL, "tt_125C_0v60")]
     # a cell with no record at all misses every condition
     assert len(study_tables.missing_conditions(records, [("sky130", CELL), ("sky130", "sky130_fd_sc_hd__fa_1")])) == 1 + 20
+
+
+# contradictions in a record
+def test_summarised_record_whose_logic_check_failed_is_refused():
+    found = record(1.80, 25)
+    found["logic"]["passed"] = False
+    with pytest.raises(study_tables.StudyError, match="summarised but its logic check failed"):
+        study_tables.checked(found, "record")
+
+
+def test_summarised_record_short_of_an_edge_is_refused():
+    found = record(1.80, 25, ((("A->X", "rise"), 100.0, 120.0),))
+    found["nominal"].append({"arc": "A->X", "edge": "fall", "delay_ps": 300.0, "slew_ps": 10.0})
+    with pytest.raises(study_tables.StudyError, match="cover different arc edges"):
+        study_tables.checked(found, "record")
+
+
+def test_record_without_nominal_delays_is_refused():
+    with pytest.raises(study_tables.StudyError, match="no nominal delays"):
+        study_tables.checked({**record(1.80, 25), "nominal": []}, "record")
+
+
+def test_record_of_another_process_is_refused():
+    slow = {**record(1.80, 25), "process": "ss", "corner": "ss_025C_1v80"}
+    with pytest.raises(study_tables.StudyError, match="typical process only"):
+        study_tables.checked(slow, "record")
+
+
+def test_change_table_names_the_side_without_statistics():
+    records = keyed(record(1.80, 25), record(1.80, 125, status=study.NOT_FUNCTIONAL), record(0.60, 125))
+    _, (row,) = study_tables.change_rows(records, "sky130")
+    # 1.98 V not run at all, 1.80 V not functional at 125 C, 0.60 V not run at 25 C
+    assert row[1] == "not run" and row[2] == study.NOT_FUNCTIONAL and row[-1] == "not run"
+
