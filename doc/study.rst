@@ -15,6 +15,21 @@ The run
 
 ``make all-study`` runs each cell and condition as ``asnear study CELL --corner CORNER --samples 200``, one record each under ``build/results/study/n200``, and then ``asnear study-report``, which writes the tables below into ``doc/study_tables.rst``. The report refuses a record whose counts do not add up, a condition summarised from part of its samples, a missing condition, and a condition without statistics that has no row on ``signoff/pending``. CI runs the same on its four cells at their nominal and study corners with 50 samples (``make ci-study``).
 
-RESULTS
+Results
+-------
+
+The figures below come from the records of ``make all-study`` described in ``runs/2026-12-20-all-study.md``, through the generated tables at the end of this page. The run did not reach every cell: CELLS_DONE. ``signoff/pending`` names each cell with the conditions it still lacks.
+
+Every cell passed its logic check at every condition it reached, down to 0.60 V on sky130 and 0.40 V on IHP, and every Monte Carlo sample settled with its levels right, so every condition that ran is summarised. Slow samples needed reruns at many low-supply conditions (up to RERUNS_MOST), which the conditions table counts.
+
+**Supply.** At plus and minus 10% around nominal the worst delay falls by SUPPLY_UP and grows by SUPPLY_DOWN at 25 C. As in the paper, the step down costs more than the step up gains, and the IHP cells move more than the sky130 ones. At 125 C both moves are a few points smaller.
+
+**Low supply.** Below 90% of nominal each step down costs more than the one before, until the subthreshold exponential takes over. From 1.62 V to 0.60 V the sky130 worst delay grows LOW_SKY times, and from 1.08 V to 0.40 V the IHP one LOW_IHP times. The step from 0.70 V to 0.60 V alone multiplies the sky130 worst delay by 5 to 7, against the paper's 2 to 3 for its last step in 32 nm.
+
+**Temperature.** At nominal supply the IHP cells are 1.6 to 6.4% slower at 125 C than at 25 C, the ordinary sign. The sky130 cells at 1.80 V sit at or past the supply where the temperature coefficient of delay changes sign: inv_8 and xor2_1 are 3.6 to 3.8% faster at 125 C, xnor2_1 is unchanged to 0.1%. The kit's own tables agree: at tt_100C_1v80 against tt_025C_1v80 the shipped inv_8 rises 5% faster and falls 7% slower at the first index, and xor2_1 moves by less than 4%. Below the crossing the delay falls with temperature, and by more the lower the supply: at the lowest study supply the 125 C mean delay is TEMP_LOW.
+
+**Temperature sign.** The supply at which the change of mean delay from 25 C to 125 C passes zero is SIGN_IHP on IHP and SIGN_SKY on sky130, where xor2_1 is faster at 125 C at every study supply (by 2.3% at 1.98 V). The nominal device gives the same supply to within 0.011 V, and the arc edges of a cell cross over a band around it (sky130 xnor2_1 from 1.26 to 1.94 V), so the crossing of a cell is a property of its mean, not of every arc.
+
+**Spread.** The sigma/mean of the worst arc edge grows as the supply falls and shrinks with temperature at low supply, where a Vth shift weighs more against the smaller thermal voltage at 25 C. At nominal supply it is 1.2 to 5.8%. At the lowest supply and 25 C it reaches SPREAD_SKY on sky130 and SPREAD_IHP on IHP, and at 125 C it is about half of that.
 
 .. include:: study_tables.rst

@@ -75,9 +75,9 @@ The Makefile names its targets under `build`, so `make` works with the default `
 
 | path | holds |
 |---|---|
-| `asnear/` | the package: kits, cells, arcs, logic, deck, engine, direct, paper, liberty, cli |
+| `asnear/` | the package: kits, cells, arcs, logic, deck, engine, direct, paper, vth, montecarlo, study, liberty, report, cli |
 | `decks/` | SPICE templates of the paper bench and the table bench |
 | `signoff/` | sign-off configurations, their locked limits and the pending list |
 | `tests/` | pytest tests, with inputs we write in `tests/cases` and files taken from elsewhere in `tests/fixtures` |
-| `doc/` | the method, results and the design review |
+| `doc/` | the method, results, the supply and temperature study and the design review |
 | `scripts/` | measurement scripts that are not tests |
