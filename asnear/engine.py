@@ -382,10 +382,11 @@ def line_text(line: str) -> str:
     return line.rstrip()
 
 
-def allowed(entry: Allow, text: str, later: Sequence[str]) -> bool:
-    if not entry.pattern.fullmatch(text):
+def allowed(entry: Allow, texts: Sequence[str], index: int) -> bool:
+    """Whether texts[index] is allowed by entry, with its followed_by among the lines after it."""
+    if not entry.pattern.fullmatch(texts[index]):
         return False
-    return entry.followed_by is None or any(entry.followed_by.fullmatch(after) for after in later)
+    return entry.followed_by is None or any(entry.followed_by.fullmatch(after) for after in texts[index + 1:])
 
 
 def classify(lines: Sequence[str], allow: Sequence[Allow], step: Step):
@@ -410,7 +411,7 @@ def classify(lines: Sequence[str], allow: Sequence[Allow], step: Step):
             text = line
         step.messages.append(line)
         text = text.rstrip()
-        if any(allowed(entry, text, texts[index + 1:]) for entry in allow):
+        if any(allowed(entry, texts, index) for entry in allow):
             continue
         if not step.failure:
             severity = SEVERITY.match(text)

@@ -24,7 +24,7 @@ Every cell passed its logic check at every condition it reached, down to 0.60 V 
 
 **Supply.** At plus and minus 10% around nominal the worst delay falls by SUPPLY_UP and grows by SUPPLY_DOWN at 25 C. As in the paper, the step down costs more than the step up gains, and the IHP cells move more than the sky130 ones. At 125 C both moves are a few points smaller.
 
-**Low supply.** Below 90% of nominal each step down costs more than the one before, until the subthreshold exponential takes over. From 1.62 V to 0.60 V the sky130 worst delay grows LOW_SKY times, and from 1.08 V to 0.40 V the IHP one LOW_IHP times. The step from 0.70 V to 0.60 V alone multiplies the sky130 worst delay by 5 to 7, against the paper's 2 to 3 for its last step in 32 nm.
+**Low supply.** Below 90% of nominal each step down costs more than the one before, until the subthreshold exponential takes over. From 1.62 V to 0.60 V the sky130 worst delay grows LOW_SKY times, and from 1.08 V to 0.40 V the IHP one LOW_IHP times. The step from 0.70 V to 0.60 V alone multiplies the sky130 worst delay by 5 to 7, where the paper's last step (0.6 V to 0.5 V) multiplied it by 2.7 to 4.1.
 
 **Temperature.** At nominal supply the IHP cells are 1.6 to 6.4% slower at 125 C than at 25 C, the ordinary sign. The sky130 cells at 1.80 V sit at or past the supply where the temperature coefficient of delay changes sign: inv_8 and xor2_1 are 3.6 to 3.8% faster at 125 C, xnor2_1 is unchanged to 0.1%. The kit's own tables agree: at tt_100C_1v80 against tt_025C_1v80 the shipped inv_8 rises 5% faster and falls 7% slower at the first index, and xor2_1 moves by less than 4%. Below the crossing the delay falls with temperature, and by more the lower the supply: at the lowest study supply the 125 C mean delay is TEMP_LOW.
 
