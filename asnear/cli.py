@@ -15,8 +15,9 @@ from .arcs import arcs as arcs_of
 from .cells import CellError
 from .cells import cell as kit_cell
 from .deck import Condition
-from .kits import KitError, kit
+from .kits import KIT_NAMES, KitError, kit
 from .paths import BUILD, LIB, RESULTS, RUN_FOLDER
+from .report import ps_text
 
 DEFAULT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sg13g2_xor2_1")
 STEP_TOTALS = collections.Counter()
@@ -189,33 +190,46 @@ def command_paper(arguments):
         info = kit(cell.kit)
         corner = corner_of(cell, arguments.corner)
         started = start_step()
-        rows, period, doublings, source_slew = paper.nominal(cell, corner.process, Condition(corner.vdd, corner.temp),
+        rows, period, doublings, source_slew, dwell = paper.nominal(cell, corner.process, Condition(corner.vdd, corner.temp),
                                                              arguments.cores, RUN_FOLDER, engine.cache_folder())
         log_step(f"paper {name} {corner.name}", started)
         for row in rows:
             rows_out.append({"kit": info.name, "cell": name, "corner": corner.name, "arc": row.arc, "edge": row.edge,
-                             "delay_ps": row.delay * 1e12, "slew_ps": row.slew * 1e12, "source_slew_ps": source_slew * 1e12,
-                             "load": info.cell_name(info.fanout)})
+                             "delay_ps": row.delay * 1e12, "slew_ps": row.slew * 1e12, "input_slew_ps": row.input_slew * 1e12,
+                             "source_slew_ps": source_slew * 1e12, "load": info.cell_name(info.fanout)})
         path = RESULTS / "paper" / info.name / corner.name / f"{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         with naming(path):
             path.write_text(json.dumps([row for row in rows_out if row["cell"] == name], indent=1))
     for row in rows_out:
-        print(f"{row['cell']:28s} {row['corner']:16s} {row['arc']:24s} {row['edge']:5s} {row['delay_ps']:9.2f} ps  slew {row['slew_ps']:9.2f} ps")
+        print(f"{row['cell']:28s} {row['corner']:16s} {row['arc']:24s} {row['edge']:5s} delay {ps_text(row['delay_ps']):>10s}  "
+              f"slew {ps_text(row['slew_ps']):>10s}  input slew {ps_text(row['input_slew_ps']):>10s}")
+
+
+def stage(*words):
+    """Runs one stage as its command line would, so that every option it has takes its own default."""
+    arguments = parser().parse_args(list(words))
+    code = arguments.run(arguments)
+    if code:
+        raise InputError(f"asnear {' '.join(words)} ended with exit code {code}; run it alone to see why")
 
 
 def command_run(arguments):
-    """The default job: both xor2_1 at their kit's nominal corner, direct Liberty and paper-bench delays."""
+    """The default job: both xor2_1 at their kit's nominal corner, direct Liberty, the merged libraries of those
+    corners, paper-bench delays and the report."""
     started = time.monotonic()
     STEP_TOTALS.clear()
+    top = ("--cores", str(arguments.cores))
     for name in DEFAULT_CELLS:
-        characterise_one(name, None, arguments.cores)
+        stage(*top, "direct", name)
+
+    # every cell library of the corner, so that one built beside xor2_1 (make ci-libs) stays in
     for name in DEFAULT_CELLS:
-        cell = kit_cell(name)
-        info = kit(cell.kit)
-        command_merge(argparse.Namespace(kit=info.name, corner=info.nominal_corner.name, cells=[name], source="direct"))
-    command_paper(argparse.Namespace(cells=list(DEFAULT_CELLS), corner=None, cores=arguments.cores))
-    command_report(arguments)
+        info = kit(kit_cell(name).kit)
+        stage(*top, "merge", info.name, info.nominal_corner.name)
+
+    stage(*top, "paper", *DEFAULT_CELLS)
+    stage(*top, "report")
     log_step("run", started, STEP_TOTALS)
 
 
@@ -243,8 +257,8 @@ def command_montecarlo(arguments):
             path.write_text(json.dumps(record, indent=1))
         log_step(f"montecarlo {name} {corner.name}", started, counts)
         for row in record["arcs"]:
-            print(f"{name:28s} {corner.name:16s} {row['arc']:24s} {row['edge']:5s} mean {row['mean_ps']:9.2f} ps  "
-                  f"max {row['max_ps']:9.2f} ps  sigma/mean {row['sigma_over_mean']:.4f}")
+            print(f"{name:28s} {corner.name:16s} {row['arc']:24s} {row['edge']:5s} mean {ps_text(row['mean_ps']):>10s}  "
+                  f"max {ps_text(row['max_ps']):>10s}  sigma/mean {row['sigma_over_mean']:.4f}")
         missing = len(outcome.failed) + len(outcome.unsettled)
         if missing:
             raise direct.DirectError(f"{name} at {corner.name}: {len(outcome.failed)} samples not functional and "
@@ -284,7 +298,7 @@ def command_study_report(arguments):
     print(f"wrote {out} from {len(records)} records")
     arcs = arguments.arcs or BUILD / f"study-arcs-n{arguments.samples}.rst"
     with naming(arcs):
-        study_tables.write_arcs(records, arcs)
+        study_tables.write_arcs(records, arguments.command, arcs)
     print(f"wrote {arcs}")
     for row in study_tables.pending_rows(records):
         print(f"pending row: {row}")
@@ -358,64 +372,92 @@ def one_line(text):
     return " ".join(str(text).split())
 
 
-def main(argv=None):
-    parser = Parser(prog="asnear", description="near- and subthreshold characterisation of kit cells")
-    parser.add_argument("--cores", type=cores, default=os.cpu_count(), help="ngspice workers (default: all cores)")
-    parser.add_argument("--debug", action="store_true", help="show the traceback of an error")
-    commands = parser.add_subparsers(dest="command", required=True)
+CORNER_HELP = ("a shipped corner, or a study corner in the kit's style with a supply above 0 V and at most 1.1 times "
+               "nominal (default: the kit's nominal corner)")
+CELL_HELP = "a cell of either kit, such as sky130_fd_sc_hd__xor2_1 or sg13g2_xor2_1"
+DEFAULT_SAMPLES = 200
+SAMPLES_HELP = f"Monte Carlo samples, 3 to {montecarlo.MOST_SAMPLES} (default: {DEFAULT_SAMPLES})"
+
+
+def parser():
+    most = os.cpu_count() or 1
+    top = Parser(prog="asnear", description="near- and subthreshold characterisation of kit cells")
+    top.add_argument("--cores", type=cores, default=most, help=f"ngspice workers, 1 to {most} (default: all {most})")
+    top.add_argument("--debug", action="store_true", help="show the traceback of an error (default: off)")
+    commands = top.add_subparsers(dest="command", required=True)
+
     part = commands.add_parser("kit", help="a kit's corners and header figures")
-    part.add_argument("kit")
+    part.add_argument("kit", help=f"one of {', '.join(KIT_NAMES)}")
     part.set_defaults(run=command_kit)
+
     part = commands.add_parser("cell", help="a cell's ports, function and transistors")
-    part.add_argument("cell")
+    part.add_argument("cell", help=CELL_HELP)
     part.set_defaults(run=command_cell)
+
     part = commands.add_parser("arcs", help="a cell's timing arcs")
-    part.add_argument("cell")
+    part.add_argument("cell", help=CELL_HELP)
     part.set_defaults(run=command_arcs)
+
     part = commands.add_parser("logic", help="the logic check of a cell at a corner")
-    part.add_argument("cell")
-    part.add_argument("--corner")
+    part.add_argument("cell", help=CELL_HELP)
+    part.add_argument("--corner", help=CORNER_HELP)
     part.set_defaults(run=command_logic)
+
     part = commands.add_parser("direct", help="direct NLDM Liberty of cells at a corner")
-    part.add_argument("cells", nargs="+")
-    part.add_argument("--corner")
+    part.add_argument("cells", nargs="+", help="one or more cells of either kit")
+    part.add_argument("--corner", help=CORNER_HELP)
     part.set_defaults(run=command_direct)
+
     part = commands.add_parser("merge", help="one library of a corner from its cell libraries")
-    part.add_argument("kit")
-    part.add_argument("corner")
-    part.add_argument("cells", nargs="*", help="default: every cell library of the corner")
-    part.add_argument("--source", default="direct", choices=("direct", "predicted"))
+    part.add_argument("kit", help=f"one of {', '.join(KIT_NAMES)}")
+    part.add_argument("corner", help="a corner at which the cells were built")
+    part.add_argument("cells", nargs="*", help="cells, by full or short name (default: every cell library of the corner)")
+    part.add_argument("--source", default="direct", choices=("direct", "predicted"),
+                      help="which libraries, direct or predicted (default: direct)")
     part.add_argument("--leave-out", nargs="+", default=[], metavar="CELL",
-                      help="cells left out of this corner's library although built, whose model misses there")
+                      help="cells left out of this corner's library although built, whose model misses there (default: none)")
     part.set_defaults(run=command_merge)
+
     part = commands.add_parser("paper", help="nominal paper-bench delays of every arc")
-    part.add_argument("cells", nargs="+")
-    part.add_argument("--corner")
+    part.add_argument("cells", nargs="+", help="one or more cells of either kit")
+    part.add_argument("--corner", help=CORNER_HELP)
     part.set_defaults(run=command_paper)
+
     part = commands.add_parser("montecarlo", help="per-transistor Vth Monte Carlo of every arc in the paper bench")
-    part.add_argument("cells", nargs="+")
-    part.add_argument("--corner")
-    part.add_argument("--samples", type=samples_count, default=200)
+    part.add_argument("cells", nargs="+", help="one or more cells of either kit")
+    part.add_argument("--corner", help=CORNER_HELP)
+    part.add_argument("--samples", type=samples_count, default=DEFAULT_SAMPLES, help=SAMPLES_HELP)
     part.set_defaults(run=command_montecarlo)
+
     part = commands.add_parser("study", help="logic check and Monte Carlo of cells at one study condition")
-    part.add_argument("cells", nargs="+")
-    part.add_argument("--corner")
-    part.add_argument("--samples", type=samples_count, default=200)
+    part.add_argument("cells", nargs="+", help="one or more cells of either kit")
+    part.add_argument("--corner", help=CORNER_HELP)
+    part.add_argument("--samples", type=samples_count, default=DEFAULT_SAMPLES, help=SAMPLES_HELP)
     part.set_defaults(run=command_study)
+
     part = commands.add_parser("study-report", help="the paper's supply and temperature tables from the study records")
-    part.add_argument("--samples", type=samples_count, default=200, help="the records of this sample count")
-    part.add_argument("--tables", type=Path, help="where the tables go (default: build/study-nSAMPLES.rst)")
-    part.add_argument("--arcs", type=Path, help="where the per-arc statistics go (default: build/study-arcs-nSAMPLES.rst)")
-    part.add_argument("--command", default="make all-study", help="the command that made the records, for the tables")
-    part.add_argument("--pending", type=Path, help="the pending list, which must name each condition left unsummarised")
+    part.add_argument("--samples", type=samples_count, default=DEFAULT_SAMPLES,
+                      help=f"the records of this sample count, 3 to {montecarlo.MOST_SAMPLES} (default: {DEFAULT_SAMPLES})")
+    part.add_argument("--tables", type=Path, help=f"where the tables go (default: {BUILD}/study-nSAMPLES.rst)")
+    part.add_argument("--arcs", type=Path, help=f"where the per-arc statistics go (default: {BUILD}/study-arcs-nSAMPLES.rst)")
+    part.add_argument("--command", default="asnear study",
+                      help="the command that made the records, named in the tables (default: asnear study)")
+    part.add_argument("--pending", type=Path,
+                      help="the pending list, which must name each condition left unsummarised (default: none, not checked)")
     part.add_argument("--every-condition", nargs="+", default=[], metavar="CELL",
-                      help="fail unless each of these cells has a record at every study condition of its kit")
+                      help="fail unless each of these cells has a record at every study condition of its kit (default: none)")
     part.set_defaults(run=command_study_report)
+
     part = commands.add_parser("report", help="a short report of the results under build/results")
     part.set_defaults(run=command_report)
-    part = commands.add_parser("run", help="the default job: both xor2_1 at nominal")
+
+    part = commands.add_parser("run", help="the default job: both xor2_1 at nominal, merged libraries, paper bench, report")
     part.set_defaults(run=command_run)
-    arguments = parser.parse_args(argv)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments) or 0
     except KeyboardInterrupt:

@@ -310,6 +310,14 @@ def timing_commands(cell, steps, timing, header, vdd, table_bench, timed=True):
             threshold = (header.input_threshold_pct_rise if rising else header.input_threshold_pct_fall) / 100 * vdd
             commands.append(when(f"cross_{index}_{node(pin)}", node(pin), threshold, rising, start, end))
             names.append(f"cross_{index}_{node(pin)}")
+
+            # the paper bench's pin edge is shaped by its driver, so its slew is measured
+            if not table_bench and step.arc is not None and pin == step.arc.related:
+                lower, _, upper = output_thresholds(header, vdd, rising)
+                near, far = (lower, upper) if rising else (upper, lower)
+                commands += [when(f"in_near_{index}", node(pin), near, rising, start, end),
+                             when(f"in_far_{index}", node(pin), far, rising, start, end)]
+                names += [f"in_near_{index}", f"in_far_{index}"]
         if table_bench:
             commands.append(f"meas tran ileak_{index} find i(vdd) at={end:.12g}")
             commands.append(f"meas tran qvdd_{index} integ i(vdd) from={start:.12g} to={end:.12g}")

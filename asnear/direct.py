@@ -29,6 +29,8 @@ ARC_ERROR_PCT = 5
 ARC_ERROR_PS = 2
 PROBE_LOADS = (1e-15, 20e-15)
 FIRST_PERIOD = 2e-9
+DWELL_SHARE = 0.1  # of the arc bound: the most a timed edge may move when the hold before it doubles
+DWELL_DOUBLINGS = 12
 
 
 class DirectError(Exception):
@@ -243,6 +245,41 @@ def table_set(points, slews, loads, arcs):
     return {name: np.array([[entry[name] for entry in row] for row in grid]) for name in grid[0][0]}
 
 
+def hold_move(short, long):
+    """Largest move of any delay or slew from the run with the shorter step to the one with twice that step, as a share
+    of the arc bound at the longer. Both are {edge key: (delay, slew)} and must hold the same edges."""
+    if set(short) != set(long) or not short:
+        raise DirectError(f"the two steps timed different edges ({len(short)} and {len(long)})")
+    worst = 0.0
+    for key, values in long.items():
+        for before, after in zip(short[key], values, strict=True):
+            if not (math.isfinite(before) and math.isfinite(after)):
+                raise DirectError(f"edge {key} has a value that is not finite")
+            worst = max(worst, abs(after - before) / bound(after))
+    return worst
+
+
+def table_values(point):
+    return {key: (edge.delay, edge.slew) for key, edge in point.edges.items()}
+
+
+def dwell(bench, probes, settle):
+    """(points, settle, moves): the probe points at a settle time that no timed edge of any probe moves by DWELL_SHARE
+    of its arc bound when doubled, with the largest move of each doubling.
+
+    Near threshold a node that floats in the start vector (IHP mux2_1's net3 with A1 high and S low) creeps for
+    microseconds, so the edge out of that vector depends on how long the vector was held."""
+    points, moves = bench.run(probes, settle), []
+    for _ in range(DWELL_DOUBLINGS):
+        longer = bench.run(probes, 2 * settle)
+        moves.append(max(hold_move(table_values(points[key]), table_values(longer[key])) for key in probes))
+        if moves[-1] < DWELL_SHARE:
+            return points, settle, moves
+        points, settle = longer, 2 * settle
+    raise DirectError(f"{bench.cell.name}: a timed edge still moves by {moves[-1]:.2f} of its arc bound when the table's step "
+                      f"doubles, after {DWELL_DOUBLINGS} doublings")
+
+
 def bounds(values):
     return np.maximum(ARC_ERROR_PCT / 100 * np.abs(values), ARC_ERROR_PS * 1e-12)
 
@@ -411,7 +448,9 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
         raise DirectError(f"{cell.name}: the load top {most:.3g} F lies below four {info.driver} inputs ({fanout:.3g} F)")
     loads = tuple(np.geomspace(most / SPAN, most, GRID_POINTS))
     settle = settle_time(bench.run([(slews[-1], most)], first_period, PROBE_DOUBLINGS)[(slews[-1], most)])
-    points = bench.run([(slew, load) for slew in slews for load in loads], settle)
+    corners = [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
+    points, settle, moves = dwell(bench, corners, settle)
+    points |= bench.run([(slew, load) for slew in slews for load in loads if (slew, load) not in points], settle)
     slews, loads, log = refine(bench, points, slews, loads, settle)
     capacitance = pin_capacitance(points[(slews[0], loads[0])], cell)
     arcs = bench.arcs
@@ -427,7 +466,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
     return {
         "cell": cell.name, "kit": info.name, "process": process, "vdd": condition.vdd, "temp": condition.temp,
         "slews": list(slews), "loads": list(loads), "slew_scale": scale, "arcs": tables, "capacitance": capacitance,
-        "leakage": leakage(bench), "refinement": log,
+        "leakage": leakage(bench), "refinement": log, "settle_s": settle, "dwell": moves,
         "reruns": sum(point.reruns for point in points.values()),
         "non_monotonic": sum(not edge.monotonic for point in points.values() for edge in point.edges.values()),
         "history_splits": sum(edge.history > 1 for point in points.values() for edge in point.edges.values()),

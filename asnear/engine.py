@@ -34,7 +34,7 @@ CLASSIFIER_VERSION = 3  # 3: cache records carry their deck key and a digest of 
 READBACK_TOLERANCE = 1e-9
 
 # progress report
-PROGRESS_ABOVE = 30
+PROGRESS_ABOVE = 4
 PROGRESS_LARGEST_STEP = 30
 PROGRESS_SHARE = 10
 
@@ -897,6 +897,15 @@ def close_pools():
 atexit.register(close_pools)
 
 
+def progress_due(done: int, total: int, to_run: int) -> bool:
+    """Whether a call that runs to_run of its total decks reports done of them: every tenth of the call (at most
+    PROGRESS_LARGEST_STEP decks apart) and the last, once more than PROGRESS_ABOVE decks run."""
+    if to_run <= PROGRESS_ABOVE:
+        return False
+    step = min(PROGRESS_LARGEST_STEP, -(-total // PROGRESS_SHARE))
+    return done == total or done % step == 0
+
+
 def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path, cache: Path | None,
         caps: Caps = Caps()) -> list[list[Result]]:
     global _VERSION
@@ -945,8 +954,6 @@ def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path
 
         # One deck a task, so that no worker waits at the end of a batch for another's long chunk.
         tasks = [(job, circuit, [miss]) for job, circuit, misses in pending for miss in misses]
-        report = len(tasks) > PROGRESS_ABOVE
-        step = max(1, min(PROGRESS_LARGEST_STEP, total // PROGRESS_SHARE))
         done = cached
         for job, index, result in _dispatch(processes, tasks, keys, context, folder, caps, library):
             results[job][index] = result
@@ -954,7 +961,7 @@ def run(jobs: Sequence[tuple[Circuit, Sequence[Deck]]], cores: int, folder: Path
             if cache is not None and result.ok:
                 cache_write(*records[job, index], result)
             done += 1
-            if report and (done % step == 0 or done == total):
+            if progress_due(done, total, len(tasks)):
                 print(f"asnear: {done} of {total} decks ({cached} from the cache)", file=sys.stderr, flush=True)
     except BaseException:
         _drop(key)

@@ -3,6 +3,8 @@
 import dataclasses
 import hashlib
 
+import numpy as np
+
 from . import deck as decks
 from . import engine, paper, stats, vth
 from .arcs import arcs as arcs_of
@@ -25,6 +27,7 @@ class Outcome:
     period: float
     source_slew: float
     nominal: tuple = ()  # paper.Row of the nominal cell
+    dwell: tuple = ()  # the nominal cell's moves per dwell doubling, as shares of the arc bound
 
 
 def level_problem(problem):
@@ -35,7 +38,7 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
     """Outcome of samples 0 .. samples - 1; shifts(index) -> {instance: volts} replaces the drawn shifts."""
     info = kit(cell.kit)
     header = info.header()
-    nominal, period, _, source_slew = paper.nominal(cell, process, condition, cores, folder, cache)
+    nominal, period, _, source_slew, dwell = paper.nominal(cell, process, condition, cores, folder, cache)
     circuit = decks.paper_circuit(cell, process)
     steps = decks.sequence(cell, arcs_of(cell))
     loaded = vth.loaded(cell, circuit, cores, folder, cache)
@@ -44,14 +47,14 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
     vth.extract_nominals([vth.geometry(cell.kit, device) for device in cell.transistors], cores, folder, cache)
     draw = shifts or (lambda index: vth.shifts(cell, index))
 
-    outcome = Outcome({}, {}, {}, {}, period, source_slew, tuple(nominal))
+    outcome = Outcome({}, {}, {}, {}, period, source_slew, tuple(nominal), dwell)
     waiting, last = {index: period for index in range(samples)}, {}
     for attempt in range(RERUNS + 1):
         order = sorted(waiting)
         built = []
         for index in order:
             deck, timing = decks.paper_deck(cell, steps, condition, source_slew, waiting[index], header)
-            alters = deck.alters + vth.alters(loaded, draw(index))
+            alters = deck.alters + vth.alters(loaded, draw(index), cell)
             built.append((engine.Deck(deck.commands, deck.values, alters), timing))
         (results,) = engine.run([(circuit, [deck for deck, _ in built])], cores, folder, cache)
         still = {}
@@ -78,15 +81,17 @@ def seed_of(*words):
 
 
 def table(cell, corner, outcome):
-    """Per arc and output edge: the statistics of delay over the settled samples, with the counts."""
-    found = {}
+    """Per arc and output edge: the statistics of delay over the settled samples, with the counts, and the mean slew at
+    the cell's input pin."""
+    found, inputs = {}, {}
     for rows in outcome.rows.values():
         for row in rows:
             found.setdefault((row.arc, row.edge), []).append(row.delay)
+            inputs.setdefault((row.arc, row.edge), []).append(row.input_slew)
     if not found:
         raise DirectError(f"{cell.name}: no sample settled at {corner}")
     entries = []
     for (arc, edge), delays in sorted(found.items()):
         summary = stats.summary(delays, seed_of(cell.kit, cell.name, corner, arc, edge))
-        entries.append({"arc": arc, "edge": edge, "summary": summary})
+        entries.append({"arc": arc, "edge": edge, "summary": summary, "input_slew": float(np.mean(inputs[(arc, edge)]))})
     return entries

@@ -1,11 +1,12 @@
 """Nominal delays of every arc and edge in the paper bench (driving inverters, fanout-4 load)."""
 
 import dataclasses
+import typing
 
 from . import deck as decks
 from . import engine
 from .arcs import arcs as arcs_of
-from .direct import DirectError, slew_index
+from .direct import DWELL_DOUBLINGS, DWELL_SHARE, DirectError, hold_move, slew_index
 from .kits import kit
 from .paths import RUN_FOLDER
 
@@ -19,6 +20,7 @@ class Row:
     edge: str  # of the output
     delay: float
     slew: float
+    input_slew: float  # at the cell's pin, as its driver shapes it, with the slowest history's delay
     monotonic: bool = True
 
 
@@ -31,27 +33,65 @@ def read(cell, steps, timing, result, condition, header):
     for index, (delay, slew, monotonic) in timed.items():
         arc = steps[index].arc
         edge = "rise" if cell.evaluate(steps[index].vector)[arc.output] else "fall"
-        row = Row(arc.name, edge, delay, slew / header.slew_derate_from_library, monotonic)
+        near, far = (result.values.get(f"in_{name}_{index}") for name in ("near", "far"))
+        if near is None or far is None or not far > near:
+            problems.append(f"step {index}: the input pin {arc.related} did not pass its slew thresholds in order")
+            continue
+        derate = header.slew_derate_from_library
+        row = Row(arc.name, edge, delay, slew / derate, (far - near) / derate, monotonic)
         before = slowest.get((arc.name, edge))
         if before is not None:
-            row = Row(arc.name, edge, max(delay, before.delay), max(row.slew, before.slew), monotonic and before.monotonic)
+            later = row if delay > before.delay else before
+            row = Row(arc.name, edge, later.delay, max(row.slew, before.slew), later.input_slew, monotonic and before.monotonic)
         slowest[(arc.name, edge)] = row
     return list(slowest.values()), problems
 
 
+class Nominal(typing.NamedTuple):
+    rows: list
+    period: float  # the step, after its settling and dwell doublings
+    doublings: int  # until every edge settled
+    source_slew: float
+    dwell: tuple  # largest move of a timed edge when the step doubled, as a share of the arc bound, per doubling
+
+
 def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
-    """(rows, step period, doublings, source slew) for the nominal cell."""
+    """The nominal cell's rows. The step doubles until every edge settles, then until no timed edge moves by
+    DWELL_SHARE of its arc bound when the step doubles once more."""
     info = kit(cell.kit)
     header = info.header()
     circuit = decks.paper_circuit(cell, process)
     steps = decks.sequence(cell, arcs_of(cell))
     source_slew = slew_index(info)[0]
-    period = FIRST_PERIOD
-    for doublings in range(DOUBLINGS + 1):
+
+    def walk(period):
         deck, timing = decks.paper_deck(cell, steps, condition, source_slew, period, header)
         (result,), = engine.run([(circuit, [deck])], cores, folder, cache)
-        rows, problems = read(cell, steps, timing, result, condition, header)
+        return read(cell, steps, timing, result, condition, header)
+
+    # settling
+    period = FIRST_PERIOD
+    for doublings in range(DOUBLINGS + 1):
+        rows, problems = walk(period)
         if not problems:
-            return rows, period, doublings, source_slew
+            break
         period *= 2
-    raise DirectError(f"{cell.name}: paper bench unsettled after {DOUBLINGS} doublings ({problems[0]})")
+    else:
+        raise DirectError(f"{cell.name}: paper bench unsettled after {DOUBLINGS} doublings ({problems[0]})")
+
+    # dwell
+    moves = []
+    for _ in range(DWELL_DOUBLINGS):
+        longer, problems = walk(2 * period)
+        if problems:
+            raise DirectError(f"{cell.name}: paper bench unsettled at twice a settled step ({problems[0]})")
+        moves.append(hold_move(edge_values(rows), edge_values(longer)))
+        if moves[-1] < DWELL_SHARE:
+            return Nominal(rows, period, doublings, source_slew, tuple(moves))
+        rows, period = longer, 2 * period
+    raise DirectError(f"{cell.name}: a timed edge still moves by {moves[-1]:.2f} of its arc bound when the paper bench's step "
+                      f"doubles, after {DWELL_DOUBLINGS} doublings to {period:.3g} s")
+
+
+def edge_values(rows):
+    return {(row.arc, row.edge): (row.delay, row.slew) for row in rows}

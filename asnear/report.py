@@ -1,6 +1,8 @@
 """Short report of a run: direct tables and paper-bench delays, from the results under build/results."""
 
 import json
+import math
+import numbers
 import subprocess
 from pathlib import Path
 
@@ -8,6 +10,10 @@ from .direct import ARC_ERROR_PCT, ARC_ERROR_PS
 from .paths import RESULTS
 
 ROOT = Path(__file__).resolve().parent.parent
+# each unit holds values up to this many of it, then the next one takes over
+UNIT_SPAN = 10_000
+PS_UNITS = (("ps", 1.0), ("ns", 1e3), ("us", 1e6), ("ms", 1e9))
+SOURCES = ("samples", "normal", "lognormal")
 
 
 class ReportError(Exception):
@@ -20,6 +26,46 @@ def table(headings, rows):
     return "\n".join(lines)
 
 
+def ps_text(picoseconds):
+    """A time in ps up to 10,000 ps, then in ns, us and ms, to four significant figures."""
+    if not isinstance(picoseconds, numbers.Real) or isinstance(picoseconds, bool):
+        raise ValueError(f"a time must be a number, not {picoseconds!r}")
+    if not math.isfinite(picoseconds):
+        raise ValueError(f"a time must be finite, not {picoseconds}")
+    for unit, scale in PS_UNITS:
+        value = picoseconds / scale
+        if abs(value) <= UNIT_SPAN:
+            break
+    if value == 0:
+        return f"0 {unit}"
+    decimals = max(0, 3 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f} {unit}"
+
+
+def quantile_problem(point):
+    """What is wrong with a quantile record, or ''."""
+    if not isinstance(point, dict):
+        return "the quantile is no record"
+    missing = [name for name in ("ps", "low_ps", "high_ps", "source") if name not in point]
+    if missing:
+        return f"the quantile has no {', '.join(missing)}"
+    for name in ("ps", "low_ps", "high_ps"):
+        value = point[name]
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
+            return f"the quantile's {name} is {value!r}, not a finite number"
+    if point["source"] not in SOURCES:
+        return f"the quantile comes from {point['source']!r}, not one of {', '.join(SOURCES)}"
+    return ""
+
+
+def quantile_text(point, source, scale=ps_text):
+    """A quantile as value [interval low, high] and the source that gave it."""
+    problem = quantile_problem(point)
+    if problem:
+        raise ReportError(f"{source}: {problem}")
+    return f"{scale(point['ps'])} [{scale(point['low_ps'])}, {scale(point['high_ps'])}] {point['source']}"
+
+
 def commit():
     done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
@@ -28,9 +74,9 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
-def field(result, name, source):
+def field(result, name, source, command="asnear direct"):
     if name not in result:
-        raise ReportError(f"{source} has no {name!r}; run asnear direct again to write it")
+        raise ReportError(f"{source} has no {name!r}; run {command} again to write it")
     return result[name]
 
 
@@ -51,18 +97,21 @@ def direct_rows(results):
 
 
 def paper_rows(rows):
-    return [[row["cell"], row["corner"], row["arc"], row["edge"], f"{row['delay_ps']:.2f}", f"{row['slew_ps']:.2f}",
-             f"{row['source_slew_ps']:.3g}", row["load"]] for row in rows]
+    return [[row["cell"], row["corner"], row["arc"], row["edge"], ps_text(row["delay_ps"]), ps_text(row["slew_ps"]),
+             ps_text(field(row, "input_slew_ps", source, "asnear paper")), ps_text(row["source_slew_ps"]), row["load"]]
+            for source, row in rows]
 
 
 def montecarlo_rows(results):
     rows = []
     for source, result in results:
         for arc in field(result, "arcs", source):
+            tails = [quantile_text(field(arc, name, source, "asnear montecarlo"), source)
+                     for name in ("median", "low", "high")]
             rows.append([result["cell"], result["corner"], arc["arc"], arc["edge"], f"{arc['count']} of {result['samples']}",
-                         f"{arc['mean_ps']:.2f}", f"{arc['max_ps']:.2f}", f"{arc['sigma_over_mean']:.4f}",
-                         f"{arc['high']['ps']:.2f} ({arc['high']['source']})", result["reruns"],
-                         len(result["functional_failures"]), len(result["unsettled"])])
+                         ps_text(arc["mean_ps"]), ps_text(arc["max_ps"]), f"{arc['sigma_over_mean']:.4f}", *tails,
+                         ps_text(field(arc, "input_slew_ps", source, "asnear montecarlo")),
+                         result["reruns"], len(result["functional_failures"]), len(result["unsettled"])])
     return rows
 
 
@@ -105,18 +154,22 @@ def write(path):
                        direct_rows(direct)), ""]
     if paper:
         text += ["## Paper bench, nominal", "",
-                 "Each input is driven by the kit's inv_1 from an ideal ramp of the source slew, and the output drives the load cell.", "",
-                 table(["cell", "corner", "arc", "output edge", "delay ps", "slew ps", "source slew ps", "load"],
-                       paper_rows([row for _, row in paper])), ""]
+                 "Each input is driven by the kit's inv_1 from an ideal ramp of the source slew, and the output drives the load cell. "
+                 "The input slew is taken at the cell's input pin, as its driver shapes it, between the kit's slew thresholds "
+                 "and with its derate.", "",
+                 table(["cell", "corner", "arc", "output edge", "delay", "slew", "input slew", "source slew", "load"],
+                       paper_rows(paper)), ""]
     if samples:
         mechanisms = sorted({f"{result['kit']}: {field(result, 'mechanism', source)}" for source, result in samples})
         text += ["## Monte Carlo, paper bench", "",
                  "Every transistor of the cell takes its own Gaussian Vth shift, 3 sigma being 10% of its nominal Vth. "
                  "Delays are taken over the settled samples; a sample whose static level stayed wrong is a functional failure, "
-                 "and one still unsettled after its reruns is counted apart.", "",
+                 "and one still unsettled after its reruns is counted apart. Each quantile is given with its bootstrap "
+                 "95% interval in brackets and its source, the samples themselves or the better of a normal and a "
+                 "log-normal fit. The input slew at the cell's pin is the mean over the samples.", "",
                  *[f"- {line}" for line in mechanisms], "",
-                 table(["cell", "corner", "arc", "output edge", "samples", "mean ps", "max ps", "sigma/mean", "99.865% ps",
-                        "reruns", "functional failures", "unsettled"], montecarlo_rows(samples)), ""]
+                 table(["cell", "corner", "arc", "output edge", "samples", "mean", "max", "sigma/mean", "median", "0.135%",
+                        "99.865%", "input slew", "reruns", "functional failures", "unsettled"], montecarlo_rows(samples)), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))
     return path

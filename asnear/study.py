@@ -29,7 +29,7 @@ def arc_records(cell, corner, outcome):
                         "max_ps": summary.max * 1e12, "sigma_ps": summary.sigma * 1e12,
                         "sigma_over_mean": summary.sigma_over_mean, "fit": summary.fit.family,
                         "low": quantile_record(summary.low), "median": quantile_record(summary.median),
-                        "high": quantile_record(summary.high)})
+                        "high": quantile_record(summary.high), "input_slew_ps": entry["input_slew"] * 1e12})
     return records
 
 
@@ -53,9 +53,10 @@ def record(cell, corner, samples, cores=1, folder=RUN_FOLDER, cache=None):
         "rerun_samples": sum(count > 0 for count in outcome.reruns.values()) + lost,
         "functional_failures": {str(index): text for index, text in sorted(outcome.failed.items())},
         "unsettled": {str(index): text for index, text in sorted(outcome.unsettled.items())},
-        "period_s": outcome.period, "source_slew_ps": outcome.source_slew * 1e12, "load": info.cell_name(info.fanout),
+        "period_s": outcome.period, "dwell": list(outcome.dwell), "source_slew_ps": outcome.source_slew * 1e12, "load": info.cell_name(info.fanout),
         "mechanism": vth.mechanism(info), "ngspice": engine.ngspice_version(),
-        "nominal": [{"arc": row.arc, "edge": row.edge, "delay_ps": row.delay * 1e12, "slew_ps": row.slew * 1e12}
+        "nominal": [{"arc": row.arc, "edge": row.edge, "delay_ps": row.delay * 1e12, "slew_ps": row.slew * 1e12,
+                     "input_slew_ps": row.input_slew * 1e12}
                     for row in sorted(outcome.nominal, key=lambda row: (row.arc, row.edge))],
     }
     if outcome.failed or outcome.unsettled:

@@ -30,9 +30,15 @@ NOMINAL_STEP = 0.001
 PROOF_STEP = 0.004
 PROOF_WINDOW = 0.5  # either side of the nominal Vth, as a share of it
 
+# gain of |Vth| per volt of delvto
+# A central difference of two sweeps at the nominal step. On every xor2_1 geometry the gain changed by less than 1e-4
+# of itself for shifts from 5 to 30 mV and for sweep steps from 1 to 0.1 mV, so these settings hold it well inside 0.2%.
+GAIN_SHIFT = 0.02  # either side of the loaded delvto, about one sigma per finger
+GAIN_LIMITS = (0.5, 2.0)  # in magnitude, beyond which delvto is not acting as a threshold shift
+
 # proof, from the specification and kept apart from the sampler's constant
 SPECIFIED_SIGMA_SHARE = 1 / 30
-SIGMA_BOUND = 0.10
+SIGMA_BOUND = 0.10  # on the sigma ratio and on the slope, both against 1
 PROOF_DEVICES = 1000
 PROOF_CELL = "xor2_1"
 
@@ -73,8 +79,10 @@ def sign(kind):
 
 
 MECHANISMS = {
-    "sky130": "instance delvto on the inner BSIM4 M device of each sky130_fd_pr subcircuit, the loaded value plus the shift, read back",
-    "ihp-sg13g2": "instance delvto on the inner PSP N device of each sg13_lv subcircuit, the loaded value plus the shift, read back",
+    "sky130": "instance delvto on the inner BSIM4 M device of each sky130_fd_pr subcircuit, the loaded value plus the "
+              "|Vth| shift divided by the measured gain of |Vth| per volt of delvto, read back",
+    "ihp-sg13g2": "instance delvto on the inner PSP N device of each sg13_lv subcircuit, the loaded value plus the "
+                  "|Vth| shift divided by the measured gain of |Vth| per volt of delvto, read back",
 }
 
 
@@ -166,32 +174,79 @@ def thresholds(shape, result, count):
     return {index: polarity * result.values[f"vth_{index}"] for index in range(count) if f"vth_{index}" in result.values}
 
 
+def finite(value):
+    return isinstance(value, float) and math.isfinite(value)
+
+
+def gain_of(shape, below, above):
+    """Signed gain of |Vth| per volt of delvto from the |Vth| at GAIN_SHIFT below and above the loaded delvto."""
+    where = f"delvto gain of {shape.kit} {shape.label}"
+    for value in (below, above):
+        if not finite(value):
+            raise VthError(f"{where}: an extracted Vth is not a number ({value!r})")
+    found = (above - below) / (2 * GAIN_SHIFT)
+    least, most = GAIN_LIMITS
+    if not least <= abs(found) <= most:
+        raise VthError(f"{where}: {found:.4f}, outside {least:g} to {most:g} in magnitude")
+    return found
+
+
 _NOMINALS = {}
+_GAINS = {}
 
 
 def extract_nominals(shapes, cores=1, folder=RUN_FOLDER, cache=None):
-    """Fills the nominal |Vth| of each geometry not yet extracted in this process."""
-    missing = sorted({shape for shape in shapes if shape not in _NOMINALS}, key=order)
+    """Fills the nominal |Vth| of each geometry, and the gain of |Vth| per volt of delvto around the loaded delvto,
+    where this process has not extracted them yet."""
+    missing = sorted({shape for shape in shapes if shape not in _NOMINALS or shape not in _GAINS}, key=order)
     if not missing:
         return
+    circuits = {shape: probe_circuit(shape, 1) for shape in missing}
+
+    # nominal Vth and loaded delvto
     jobs = []
     for shape in missing:
         top = kit(shape.kit).nominal_vdd
-        jobs.append((probe_circuit(shape, 1), [extraction_deck(shape, 1, 0.0, top, NOMINAL_STEP)]))
-    for shape, (result,) in zip(missing, engine.run(jobs, cores, folder, cache)):
+        jobs.append((circuits[shape], [extraction_deck(shape, 1, 0.0, top, NOMINAL_STEP), read_deck(probe_paths(shape, 1))]))
+    nominals, present = {}, {}
+    for shape, (result, read) in zip(missing, engine.run(jobs, cores, folder, cache)):
         if not result.ok:
             raise VthError(f"nominal Vth of {shape.kit} {shape.label}: {result.failure}")
-        _NOMINALS[shape] = thresholds(shape, result, 1)[0]
+        nominals[shape] = thresholds(shape, result, 1)[0]
+        present[shape] = read_result(read, [0], f"{shape.kit} {shape.label}")[0]
+
+    # gain
+    jobs = []
+    for shape in missing:
+        top = kit(shape.kit).nominal_vdd
+        path = probe_paths(shape, 1)[0]
+        sweeps = [extraction_deck(shape, 1, 0.0, top, NOMINAL_STEP, ((path, "delvto", present[shape] + side * GAIN_SHIFT),))
+                  for side in (-1, 1)]
+        jobs.append((circuits[shape], sweeps))
+    for shape, (below, above) in zip(missing, engine.run(jobs, cores, folder, cache)):
+        for result in (below, above):
+            if not result.ok:
+                raise VthError(f"delvto gain of {shape.kit} {shape.label}: {result.failure}")
+        _GAINS[shape] = gain_of(shape, thresholds(shape, below, 1)[0], thresholds(shape, above, 1)[0])
+        _NOMINALS[shape] = nominals[shape]
 
 
 def nominal(shape):
-    extract_nominals([shape], cache=engine.cache_folder())
+    if shape not in _NOMINALS:
+        extract_nominals([shape], cache=engine.cache_folder())
     return _NOMINALS[shape]
+
+
+def gain(shape):
+    """Signed gain of |Vth| per volt of delvto: negative where a larger delvto gives a smaller |Vth|."""
+    if shape not in _GAINS:
+        extract_nominals([shape], cache=engine.cache_folder())
+    return _GAINS[shape]
 
 
 # sampling
 def sigma(kit_name, transistor):
-    """Sigma of the transistor's Vth shift. Each finger draws on its own, so an instance of F fingers takes sigma/sqrt(F)."""
+    """Sigma of the transistor's |Vth| shift. Each finger draws on its own, so an instance of F fingers takes sigma/sqrt(F)."""
     return nominal(geometry(kit_name, transistor)) * THREE_SIGMA_SHARE / 3 / math.sqrt(transistor.fingers)
 
 
@@ -206,21 +261,30 @@ def draw(kit_name, cell_name, instance, index):
 
 
 def shifts(cell, index):
-    """{transistor name: Vth shift in volts} of sample index."""
+    """{transistor name: |Vth| shift in volts} of sample index. A positive shift is a larger |Vth|, a slower device."""
     return {device.name: sigma(cell.kit, device) * draw(cell.kit, cell.name, device.name, index) for device in cell.transistors}
 
 
-def alters(devices, drawn):
-    """Deck alters that add each shift of drawn, {transistor name: volts}, to the delvto that loaded() found.
+def delvto(shape, present, shift):
+    """The delvto that moves |Vth| of a device of this geometry by shift volts away from its loaded delvto, present.
 
-    A shift goes onto delvto as it stands. On sky130's BSIM4 pfet a positive delvto lowers |Vth|, on IHP's PSP pmos
-    it raises it, and the draws are symmetric, so the spread is the same either way. On sky130's pfet_01v8_hvt a
-    delvto step moves the constant-current Vth by only about 0.91 of itself, which the proof shows as a sample sigma
-    below the drawn one."""
+    The shift is divided by the signed gain. A larger delvto gives a smaller |Vth| on sky130's pfet_01v8_hvt, by 0.91
+    of the step, and a larger one on IHP's pmos, so a plain sum would differ in size and sense between the kits."""
+    return present + shift / gain(shape)
+
+
+def alters(devices, drawn, cell):
+    """Deck alters that move |Vth| of each transistor of cell by its shift in drawn, {transistor name: volts}, from the
+    delvto that loaded() found."""
+    transistors = {device.name: device for device in cell.transistors}
     missing = sorted(set(drawn) - set(devices))
     if missing:
         raise VthError(f"no device path for {', '.join(missing)}")
-    return tuple((devices[name][0], "delvto", devices[name][1] + shift) for name, shift in drawn.items())
+    strangers = sorted(set(drawn) - set(transistors))
+    if strangers:
+        raise VthError(f"{cell.name} has no transistor {', '.join(strangers)}")
+    return tuple((devices[name][0], "delvto", delvto(geometry(cell.kit, transistors[name]), devices[name][1], shift))
+                 for name, shift in drawn.items())
 
 
 # proof
@@ -229,48 +293,67 @@ class Verdict:
     target: float
     sample: float
     ratio: float
+    slope: float  # least-squares slope of extracted |Vth| on the drawn shift
     passed: bool
     note: str
 
 
-def judge(nominal_vth, values, expected):
-    """Sample sigma of the extracted Vth values against the specified share of the nominal."""
+def judge(nominal_vth, drawn, found):
+    """The sample sigma of the extracted |Vth| against the specified share of the nominal, and the slope of extracted
+    |Vth| on the drawn shift against 1. drawn holds the shift of each device, found {device index: extracted |Vth|}."""
     nan = float("nan")
-    if not (isinstance(nominal_vth, float) and math.isfinite(nominal_vth) and nominal_vth > 0):
-        return Verdict(nan, nan, nan, False, f"no nominal Vth ({nominal_vth!r})")
+    if not (finite(nominal_vth) and nominal_vth > 0):
+        return Verdict(nan, nan, nan, nan, False, f"no nominal Vth ({nominal_vth!r})")
     target = nominal_vth * SPECIFIED_SIGMA_SHARE
-    values = list(values)
+    drawn = list(drawn)
+    expected = len(drawn)
     if expected < 2:
-        return Verdict(target, nan, nan, False, f"{expected} devices give no sigma")
-    if len(values) < expected:
-        return Verdict(target, nan, nan, False, f"no crossing for {expected - len(values)} of {expected} devices")
-    if len(values) > expected:
-        return Verdict(target, nan, nan, False, f"{len(values)} values for {expected} devices")
-    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
-        return Verdict(target, nan, nan, False, "an extracted Vth is not a number")
+        return Verdict(target, nan, nan, nan, False, f"{expected} devices give no sigma")
+    if not all(finite(shift) for shift in drawn):
+        return Verdict(target, nan, nan, nan, False, "a drawn shift is not a number")
+    strangers = set(found) - set(range(expected))
+    if strangers:
+        return Verdict(target, nan, nan, nan, False,
+                       f"{len(found)} values for {expected} devices, {len(strangers)} of them for no drawn device")
+    if len(found) < expected:
+        return Verdict(target, nan, nan, nan, False, f"no crossing for {expected - len(found)} of {expected} devices")
+    values = [found[index] for index in range(expected)]
+    if not all(finite(value) for value in values):
+        return Verdict(target, nan, nan, nan, False, "an extracted Vth is not a number")
+    shifts = np.array(drawn) - np.mean(drawn)
+    spread = float(np.sum(shifts ** 2))
+    if spread == 0:
+        return Verdict(target, nan, nan, nan, False, "the drawn shifts do not vary, so they give no slope")
+
     sample = float(np.std(values, ddof=1))
     ratio = sample / target
+    slope = float(np.sum(shifts * (np.array(values) - np.mean(values)))) / spread
+    misses = []
     if abs(ratio - 1) > SIGMA_BOUND:
-        return Verdict(target, sample, ratio, False, f"sigma miss, outside {SIGMA_BOUND:.0%} of the target")
-    return Verdict(target, sample, ratio, True, "pass")
+        misses.append(f"sigma miss, outside {SIGMA_BOUND:.0%} of the target")
+    if abs(slope - 1) > SIGMA_BOUND:
+        misses.append(f"slope miss, outside {SIGMA_BOUND:.0%} of 1")
+    return Verdict(target, sample, ratio, slope, not misses, " and ".join(misses) or "pass")
 
 
 @dataclasses.dataclass(frozen=True)
 class Row:
     shape: Geometry
     nominal: float
+    gain: float
     drawn: float  # sample sigma of the shifts as drawn, before any simulation
     devices: int
     verdict: Verdict
 
     def text(self):
         verdict = self.verdict
-        return (f"{self.shape.kit:<11} {self.shape.label:<36} {self.nominal:>8.4f} {verdict.target * 1e3:>10.2f} "
-                f"{self.drawn * 1e3:>9.2f} {verdict.sample * 1e3:>10.2f} {verdict.ratio:>6.3f} {self.devices:>7}  {verdict.note}")
+        return (f"{self.shape.kit:<11} {self.shape.label:<36} {self.nominal:>8.4f} {self.gain:>8.4f} "
+                f"{verdict.target * 1e3:>10.2f} {self.drawn * 1e3:>9.2f} {verdict.sample * 1e3:>10.2f} "
+                f"{verdict.ratio:>6.3f} {verdict.slope:>6.3f} {self.devices:>7}  {verdict.note}")
 
 
-HEADING = (f"{'kit':<11} {'device W/L um':<36} {'Vth V':>8} {'target mV':>10} {'drawn mV':>9} {'sample mV':>10} "
-           f"{'ratio':>6} {'devices':>7}  result")
+HEADING = (f"{'kit':<11} {'device W/L um':<36} {'Vth V':>8} {'gain':>8} {'target mV':>10} {'drawn mV':>9} "
+           f"{'sample mV':>10} {'ratio':>6} {'slope':>6} {'devices':>7}  result")
 
 
 def proof_draws(cell, shape, count):
@@ -300,28 +383,28 @@ def proof(kit_name, cores=1, folder=RUN_FOLDER, kinds=("nmos", "pmos"), count=PR
         present[shape] = read_result(result, range(count), f"{kit_name} {shape.label}")
 
     # sampled sweeps
-    jobs, spread = [], {}
+    jobs, drawn = [], {}
     for shape in shapes:
         paths = probe_paths(shape, count)
-        drawn = proof_draws(cell, shape, count)
-        spread[shape] = float(np.std(drawn, ddof=1))
-        written = [(paths[index], "delvto", present[shape][index] + drawn[index]) for index in range(count)]
+        drawn[shape] = proof_draws(cell, shape, count)
+        written = [(paths[index], "delvto", delvto(shape, present[shape][index], drawn[shape][index])) for index in range(count)]
         middle = _NOMINALS[shape]
         deck = extraction_deck(shape, count, middle * (1 - PROOF_WINDOW), middle * (1 + PROOF_WINDOW), PROOF_STEP, written)
         jobs.append((circuits[shape], [deck]))
     rows = []
     for shape, (result,) in zip(shapes, engine.run(jobs, cores, folder, None)):
         found = thresholds(shape, result, count)
-        verdict = judge(_NOMINALS[shape], found.values(), count)
+        verdict = judge(_NOMINALS[shape], drawn[shape], found)
         if not result.ok and not decks.measures_only(result):
             verdict = dataclasses.replace(verdict, passed=False, note=f"run failed: {result.failure}")
-        rows.append(Row(shape, _NOMINALS[shape], spread[shape], len(found), verdict))
+        rows.append(Row(shape, _NOMINALS[shape], _GAINS[shape], float(np.std(drawn[shape], ddof=1)), len(found), verdict))
     return rows
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m asnear.vth",
-                                     description="DC proof of the Vth sampler: the sigma of sampled devices against 1/30 of nominal")
+    about = ("DC proof of the Vth sampler: the sigma of sampled devices against 1/30 of nominal, and the slope of "
+             "extracted on drawn |Vth| shift against 1")
+    parser = argparse.ArgumentParser(prog="python -m asnear.vth", description=about)
     parser.add_argument("kits", nargs="+")
     parser.add_argument("--cores", type=int, default=1)
     arguments = parser.parse_args(argv)
@@ -337,8 +420,8 @@ def main(argv=None):
     for row in rows:
         print(row.text())
     misses = [row for row in rows if not row.verdict.passed]
-    print(f"vth proof: {len(rows) - len(misses)} of {len(rows)} devices within {SIGMA_BOUND:.0%} of nominal/30, "
-          f"{time.monotonic() - started:.1f} s wall")
+    print(f"vth proof: {len(rows) - len(misses)} of {len(rows)} devices within {SIGMA_BOUND:.0%} of nominal/30 in sigma "
+          f"and of 1 in slope, {time.monotonic() - started:.1f} s wall")
     return 1 if misses else 0
 
 

@@ -45,22 +45,24 @@ Input pin capacitance is the charge drawn from the input source over the swing, 
 Threshold variation
 -------------------
 
-Every transistor of the cell under test takes its own Gaussian Vth shift, 3 sigma being 10% of its nominal Vth, NMOS and PMOS drawn independently. The drivers and the load of the paper bench stay nominal. A transistor is one finger, so an instance of F fingers (IHP folds them with ``ng``, sky130 lists each) takes one draw with sigma/sqrt(F). Nominal Vth is extracted per kit, device type and finger geometry at the typical process and 25 C by the constant-current method at \|Vds\| = 50 mV and I = 100 nA x W/L.
+Every transistor of the cell under test takes its own Gaussian shift of \|Vth\|, 3 sigma being 10% of its nominal Vth, NMOS and PMOS drawn independently. A positive shift is a larger \|Vth\|, a slower device, on either kind. The drivers and the load of the paper bench stay nominal. A transistor is one finger, so an instance of F fingers (IHP folds them with ``ng``, sky130 lists each) takes one draw with sigma/sqrt(F). Nominal Vth is extracted per kit, device type and finger geometry at the typical process and 25 C by the constant-current method at \|Vds\| = 50 mV and I = 100 nA x W/L.
 
-==========  ==============  ===========  ===========  ===============
-kit         device          W/L (um)     nominal Vth  sigma per finger
-==========  ==============  ===========  ===========  ===============
-sky130      nfet_01v8       0.65/0.15    0.6938 V     23.13 mV
-sky130      pfet_01v8_hvt   1.0/0.15     0.8970 V     29.90 mV
-ihp-sg13g2  sg13_lv_nmos    0.55/0.13    0.4590 V     15.30 mV
-ihp-sg13g2  sg13_lv_nmos    0.74/0.13    0.4565 V     15.22 mV
-ihp-sg13g2  sg13_lv_pmos    1.0/0.13     0.4507 V     15.02 mV
-ihp-sg13g2  sg13_lv_pmos    1.12/0.13    0.4502 V     15.01 mV
-==========  ==============  ===========  ===========  ===============
+Both kits take the shift as an instance ``delvto``: sky130 on the inner BSIM4 ``M`` device of each ``sky130_fd_pr`` subcircuit, IHP on the inner PSP ``N`` device. The kit's subcircuits already set ``delvto`` (sky130's pfet_01v8_hvt holds -14 mV at tt), so the engine reads each device's value after the circuit is loaded. It writes that value plus the drawn shift divided by the device's gain, and reads it back. The gain is the signed change of extracted \|Vth\| per volt of ``delvto``. It is measured once per kit, device type and finger geometry by the same extraction, as a central difference over 20 mV either side of the loaded value, and goes through the engine's cache like the nominal Vth. A larger ``delvto`` lowers \|Vth\| on sky130's pfet_01v8_hvt, so its gain is negative. Seeds come from SHA-256 of kit, cell, instance and sample index, so a sample carries the same shifts at every supply and temperature.
 
-Both kits take the shift as an instance ``delvto``: sky130 on the inner BSIM4 ``M`` device of each ``sky130_fd_pr`` subcircuit, IHP on the inner PSP ``N`` device. The kit's subcircuits already set ``delvto`` (sky130's pfet_01v8_hvt holds -14 mV at tt), so the engine reads each device's value after the circuit is loaded and writes that value plus the shift, and reads it back. Seeds come from SHA-256 of kit, cell, instance and sample index, so a sample carries the same shifts at every supply and temperature. On sky130's pfet a ``delvto`` step moves the constant-current Vth by about 0.91 of itself, so its extracted spread is about 9% below the drawn one.
+The DC proof (``make check-vth``) runs 1,000 sampled devices of each type and geometry that xor2_1 uses in one circuit, writes their shifts by the same rule and extracts each Vth by the same method. The sample sigma of the extracted \|Vth\| must lie within 10% of nominal/30, the specification's figure held apart from the sampler's own. The least-squares slope of extracted \|Vth\| shift on drawn shift must lie within 10% of 1, so a gain of the wrong sign (slope -1) or a shift written without its gain (slope -0.91 on sky130's pfet) fails. The planted fault that draws 10% of nominal instead of 10%/3, three times the specified sigma, fails the sigma bound by a factor of about three, and ``signoff`` runs it as a ``[[fault]]`` of both CI configurations.
 
-The DC proof (``make check-vth``) runs 1,000 sampled devices of each type and geometry that xor2_1 uses in one circuit, extracts each Vth by the same method and compares the sample sigma with nominal/30, the specification's figure held apart from the sampler's own. The bound is 10%. The planted fault that draws 10% of nominal instead of 10%/3 fails it by a factor of about three, and ``signoff`` runs it as a ``[[fault]]`` of both CI configurations.
+The table gives every geometry of both xor2_1 cells, from ``make check-vth VTH_CORES=2`` under ``taskset -c 2,3`` on the uncommitted tree at HEAD 2b132c7. The sigma ratio is the proof's sample sigma over nominal/30.
+
+==========  =============  =========  ===========  ================  =======  ===========  =====
+kit         device         W/L (um)   nominal Vth  sigma per finger  gain     sigma ratio  slope
+==========  =============  =========  ===========  ================  =======  ===========  =====
+sky130      nfet_01v8      0.65/0.15  0.6938 V     23.13 mV          1.0113   1.005        1.000
+sky130      pfet_01v8_hvt  1.0/0.15   0.8970 V     29.90 mV          -0.9130  1.029        1.000
+ihp-sg13g2  sg13_lv_nmos   0.55/0.13  0.4590 V     15.30 mV          1.0000   1.035        1.000
+ihp-sg13g2  sg13_lv_nmos   0.74/0.13  0.4565 V     15.22 mV          1.0000   1.007        1.000
+ihp-sg13g2  sg13_lv_pmos   1.0/0.13   0.4507 V     15.02 mV          1.0045   1.007        1.000
+ihp-sg13g2  sg13_lv_pmos   1.12/0.13  0.4502 V     15.01 mV          1.0045   1.020        1.000
+==========  =============  =========  ===========  ================  =======  ===========  =====
 
 Monte Carlo
 -----------

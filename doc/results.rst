@@ -30,7 +30,7 @@ ihp-sg13g2  6        1677 of 1677          2.4% to 2.9%                    none
 The sky130 slow corners sit at 21.5 to 24.3% from the kit's tables, close to the specification's 25%, and the fast and typical ones at 9.2 to 11.2%. With fa_1 the three slow corners above come to 27.7%, 27.5% and 25.04%, while fa_1's own arcs items pass against ngspice there.
 
 The CI sample at all five corners
---------------------------------
+---------------------------------
 
 The locked CI sample, xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP) at each kit's nominal, slow shipped and three study corners. The libraries came from ``make ci-libs`` and ``make ci-libs SET=ci-study`` between commits 7508ef7 and 511a7fa; the changes in between touch the classification of ngspice's messages, the logic deck and the cap on index points, not the tables of a corner that ran through. ``signoff run signoff/ci-sky130-study.toml`` and ``signoff/ci-ihp-study.toml`` judged them together, and ``scripts/signoff_summary.py`` tabled the reports. Both verdicts were SIGNOFF PASS. The kit ships no tables at a study corner, so no kit median exists there.
 
@@ -115,9 +115,9 @@ The CI sample over supply and temperature
 
 ``make ci-study`` inside ``.ci/run`` at commit 35b1c43, from an empty cache under ``taskset -c 0,1`` with ``CORES=2``: the logic check and 50 Monte Carlo samples of each CI cell at its kit's nominal corner and its three study corners. Every cell passed its logic check and every sample settled with its levels right, so every condition is summarised. Reruns count the doublings of the step that slow samples needed (samples in brackets). The mean is the average over a cell's arcs and edges of each one's sample mean, and the worst the largest sample delay of any arc.
 
-========================  ==============  ========  =========  =========  ==================
+========================  ==============  ========  =========  ==========  ==================
 cell                      corner          reruns    mean (ns)  worst (ns)  largest sigma/mean
-========================  ==============  ========  =========  =========  ==================
+========================  ==============  ========  =========  ==========  ==================
 sky130_fd_sc_hd__xor2_1   tt_025C_1v80    0 (0)     0.1485     0.2355      0.047
 sky130_fd_sc_hd__xor2_1   tt_025C_0v90    37 (36)   4.138      12.79       0.311
 sky130_fd_sc_hd__xor2_1   tt_025C_0v60    14 (13)   373.4      1817        0.549
@@ -134,7 +134,7 @@ sg13g2_mux2_1             typ_1p20V_25C   0 (0)     0.129      0.1836      0.026
 sg13g2_mux2_1             typ_0p70V_25C   0 (0)     0.6513     0.9718      0.070
 sg13g2_mux2_1             typ_0p45V_25C   35 (34)   11.28      21.66       0.201
 sg13g2_mux2_1             typ_0p45V_125C  0 (0)     3.162      5.28        0.129
-========================  ==============  ========  =========  =========  ==================
+========================  ==============  ========  =========  ==========  ==================
 
 At the lowest CI supply the mean delay at 125 C is 27 (sky130 xor2_1) to 3.4 (IHP xor2_1) times shorter than at 25 C, the temperature inversion of subthreshold operation. The full study of every cell is in ``doc/study.rst``.
 
@@ -171,16 +171,16 @@ The repeats spread by as much as the gap to 1.85, so one run decides nothing her
 
 Looser step control. ``scripts/step_control_sweep.py`` ran both xor2_1 at their nominal corners at five points of their last tables, at commit 7508ef7. The reference has reltol 1e-5 and a tenth of the print step. Each entry is the time points of the whole walk, then the largest delay and slew difference from the reference over every arc edge, in ps.
 
-=============  ================  ===================  ===================  ===================  ===================
-kit            point             deck (reltol 2e-4)   reltol 1e-3          reltol 1e-3, trtol 7 trap
-=============  ================  ===================  ===================  ===================  ===================
-sky130         10 ps, 0.47 fF    3013, 0.07, 0.07     1848, 0.07, 0.23     1180, 0.32, 1.15     2348, 0.04, 0.09
-sky130         10 ps, 70.1 fF    3046, 1.49, 4.74     1921, 5.93, 16.73    1215, 13.03, 92.33   2405, 2.40, 3.78
-sky130         1500 ps, 70.1 fF  2908, 1.76, 5.02     1897, 5.34, 14.83    1151, 11.63, 44.54   2281, 2.25, 3.37
-ihp-sg13g2     17 ps, 2.04 fF    3040, 0.03, 0.11     1940, 0.11, 0.41     1266, 0.32, 1.81     2404, 0.03, 0.14
-ihp-sg13g2     17 ps, 307 fF     3284, 1.89, 8.41     2086, 6.79, 24.07    1315, 13.31, 106.34  2571, 4.02, 6.94
-ihp-sg13g2     2507 ps, 307 fF   3263, 1.97, 8.79     2111, 5.79, 26.96    1246, 23.58, 75.66   2546, 1.89, 8.79
-=============  ================  ===================  ===================  ===================  ===================
+=============  ================  ===================  ===================  ====================  ===================
+kit            point             deck (reltol 2e-4)   reltol 1e-3          reltol 1e-3, trtol 7  trap
+=============  ================  ===================  ===================  ====================  ===================
+sky130         10 ps, 0.47 fF    3013, 0.07, 0.07     1848, 0.07, 0.23     1180, 0.32, 1.15      2348, 0.04, 0.09
+sky130         10 ps, 70.1 fF    3046, 1.49, 4.74     1921, 5.93, 16.73    1215, 13.03, 92.33    2405, 2.40, 3.78
+sky130         1500 ps, 70.1 fF  2908, 1.76, 5.02     1897, 5.34, 14.83    1151, 11.63, 44.54    2281, 2.25, 3.37
+ihp-sg13g2     17 ps, 2.04 fF    3040, 0.03, 0.11     1940, 0.11, 0.41     1266, 0.32, 1.81      2404, 0.03, 0.14
+ihp-sg13g2     17 ps, 307 fF     3284, 1.89, 8.41     2086, 6.79, 24.07    1315, 13.31, 106.34   2571, 4.02, 6.94
+ihp-sg13g2     2507 ps, 307 fF   3263, 1.97, 8.79     2111, 5.79, 26.96    1246, 23.58, 75.66    2546, 1.89, 8.79
+=============  ================  ===================  ===================  ====================  ===================
 
 Loosening reltol to 1e-3 saves a third of the points and makes three to four times the error at the largest load; ngspice's default controls (reltol 1e-3, trtol 7) save three fifths and make up to 106 ps of slew error at the largest IHP load. The trapezoidal rule saves a fifth at about the same error, but the energy and leakage figures, which integrate the supply current that the trapezoidal rule is known to ring on, were not compared, so it was not taken.
 

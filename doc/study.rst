@@ -3,12 +3,12 @@ Supply and temperature study
 
 The study repeats the reference paper's voltage and temperature runs (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section V) on every cell of both kits. Each cell sits in the paper bench, with the kit's ``inv_1`` driving each input and the kit's ``inv_4`` as load, at the typical process. The supply runs from 10% above nominal down into near- and subthreshold operation, at 25 C and 125 C. At every condition the nominal cell takes the logic check first. A cell that passes is timed for every arc, rise and fall, as a nominal device and over 200 Monte Carlo samples of per-transistor Vth shifts (3 sigma = 10% of nominal Vth). ``doc/method.rst`` has the method and the definitions of worst and mean delay.
 
-==========  =====================================================  ===========
-kit         supplies (V)                                           temperature
-==========  =====================================================  ===========
+==========  ==========================================================  ===========
+kit         supplies (V)                                                temperature
+==========  ==========================================================  ===========
 sky130      1.98, 1.80, 1.62, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60  25 C, 125 C
 ihp-sg13g2  1.32, 1.20, 1.08, 0.90, 0.80, 0.70, 0.60, 0.50, 0.45, 0.40  25 C, 125 C
-==========  =====================================================  ===========
+==========  ==========================================================  ===========
 
 The run
 -------

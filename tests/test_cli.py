@@ -373,3 +373,99 @@ def test_study_report_needs_the_pending_rows(capsys, monkeypatch, tmp_path):
 def test_study_report_without_records(capsys):
     code, _, err = call(capsys, "study-report")
     assert_one_line(code, err, "no study records", "asnear study")
+
+
+# the default job
+IHP_XOR = "sg13g2_xor2_1"
+
+
+def test_run_hands_each_stage_its_parsed_arguments(capsys, monkeypatch):
+    handed = []
+    for name in ("direct", "merge", "paper", "report"):
+        monkeypatch.setattr(cli, f"command_{name}", lambda arguments, name=name: handed.append((name, vars(arguments))))
+    code, out, err = call(capsys, "--cores", "1", "run")
+    assert code == 0, err
+    assert [name for name, _ in handed] == ["direct", "direct", "merge", "merge", "paper", "report"]
+    assert all(arguments["cores"] == 1 and not arguments["debug"] for _, arguments in handed)
+    direct_stages = [arguments for name, arguments in handed if name == "direct"]
+    assert [(arguments["cells"], arguments["corner"]) for arguments in direct_stages] == [([XOR], None), ([IHP_XOR], None)]
+    merges = [arguments for name, arguments in handed if name == "merge"]
+    assert [(arguments["kit"], arguments["corner"]) for arguments in merges] == [("sky130", "tt_025C_1v80"),
+                                                                                 ("ihp-sg13g2", "typ_1p20V_25C")]
+    # every option of the merge, the ones added since included, takes its parser default
+    assert all(arguments["cells"] == [] and arguments["leave_out"] == [] and arguments["source"] == "direct"
+               for arguments in merges)
+    assert handed[4][1]["cells"] == [XOR, IHP_XOR] and handed[4][1]["corner"] is None
+    assert "step run: decks 0 run" in out
+
+
+def test_run_merges_every_cell_library_of_the_corner(capsys, monkeypatch):
+    merged = {}
+    for name in ("direct", "paper", "report"):
+        monkeypatch.setattr(cli, f"command_{name}", lambda arguments: None)
+    monkeypatch.setattr(cli.liberty, "merge", lambda paths, out, name: merged.setdefault(name, [path.stem for path in paths]))
+    built = {"sky130": [XOR, "sky130_fd_sc_hd__a21oi_2"], "ihp-sg13g2": [IHP_XOR, "sg13g2_mux2_1"]}
+    for kit_name, names in built.items():
+        info = kits.kit(kit_name)
+        for name in names:
+            path = cli.cell_lib_path(info, "direct", info.nominal_corner.name, name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"library ({name}) {{ }}\n")
+    code, out, err = call(capsys, "--cores", "1", "run")
+    assert code == 0, err
+    assert merged == {"asnear_direct_sky130_fd_sc_hd__tt_025C_1v80": sorted(built["sky130"]),
+                      "asnear_direct_sg13g2_stdcell__typ_1p20V_25C": sorted(built["ihp-sg13g2"])}
+    assert out.count("(2 cells)") == 2
+
+
+def test_run_stops_at_a_stage_that_fails(capsys, monkeypatch):
+    monkeypatch.setattr(cli, "command_direct", lambda arguments: None)
+    monkeypatch.setattr(cli, "command_paper", lambda arguments: pytest.fail("ran the paper bench after a failed merge"))
+    code, _, err = call(capsys, "--cores", "1", "run")
+    assert_one_line(code, err, "no cell library", "asnear direct")
+
+
+# help text
+def test_help_shows_every_default_and_range():
+    top = cli.parser()
+    parsers = {"asnear": top}
+    for action in top._actions:
+        if isinstance(action, cli.argparse._SubParsersAction):
+            parsers.update(action.choices)
+    assert len(parsers) == 13
+    for name, parser in parsers.items():
+        for action in parser._actions:
+            if isinstance(action, (cli.argparse._HelpAction, cli.argparse._SubParsersAction)):
+                continue
+            assert action.help, f"{name} {action.dest} has no help"
+            if action.option_strings or action.nargs == "*":
+                assert "(default: " in action.help, f"{name} {action.dest}: {action.help}"
+    most = os.cpu_count()
+    assert f"1 to {most} (default: all {most})" in top.format_help()
+    for name in ("montecarlo", "study", "study-report"):
+        assert "3 to 1000 (default: 200)" in " ".join(parsers[name].format_help().split())
+    assert "(default: the kit's nominal corner)" in " ".join(parsers["paper"].format_help().split())
+
+
+# times on the console
+def test_paper_lines_scale_their_times(capsys, monkeypatch):
+    rows = [cli.paper.Row("A->X when !B", "rise", 229.65348e-9, 9.999e-9, 31.25e-12),
+            cli.paper.Row("A->X when !B", "fall", 12.345e-12, 10.001e-9, 12.5e-9)]
+    monkeypatch.setattr(cli.paper, "nominal", lambda *arguments: (rows, 2e-9, 0, 10e-12, ()))
+    code, out, err = call(capsys, "paper", XOR, "--corner", "tt_025C_0v60")
+    assert code == 0, err
+    lines = [" ".join(line.split()) for line in out.splitlines() if line.startswith(XOR)]
+    assert lines[0].endswith("rise delay 229.7 ns slew 9999 ps input slew 31.25 ps")
+    assert lines[1].endswith("fall delay 12.35 ps slew 10.00 ns input slew 12.50 ns")
+    saved = json.loads((cli.RESULTS / "paper" / "sky130" / "tt_025C_0v60" / f"{XOR}.json").read_text())
+    assert saved[0]["delay_ps"] == pytest.approx(229653.48) and saved[1]["input_slew_ps"] == pytest.approx(12500.0)
+
+
+def test_montecarlo_lines_scale_their_times(capsys, monkeypatch):
+    outcome = cli.montecarlo.Outcome({0: []}, {0: 0}, {}, {}, 2e-9, 10e-12)
+    entry = {"arc": "A->X when !B", "edge": "rise", "mean_ps": 229653.48, "max_ps": 1.2e7, "sigma_over_mean": 0.3}
+    monkeypatch.setattr(cli.montecarlo, "run", lambda *arguments: outcome)
+    monkeypatch.setattr(cli.study, "arc_records", lambda *arguments: [entry])
+    code, out, err = call(capsys, "montecarlo", XOR, "--corner", "tt_025C_0v60", "--samples", "3")
+    assert code == 0, err
+    assert "rise mean 229.7 ns max 12.00 us sigma/mean 0.3000" in " ".join(out.split())

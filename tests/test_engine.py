@@ -413,26 +413,48 @@ def reports(text: str) -> list[tuple[int, int, int]]:
     return [tuple(int(group) for group in match.groups()) for match in matches]
 
 
+def lines_due(total: int, cached: int = 0) -> list[int]:
+    return [done for done in range(cached + 1, total + 1) if engine.progress_due(done, total, total - cached)]
+
+
+@pytest.mark.parametrize("total, cached, expected", [
+    (4, 0, []),
+    (5, 0, [1, 2, 3, 4, 5]),
+    (37, 0, [4, 8, 12, 16, 20, 24, 28, 32, 36, 37]),
+    (40, 0, [4, 8, 12, 16, 20, 24, 28, 32, 36, 40]),
+    (400, 0, [*range(30, 400, 30), 400]),
+    (8, 4, []),
+    (9, 4, [5, 6, 7, 8, 9]),
+    (10, 4, [5, 6, 7, 8, 9, 10]),
+    (100, 50, [60, 70, 80, 90, 100]),
+])
+def test_progress_lines_by_deck_count(total, cached, expected):
+    assert lines_due(total, cached) == expected
+
+
+def test_progress_lines_are_at_most_ten_and_the_last():
+    for total in range(5, 301):
+        due = lines_due(total)
+        assert due[-1] == total and len(due) <= 11
+        assert max(later - earlier for earlier, later in zip([0, *due], due)) <= -(-total // 10)
+
+
 def test_progress_of_a_large_call(tmp_path, capsys):
     (results,) = engine.run([(circuit("rc.cir"), [marked(number) for number in range(35)])], 2, tmp_path, None)
     assert [result.values for result in results] == [{"mark": float(number)} for number in range(35)]
     found = reports(capsys.readouterr().err)
-    assert found[-1] == (35, 35, 0)
-    done = [0] + [entry[0] for entry in found]
-    assert done == sorted(done)
-    assert max(later - earlier for earlier, later in zip(done, done[1:])) <= 35 // 10
+    assert [entry[0] for entry in found] == [4, 8, 12, 16, 20, 24, 28, 32, 35]
+    assert all(entry[1:] == (35, 0) for entry in found)
 
 
 def test_progress_counts_the_cache(tmp_path, capsys):
     cache = tmp_path / "cache"
-    engine.run([(circuit("rc.cir"), [marked(number) for number in range(5)])], 2, tmp_path / "runs", cache)
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(4)])], 2, tmp_path / "runs", cache)
     assert capsys.readouterr().err == ""
-    engine.run([(circuit("rc.cir"), [marked(number) for number in range(5 + 31)])], 2, tmp_path / "runs", cache)
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(4 + 31)])], 2, tmp_path / "runs", cache)
     found = reports(capsys.readouterr().err)
-    assert found[-1] == (36, 36, 5)
-    assert all(entry[1:] == (36, 5) for entry in found)
-    done = [5] + [entry[0] for entry in found]
-    assert max(later - earlier for earlier, later in zip(done, done[1:])) <= 3
+    assert [entry[0] for entry in found] == [8, 12, 16, 20, 24, 28, 32, 35]
+    assert all(entry[1:] == (35, 4) for entry in found)
 
 
 def test_progress_steps_at_most_thirty(tmp_path, capsys):
@@ -443,12 +465,14 @@ def test_progress_steps_at_most_thirty(tmp_path, capsys):
     assert max(later - earlier for earlier, later in zip(done, done[1:])) == 30
 
 
-def test_no_progress_for_thirty_decks_to_run(tmp_path, capsys):
+def test_no_progress_for_four_decks_to_run(tmp_path, capsys):
     cache = tmp_path / "cache"
-    engine.run([(circuit("rc.cir"), [marked(number) for number in range(30)])], 2, tmp_path / "runs", cache)
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(4)])], 2, tmp_path / "runs", cache)
     assert capsys.readouterr().err == ""
-    engine.run([(circuit("rc.cir"), [marked(number) for number in range(60)])], 2, tmp_path / "runs", cache)
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(8)])], 2, tmp_path / "runs", cache)
     assert capsys.readouterr().err == ""
+    engine.run([(circuit("rc.cir"), [marked(number) for number in range(13)])], 2, tmp_path / "runs", cache)
+    assert [entry[0] for entry in reports(capsys.readouterr().err)] == [10, 12, 13]
 
 
 # library and folders

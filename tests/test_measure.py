@@ -73,6 +73,7 @@ def fake_run(cell, steps, timing, header, vdd, load, drop=(), change=None):
             values[f"mid_{index}"] = crossed + 50e-12 + index * 1e-12
             values[f"first_{index}"] = values[f"near_{index}"] = values[f"mid_{index}"] - 15e-12
             values[f"far_{index}"] = values[f"near_{index}"] + 30e-12
+            values[f"in_near_{index}"], values[f"in_far_{index}"] = crossed - 10e-12, crossed + 10e-12
     for name in drop:
         values.pop(name)
     values |= change or {}
@@ -344,6 +345,44 @@ def test_paper_reading_refuses_a_failed_run(xor):
     rows, problems = paper.read(cell, steps, timing, fake_run(cell, steps, timing, header, 1.8, 5e-15), decks.Condition(1.8, 25), header)
     assert problems == [] and len(rows) == 8
     assert {row.edge for row in rows} == {"rise", "fall"}
+    assert all(row.input_slew == pytest.approx(20e-12) for row in rows)
+
+
+@pytest.mark.parametrize("change", ["missing", "reversed"])
+def test_paper_reading_wants_the_input_slew_in_order(xor, change):
+    from asnear import paper
+
+    cell, steps, timing, header = xor
+    index = next(index for index, step in enumerate(steps) if step.arc is not None)
+    values = fake_run(cell, steps, timing, header, 1.8, 5e-15)
+    near, far = values.values[f"in_near_{index}"], values.values[f"in_far_{index}"]
+    if change == "missing":
+        values.values.pop(f"in_far_{index}")
+    else:
+        values.values[f"in_near_{index}"], values.values[f"in_far_{index}"] = far, near
+    rows, problems = paper.read(cell, steps, timing, values, decks.Condition(1.8, 25), header)
+    assert problems == [f"step {index}: the input pin {steps[index].arc.related} did not pass its slew thresholds in order"]
+
+
+def test_paper_row_keeps_the_input_slew_of_its_slowest_history(xor):
+    from asnear import paper
+
+    cell, steps, timing, header = xor
+    values = fake_run(cell, steps, timing, header, 1.8, 5e-15)
+    first = next(index for index, step in enumerate(steps) if step.arc is not None)
+    twins = [index for index, step in enumerate(steps) if step.arc == steps[first].arc
+             and step.vector == steps[first].vector]
+    assert len(twins) == 2
+    # either history, made the slower, gives its own pin slew
+    for slow, fast in (twins, twins[::-1]):
+        changed = dict(values.values)
+        changed[f"mid_{slow}"] += 100e-12
+        changed[f"in_far_{slow}"] = changed[f"in_near_{slow}"] + 12e-12
+        run = Result(True, changed, (), "", ())
+        rows, problems = paper.read(cell, steps, timing, run, decks.Condition(1.8, 25), header)
+        row = next(row for row in rows if row.arc == steps[first].arc.name
+                   and row.edge == ("rise" if cell.evaluate(steps[first].vector)["X"] else "fall"))
+        assert row.input_slew == pytest.approx(12e-12)
 
 
 def test_a_kicked_output_is_timed_by_its_last_crossings(xor):

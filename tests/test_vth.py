@@ -16,8 +16,10 @@ from asnear import deck as decks
 from asnear.engine import Deck
 from asnear.kits import KitError, kit
 
+from second import batch, ihp_batch
+
 ROOT = Path(__file__).resolve().parent.parent
-PATCH = ROOT / "tests/faults/vth-sigma-tenfold.patch"
+PATCH = ROOT / "tests/faults/vth-sigma-threefold.patch"
 XOR = {"sky130": "sky130_fd_sc_hd__xor2_1", "ihp-sg13g2": "sg13g2_xor2_1"}
 SHIFT = 0.05
 
@@ -87,17 +89,12 @@ def test_shift_moves_the_device_threshold_in_the_bench(benches, folder, name, in
     assert after.values["threshold"] - before.values["threshold"] == pytest.approx(SHIFT, abs=0.002)
 
 
-SKY130_PFET_GAIN = pytest.mark.xfail(strict=True, reason="delvto moves the constant-current Vth of sky130 pfet_01v8_hvt "
-                                                         "by about 0.91 of itself (45 to 46 mV for 50 mV)")
+DEVICES = [("sky130_fd_sc_hd__xor2_1", "X0"), ("sky130_fd_sc_hd__xor2_1", "X3"),
+           ("sg13g2_xor2_1", "XN0"), ("sg13g2_xor2_1", "XP0")]
 
 
-@pytest.mark.parametrize("name, instance", [
-    ("sky130_fd_sc_hd__xor2_1", "X0"),
-    ("sg13g2_xor2_1", "XN0"),
-    ("sg13g2_xor2_1", "XP0"),
-    pytest.param("sky130_fd_sc_hd__xor2_1", "X3", marks=SKY130_PFET_GAIN),
-])
-def test_shift_moves_the_extracted_vth(folder, name, instance):
+@pytest.mark.parametrize("name, instance", DEVICES)
+def test_sampler_shift_raises_the_extracted_vth(folder, nominals, name, instance):
     device = transistor(name, instance)
     shape = vth.geometry(cells.cell(name).kit, device)
     circuit = vth.probe_circuit(shape, 1)
@@ -105,16 +102,55 @@ def test_shift_moves_the_extracted_vth(folder, name, instance):
     loaded = vth.read_delvto(circuit, {0: path}, 1, folder)[0]
     top = kit(shape.kit).nominal_vdd
     plain = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP)
-    shifted = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, ((path, "delvto", loaded + SHIFT),))
-    (before, after), = engine.run([(circuit, [plain, shifted])], 1, folder, None)
-    assert before.ok and after.ok, (before.failure, after.failure)
-    moved = vth.thresholds(shape, after, 1)[0] - vth.thresholds(shape, before, 1)[0]
+    raw = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, ((path, "delvto", loaded + SHIFT),))
+    sampled = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, ((path, "delvto", vth.delvto(shape, loaded, SHIFT)),))
+    results = engine.run([(circuit, [plain, raw, sampled])], 1, folder, None)[0]
+    assert all(result.ok for result in results), [result.failure for result in results]
+    before, after_raw, after = (vth.thresholds(shape, result, 1)[0] for result in results)
 
-    # nmos moves up; a pmos moves by the same magnitude in the direction of its model's convention
-    if device.kind == "nmos":
-        assert moved == pytest.approx(SHIFT, abs=0.002)
+    # a plain delvto step moves |Vth| by the gain times the step, and the sampler's shift raises it by the shift itself
+    assert after_raw - before == pytest.approx(vth.gain(shape) * SHIFT, abs=0.0005)
+    assert after - before == pytest.approx(SHIFT, abs=0.0005)
+
+
+GAIN_DECK = """* {label}: |Vth| at constant current, delvto {step} V either side of the loaded value
+{header}
+vg g 0 0
+vd d 0 {drain}
+xd d g 0 0 {model} {size}
+.control
+let loaded = @{path}[delvto]
+let low = loaded - {step}
+let high = loaded + {step}
+alter @{path}[delvto] = $&low
+dc vg 0 {top} {sweep}
+meas dc below when i(vd)={current}
+alter @{path}[delvto] = $&high
+dc vg 0 {top} {sweep}
+meas dc above when i(vd)={current}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name, instance", DEVICES)
+def test_gain_against_a_second_simulation(tmp_path, nominals, name, instance):
+    device = transistor(name, instance)
+    kit_name = cells.cell(name).kit
+    shape = vth.geometry(kit_name, device)
+    polarity = 1 if device.kind == "nmos" else -1
+    width, length = device.width / device.fingers, device.length
+    if kit_name == "sky130":
+        size, path, run = f"w={width * 1e6:.6g} l={length * 1e6:.6g}", f"m.xd.m{device.model}", batch
     else:
-        assert abs(moved) == pytest.approx(SHIFT, abs=0.002)
+        size, path, run = f"w={width:.6g} l={length:.6g} ng=1", f"n.xd.n{device.model}", ihp_batch
+
+    # the drain source takes the device's current the other way
+    current = -polarity * 100e-9 * width / length
+    found = run(tmp_path, GAIN_DECK, label=shape.label, step=0.02, drain=polarity * 0.05, model=device.model, size=size,
+                path=path, top=polarity * kit(kit_name).nominal_vdd, sweep=polarity * 0.001, current=f"{current:.6g}")
+    second = (abs(found["above"]) - abs(found["below"])) / 0.04
+    assert vth.gain(shape) == pytest.approx(second, abs=0.002)
 
 
 # sampling
@@ -170,28 +206,84 @@ def test_only_the_cell_under_test_varies(folder, nominals, name):
     assert any(line.startswith("xdrive_") for line in circuit.lines)
     assert any(line.startswith("xload_") for line in circuit.lines)
     devices = vth.loaded(cell, circuit, 1, folder)
-    written = vth.alters(devices, vth.shifts(cell, 3))
+    written = vth.alters(devices, vth.shifts(cell, 3), cell)
     assert len(written) == len(cell.transistors)
     assert all(".xdut." in path and "xdrive" not in path and "xload" not in path for path, _, _ in written)
     (result,), = engine.run([(circuit, [Deck(("op",), (), written)])], 1, folder, None)
     assert result.ok, result.failure
 
 
-def test_alters_add_the_shift_to_the_loaded_value(nominals):
+def test_alters_divide_the_shift_by_the_gain(nominals):
     cell = cells.cell(XOR["sky130"])
     devices = {device.name: (f"m.xdut.{device.name.lower()}.m{device.model}", 0.25) for device in cell.transistors}
-    drawn = vth.shifts(cell, 11)
-    for path, parameter, value in vth.alters(devices, drawn):
-        name = next(name for name, (known, _) in devices.items() if known == path)
-        assert parameter == "delvto"
-        assert value == 0.25 + drawn[name]
+    drawn = {device.name: 0.03 for device in cell.transistors}
+    written = {path: value for path, _, value in vth.alters(devices, drawn, cell)}
+    assert len(written) == len(cell.transistors)
+    for device in cell.transistors:
+        gain = vth.gain(vth.geometry(cell.kit, device))
+        assert written[devices[device.name][0]] == 0.25 + 0.03 / gain
+
+    # a larger |Vth| is a larger delvto on the nfet and a smaller one on sky130's pfet
+    assert written["m.xdut.x0.msky130_fd_pr__nfet_01v8"] > 0.25
+    assert written["m.xdut.x3.msky130_fd_pr__pfet_01v8_hvt"] < 0.25
 
 
 def test_alters_without_a_device_path_fail(nominals):
     cell = cells.cell(XOR["sky130"])
     devices = {device.name: ("m.xdut.x", 0.0) for device in cell.transistors[1:]}
     with pytest.raises(vth.VthError, match="X0"):
-        vth.alters(devices, vth.shifts(cell, 0))
+        vth.alters(devices, vth.shifts(cell, 0), cell)
+
+
+def test_alters_for_a_transistor_the_cell_lacks_fail(nominals):
+    cell = cells.cell(XOR["sky130"])
+    devices = {"X99": ("m.xdut.x99.m", 0.0)}
+    with pytest.raises(vth.VthError, match="X99"):
+        vth.alters(devices, {"X99": 0.01}, cell)
+
+
+# gain
+@pytest.mark.parametrize("gain, passed", [(0.499, False), (0.501, True), (1.999, True), (2.001, False),
+                                          (-0.499, False), (-0.501, True), (-1.999, True), (-2.001, False)])
+def test_gain_limits(gain, passed):
+    shape = vth.Geometry("sky130", "pmos", "model", 1e-6, 1.5e-7)
+    below = 0.9
+    above = below + gain * 2 * vth.GAIN_SHIFT
+    if passed:
+        assert vth.gain_of(shape, below, above) == pytest.approx(gain, rel=1e-9)
+    else:
+        with pytest.raises(vth.VthError, match="outside 0.5 to 2"):
+            vth.gain_of(shape, below, above)
+
+
+@pytest.mark.parametrize("below, above", [(float("nan"), 0.9), (0.9, float("inf")), (None, 0.9), (0.9, "0.9")])
+def test_gain_of_garbled_values_fails(below, above):
+    shape = vth.Geometry("sky130", "pmos", "model", 1e-6, 1.5e-7)
+    with pytest.raises(vth.VthError, match="not a number"):
+        vth.gain_of(shape, below, above)
+
+
+def test_gains_come_from_the_cache(tmp_path, monkeypatch):
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    monkeypatch.delitem(vth._NOMINALS, shape, raising=False)
+    monkeypatch.delitem(vth._GAINS, shape, raising=False)
+    vth.extract_nominals([shape], 1, tmp_path / "run", tmp_path / "cache")
+    first = vth.gain(shape)
+    del vth._GAINS[shape]
+    engine.reset_counts()
+    vth.extract_nominals([shape], 1, tmp_path / "run", tmp_path / "cache")
+    assert engine.counts()["cached"] == 4 and engine.counts()["run"] == 0
+    assert vth.gain(shape) == first
+
+
+def test_failed_gain_run_fails(tmp_path, monkeypatch):
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X0"))
+    monkeypatch.delitem(vth._NOMINALS, shape, raising=False)
+    monkeypatch.delitem(vth._GAINS, shape, raising=False)
+    monkeypatch.setattr(vth, "GAIN_SHIFT", 5.0)
+    with pytest.raises(vth.VthError, match="delvto gain of sky130"):
+        vth.extract_nominals([shape], 1, tmp_path, None)
+    assert shape not in vth._GAINS and shape not in vth._NOMINALS
 
 
 def test_unknown_kit_fails():
@@ -217,41 +309,68 @@ def test_eight_fingers_take_a_root_eight_smaller_sigma(nominals):
 
 
 # judging
-def spread(nominal, ratio, count=1000):
-    """count values whose sample sigma is exactly ratio times a thirtieth of nominal."""
+def sample(nominal, ratio=1.0, slope=1.0, count=1000):
+    """(drawn, found) of count devices: the extracted |Vth| have a sample sigma of exactly ratio times a thirtieth of
+    nominal, and their shifts are exactly slope times the drawn ones."""
     z = np.random.default_rng(1).standard_normal(count)
     z = (z - z.mean()) / z.std(ddof=1)
-    return [float(value) for value in nominal + ratio * nominal / 30 * z]
+    moved = ratio * nominal / 30 * z
+    return [float(value) for value in moved / slope], {index: float(nominal + value) for index, value in enumerate(moved)}
 
 
 @pytest.mark.parametrize("ratio, passed", [(0.899, False), (0.901, True), (1.099, True), (1.101, False), (3.0, False)])
-def test_judge_bound(ratio, passed):
-    verdict = vth.judge(0.7, spread(0.7, ratio), 1000)
+def test_judge_sigma_bound(ratio, passed):
+    verdict = vth.judge(0.7, *sample(0.7, ratio=ratio))
     assert verdict.passed is passed
     assert verdict.ratio == pytest.approx(ratio, rel=1e-9)
+    assert verdict.slope == pytest.approx(1, rel=1e-9)
     assert verdict.target == pytest.approx(0.7 / 30, rel=1e-12)
     assert ("sigma miss" in verdict.note) is not passed
+    assert "slope miss" not in verdict.note
+
+
+@pytest.mark.parametrize("slope, passed", [(0.899, False), (0.901, True), (1.099, True), (1.101, False), (-1.0, False)])
+def test_judge_slope_bound(slope, passed):
+    verdict = vth.judge(0.7, *sample(0.7, slope=slope))
+    assert verdict.passed is passed
+    assert verdict.slope == pytest.approx(slope, rel=1e-9)
+    assert verdict.ratio == pytest.approx(1, rel=1e-9)
+    assert ("slope miss" in verdict.note) is not passed
+    assert "sigma miss" not in verdict.note
+
+
+def test_judge_names_both_misses():
+    verdict = vth.judge(0.7, *sample(0.7, ratio=3.0, slope=-1.0))
+    assert not verdict.passed
+    assert "sigma miss" in verdict.note and "slope miss" in verdict.note
 
 
 def test_judge_uses_its_own_constant(monkeypatch):
     monkeypatch.setattr(vth, "THREE_SIGMA_SHARE", 0.30)
-    assert vth.judge(0.7, spread(0.7, 1.0), 1000).passed
-    assert not vth.judge(0.7, spread(0.7, 3.0), 1000).passed
+    assert vth.judge(0.7, *sample(0.7)).passed
+    assert not vth.judge(0.7, *sample(0.7, ratio=3.0)).passed
 
 
-@pytest.mark.parametrize("values, nominal, expected, note", [
-    (spread(0.7, 1.0)[:-1], 0.7, 1000, "no crossing for 1 of 1000"),
-    ([], 0.7, 1000, "no crossing for 1000 of 1000"),
-    (spread(0.7, 1.0) + [0.7], 0.7, 1000, "1001 values"),
-    (spread(0.7, 1.0)[:-1] + [float("nan")], 0.7, 1000, "not a number"),
-    (spread(0.7, 1.0)[:-1] + ["0.7"], 0.7, 1000, "not a number"),
-    (spread(0.7, 1.0), float("nan"), 1000, "no nominal"),
-    (spread(0.7, 1.0), None, 1000, "no nominal"),
-    (spread(0.7, 1.0), -0.7, 1000, "no nominal"),
-    ([0.7], 0.7, 1, "give no sigma"),
+DRAWN, FOUND = sample(0.7)
+
+
+@pytest.mark.parametrize("nominal, drawn, found, note", [
+    (0.7, DRAWN, {index: FOUND[index] for index in range(999)}, "no crossing for 1 of 1000"),
+    (0.7, DRAWN, {}, "no crossing for 1000 of 1000"),
+    (0.7, DRAWN, FOUND | {1000: 0.7}, "1001 values for 1000"),
+    (0.7, DRAWN, {index + 1: value for index, value in FOUND.items()}, "1000 values for 1000"),
+    (0.7, DRAWN, FOUND | {999: float("nan")}, "not a number"),
+    (0.7, DRAWN, FOUND | {999: "0.7"}, "not a number"),
+    (0.7, DRAWN[:-1] + [float("nan")], FOUND, "drawn shift is not a number"),
+    (0.7, DRAWN[:-1] + [None], FOUND, "drawn shift is not a number"),
+    (0.7, [0.0] * 1000, FOUND, "do not vary"),
+    (float("nan"), DRAWN, FOUND, "no nominal"),
+    (None, DRAWN, FOUND, "no nominal"),
+    (-0.7, DRAWN, FOUND, "no nominal"),
+    (0.7, [0.01], {0: 0.7}, "give no sigma"),
 ])
-def test_judge_missing_or_garbled(values, nominal, expected, note):
-    verdict = vth.judge(nominal, values, expected)
+def test_judge_missing_or_garbled(nominal, drawn, found, note):
+    verdict = vth.judge(nominal, drawn, found)
     assert not verdict.passed
     assert note in verdict.note
 
@@ -259,7 +378,8 @@ def test_judge_missing_or_garbled(values, nominal, expected, note):
 def row(passed):
     shape = vth.Geometry("sky130", "nmos", "model", 1e-6, 1e-7)
     note = "pass" if passed else "sigma miss, outside 10% of the target"
-    return vth.Row(shape, 0.7, 0.7 / 30, 1000, vth.Verdict(0.7 / 30, 0.7 / 30, 1.0 if passed else 3.0, passed, note))
+    verdict = vth.Verdict(0.7 / 30, 0.7 / 30, 1.0 if passed else 3.0, 1.0, passed, note)
+    return vth.Row(shape, 0.7, 1.011, 0.7 / 30, 1000, verdict)
 
 
 @pytest.mark.parametrize("outcomes, code", [((True, True), 0), ((True, False), 1), ((False, True), 1)])
@@ -269,6 +389,8 @@ def test_main_exit_code(monkeypatch, capsys, outcomes, code):
     assert vth.main(["sky130", "ihp-sg13g2"]) == code
     printed = capsys.readouterr().out
     assert printed.count("\nsky130 ") == 2
+    assert " gain " in printed.splitlines()[0] and " slope " in printed.splitlines()[0]
+    assert "  1.0110 " in printed
     assert ("sigma miss" in printed) is (code != 0)
 
 
@@ -278,13 +400,27 @@ def test_main_that_cannot_run_fails(capsys):
 
 
 # proof runs
-def test_proof_on_sky130_nmos(folder):
-    rows = vth.proof("sky130", 1, folder, kinds=("nmos",))
-    assert [row.shape.label for row in rows] == ["sky130_fd_pr__nfet_01v8 0.65/0.15"]
-    (row,) = rows
-    assert row.devices == 1000
-    assert row.verdict.passed, row.text()
-    assert row.verdict.target == pytest.approx(row.nominal / 30, rel=1e-12)
+def test_proof_on_sky130(folder):
+    rows = vth.proof("sky130", 2, folder)
+    assert [row.shape.label for row in rows] == ["sky130_fd_pr__nfet_01v8 0.65/0.15", "sky130_fd_pr__pfet_01v8_hvt 1/0.15"]
+    for row in rows:
+        assert row.devices == 1000
+        assert row.verdict.passed, row.text()
+        assert row.verdict.target == pytest.approx(row.nominal / 30, rel=1e-12)
+        assert row.verdict.slope == pytest.approx(1, abs=0.01), row.text()
+    assert [row.gain > 0 for row in rows] == [True, False]
+
+
+@pytest.mark.parametrize("written, slope", [(lambda gain: -gain, -1.0), (lambda gain: 1.0, -0.913)])
+def test_proof_with_a_wrong_gain_fails(folder, monkeypatch, written, slope):
+    # the pfet's gain with its sign swapped, and the shift added to delvto as it stands
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    vth.extract_nominals([shape], 1, folder)
+    monkeypatch.setitem(vth._GAINS, shape, written(vth._GAINS[shape]))
+    (row,) = vth.proof("sky130", 1, folder, kinds=("pmos",), count=200)
+    assert not row.verdict.passed
+    assert "slope miss" in row.verdict.note
+    assert row.verdict.slope == pytest.approx(slope, abs=0.01)
 
 
 def test_proof_without_crossings_fails(folder, monkeypatch):
@@ -316,10 +452,10 @@ def test_fault_patch_triples_sigma(tmp_path, monkeypatch):
 @pytest.mark.parametrize("config", ["signoff/ci-sky130.toml", "signoff/ci-ihp.toml"])
 def test_fault_entry_names_the_proof(config):
     faults = tomllib.loads((ROOT / config).read_text())["fault"]
-    (entry,) = [fault for fault in faults if fault["name"] == "vth-sigma-tenfold"]
+    (entry,) = [fault for fault in faults if fault["name"] == "vth-sigma-threefold"]
     assert entry["command"] == "make check-vth"
-    assert (ROOT / entry["patch"]).is_file()
-    assert entry["says"] in vth.judge(0.7, spread(0.7, 3.0), 1000).note
+    assert (ROOT / entry["patch"]).resolve() == PATCH and PATCH.is_file()
+    assert entry["says"] in vth.judge(0.7, *sample(0.7, ratio=3.0)).note
 
 
 def test_make_target_runs_both_kits():
@@ -331,5 +467,6 @@ def test_make_target_runs_both_kits():
 def test_mechanism_is_stated_per_kit():
     assert "BSIM4 M device" in vth.mechanism(kit("sky130"))
     assert "PSP N device" in vth.mechanism(kit("ihp-sg13g2"))
+    assert all("divided by the measured gain" in vth.mechanism(kit(name)) for name in XOR)
     with pytest.raises(KitError, match="nokit"):
         vth.mechanism(dataclasses.replace(kit("sky130"), name="nokit"))

@@ -4,14 +4,14 @@ asnear characterises standard cells near and below threshold supply and checks e
 
 ## Set-up and use
 
-Two commands do all set-up on a fresh machine. Each builds its own virtual environment in `.venv` from `pyproject.toml`, which needs access to the Python package registry to install numpy, scipy, liberty-parser and pytest.
+Two commands do all set-up on a fresh machine. Each builds its own virtual environment in `.venv` from `pyproject.toml`, which needs access to the Python package registry to install numpy, scipy, liberty-parser, pytest, docutils and markdown-it-py.
 
 ```
-make run     # both xor2_1 at their kit's nominal corner: direct Liberty and paper-bench delays
+make run     # both xor2_1 at their kit's nominal corner: direct Liberty, merged libraries, paper-bench delays, report
 make test    # the unit tests
 ```
 
-`make run` takes about 4 minutes on 2 cores from a fresh clone, the install included (3 min 51 s at commit 09661dd under `taskset -c 2,3` with `CORES=2`). It writes one Liberty file per cell and corner under `build/lib/direct/KIT/CORNER/cells/`, the merged library of each corner under `build/lib/direct/KIT/CORNER/`, the measured tables as JSON under `build/results/` and a short report in `build/report.md`. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried.
+`make run` takes about 4 minutes on 2 cores from a fresh clone, the install included. A fresh clone of commit 2b132c7, with the change that lets `asnear run` reach the report applied, took 3 min 34 s under `taskset -c 4,5` with `CORES=2` and an empty cache. The job itself ran 559 decks in 177 s, and the rest was the install. It characterises both xor2_1 at their kit's nominal corner and writes one Liberty file per cell under `build/lib/direct/KIT/CORNER/cells/`. Every cell library built at each of those two corners is then merged into the corner's library under `build/lib/direct/KIT/CORNER/`, so a cell that `make ci-libs` built there beside xor2_1 (a21oi_2 or mux2_1) stays in it. The direct tables and the paper-bench delays go as JSON under `build/results/`, and `build/report.md` reports everything found there. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried. A call of more than four decks to run also prints its progress on stderr, every tenth of its decks and at the last one. CI runs `make run` after `make ci-study`, from the same cache.
 
 Two larger targets build more than the default job:
 
@@ -25,7 +25,7 @@ make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply a
 
 `make all-direct` runs `ALL_JOBS` cells at once with `CORES` workers each. A cell that fails at a corner is left out of that corner's library, and the run goes on with the others. It takes hours: the sky130 fa_1 alone needs about 9 minutes per corner on 2 cores.
 
-`make all-study` runs `STUDY_JOBS` cells and conditions at once. It writes one record per cell and condition under `build/results/study/n200/`, and `asnear study-report` then writes the paper's supply and temperature tables to `doc/study_tables.rst`. The report fails when a condition has no record or when a condition without statistics has no row on `signoff/pending`. A run that stops resumes from the records and the cache. The 240 conditions take many hours: one Monte Carlo sample of fa_1 is a 131-step transient.
+`make all-study` runs `STUDY_JOBS` cells and conditions at once. It writes one record per cell and condition under `build/results/study/n200/`, and `asnear study-report` then writes the paper's supply and temperature tables to `doc/study_tables.rst`. It also writes a table of every arc and edge to `build/study-arcs-nSAMPLES.rst`, with the nominal delay, mean, max, sigma/mean, the median and the 0.135% and 99.865% points, each point with its bootstrap 95% interval and its source (the samples, a normal or a log-normal fit). Both name the command and the commit that made the records. The report fails when a condition has no record or when a condition without statistics has no row on `signoff/pending`. A run that stops resumes from the records and the cache. The 240 conditions take many hours: one Monte Carlo sample of fa_1 is a 131-step transient.
 
 Each stage also runs on its own:
 
@@ -37,12 +37,14 @@ Each stage also runs on its own:
 | `asnear logic CELL --corner C` | the logic check in the paper bench |
 | `asnear direct CELL... --corner C` | the logic check, then the direct NLDM tables and one Liberty file per cell |
 | `asnear merge KIT CORNER [CELL...]` | one library of a corner from its cell files |
-| `asnear paper CELL... [--corner C]` | nominal delays of every arc in the paper bench |
+| `asnear paper CELL... [--corner C]` | nominal delays and slews of every arc in the paper bench, with the input slew at the cell's pin |
 | `asnear montecarlo CELL... [--corner C] [--samples N]` | the Vth Monte Carlo of every arc in the paper bench |
 | `asnear study CELL... [--corner C] [--samples N]` | the logic check, then the Monte Carlo, as one study record per cell |
-| `asnear study-report [--samples N]` | the paper's supply and temperature tables from the study records |
+| `asnear study-report [--samples N]` | the paper's supply and temperature tables from the study records, and the per-arc table with its tails |
 | `asnear report` | a short report of the results under `build/results` in `build/report.md` |
-| `asnear run` | the default job of `make run`, ending with the report |
+| `asnear run` | the default job of `make run`: `direct`, `merge`, `paper` and `report` in turn, each with its own defaults |
+
+`asnear --help` and `asnear COMMAND --help` list every option with its accepted range and default. Delays and slews are printed on the console in ps up to 10,000 ps, then in ns, us and ms, to four significant figures.
 
 `--corner` defaults to the kit's nominal corner. It takes a shipped corner name such as `tt_025C_1v80` or `typ_1p20V_25C`, which keeps the conditions the kit ships it with. It also takes a study name in the kit's style, such as `tt_025C_0v90` or `typ_0p90V_25C`, whose supply must be above 0 V and at most 1.1 times the kit's nominal supply. That is 1.98 V on sky130 and 1.32 V on ihp-sg13g2. Below the nominal supply the logic check decides whether a cell still works.
 
@@ -66,8 +68,10 @@ The Makefile names its targets under `build`, so `make` works with the default `
 | ngspice 45 with libngspice | every simulation, driven through ctypes |
 | OpenSTA (`sta`) and Yosys | read the written Liberty files in the tests |
 | `signoff` | the project's sign-off of its Liberty files |
-| Python 3.11 | numpy, scipy, liberty-parser, pytest |
+| Python 3.11 | numpy, scipy, liberty-parser, pytest, docutils, markdown-it-py |
 | process kits in `$PDK_ROOT` (default `/opt/pdk`) | sky130A and ihp-sg13g2 |
+
+The tests parse every document under `doc/` with docutils and fail on any message of WARNING level or above. They parse `README.md` with markdown-it-py and fail on a table row whose cell count differs from its header and on a pipe row outside a table.
 
 `signoff` is installed on the machine and is not part of this repository. CI runs `signoff run signoff/ci-sky130.toml` and `signoff run signoff/ci-ihp.toml` whole on the libraries it has just built. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the single list of what is not built yet, which CI prints. No release is made while that list holds a row.
 

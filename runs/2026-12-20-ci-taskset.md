@@ -32,7 +32,7 @@ Same command and set-up, on a clean clone of commit a86fc3d.
 | direct tables of both xor2_1 at nominal | 274 and 281, with logic | 197 s |
 | DC proof of the Vth sampler (`make check-vth`, 6 geometries x 1,000 devices) | 6 circuits | 45 s |
 | Monte Carlo, 50 samples of each xor2_1 at nominal | 53 and 56 | 87 s |
-| `signoff run signoff/ci-sky130.toml`, with the planted ten-fold sigma | its own | 103 s |
+| `signoff run signoff/ci-sky130.toml`, with the planted fault of three times the sigma | its own | 103 s |
 | `signoff run signoff/ci-ihp.toml`, the same | its own | 102 s |
 | whole run | | about 12 min 20 s |
 
@@ -67,7 +67,7 @@ Same command and set-up, on a clean clone of commit a4a3fd1, while `make all-dir
 | whole direct step, logic checks and merges included | | 1041 s |
 | DC proof of the Vth sampler | 6 circuits | 42 s |
 | Monte Carlo, 50 samples of each of the four cells at nominal | 53, 52, 56 and 53 | 331 s |
-| `signoff run signoff/ci-sky130.toml`, with the planted ten-fold sigma | its own | 112 s |
+| `signoff run signoff/ci-sky130.toml`, with the planted fault of three times the sigma | its own | 112 s |
 | `signoff run signoff/ci-ihp.toml`, the same | its own | 106 s |
 | whole run | | 31 min 30 s |
 

@@ -1,0 +1,4 @@
+# Rows
+
+| name | value |
+| a | 1 |
