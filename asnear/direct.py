@@ -280,6 +280,14 @@ def dwell(bench, probes, settle):
                       f"doubles, after {DWELL_DOUBLINGS} doublings")
 
 
+def dwell_probes(slews, loads):
+    """Every other point of the first grid: its corners, the middles of its sides and its centre.
+
+    The hold matters most at a middle load on IHP mux2_1 at 0.45 V, where the creeping node and the output switch at
+    similar rates, so the corners alone are not enough."""
+    return [(slew, load) for slew in slews[::2] for load in loads[::2]]
+
+
 def bounds(values):
     return np.maximum(ARC_ERROR_PCT / 100 * np.abs(values), ARC_ERROR_PS * 1e-12)
 
@@ -448,8 +456,7 @@ def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=Non
         raise DirectError(f"{cell.name}: the load top {most:.3g} F lies below four {info.driver} inputs ({fanout:.3g} F)")
     loads = tuple(np.geomspace(most / SPAN, most, GRID_POINTS))
     settle = settle_time(bench.run([(slews[-1], most)], first_period, PROBE_DOUBLINGS)[(slews[-1], most)])
-    corners = [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
-    points, settle, moves = dwell(bench, corners, settle)
+    points, settle, moves = dwell(bench, dwell_probes(slews, loads), settle)
     points |= bench.run([(slew, load) for slew in slews for load in loads if (slew, load) not in points], settle)
     slews, loads, log = refine(bench, points, slews, loads, settle)
     capacitance = pin_capacitance(points[(slews[0], loads[0])], cell)

@@ -43,8 +43,8 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
     steps = decks.sequence(cell, arcs_of(cell))
     loaded = vth.loaded(cell, circuit, cores, folder, cache)
 
-    # every geometry's nominal Vth in one run on this pool, before the draws ask for them one at a time
-    vth.extract_nominals([vth.geometry(cell.kit, device) for device in cell.transistors], cores, folder, cache)
+    # every geometry's nominal Vth and gain at this condition in one run on this pool, before the draws ask for them
+    vth.extract_gains([vth.geometry(cell.kit, device) for device in cell.transistors], process, condition.temp, cores, folder, cache)
     draw = shifts or (lambda index: vth.shifts(cell, index))
 
     outcome = Outcome({}, {}, {}, {}, period, source_slew, tuple(nominal), dwell)
@@ -54,7 +54,7 @@ def run(cell, process, condition, samples, cores=1, folder=RUN_FOLDER, cache=Non
         built = []
         for index in order:
             deck, timing = decks.paper_deck(cell, steps, condition, source_slew, waiting[index], header)
-            alters = deck.alters + vth.alters(loaded, draw(index), cell)
+            alters = deck.alters + vth.alters(loaded, draw(index), cell, process, condition.temp)
             built.append((engine.Deck(deck.commands, deck.values, alters), timing))
         (results,) = engine.run([(circuit, [deck for deck, _ in built])], cores, folder, cache)
         still = {}

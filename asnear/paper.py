@@ -93,5 +93,26 @@ def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
                       f"doubles, after {DWELL_DOUBLINGS} doublings to {period:.3g} s")
 
 
+def from_operating_point(cell, process, condition, found, cores=1, folder=RUN_FOLDER, cache=None):
+    """Rows of every arc edge started from the DC operating point of its start vector, each in a deck of its own at the
+    step of found (a Nominal): the limit of an endless hold, against which the walk's figures can be set."""
+    header = kit(cell.kit).header()
+    circuit = decks.paper_circuit(cell, process)
+    built = []
+    for arc in arcs_of(cell):
+        for start in (0, 1):
+            steps = [decks.Step(tuple((pin, arc.levels(start)[pin]) for pin in cell.inputs), ()),
+                     decks.Step(tuple((pin, arc.levels(1 - start)[pin]) for pin in cell.inputs), (arc.related,), arc)]
+            built.append((steps, *decks.paper_deck(cell, steps, condition, found.source_slew, found.period, header)))
+    (results,) = engine.run([(circuit, [deck for _, deck, _ in built])], cores, folder, cache)
+    rows = []
+    for (steps, _, timing), result in zip(built, results, strict=True):
+        found_rows, problems = read(cell, steps, timing, result, condition, header)
+        if problems:
+            raise DirectError(f"{cell.name}: a start from the operating point is unsettled ({problems[0]})")
+        rows += found_rows
+    return rows
+
+
 def edge_values(rows):
     return {(row.arc, row.edge): (row.delay, row.slew) for row in rows}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three rounds of review found the faults below. The first read the request and the first plan before any design work. The second read the plan and the specification without simulating. The third had only the request and the plan as changed by the second, and ran ngspice, Yosys and hand calculations on its cases. Each row is a fault shown with a concrete case, the fix taken into the plan (or the reason for none) and the test or run that covers it. A row whose part is not built yet says so and stands on ``signoff/pending``.
+Three rounds of review of the plan found the first faults below. The first read the request and the first plan before any design work. The second read the plan and the specification without simulating. The third had only the request and the plan as changed by the second, and ran ngspice, Yosys and hand calculations on its cases. Later sections hold the reviews of the built project and of later changes to the plan. Each row is a fault shown with a concrete case, the fix taken into the plan (or the reason for none) and the test or run that covers it. A row whose part is not built yet says so and stands on ``signoff/pending``.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - Slow Monte Carlo samples were dropped as functional failures. At 0.60 V the slowest of 39 samples was 3.3 times nominal, and a step of a few nominal delays cut it.
      - high
      - An unsettled edge reruns its run with the period doubled, at most three times. Only a wrong static level is a functional failure, and a condition still unsettled is a listed miss with its count.
-     - The rerun rule is built for the direct tables and tested in ``tests/test_measure.py`` (an edge 2.9 output slews before the next edge is a problem, 3.1 is not). For Monte Carlo, ``tests/test_montecarlo.py::test_slowest_pull_up_settles_with_a_rerun`` runs sky130 xor2_1 at tt_025C_0v60 with every pull-up PFET at 4 sigma of larger \|Vth\|: it returns every delay, rises at least 1.5 times nominal, with its rerun counted. ``test_wrong_level_after_three_reruns_is_a_functional_failure`` covers the last doubling.
+     - The rerun rule is built for the direct tables and tested in ``tests/test_measure.py`` (an edge 2.9 output slews before the next edge is a problem, 3.1 is not). For Monte Carlo, ``tests/test_montecarlo.py::test_slowest_pull_up_settles_with_a_rerun`` runs sky130 xor2_1 at tt_025C_0v60 with every pull-up PFET at 4 sigma of larger \|Vth\|: it returns every delay, rises at least 1.5 times nominal, with its rerun counted. ``test_wrong_level_after_three_reruns_is_a_functional_failure`` covers the last doubling. Since the sampler divides each shift by its measured gain, those 4 sigma are 4 sigma of extracted \|Vth\| (3.65 before). The sample then needs four doublings, one more than the three allowed, so that test is now a listed miss.
    * - R5
      - libngspice fails silently. A garbled element line is dropped with a warning, ``alter`` of a missing device only prints "no such device", and a missing library fires the exit callback while later commands return 0.
      - high
@@ -273,4 +273,119 @@ A reviewer who had only the study's requirement and its code (records, tables, p
      - low
      - The cell names the state of the side without statistics, and a lost sample counts its three reruns.
      - ``test_change_table_names_the_side_without_statistics``, ``test_record_with_a_lost_sample_has_no_statistics``
+
+Review of the project at 2b132c7
+--------------------------------
+
+The project was reviewed as a whole at commit 2b132c7: a clean-clone CI run, an independent Monte Carlo and DC check with decks and seeds of its own, the commands tried as a new user would try them, and a study of the sky130 slow-corner gap to the kit's tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - ``make run`` on a clean clone built both xor2_1 tables and stopped in the merge with ``AttributeError: 'Namespace' object has no attribute 'leave_out'``, because ``asnear run`` built each stage's arguments by hand. No test or CI step ran it.
+     - high
+     - ``asnear run`` builds each stage's arguments through the argument parser, so a new option takes its default, and merges every cell library built at the corner. CI runs ``make run`` after the CI sample, from the same cache.
+     - ``tests/test_cli.py::test_run_hands_each_stage_its_parsed_arguments``, ``test_run_merges_every_cell_library_of_the_corner``, ``test_run_stops_at_a_stage_that_fails``; the ``make run`` step of ``.ci/run``
+   * - P2
+     - An independent extraction gave d\|Vth\|/d(delvto) of 1.011 (sky130 nfet_01v8), 0.913 (pfet_01v8_hvt), 1.000 (IHP nmos) and 1.0045 (IHP pmos). The sky130 pfet's extracted sigma was 0.913 of nominal/30, 1.3% inside the DC proof's bound, and a positive delvto lowered \|Vth\| on the sky130 pfet while it raised it on the IHP pmos.
+     - high
+     - The signed gain is measured per kit, device type and geometry by the same extraction, and the written delvto is the drawn \|Vth\| shift divided by it. The DC proof also gates the slope of extracted on drawn shift. Every study record made before is stale and stands on ``signoff/pending``.
+     - ``tests/test_vth.py::test_gain_against_a_second_simulation``, ``test_sampler_shift_raises_the_extracted_vth``, ``test_proof_with_a_wrong_gain_fails``, ``test_judge_slope_bound``; ``make check-vth`` in CI (ratios 1.005 to 1.035, slopes 1.000)
+   * - P3
+     - IHP xor2_1, A to X when !B, fall, at typ_0p45V_25C: 1,000 independent samples (100 ns steps, each edge after both of its one-input predecessors) gave a mean of 8906 ps and sigma/mean 0.155, against 9221.54 ps and 0.129 from 200 samples in ``doc/results.rst``.
+     - medium
+     - Cause measured rather than mended, see the next section. The walk agrees with a deck per history on the same draws, the first 200 of our draws sit high, and the independent sigma/mean is met when the bench's inverters are drawn too, which the plan keeps nominal. A gap of 1.5 to 2.5% in the mean is left unexplained.
+     - ``scripts/dwell_probe.py samples`` and the probes named in the next section
+   * - P4
+     - Floating nodes near threshold take microseconds to settle. IHP mux2_1 at typ_0p45V_25C, 2.61 ns into 10.8 fF: net3 at 0.27 V after a 182 ns hold and 0.37 V at the operating point, and the rise slew of A0 to X when A1&!S from 3606 ps to 3817 ps. No rule said how long a vector must hold before a timed edge.
+     - high
+     - The dwell rule of ``doc/method.rst``: the step doubles until no arc edge moves by a tenth of its bound when it doubles once more, on the nominal paper bench and at the four corners of the table's first grid.
+     - ``tests/test_dwell.py`` (both cases by second simulation, the rule on both, the rule's arithmetic); the cost table of ``doc/method.rst``
+   * - P5
+     - The per-arc study table had no median, no 0.135% point and no intervals, and its header said ``make all-study`` after a hand-run ``asnear study``.
+     - medium
+     - Median and both 3-sigma points with their intervals and sources, and the command and commit of the records in the header.
+     - ``tests/test_study.py::test_arc_table_tails_by_hand``, ``test_arc_with_a_missing_or_garbled_quantile_is_refused``
+   * - P6
+     - docutils reported a malformed table in ``doc/study.rst``, two in ``doc/results.rst`` and a short title underline, and ``doc/results.rst`` sent the reader to DC proof values that ``doc/method.rst`` did not hold.
+     - low
+     - Tables mended, a test that parses every document, and the proof's values per geometry in ``doc/method.rst``.
+     - ``tests/test_docs.py``
+   * - P7
+     - Every delay was printed in ps at every scale (229653.48 ps for 229.7 ns), ``--help`` showed no defaults, and a Monte Carlo of 37 decks printed no progress.
+     - low
+     - Times in ps up to 10,000 ps, then ns, us and ms; every default and range in ``--help``; progress on any call of more than four decks.
+     - ``tests/test_report.py::test_time_text_by_scale``, ``tests/test_cli.py::test_help_shows_every_default_and_range``, ``tests/test_engine.py::test_progress_lines_by_deck_count``
+   * - P8
+     - sky130 inv_8 at tt_025C_0v60: the paper bench gave fall 3.5 times rise while its Liberty had rise slower than fall, and no output showed the driving inverter's edges at the pin.
+     - medium
+     - The paper bench measures the slew at the cell's input pin, and every paper and Monte Carlo row carries it.
+     - ``tests/test_paper.py`` (against a batch deck, 46.4 ps), ``tests/test_measure.py::test_paper_reading_wants_the_input_slew_in_order``, ``test_paper_row_keeps_the_input_slew_of_its_slowest_history``
+   * - P9
+     - The planted fault drew 10% of nominal instead of 10%/3, three times the specified sigma, while its name and records called it ten-fold.
+     - low
+     - Renamed ``vth-sigma-threefold`` in its file, its ``[[fault]]`` entries and the records.
+     - the ``faults`` check of both CI configurations
+   * - P10
+     - Found while mending P2: at 0.60 V the sample with every sky130 pull-up PFET at 4 sigma of larger \|Vth\|, now 4 sigma of extracted \|Vth\|, needs four doublings of its step where three are allowed.
+     - low
+     - None. The three reruns are the plan's; the sample is lost and counted, and the condition goes unsummarised onto ``signoff/pending``.
+     - ``tests/test_montecarlo.py::test_slowest_pull_up_settles_with_a_rerun``, a listed miss
+
+Review of the dwell rule and the gain
+-------------------------------------
+
+A reviewer who had only the request and the changed plan (the gain of the shift and the dwell rule, with their measured cases) ran 24 batch decks of its own on a stand-in bench that starts each copy from the operating point of the vector before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The rule bounds the move per doubling, not the drift left. On the stand-in bench, IHP xor2_1 at 0.45 V, A falling with B low, stopped at 256 ns with 144 ps (a third of the bound) to its value from the operating point. In the project's walk the rule stops at 2.05 us, and the largest gap left is 0.11 of the bound (A to X fall with B high). At 1.80 V four sky130 xor2_1 edges lie 0.16 to 0.22 of the bound below their start from the operating point, because there the node creeps for milliseconds.
+     - medium
+     - Not mended. The reviewer's fix, a start from the operating point beside every walk with the larger figure taken, costs a two-step deck per arc edge, more than the CI budget holds. It stands on ``signoff/pending`` with the measured gaps.
+     - ``tests/test_dwell.py::test_walk_is_no_faster_than_an_endless_hold`` (two listed misses), ``scripts/dwell_probe.py operating-point``
+   * - D2
+     - A Monte Carlo sample can depend on the hold more than the nominal cell. With XP0 at +3 sigma and XP1 at -3 sigma, IHP xor2_1 at the stand-in's 256 ns step moved 0.125 of the bound per doubling against the nominal's 0.090.
+     - medium
+     - None beyond D1's. At the project's 2.05 us step the same kind of sample moves by less. Over 1,000 samples from 100 ns to 2.05 us the move per doubling is 0.077 of the bound at the median, 0.092 at the 90th percentile and 0.125 at most, where the nominal cell moves 0.079.
+     - ``scripts/dwell_probe.py samples`` (``doc/method.rst``, hold before a timed edge)
+   * - D3
+     - The four corners of the grid miss the middle loads, where the hold weighs most. On the stand-in's grid of IHP mux2_1 at 0.45 V (1 to 300 fF) the corners accepted 4.8 us while the slew at 10.8 fF still moved 0.109 to 0.120 of the bound.
+     - low
+     - The table's rule probes nine points of the first grid, its corners, the middles of its sides and its centre. On the project's own grid the result did not change (8.8 us for IHP mux2_1 at typ_0p45V_25C, ``asnear direct``).
+     - ``tests/test_dwell.py::test_dwell_probes_take_the_middles_of_the_first_grid``, ``test_dwell_finds_a_creep_at_one_probe_only``
+   * - D4
+     - The gain was measured at the typical process and 25 C only. sky130 pfet_01v8_hvt has -0.9130 there, -0.8755 at 125 C and -0.8555 at ff and 125 C, so the sigma applied at 125 C was 4.1% short, and a DC proof at 25 C cannot see it.
+     - low
+     - The gain is measured at the process and temperature of each condition, around the delvto that the kit loads there. The DC proof runs at 25 C and at 125 C against the same nominal/30. Its 10% bound alone would not have caught the case (the 25 C gain at 125 C gives a slope of 0.959), which the unit tests do.
+     - ``tests/test_vth.py::test_gain_against_a_second_simulation`` (25 C and 125 C), ``test_the_gain_at_25_c_falls_short_at_125_c``, ``test_gains_keep_their_temperature``, ``test_delvto_takes_the_gain_of_its_own_condition``, ``test_proof_at_125_c_shows_the_25_c_gain_in_its_slope``; ``make check-vth`` in CI
+   * - D5
+     - The plan did not say at what temperature the nominal Vth that sets sigma is taken. From 25 C to 125 C it falls by 10% (sky130 nfet) to 22% (sky130 pfet), so the two readings give sigmas that differ by more than the proof's 10%.
+     - medium
+     - None needed: the plan takes the nominal Vth at the typical process and 25 C and keeps that sigma at every supply and temperature, because mismatch is a property of the device. ``doc/method.rst`` states it.
+     - ``doc/method.rst`` (threshold variation); the DC proof at 125 C judges against the same nominal/30
+   * - D6
+     - Energy integrates the supply over the whole step, so a long step lets leakage and the creeping node weigh in. At 0.45 V the reviewer's arithmetic gives 12% of an edge's energy in leakage over a 16.4 us step.
+     - medium
+     - Not mended. Leakage at the step's end is already taken off. At the 2.61 ns and 10.8 fF point of IHP mux2_1 at typ_0p45V_25C the energies moved by up to 4.9% from an 8.8 us to a 17.6 us settle time, within the factor of 1.35 that ``signoff`` allows, and the specification sets no bound on energy.
+     - ``scripts/dwell_probe.py energy``
+   * - D7
+     - The count of doublings was ambiguous: 32 ns to 16.4 us is nine doublings, which the plan called ten.
+     - low
+     - ``doc/method.rst`` now counts comparisons. At most twelve are made, so the step grows by at most eleven doublings, and every comparison's move is recorded.
+     - ``tests/test_dwell.py::test_dwell_doubles_until_the_move_is_below_a_tenth``, ``test_dwell_that_never_settles_fails``
 

@@ -22,7 +22,52 @@ Arcs
 
 Arcs come from the Boolean difference of each output's function. For every input and every assignment of the other inputs under which the output follows that input, there is one arc, with that assignment as its ``when`` and its sense. Every arc is timed for rise and fall. Where a related pin has two or more side states, the Liberty file holds one ``timing()`` group per state and a default group without ``when`` whose every entry is the slowest of the states at that entry.
 
-One transient times every arc of a cell, moving one input at a time. An edge can depend on the vector before its start vector, because internal nodes keep the charge that vector left. On sky130 xor2_1, B rising with A low is 2.8 ps slower (81.4 ps against 78.6 ps at an 18.5 ps slew into 1.24 fF) after an A fall, which leaves the node between X7 and X9 discharged, than after a B fall, which leaves it charged through X7. Every arc edge is therefore timed after every one-input change that can lead to its start vector, and the table takes the largest delay, the largest slew and the largest energy over those histories. An entry whose histories differ by more than the arc bound is counted in the results. The walk through these (previous, start, next) vectors is an Euler circuit with the shortest linking moves added where the wanted ones do not balance, so a two-input XOR needs 17 steps for its 16 timed histories, and sky130 a21oi_2 needs 49 for 30. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck. The deck records the time at which the input crosses its threshold, the times at which the output crosses its middle and slew thresholds, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply. Delay runs from the input crossing to the output's middle crossing, and slew between the two slew crossings, divided by ``slew_derate_from_library``. Every crossing is the last one inside its step. Near threshold an input edge can couple the output across a slew threshold before the output switches (IHP xor2_1 at 0.45 V, B falling with A low), and its first crossing would give a slew nearly four times too long. The first crossing of the near threshold is recorded as well, and an edge whose first and last crossings differ is counted as non-monotonic in the results.
+One transient times every arc of a cell, moving one input at a time. An edge can depend on the vector before its start vector, because internal nodes keep the charge that vector left. On sky130 xor2_1, B rising with A low is 2.8 ps slower (81.4 ps against 78.6 ps at an 18.5 ps slew into 1.24 fF) after an A fall, which leaves the node between X7 and X9 discharged, than after a B fall, which leaves it charged through X7. Every arc edge is therefore timed after every one-input change that can lead to its start vector, and the table takes the largest delay, the largest slew and the largest energy over those histories. An entry whose histories differ by more than the arc bound is counted in the results. The walk through these (previous, start, next) vectors is an Euler circuit with the shortest linking moves added where the wanted ones do not balance, so a two-input XOR needs 17 steps for its 16 timed histories, and sky130 a21oi_2 needs 49 for 30. Each step lasts a fixed period, and each edge is measured with ``meas`` lines in the same deck. The deck records the time at which the input crosses its threshold, the times at which the output crosses its middle and slew thresholds, the output level at the end of the step and, on the table bench, the charge drawn from the input source and the supply. Delay runs from the input crossing to the output's middle crossing, and slew between the two slew crossings, divided by ``slew_derate_from_library``. Every crossing is the last one inside its step. Near threshold an input edge can couple the output across a slew threshold before the output switches (IHP xor2_1 at 0.45 V, B falling with A low), and its first crossing would give a slew nearly four times too long. The first crossing of the near threshold is recorded as well, and an edge whose first and last crossings differ is counted as non-monotonic in the results. On the paper bench the input pin is shaped by its driving ``inv_1``, so the deck also records the pin's own slew crossings, by the same thresholds and derate, and each row carries the pin slew of the history that gave its delay. On sky130 xor2_1 at 1.80 V the two histories of A rising with B low give 45.7 and 47.4 ps at the pin from a 10 ps source ramp, and a batch deck from the operating point gives 46.4 ps (``tests/test_paper.py``).
+
+Hold before a timed edge
+------------------------
+
+The step of the walk is also the hold of each start vector before its timed edge. Near threshold a node that floats in the start vector creeps for microseconds, so the edge depends on how long the vector was held. Two cases were reproduced with plain batch decks outside the engine (``tests/test_dwell.py``):
+
+==========================  ================================================  ====================  ======================  =====================
+cell, condition             edge                                              after a short hold    from the operating      node
+                                                                                                    point of the vector
+==========================  ================================================  ====================  ======================  =====================
+IHP xor2_1, 0.45 V, 25 C    A falls with B low, paper bench, delay            8577 ps after 64 ns   8784 ps                 net6, 0.20 to 0.08 V
+IHP mux2_1, 0.45 V, 25 C    A0 rises with A1 high and S low, 2.61 ns into     3618 ps after 182 ns  3822 ps                 net3, 0.27 to 0.37 V
+                            10.8 fF, table bench, rise slew
+==========================  ================================================  ====================  ======================  =====================
+
+In xor2_1, net6 lies between the series pull-ups XP0 and XP1 of the NOR stage. While A is high it discharges through XP1 towards net1, ever more slowly, and the falling A must charge it again before net1 can rise. In mux2_1, net3 lies between XN3 (A1) and XN4 (S). While A1 is high it follows net6 up through XN3, which conducts below threshold, and the falling net6 must discharge it. Both nodes creep about logarithmically in time, so each doubling of the hold moves the edge by a similar amount for many doublings.
+
+The step therefore follows a dwell rule. Once every edge has settled, the walk is run again at twice the step, and the two are compared. If any arc edge, in delay or in slew (each the slowest of its histories), moves by a tenth of its arc bound or more, the longer step is taken and compared with twice itself in turn. At most twelve comparisons are made, so the step can grow by at most eleven doublings, and a step that still moves the edges fails the run. On the paper bench the rule is applied to the nominal cell, and every Monte Carlo sample starts from the step that it gives. On the table bench the settle time is doubled by the same rule at nine points of the first grid (its corners, the middles of its sides and its centre) before the rest of the grid runs, and every point of the table takes that settle time. The middles matter, because the hold weighs most at a middle load, where the creeping node and the output switch at similar rates. Each result records the step and the largest move of each comparison, so the accepted step is the settled one times two to the power of the number of moves less one. Note that the rule bounds the move per doubling, not the distance to the operating point. Where the creep is slow, the edge can still lie some way from its value after an endless hold. On sky130 xor2_1 at 1.80 V the walk's A to X fall with B high is 75.4 ps, against 76.2 ps from the operating point of its start vector (0.22 of the bound), while each doubling moves it by 0.03 of the bound or less. Four of its eight arc edges lie 0.16 to 0.22 of the bound below their start from the operating point, and the others above it by 0.073 at most (``scripts/dwell_probe.py operating-point`` on the same tree). A start from the operating point of every start vector would close that gap, but it costs a two-step deck per arc edge beside each walk (eight beside the 17 steps of an xor2_1 walk, each with its own operating point), which the CI budget cannot hold. It stands on ``signoff/pending``, and ``tests/test_dwell.py::test_walk_is_no_faster_than_an_endless_hold`` keeps the two cases as listed misses.
+
+``scripts/dwell_cost.py`` ran the rule on the CI cells at their CI conditions on the tree of commit 2548bfe. ngspice's print step is a 25th of the step and its own error control sets the time points on every edge, so a longer step costs few points.
+
+========================  ==============  ============  ===========  ==========================================  ============
+cell                      condition       settled step  rule's step  largest move per doubling (share of bound)  time points
+========================  ==============  ============  ===========  ==========================================  ============
+sky130_fd_sc_hd__xor2_1   tt_025C_1v80    2 ns          2 ns         0.035                                       3984, same
+sky130_fd_sc_hd__xor2_1   tt_025C_0v90    32 ns         32 ns        0.072                                       3820, same
+sky130_fd_sc_hd__xor2_1   tt_025C_0v60    4.1 us        4.1 us       0.084                                       3727, same
+sky130_fd_sc_hd__xor2_1   tt_125C_0v60    64 ns         256 ns       0.133, 0.101, 0.084                         3597 to 3858
+sky130_fd_sc_hd__a21oi_2  tt_025C_1v80    2 ns          2 ns         0.055                                       8954, same
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v90    32 ns         64 ns        0.104, 0.099                                8491 to 8582
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v60    2.05 us       16.4 us      0.139, 0.123, 0.102, 0.075                  8024 to 8521
+sky130_fd_sc_hd__a21oi_2  tt_125C_0v60    64 ns         512 ns       0.161, 0.137, 0.115, 0.096                  8255 to 8636
+sg13g2_xor2_1             typ_1p20V_25C   2 ns          2 ns         0.062                                       4030, same
+sg13g2_xor2_1             typ_0p70V_25C   4 ns          128 ns       0.133, 0.120, 0.112, 0.106, 0.101, 0.096    3984 to 4337
+sg13g2_xor2_1             typ_0p45V_25C   64 ns         2.05 us      0.234, 0.209, 0.187, 0.154, 0.116, 0.053    3959 to 4354
+sg13g2_xor2_1             typ_0p45V_125C  16 ns         64 ns        0.208, 0.111, 0.057                         3737 to 3966
+sg13g2_mux2_1             typ_1p20V_25C   2 ns          2 ns         0.044                                       12216, same
+sg13g2_mux2_1             typ_0p70V_25C   4 ns          4 ns         0.090                                       11979, same
+sg13g2_mux2_1             typ_0p45V_25C   32 ns         16.4 us      ten, from 0.317 down to 0.038               11598 to 13902
+sg13g2_mux2_1             typ_0p45V_125C  16 ns         128 ns       0.261, 0.232, 0.180, 0.098                  11433 to 12260
+========================  ==============  ============  ===========  ==========================================  ============
+
+The rule costs at most a fifth more time points per paper deck here, and nothing at nominal supply. It also spares reruns, because a longer step leaves slow Monte Carlo samples more room to settle. On the table bench the nine probes cost nine more decks per comparison, five of them reused in the grid. The energy of an edge integrates the supply over its whole step, less the leakage at the step's end, so a creeping node moves it as well. At the 2.61 ns and 10.8 fF point of IHP mux2_1 at typ_0p45V_25C the energies moved by up to 4.9% from an 8.8 us to a 17.6 us settle time, and by 0.7% and 0.05% at the first grid's fastest slew with its smallest and largest load. The rule does not judge energy, which ``signoff`` compares within a factor of 1.35.
+
+The rule is checked on the nominal cell only, not on each sample. On 1,000 samples of IHP xor2_1 at typ_0p45V_25C, from 100 ns to 400 ns of hold before A falls with B low, each sample moved by 0.088 of the bound per doubling at the median, 0.102 at the 90th percentile and 0.136 at most, where the nominal cell moved by 0.089 (``scripts/dwell_probe.py samples`` on the tree of commit 2548bfe).
 
 Logic check
 -----------
@@ -45,24 +90,32 @@ Input pin capacitance is the charge drawn from the input source over the swing, 
 Threshold variation
 -------------------
 
-Every transistor of the cell under test takes its own Gaussian shift of \|Vth\|, 3 sigma being 10% of its nominal Vth, NMOS and PMOS drawn independently. A positive shift is a larger \|Vth\|, a slower device, on either kind. The drivers and the load of the paper bench stay nominal. A transistor is one finger, so an instance of F fingers (IHP folds them with ``ng``, sky130 lists each) takes one draw with sigma/sqrt(F). Nominal Vth is extracted per kit, device type and finger geometry at the typical process and 25 C by the constant-current method at \|Vds\| = 50 mV and I = 100 nA x W/L.
+Every transistor of the cell under test takes its own Gaussian shift of \|Vth\|, 3 sigma being 10% of its nominal Vth, NMOS and PMOS drawn independently. A positive shift is a larger \|Vth\|, a slower device, on either kind. The drivers and the load of the paper bench stay nominal. A transistor is one finger, so an instance of F fingers (IHP folds them with ``ng``, sky130 lists each) takes one draw with sigma/sqrt(F). Nominal Vth is extracted per kit, device type and finger geometry at the typical process and 25 C by the constant-current method at \|Vds\| = 50 mV and I = 100 nA x W/L. That nominal, and with it sigma, holds at every supply, temperature and process, because mismatch is a property of the device.
 
-Both kits take the shift as an instance ``delvto``: sky130 on the inner BSIM4 ``M`` device of each ``sky130_fd_pr`` subcircuit, IHP on the inner PSP ``N`` device. The kit's subcircuits already set ``delvto`` (sky130's pfet_01v8_hvt holds -14 mV at tt), so the engine reads each device's value after the circuit is loaded. It writes that value plus the drawn shift divided by the device's gain, and reads it back. The gain is the signed change of extracted \|Vth\| per volt of ``delvto``. It is measured once per kit, device type and finger geometry by the same extraction, as a central difference over 20 mV either side of the loaded value, and goes through the engine's cache like the nominal Vth. A larger ``delvto`` lowers \|Vth\| on sky130's pfet_01v8_hvt, so its gain is negative. Seeds come from SHA-256 of kit, cell, instance and sample index, so a sample carries the same shifts at every supply and temperature.
+Both kits take the shift as an instance ``delvto``: sky130 on the inner BSIM4 ``M`` device of each ``sky130_fd_pr`` subcircuit, IHP on the inner PSP ``N`` device. The kit's subcircuits already set ``delvto`` (sky130's pfet_01v8_hvt holds -14 mV at tt), so the engine reads each device's value after the circuit is loaded. It writes that value plus the drawn shift divided by the device's gain, and reads it back. The gain is the signed change of extracted \|Vth\| per volt of ``delvto``. It is measured by the same extraction at the process and temperature of the condition where the shift is written, as a central difference over 20 mV either side of the value that the kit's subcircuit loads at that process. It is kept per geometry, process and temperature, and goes through the engine's cache like the nominal Vth. A larger ``delvto`` lowers \|Vth\| on sky130's pfet_01v8_hvt, so its gain is negative. Seeds come from SHA-256 of kit, cell, instance and sample index, so a sample carries the same shifts at every supply and temperature.
 
-The DC proof (``make check-vth``) runs 1,000 sampled devices of each type and geometry that xor2_1 uses in one circuit, writes their shifts by the same rule and extracts each Vth by the same method. The sample sigma of the extracted \|Vth\| must lie within 10% of nominal/30, the specification's figure held apart from the sampler's own. The least-squares slope of extracted \|Vth\| shift on drawn shift must lie within 10% of 1, so a gain of the wrong sign (slope -1) or a shift written without its gain (slope -0.91 on sky130's pfet) fails. The planted fault that draws 10% of nominal instead of 10%/3, three times the specified sigma, fails the sigma bound by a factor of about three, and ``signoff`` runs it as a ``[[fault]]`` of both CI configurations.
+The gain moves with temperature and process. On sky130's pfet_01v8_hvt it is -0.9130 at tt and 25 C, -0.8755 at tt and 125 C, -0.8952 at ss and 125 C and -0.8525 at ff and 125 C. A shift divided by the gain at 25 C would therefore fall 4.1% short at tt and 125 C and 6.6% short at ff and 125 C. At 125 C the gains of sky130's nfet_01v8 lie between 1.0116 and 1.0153 over the three processes, and those of IHP between 1.0000 and 1.0041 (``vth.extract`` called on its own, on the tree of the commit that added this paragraph).
 
-The table gives every geometry of both xor2_1 cells, from ``make check-vth VTH_CORES=2`` under ``taskset -c 2,3`` on the uncommitted tree at HEAD 2b132c7. The sigma ratio is the proof's sample sigma over nominal/30.
+The DC proof (``make check-vth``) runs 1,000 sampled devices of each type and geometry that xor2_1 uses in one circuit at the typical process, once at 25 C and once at 125 C. It writes their shifts by the same rule, with the gain of each temperature, and extracts each Vth by the same method. Each sweep spans 50% either side of the \|Vth\| at its own temperature, which at 125 C lies up to 22% below the nominal. At both temperatures the sample sigma of the extracted \|Vth\| must lie within 10% of nominal/30, the specification's figure held apart from the sampler's own, with the nominal taken at 25 C. The least-squares slope of extracted \|Vth\| shift on drawn shift must lie within 10% of 1, so a gain of the wrong sign (slope -1) or a shift written without its gain (slope -0.91 on sky130's pfet at 25 C) fails. Note that a shift divided by the 25 C gain gives a slope of 0.96 on that pfet at 125 C, inside the bound. The sampler's own tests catch it, because they hold a 50 mV shift at 125 C to 0.5 mV. The planted fault that draws 10% of nominal instead of 10%/3, three times the specified sigma, fails the sigma bound by a factor of about three, and ``signoff`` runs it as a ``[[fault]]`` of both CI configurations. Under that fault one of the 1,000 sky130 pfet devices lies outside its sweep at 125 C, so that row fails for a missing crossing instead.
 
-==========  =============  =========  ===========  ================  =======  ===========  =====
-kit         device         W/L (um)   nominal Vth  sigma per finger  gain     sigma ratio  slope
-==========  =============  =========  ===========  ================  =======  ===========  =====
-sky130      nfet_01v8      0.65/0.15  0.6938 V     23.13 mV          1.0113   1.005        1.000
-sky130      pfet_01v8_hvt  1.0/0.15   0.8970 V     29.90 mV          -0.9130  1.029        1.000
-ihp-sg13g2  sg13_lv_nmos   0.55/0.13  0.4590 V     15.30 mV          1.0000   1.035        1.000
-ihp-sg13g2  sg13_lv_nmos   0.74/0.13  0.4565 V     15.22 mV          1.0000   1.007        1.000
-ihp-sg13g2  sg13_lv_pmos   1.0/0.13   0.4507 V     15.02 mV          1.0045   1.007        1.000
-ihp-sg13g2  sg13_lv_pmos   1.12/0.13  0.4502 V     15.01 mV          1.0045   1.020        1.000
-==========  =============  =========  ===========  ================  =======  ===========  =====
+The table gives every geometry of both xor2_1 cells at both temperatures, from ``make check-vth VTH_CORES=2`` under ``taskset -c 2,3`` on the tree of the commit that added these rows. The nominal Vth and the sigma are those at 25 C in every row. The sigma ratio is the proof's sample sigma over nominal/30.
+
+==========  =============  =========  ======  ===========  ================  =======  ===========  =====
+kit         device         W/L (um)   temp    nominal Vth  sigma per finger  gain     sigma ratio  slope
+==========  =============  =========  ======  ===========  ================  =======  ===========  =====
+sky130      nfet_01v8      0.65/0.15  25 C    0.6938 V     23.13 mV          1.0113   1.005        1.000
+sky130      pfet_01v8_hvt  1.0/0.15   25 C    0.8970 V     29.90 mV          -0.9130  1.029        1.000
+ihp-sg13g2  sg13_lv_nmos   0.55/0.13  25 C    0.4590 V     15.30 mV          1.0000   1.035        1.000
+ihp-sg13g2  sg13_lv_nmos   0.74/0.13  25 C    0.4565 V     15.22 mV          1.0000   1.007        1.000
+ihp-sg13g2  sg13_lv_pmos   1.0/0.13   25 C    0.4507 V     15.02 mV          1.0045   1.007        1.000
+ihp-sg13g2  sg13_lv_pmos   1.12/0.13  25 C    0.4502 V     15.01 mV          1.0045   1.020        1.000
+sky130      nfet_01v8      0.65/0.15  125 C   0.6938 V     23.13 mV          1.0134   1.005        1.000
+sky130      pfet_01v8_hvt  1.0/0.15   125 C   0.8970 V     29.90 mV          -0.8755  1.029        1.000
+ihp-sg13g2  sg13_lv_nmos   0.55/0.13  125 C   0.4590 V     15.30 mV          1.0000   1.035        1.000
+ihp-sg13g2  sg13_lv_nmos   0.74/0.13  125 C   0.4565 V     15.22 mV          1.0000   1.007        1.000
+ihp-sg13g2  sg13_lv_pmos   1.0/0.13   125 C   0.4507 V     15.02 mV          1.0037   1.007        1.000
+ihp-sg13g2  sg13_lv_pmos   1.12/0.13  125 C   0.4502 V     15.01 mV          1.0037   1.020        1.000
+==========  =============  =========  ======  ===========  ================  =======  ===========  =====
 
 Monte Carlo
 -----------

@@ -68,47 +68,63 @@ The arcs items include pin capacitance, leakage per state and rise plus fall ene
 Monte Carlo of the threshold voltages
 -------------------------------------
 
-The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 6 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, and the same with ``--corner tt_025C_0v60`` and ``--corner typ_0p45V_25C``, at commit 551b2bf, 25 C, 200 samples each. The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun; at 0.60 V 44 sky130 samples needed 46 reruns, and at 0.45 V 71 IHP samples needed one each.
+The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 6 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, then the same for each cell with ``--corner tt_025C_0v60`` or ``--corner typ_0p45V_25C``, at commit 2548bfe from an empty cache, 25 C, 200 samples each. Each drawn shift of \|Vth\| is divided by the device's measured gain, and the step follows the dwell rule of ``doc/method.rst`` (2 ns at nominal supply, 4.1 us for sky130 at 0.60 V and 2.05 us for IHP at 0.45 V). The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. The pin slew is the mean over the samples of the slew at the cell's input pin, as the ``inv_1`` shapes it. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun, at 0.60 V 56 sky130 samples needed 61 reruns, and at 0.45 V no IHP sample needed one (71 did at the 64 ns step that the paper bench took before the dwell rule). Both tails come from the better fit, because 200 samples do not resolve them.
 
-=======================  =============  ============  ====  ==========  ===========  ==========  =======================
-cell                     corner         arc           edge  mean        max          sigma/mean  99.865% (fit)
-=======================  =============  ============  ====  ==========  ===========  ==========  =======================
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  fall  128.64 ps   137.61 ps    0.028       139.60 ps (normal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  rise  199.73 ps   235.46 ps    0.039       224.37 ps (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   fall  75.43 ps    80.51 ps     0.028       81.86 ps (normal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   rise  201.38 ps   228.97 ps    0.044       229.32 ps (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  fall  114.90 ps   123.07 ps    0.030       125.31 ps (normal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  rise  205.15 ps   235.31 ps    0.042       232.28 ps (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   fall  72.61 ps    78.63 ps     0.029       79.11 ps (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   rise  183.87 ps   217.67 ps    0.044       209.31 ps (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  fall  360.81 ns   977.04 ns    0.422       1079.65 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  rise  501.27 ns   1817.29 ns   0.371       1259.88 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   fall  143.90 ns   236.34 ns    0.161       224.18 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   rise  469.17 ns   1542.45 ns   0.449       1481.91 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  fall  338.59 ns   877.48 ns    0.421       1020.48 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  rise  527.55 ns   1627.67 ns   0.374       1360.12 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   fall  123.96 ns   188.84 ns    0.151       189.71 ns (lognormal)
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   rise  428.47 ns   1741.03 ns   0.460       1375.34 ns (lognormal)
-sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  fall  117.66 ps   123.37 ps    0.018       124.34 ps (lognormal)
-sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  rise  134.42 ps   143.54 ps    0.023       143.60 ps (normal)
-sg13g2_xor2_1            typ_1p20V_25C  A->X when B   fall  89.17 ps    95.97 ps     0.027       96.34 ps (normal)
-sg13g2_xor2_1            typ_1p20V_25C  A->X when B   rise  113.05 ps   120.99 ps    0.023       121.24 ps (lognormal)
-sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  fall  108.24 ps   114.36 ps    0.021       115.11 ps (lognormal)
-sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  rise  135.43 ps   144.74 ps    0.021       143.92 ps (normal)
-sg13g2_xor2_1            typ_1p20V_25C  B->X when A   fall  82.47 ps    89.76 ps     0.030       89.81 ps (normal)
-sg13g2_xor2_1            typ_1p20V_25C  B->X when A   rise  103.53 ps   109.15 ps    0.022       110.55 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  fall  9221.54 ps  12684.36 ps  0.129       13378.03 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  rise  9127.91 ps  15888.56 ps  0.202       16087.52 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  A->X when B   fall  8815.40 ps  15921.48 ps  0.244       17515.86 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  A->X when B   rise  6643.44 ps  10222.41 ps  0.162       10487.01 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  fall  8515.03 ps  11817.58 ps  0.136       12615.30 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  rise  8922.48 ps  15902.87 ps  0.167       14397.35 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  B->X when A   fall  8311.25 ps  15259.22 ps  0.248       16722.26 ps (lognormal)
-sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6297.06 ps  9059.85 ps   0.146       9620.16 ps (lognormal)
-=======================  =============  ============  ====  ==========  ===========  ==========  =======================
+=======================  =============  ============  ====  ==========  ==========  ==========  ======================  ======================  ==========
+cell                     corner         arc           edge  mean        max         sigma/mean  0.135% (fit)            99.865% (fit)           pin slew
+=======================  =============  ============  ====  ==========  ==========  ==========  ======================  ======================  ==========
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  fall  129.20 ps   142.77 ps   0.029       118.58 ps (lognormal)   140.65 ps (lognormal)   17.38 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  rise  199.34 ps   228.24 ps   0.043       174.92 ps (lognormal)   226.73 ps (lognormal)   47.44 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   fall  75.48 ps    80.47 ps    0.028       69.17 ps (normal)       81.78 ps (normal)       45.76 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   rise  200.48 ps   230.91 ps   0.047       173.92 ps (lognormal)   230.58 ps (lognormal)   17.27 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  fall  115.65 ps   127.56 ps   0.031       105.40 ps (lognormal)   126.78 ps (lognormal)   15.28 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  rise  204.12 ps   232.89 ps   0.044       178.63 ps (lognormal)   232.80 ps (lognormal)   48.01 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   fall  72.63 ps    79.17 ps    0.028       66.66 ps (lognormal)    79.07 ps (lognormal)    38.29 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   rise  183.73 ps   211.11 ps   0.047       159.39 ps (lognormal)   211.33 ps (lognormal)   16.01 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  fall  383.1 ns    2054 ns     0.528       103.2 ns (lognormal)    1184 ns (lognormal)     8707.05 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  rise  532.1 ns    1794 ns     0.457       157.2 ns (lognormal)    1539 ns (lognormal)     100.2 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   fall  143.9 ns    232.2 ns    0.158       90.93 ns (lognormal)    222.6 ns (lognormal)    99.8 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   rise  477.5 ns    2699 ns     0.584       106.8 ns (lognormal)    1693 ns (lognormal)     8835.20 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  fall  362.3 ns    1879 ns     0.523       96.45 ns (lognormal)    1131 ns (lognormal)     8538.21 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  rise  532 ns      2417 ns     0.464       162.7 ns (lognormal)    1496 ns (lognormal)     99.24 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   fall  124 ns      186.9 ns    0.149       79.93 ns (lognormal)    188.4 ns (lognormal)    96.82 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   rise  466.4 ns    1916 ns     0.572       98.39 ns (lognormal)    1730 ns (lognormal)     8786.87 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  fall  117.65 ps   123.35 ps   0.018       111.31 ps (lognormal)   124.32 ps (lognormal)   20.48 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  rise  134.42 ps   143.51 ps   0.023       125.27 ps (normal)      143.57 ps (normal)      29.47 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when B   fall  89.18 ps    95.96 ps    0.027       82.01 ps (normal)       96.34 ps (normal)       28.96 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when B   rise  113.05 ps   120.95 ps   0.023       105.40 ps (lognormal)   121.20 ps (lognormal)   20.76 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  fall  108.24 ps   114.34 ps   0.021       101.76 ps (lognormal)   115.09 ps (lognormal)   18.23 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  rise  135.43 ps   144.70 ps   0.021       126.97 ps (normal)      143.88 ps (normal)      28.15 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when A   fall  82.47 ps    89.76 ps    0.030       75.12 ps (normal)       89.81 ps (normal)       24.80 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when A   rise  103.53 ps   109.12 ps   0.022       96.94 ps (lognormal)    110.52 ps (lognormal)   18.84 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  fall  9363.37 ps  12.89 ns    0.129       6351.32 ps (lognormal)  13.58 ns (lognormal)    1760.64 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  rise  9151.42 ps  15.92 ns    0.202       5006.50 ps (lognormal)  16.1 ns (lognormal)     1076.62 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when B   fall  8963.65 ps  16.14 ns    0.243       4282.96 ps (lognormal)  17.73 ns (lognormal)    1070.11 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when B   rise  6913.04 ps  10.76 ns    0.163       4262.68 ps (lognormal)  10.93 ns (lognormal)    1783.62 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  fall  8511.33 ps  11.8 ns     0.136       5649.17 ps (lognormal)  12.6 ns (lognormal)     1730.97 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  rise  8889.46 ps  15.89 ns    0.168       5345.31 ps (lognormal)  14.39 ns (lognormal)    1071.08 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when A   fall  8310.77 ps  15.26 ns    0.248       3893.44 ps (lognormal)  16.72 ns (lognormal)    1058.33 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6502.53 ps  9493.07 ps  0.148       4151.79 ps (lognormal)  9969.38 ps (lognormal)  1745.79 ps
+=======================  =============  ============  ====  ==========  ==========  ==========  ======================  ======================  ==========
 
+At nominal supply the spread is 1.8 to 4.7% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 58% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. The sample max lies above the fitted 99.865% point on seven of the eight sky130 edges at 0.60 V, six at 1.80 V and one IHP edge at each supply, so the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. The sky130 figures at 0.60 V lie above those of commit 551b2bf (15 to 46%), because each pfet shift is now divided by the pfet's gain of -0.913, so its extracted spread has the specified sigma, where it was 9% short before. One sigma/mean was compared with a hand calculation from the sensitivities of two devices (``tests/test_montecarlo.py::test_sigma_over_mean_against_two_device_sensitivities``): with only X4 and X8 of sky130 xor2_1 varying at 1.80 V, 60 samples gave 0.0389 for A to X rise with B low, against 0.0348 from their plus and minus one sigma runs summed in quadrature, a ratio of 1.12 that the test holds between 0.7 and 1.4 (the same computation at commit 2548bfe). The DC proof of the sampler gave sample sigmas of 1.005 to 1.035 of nominal/30 and slopes of 1.000 on the six device geometries of both xor2_1, at 25 C and at 125 C (``make check-vth``, 1,000 devices each; the values per geometry are in ``doc/method.rst``).
 
-At nominal supply the spread is 1.9 to 4.4% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 46% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. Where the sample max lies above the fitted 99.865% point (five of the eight sky130 edges at 0.60 V, three sky130 rising edges at 1.80 V and one IHP edge at 0.45 V), the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. One sigma/mean was compared with a hand calculation from the sensitivities of two devices (``tests/test_montecarlo.py::test_sigma_over_mean_against_two_device_sensitivities``): with only X4 and X8 of sky130 xor2_1 varying at 1.80 V, 60 samples gave 0.0382 for A to X rise with B low, against 0.0318 from their plus and minus one sigma runs summed in quadrature, a ratio of 1.20 that the test holds between 0.7 and 1.4. The DC proof of the sampler gave sample sigmas of 0.94 to 1.04 of nominal/30 on the six device geometries of both xor2_1 (``make check-vth``, 1,000 devices each; the values are in ``doc/method.rst``).
+One IHP edge against an independent run
+---------------------------------------
+
+An independent check of sg13g2_xor2_1 at typ_0p45V_25C, A to X when !B, fall, drew 1,000 samples of its own, held each start vector for 100 ns and timed the edge after both of its one-input predecessors, taking the larger. It gave a mean of 8906 ps and sigma/mean 0.155, where a 200-sample run should land in 8722 to 9095 ps and 0.134 to 0.178. Commit 551b2bf had 9221.54 ps and 0.129, and the run above has 9363.37 ps and 0.129. ``scripts/dwell_probe.py samples`` ran the same edge on 1,000 of our samples at commit 2548bfe, each in a deck of its own that pulses A into the start vector and holds it:
+
+=====================================  ==========  =========  ==========
+bench cells                            hold        mean       sigma/mean
+=====================================  ==========  =========  ==========
+nominal, as the plan keeps them        100 ns      9044.1 ps  0.1399
+nominal, as the plan keeps them        2.05 us     9199.9 ps  0.1399
+drivers and load drawn too             100 ns      9128.7 ps  0.1547
+drivers and load drawn too             2.05 us     9288.9 ps  0.1551
+independent run                        100 ns      8906 ps    0.155
+=====================================  ==========  =========  ==========
+
+Three causes were measured. The first 200 of our samples sit high: blocks of 200 of the 1,000 give means from 8831 to 9190 ps at 100 ns, the first block the highest. At 2.05 us that first block gives 9350.1 ps in decks of their own against 9363.37 ps from the walk of the run above, so the walk and its histories are not the cause. The hold moves the edge by 1.7% from 100 ns to the 2.05 us that the dwell rule now gives. And the independent sigma/mean is met exactly when the driving inverters and the load are drawn as well, which the plan leaves nominal so that only the cell under test varies. A gap in the mean of 1.6% (bench nominal) to 2.5% (bench drawn) at the same 100 ns hold is left unexplained. It is about three times the sampling error of two 1,000-sample means.
 
 The CI sample over supply and temperature
 -----------------------------------------

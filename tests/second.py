@@ -8,22 +8,22 @@ from asnear.kits import kit
 
 HEADER = """.lib {root}/libs.tech/combined/sky130.lib.spice tt
 .include {spice}
-.temp 25
+.temp {temp}
 vdd vdd 0 1.8"""
 IHP_HEADER = """.lib {root}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 25"""
+.temp {temp}"""
 
 
-def batch(folder, text, **fields):
-    """{printed name in lower case: value} of a sky130 batch deck at 1.8 V and 25 C, its header filled in."""
+def batch(folder, text, temp=25, **fields):
+    """{printed name in lower case: value} of a sky130 batch deck at 1.8 V and temp C, its header filled in."""
     info = kit("sky130")
-    return run_deck(folder, text, header=HEADER.format(root=info.root, spice=info.spice), **fields)
+    return run_deck(folder, text, header=HEADER.format(root=info.root, spice=info.spice, temp=temp), **fields)
 
 
-def ihp_batch(folder, text, **fields):
-    """{printed name in lower case: value} of an IHP batch deck at mos_tt and 25 C, its header filled in."""
+def ihp_batch(folder, text, temp=25, **fields):
+    """{printed name in lower case: value} of an IHP batch deck at mos_tt and temp C, its header filled in."""
     info = kit("ihp-sg13g2")
-    return run_deck(folder, text, "ihp-sg13g2", header=IHP_HEADER.format(root=info.root), **fields)
+    return run_deck(folder, text, "ihp-sg13g2", header=IHP_HEADER.format(root=info.root, temp=temp), **fields)
 
 
 def run_deck(folder, text, kit_name="sky130", **fields):

@@ -115,10 +115,16 @@ def test_ihp_mux2_slew_grows_as_its_start_vector_holds(mux_holds):
     assert nodes[0] == pytest.approx(0.269, abs=0.01) and nodes[-1] == pytest.approx(0.369, abs=0.01)
 
 
-# the rule on both cases
-def test_paper_bench_step_meets_the_rule_on_the_ihp_xor2(tmp_path, xor_holds):
+@pytest.fixture(scope="module")
+def ihp_xor2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("walk")
     cell = cells.cell("sg13g2_xor2_1")
-    found = paper.nominal(cell, "tt", Condition(0.45, 25), 2, tmp_path, tmp_path / "cache")
+    return cell, paper.nominal(cell, "tt", Condition(0.45, 25), 2, folder, folder / "cache"), folder
+
+
+# the rule on both cases
+def test_paper_bench_step_meets_the_rule_on_the_ihp_xor2(ihp_xor2, xor_holds):
+    cell, found, _ = ihp_xor2
 
     # the old step missed the rule, the chosen one meets it
     assert found.dwell[0] >= direct.DWELL_SHARE > found.dwell[-1]
@@ -126,6 +132,37 @@ def test_paper_bench_step_meets_the_rule_on_the_ihp_xor2(tmp_path, xor_holds):
     row = next(row for row in found.rows if (row.arc, row.edge) == ("A->X when !B", "fall"))
     limit = xor_holds[None][0]
     assert abs(row.delay - limit) < direct.DWELL_SHARE * direct.bound(limit)
+
+
+def test_start_from_the_operating_point_against_a_second_simulation(ihp_xor2, xor_holds):
+    cell, found, folder = ihp_xor2
+    rows = paper.from_operating_point(cell, "tt", Condition(0.45, 25), found, 2, folder, folder / "cache")
+    assert len(rows) == 8 and len({(row.arc, row.edge) for row in rows}) == 8
+    row = next(row for row in rows if (row.arc, row.edge) == ("A->X when !B", "fall"))
+    assert row.delay == pytest.approx(xor_holds[None][0], rel=0.01)
+
+    # the other edge of the arc lies outside that tolerance, so a swap would show
+    other = next(row for row in rows if (row.arc, row.edge) == ("A->X when !B", "rise"))
+    assert abs(other.delay - xor_holds[None][0]) > 0.01 * xor_holds[None][0]
+
+
+ENDLESS_HOLD = ("the dwell rule bounds the move per doubling, not the distance to an endless hold. At 0.45 V the walk's "
+                "A to X fall with B high lies 0.11 of the bound below its start from the operating point at the rule's "
+                "2.05 us step, and at 1.80 V sky130 xor2_1 has four edges 0.16 to 0.22 of the bound below theirs, where "
+                "the creep lasts milliseconds (design review D1)")
+
+
+@pytest.mark.xfail(strict=True, reason=ENDLESS_HOLD)
+@pytest.mark.parametrize("name, vdd", [("sg13g2_xor2_1", 0.45), ("sky130_fd_sc_hd__xor2_1", 1.80)])
+def test_walk_is_no_faster_than_an_endless_hold(ihp_xor2, tmp_path, name, vdd):
+    cell, found, folder = ihp_xor2
+    condition = Condition(vdd, 25)
+    if name != cell.name:
+        cell, folder = cells.cell(name), tmp_path
+        found = paper.nominal(cell, "tt", condition, 2, folder, folder / "cache")
+    walk = paper.edge_values(found.rows)
+    for row in paper.from_operating_point(cell, "tt", condition, found, 2, folder, folder / "cache"):
+        assert row.delay - walk[(row.arc, row.edge)][0] < direct.DWELL_SHARE * direct.bound(row.delay), (row.arc, row.edge)
 
 
 def test_table_step_meets_the_rule_on_the_ihp_mux2(tmp_path, mux_holds):
@@ -177,9 +214,9 @@ class CreepingBench:
     """A stand-in bench whose one edge slows as the settle time doubles, by first_move of the 2 ps bound at the first
     doubling and by half as much at each one after."""
 
-    def __init__(self, first_move, settle):
+    def __init__(self, first_move, settle, creeping=None):
         self.cell = cells.cell("sky130_fd_sc_hd__xor2_1")
-        self.first_move, self.settle = first_move, settle
+        self.first_move, self.settle, self.creeping = first_move, settle, creeping
         self.calls = []
 
     def delay(self, settle):
@@ -188,8 +225,12 @@ class CreepingBench:
 
     def run(self, points, settle):
         self.calls.append(settle)
-        edge = direct.Edge(self.delay(settle), 1e-9, 0.0)
-        return {point: direct.Point({(0, True): edge}, {}, settle, 0) for point in points}
+        found = {}
+        for point in points:
+            creeps = self.creeping is None or point in self.creeping
+            edge = direct.Edge(self.delay(settle) if creeps else 20e-12, 1e-9, 0.0)
+            found[point] = direct.Point({(0, True): edge}, {}, settle, 0)
+        return found
 
 
 @pytest.mark.parametrize("first_move, doublings", [(0.0999, 0), (0.1001, 1), (0.39, 2), (0.41, 3)])
@@ -206,3 +247,20 @@ def test_dwell_that_never_settles_fails(monkeypatch):
     with pytest.raises(direct.DirectError, match="still moves"):
         direct.dwell(bench, [(1e-9, 1e-15)], 1e-6)
     assert len(bench.calls) == direct.DWELL_DOUBLINGS + 1
+
+
+SLEWS, LOADS = (1e-9, 2e-9, 4e-9, 8e-9, 16e-9), (1e-15, 3e-15, 9e-15, 27e-15, 81e-15)
+
+
+def test_dwell_probes_take_the_middles_of_the_first_grid():
+    probes = direct.dwell_probes(SLEWS, LOADS)
+    assert len(probes) == len(set(probes)) == 9
+    assert {(1e-9, 9e-15), (4e-9, 9e-15), (16e-9, 9e-15), (4e-9, 1e-15), (16e-9, 81e-15)} <= set(probes)
+
+
+@pytest.mark.parametrize("creeping", [(4e-9, 9e-15), (1e-9, 9e-15), (16e-9, 81e-15)])
+def test_dwell_finds_a_creep_at_one_probe_only(creeping):
+    bench = CreepingBench(0.39, 1e-6, {creeping})
+    _, settle, moves = direct.dwell(bench, direct.dwell_probes(SLEWS, LOADS), 1e-6)
+    assert settle == pytest.approx(4e-6) and moves[0] == pytest.approx(0.39)
+

@@ -17,8 +17,8 @@ def bench(monkeypatch):
     steps = decks.sequence(cell, arcs(cell))
     monkeypatch.setattr(montecarlo.paper, "nominal", lambda *args: montecarlo.paper.Nominal([], 1e-9, 0, 10e-12, (0.0,)))
     monkeypatch.setattr(montecarlo.vth, "loaded", lambda *args: {"X0": ("m.xdut.x0.m", 0.01)})
-    monkeypatch.setattr(montecarlo.vth, "extract_nominals", lambda *args: None)
-    monkeypatch.setattr(montecarlo.vth, "alters", lambda loaded, shifts, cell: (("m.xdut.x0.m", "delvto", 0.01 + shifts["X0"]),))
+    monkeypatch.setattr(montecarlo.vth, "extract_gains", lambda *args: None)
+    monkeypatch.setattr(montecarlo.vth, "alters", lambda loaded, shifts, cell, process, temp: (("m.xdut.x0.m", "delvto", 0.01 + shifts["X0"]),))
     seen = []
 
     def run(jobs, cores, folder, cache):

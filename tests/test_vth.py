@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asnear import cells, engine, vth
+from asnear import cells, engine, montecarlo, vth
 from asnear import deck as decks
 from asnear.engine import Deck
 from asnear.kits import KitError, kit
@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests/faults/vth-sigma-threefold.patch"
 XOR = {"sky130": "sky130_fd_sc_hd__xor2_1", "ihp-sg13g2": "sg13g2_xor2_1"}
 SHIFT = 0.05
+TEMPERATURES = (25, 125)
 
 
 def transistor(name, instance):
@@ -35,10 +36,11 @@ def folder(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def nominals(folder):
-    """Nominal Vth of every geometry used here, extracted into the test folder rather than the build cache."""
+    """Nominal Vth and gains at tt of every geometry used here, extracted into the test folder rather than the build
+    cache."""
     names = (*XOR.values(), "sg13g2_buf_8")
     shapes = [vth.geometry(cells.cell(name).kit, device) for name in names for device in cells.cell(name).transistors]
-    vth.extract_nominals(shapes, 2, folder)
+    vth.extract(shapes, [("tt", temp) for temp in TEMPERATURES], 2, folder)
 
 
 # device paths and loaded delvto
@@ -93,24 +95,43 @@ DEVICES = [("sky130_fd_sc_hd__xor2_1", "X0"), ("sky130_fd_sc_hd__xor2_1", "X3"),
            ("sg13g2_xor2_1", "XN0"), ("sg13g2_xor2_1", "XP0")]
 
 
-@pytest.mark.parametrize("name, instance", DEVICES)
-def test_sampler_shift_raises_the_extracted_vth(folder, nominals, name, instance):
-    device = transistor(name, instance)
-    shape = vth.geometry(cells.cell(name).kit, device)
-    circuit = vth.probe_circuit(shape, 1)
+def shifted_vth(folder, shape, temp, written):
+    """|Vth| of one device of shape at tt and temp C, loaded and then with each delvto that written(loaded) gives."""
+    circuit = vth.probe_circuit(shape, 1, "tt")
     path = vth.probe_paths(shape, 1)[0]
     loaded = vth.read_delvto(circuit, {0: path}, 1, folder)[0]
     top = kit(shape.kit).nominal_vdd
-    plain = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP)
-    raw = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, ((path, "delvto", loaded + SHIFT),))
-    sampled = vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, ((path, "delvto", vth.delvto(shape, loaded, SHIFT)),))
-    results = engine.run([(circuit, [plain, raw, sampled])], 1, folder, None)[0]
+    sweeps = [vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, temp)]
+    sweeps += [vth.extraction_deck(shape, 1, 0.0, top, vth.NOMINAL_STEP, temp, ((path, "delvto", value),))
+               for value in written(loaded)]
+    results = engine.run([(circuit, sweeps)], 1, folder, None)[0]
     assert all(result.ok for result in results), [result.failure for result in results]
-    before, after_raw, after = (vth.thresholds(shape, result, 1)[0] for result in results)
+    return [vth.thresholds(shape, result, 1)[0] for result in results]
+
+
+@pytest.mark.parametrize("temp", TEMPERATURES)
+@pytest.mark.parametrize("name, instance", DEVICES)
+def test_sampler_shift_raises_the_extracted_vth(folder, nominals, name, instance, temp):
+    shape = vth.geometry(cells.cell(name).kit, transistor(name, instance))
+    before, after_raw, after = shifted_vth(folder, shape, temp,
+                                           lambda loaded: (loaded + SHIFT, vth.delvto(shape, loaded, SHIFT, "tt", temp)))
 
     # a plain delvto step moves |Vth| by the gain times the step, and the sampler's shift raises it by the shift itself
-    assert after_raw - before == pytest.approx(vth.gain(shape) * SHIFT, abs=0.0005)
+    assert after_raw - before == pytest.approx(vth.gain(shape, "tt", temp) * SHIFT, abs=0.0005)
     assert after - before == pytest.approx(SHIFT, abs=0.0005)
+
+    # the proof's window is centred here
+    assert vth._CENTRES[shape, "tt", temp] == pytest.approx(before, abs=0.0005)
+
+
+def test_the_gain_at_25_c_falls_short_at_125_c(folder, nominals):
+    # sky130's pfet at 125 C, written with its own gain and with the one at 25 C
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    own, cold = vth.gain(shape, "tt", 125), vth.gain(shape, "tt", 25)
+    before, right, short = shifted_vth(folder, shape, 125, lambda loaded: (loaded + SHIFT / own, loaded + SHIFT / cold))
+    assert right - before == pytest.approx(SHIFT, abs=0.0005)
+    assert short - before == pytest.approx(SHIFT * own / cold, abs=0.0005)
+    assert SHIFT - (short - before) > 0.0015
 
 
 GAIN_DECK = """* {label}: |Vth| at constant current, delvto {step} V either side of the loaded value
@@ -133,8 +154,9 @@ meas dc above when i(vd)={current}
 """
 
 
+@pytest.mark.parametrize("temp", TEMPERATURES)
 @pytest.mark.parametrize("name, instance", DEVICES)
-def test_gain_against_a_second_simulation(tmp_path, nominals, name, instance):
+def test_gain_against_a_second_simulation(tmp_path, nominals, name, instance, temp):
     device = transistor(name, instance)
     kit_name = cells.cell(name).kit
     shape = vth.geometry(kit_name, device)
@@ -147,10 +169,16 @@ def test_gain_against_a_second_simulation(tmp_path, nominals, name, instance):
 
     # the drain source takes the device's current the other way
     current = -polarity * 100e-9 * width / length
-    found = run(tmp_path, GAIN_DECK, label=shape.label, step=0.02, drain=polarity * 0.05, model=device.model, size=size,
-                path=path, top=polarity * kit(kit_name).nominal_vdd, sweep=polarity * 0.001, current=f"{current:.6g}")
+    found = run(tmp_path, GAIN_DECK, temp=temp, label=shape.label, step=0.02, drain=polarity * 0.05, model=device.model,
+                size=size, path=path, top=polarity * kit(kit_name).nominal_vdd, sweep=polarity * 0.001, current=f"{current:.6g}")
     second = (abs(found["above"]) - abs(found["below"])) / 0.04
-    assert vth.gain(shape) == pytest.approx(second, abs=0.002)
+    assert vth.gain(shape, "tt", temp) == pytest.approx(second, abs=0.002)
+
+
+def test_pfet_gain_moves_with_temperature(nominals):
+    # well beyond the 0.002 of the second simulation, so that one gain at both temperatures fails it
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    assert vth.gain(shape, "tt", 125) - vth.gain(shape, "tt", 25) > 0.03
 
 
 # sampling
@@ -206,21 +234,22 @@ def test_only_the_cell_under_test_varies(folder, nominals, name):
     assert any(line.startswith("xdrive_") for line in circuit.lines)
     assert any(line.startswith("xload_") for line in circuit.lines)
     devices = vth.loaded(cell, circuit, 1, folder)
-    written = vth.alters(devices, vth.shifts(cell, 3), cell)
+    written = vth.alters(devices, vth.shifts(cell, 3), cell, "tt", 25)
     assert len(written) == len(cell.transistors)
     assert all(".xdut." in path and "xdrive" not in path and "xload" not in path for path, _, _ in written)
     (result,), = engine.run([(circuit, [Deck(("op",), (), written)])], 1, folder, None)
     assert result.ok, result.failure
 
 
-def test_alters_divide_the_shift_by_the_gain(nominals):
+@pytest.mark.parametrize("temp", TEMPERATURES)
+def test_alters_divide_the_shift_by_the_gain(nominals, temp):
     cell = cells.cell(XOR["sky130"])
     devices = {device.name: (f"m.xdut.{device.name.lower()}.m{device.model}", 0.25) for device in cell.transistors}
     drawn = {device.name: 0.03 for device in cell.transistors}
-    written = {path: value for path, _, value in vth.alters(devices, drawn, cell)}
+    written = {path: value for path, _, value in vth.alters(devices, drawn, cell, "tt", temp)}
     assert len(written) == len(cell.transistors)
     for device in cell.transistors:
-        gain = vth.gain(vth.geometry(cell.kit, device))
+        gain = vth.gain(vth.geometry(cell.kit, device), "tt", temp)
         assert written[devices[device.name][0]] == 0.25 + 0.03 / gain
 
     # a larger |Vth| is a larger delvto on the nfet and a smaller one on sky130's pfet
@@ -232,14 +261,14 @@ def test_alters_without_a_device_path_fail(nominals):
     cell = cells.cell(XOR["sky130"])
     devices = {device.name: ("m.xdut.x", 0.0) for device in cell.transistors[1:]}
     with pytest.raises(vth.VthError, match="X0"):
-        vth.alters(devices, vth.shifts(cell, 0), cell)
+        vth.alters(devices, vth.shifts(cell, 0), cell, "tt", 25)
 
 
 def test_alters_for_a_transistor_the_cell_lacks_fail(nominals):
     cell = cells.cell(XOR["sky130"])
     devices = {"X99": ("m.xdut.x99.m", 0.0)}
     with pytest.raises(vth.VthError, match="X99"):
-        vth.alters(devices, {"X99": 0.01}, cell)
+        vth.alters(devices, {"X99": 0.01}, cell, "tt", 25)
 
 
 # gain
@@ -265,25 +294,105 @@ def test_gain_of_garbled_values_fails(below, above):
 
 def test_gains_come_from_the_cache(tmp_path, monkeypatch):
     shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
-    monkeypatch.delitem(vth._NOMINALS, shape, raising=False)
-    monkeypatch.delitem(vth._GAINS, shape, raising=False)
-    vth.extract_nominals([shape], 1, tmp_path / "run", tmp_path / "cache")
-    first = vth.gain(shape)
-    del vth._GAINS[shape]
+    monkeypatch.setattr(vth, "_NOMINALS", {})
+    monkeypatch.setattr(vth, "_GAINS", {})
+    monkeypatch.setattr(vth, "_CENTRES", {})
+    conditions = [("tt", temp) for temp in TEMPERATURES]
     engine.reset_counts()
-    vth.extract_nominals([shape], 1, tmp_path / "run", tmp_path / "cache")
-    assert engine.counts()["cached"] == 4 and engine.counts()["run"] == 0
-    assert vth.gain(shape) == first
+    vth.extract([shape], conditions, 1, tmp_path / "run", tmp_path / "cache")
+    first, centres = dict(vth._GAINS), dict(vth._CENTRES)
+    assert sorted(first) == sorted(centres) == [(shape, "tt", 25.0), (shape, "tt", 125.0)]
+    assert engine.counts()["run"] == 6
+
+    # the nominal sweep, the delvto read and two sweeps at each temperature
+    for found in (vth._NOMINALS, vth._GAINS, vth._CENTRES):
+        found.clear()
+    engine.reset_counts()
+    vth.extract([shape], conditions, 1, tmp_path / "run", tmp_path / "cache")
+    assert engine.counts()["cached"] == 6 and engine.counts()["run"] == 0
+    assert vth._GAINS == first and vth._CENTRES == centres
+
+
+@pytest.mark.parametrize("first, then", [(25, 125), (125, 25)])
+def test_gains_keep_their_temperature(tmp_path, monkeypatch, nominals, first, then):
+    # gains extracted one temperature at a time, in either order, against the fixture's extracted together
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    expected = {temp: vth.gain(shape, "tt", temp) for temp in TEMPERATURES}
+    monkeypatch.setattr(vth, "_GAINS", {})
+    monkeypatch.setattr(vth, "_CENTRES", {})
+    for temp in (first, then):
+        vth.extract_gains([shape], "tt", temp, 1, tmp_path / "run", tmp_path / "cache")
+    assert {temp: vth.gain(shape, "tt", temp) for temp in TEMPERATURES} == expected
+    assert vth.gain(shape, "tt", 125.0) == expected[125]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_delvto_takes_the_gain_of_its_own_condition(monkeypatch, order):
+    shape = vth.Geometry("sky130", "pmos", "model", 1e-6, 1.5e-7)
+    gains = [((shape, "tt", 25.0), -0.9), ((shape, "tt", 125.0), -0.8), ((shape, "ff", 125.0), -0.75)]
+    monkeypatch.setattr(vth, "_GAINS", dict(gains if order == 0 else gains[::-1]))
+    assert vth.delvto(shape, 0.01, 0.018, "tt", 25) == pytest.approx(0.01 - 0.02, rel=1e-12)
+    assert vth.delvto(shape, 0.01, 0.018, "tt", 125) == pytest.approx(0.01 - 0.0225, rel=1e-12)
+    assert vth.delvto(shape, 0.01, 0.018, "ff", 125.0) == pytest.approx(0.01 - 0.024, rel=1e-12)
+
+
+@pytest.mark.parametrize("temp", [float("nan"), float("inf"), None, "125", True])
+def test_garbled_temperature_fails(monkeypatch, temp):
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    monkeypatch.setattr(vth, "_GAINS", {})
+    with pytest.raises(vth.VthError, match="not a number of degrees C"):
+        vth.gain(shape, "tt", temp)
+    with pytest.raises(vth.VthError, match="not a number of degrees C"):
+        vth.extraction_deck(shape, 1, 0.0, 1.8, vth.NOMINAL_STEP, temp)
+
+
+@pytest.mark.parametrize("process", ["xx", None, "TT"])
+def test_unknown_process_fails(monkeypatch, process):
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    monkeypatch.setattr(vth, "_GAINS", {})
+    with pytest.raises(KitError, match="is not one of tt, ss, ff"):
+        vth.gain(shape, process, 125)
+    assert vth._GAINS == {}
+
+
+def test_a_condition_must_be_given():
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    with pytest.raises(TypeError):
+        vth.delvto(shape, 0.0, 0.01)
+    with pytest.raises(TypeError):
+        vth.gain(shape)
 
 
 def test_failed_gain_run_fails(tmp_path, monkeypatch):
     shape = vth.geometry("sky130", transistor(XOR["sky130"], "X0"))
-    monkeypatch.delitem(vth._NOMINALS, shape, raising=False)
-    monkeypatch.delitem(vth._GAINS, shape, raising=False)
+    monkeypatch.setattr(vth, "_NOMINALS", {})
+    monkeypatch.setattr(vth, "_GAINS", {})
+    monkeypatch.setattr(vth, "_CENTRES", {})
     monkeypatch.setattr(vth, "GAIN_SHIFT", 5.0)
-    with pytest.raises(vth.VthError, match="delvto gain of sky130"):
-        vth.extract_nominals([shape], 1, tmp_path, None)
-    assert shape not in vth._GAINS and shape not in vth._NOMINALS
+    with pytest.raises(vth.VthError, match="delvto gain of sky130 .* at tt and 125 C"):
+        vth.extract_gains([shape], "tt", 125, 1, tmp_path, None)
+    assert vth._GAINS == {} and vth._NOMINALS == {} and vth._CENTRES == {}
+
+
+def test_monte_carlo_asks_for_its_condition(monkeypatch):
+    # every vth call of the sampler stood in, down to the first sample's alters
+    cell = cells.cell(XOR["sky130"])
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def alters(loaded, drawn, cell, process, temp):
+        seen.append(("alters", process, temp))
+        raise Stop
+
+    monkeypatch.setattr(montecarlo.paper, "nominal", lambda *args: montecarlo.paper.Nominal([], 1e-9, 0, 10e-12, (0.0,)))
+    monkeypatch.setattr(montecarlo.vth, "loaded", lambda *args: {})
+    monkeypatch.setattr(montecarlo.vth, "extract_gains", lambda shapes, process, temp, *args: seen.append(("gains", process, temp)))
+    monkeypatch.setattr(montecarlo.vth, "alters", alters)
+    with pytest.raises(Stop):
+        montecarlo.run(cell, "ff", decks.Condition(1.95, 125), 1, shifts=lambda index: {})
+    assert seen == [("gains", "ff", 125), ("alters", "ff", 125)]
 
 
 def test_unknown_kit_fails():
@@ -379,7 +488,7 @@ def row(passed):
     shape = vth.Geometry("sky130", "nmos", "model", 1e-6, 1e-7)
     note = "pass" if passed else "sigma miss, outside 10% of the target"
     verdict = vth.Verdict(0.7 / 30, 0.7 / 30, 1.0 if passed else 3.0, 1.0, passed, note)
-    return vth.Row(shape, 0.7, 1.011, 0.7 / 30, 1000, verdict)
+    return vth.Row(shape, 125.0, 0.7, 1.011, 0.7 / 30, 1000, verdict)
 
 
 @pytest.mark.parametrize("outcomes, code", [((True, True), 0), ((True, False), 1), ((False, True), 1)])
@@ -389,8 +498,9 @@ def test_main_exit_code(monkeypatch, capsys, outcomes, code):
     assert vth.main(["sky130", "ihp-sg13g2"]) == code
     printed = capsys.readouterr().out
     assert printed.count("\nsky130 ") == 2
+    assert " temp C " in printed.splitlines()[0]
     assert " gain " in printed.splitlines()[0] and " slope " in printed.splitlines()[0]
-    assert "  1.0110 " in printed
+    assert "    125   0.7000   1.0110 " in printed
     assert ("sigma miss" in printed) is (code != 0)
 
 
@@ -402,33 +512,51 @@ def test_main_that_cannot_run_fails(capsys):
 # proof runs
 def test_proof_on_sky130(folder):
     rows = vth.proof("sky130", 2, folder)
-    assert [row.shape.label for row in rows] == ["sky130_fd_pr__nfet_01v8 0.65/0.15", "sky130_fd_pr__pfet_01v8_hvt 1/0.15"]
+    labels = ["sky130_fd_pr__nfet_01v8 0.65/0.15", "sky130_fd_pr__pfet_01v8_hvt 1/0.15"]
+    assert [(row.temp, row.shape.label) for row in rows] == [(temp, label) for temp in TEMPERATURES for label in labels]
     for row in rows:
         assert row.devices == 1000
         assert row.verdict.passed, row.text()
+        assert row.nominal == vth.nominal(row.shape)
         assert row.verdict.target == pytest.approx(row.nominal / 30, rel=1e-12)
         assert row.verdict.slope == pytest.approx(1, abs=0.01), row.text()
-    assert [row.gain > 0 for row in rows] == [True, False]
+        assert row.gain == vth.gain(row.shape, "tt", row.temp)
+    assert [row.gain > 0 for row in rows] == [True, False, True, False]
+    assert rows[3].gain - rows[1].gain > 0.03
 
 
-@pytest.mark.parametrize("written, slope", [(lambda gain: -gain, -1.0), (lambda gain: 1.0, -0.913)])
-def test_proof_with_a_wrong_gain_fails(folder, monkeypatch, written, slope):
+@pytest.mark.parametrize("temp", TEMPERATURES)
+@pytest.mark.parametrize("written, slope", [(lambda gain: -gain, lambda gain: -1.0), (lambda gain: 1.0, lambda gain: gain)])
+def test_proof_with_a_wrong_gain_fails(folder, monkeypatch, temp, written, slope):
     # the pfet's gain with its sign swapped, and the shift added to delvto as it stands
     shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
-    vth.extract_nominals([shape], 1, folder)
-    monkeypatch.setitem(vth._GAINS, shape, written(vth._GAINS[shape]))
-    (row,) = vth.proof("sky130", 1, folder, kinds=("pmos",), count=200)
+    vth.extract_gains([shape], "tt", temp, 1, folder)
+    gain = vth.gain(shape, "tt", temp)
+    monkeypatch.setitem(vth._GAINS, (shape, "tt", float(temp)), written(gain))
+    (row,) = vth.proof("sky130", 1, folder, kinds=("pmos",), count=200, temps=(temp,))
     assert not row.verdict.passed
     assert "slope miss" in row.verdict.note
-    assert row.verdict.slope == pytest.approx(slope, abs=0.01)
+    assert row.verdict.slope == pytest.approx(slope(gain), abs=0.01)
+
+
+def test_proof_at_125_c_shows_the_25_c_gain_in_its_slope(folder, nominals, monkeypatch):
+    # 4% short, so inside the 10% bound, and the proof's slope shows it
+    shape = vth.geometry("sky130", transistor(XOR["sky130"], "X3"))
+    cold, own = vth.gain(shape, "tt", 25), vth.gain(shape, "tt", 125)
+    monkeypatch.setitem(vth._GAINS, (shape, "tt", 125.0), cold)
+    (row,) = vth.proof("sky130", 1, folder, kinds=("pmos",), count=200, temps=(125,))
+    assert row.verdict.slope == pytest.approx(own / cold, abs=0.005)
+    assert abs(row.verdict.slope - 1) > 0.03
 
 
 def test_proof_without_crossings_fails(folder, monkeypatch):
     monkeypatch.setattr(vth, "PROOF_WINDOW", 0.01)
-    (row,) = vth.proof("sky130", 1, folder, kinds=("nmos",), count=50)
-    assert not row.verdict.passed
-    assert "no crossing" in row.verdict.note
-    assert row.devices < 50
+    rows = vth.proof("sky130", 1, folder, kinds=("nmos",), count=50)
+    assert [row.temp for row in rows] == list(TEMPERATURES)
+    for row in rows:
+        assert not row.verdict.passed
+        assert "no crossing" in row.verdict.note
+        assert row.devices < 50
 
 
 # planted fault and wiring
