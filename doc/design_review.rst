@@ -277,7 +277,7 @@ A reviewer who had only the study's requirement and its code (records, tables, p
 Review of the project at 2b132c7
 --------------------------------
 
-The project was reviewed as a whole at commit 2b132c7: a clean-clone CI run, an independent Monte Carlo and DC check with decks and seeds of its own, the commands tried as a new user would try them, and a study of the sky130 slow-corner gap to the kit's tables.
+An independent check of the project at commit 2b132c7 ran CI on a clean clone, a Monte Carlo and DC extraction with decks and seeds of its own, the commands as a new user would try them, and a study of the sky130 slow-corner gap to the kit's tables. It found the faults below.
 
 .. list-table::
    :header-rows: 1

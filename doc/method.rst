@@ -65,7 +65,7 @@ sg13g2_mux2_1             typ_0p45V_25C   32 ns         16.4 us      ten, from 0
 sg13g2_mux2_1             typ_0p45V_125C  16 ns         128 ns       0.261, 0.232, 0.180, 0.098                  11433 to 12260
 ========================  ==============  ============  ===========  ==========================================  ============
 
-The rule costs at most a fifth more time points per paper deck here, and nothing at nominal supply. It also spares reruns, because a longer step leaves slow Monte Carlo samples more room to settle. On the table bench the nine probes cost nine more decks per comparison, five of them reused in the grid. The energy of an edge integrates the supply over its whole step, less the leakage at the step's end, so a creeping node moves it as well. At the 2.61 ns and 10.8 fF point of IHP mux2_1 at typ_0p45V_25C the energies moved by up to 4.9% from an 8.8 us to a 17.6 us settle time, and by 0.7% and 0.05% at the first grid's fastest slew with its smallest and largest load. The rule does not judge energy, which ``signoff`` compares within a factor of 1.35.
+The rule costs at most a fifth more time points per paper deck here, and nothing at nominal supply. It also spares reruns, because a longer step leaves slow Monte Carlo samples more room to settle. On the table bench each comparison costs the nine probes at the doubled settle time, while their runs at the accepted one are points of the grid. Nodes creep at nominal supply as well, only more slowly. In CI the table's settle time was doubled at four of the CI sample's eight cells and shipped corners, among them IHP mux2_1 at typ_1p20V_25C, whose output slew at the slowest input slew and smallest load grows by about 0.7 ps per doubling of its settle time (``runs/2026-12-21-ci-taskset.md``). The energy of an edge integrates the supply over its whole step, less the leakage at the step's end, so a creeping node moves it as well. At the 2.61 ns and 10.8 fF point of IHP mux2_1 at typ_0p45V_25C the energies moved by up to 4.9% from an 8.8 us to a 17.6 us settle time, and by 0.7% and 0.05% at the first grid's fastest slew with its smallest and largest load. The rule does not judge energy, which ``signoff`` compares within a factor of 1.35.
 
 The rule is checked on the nominal cell only, not on each sample. On 1,000 samples of IHP xor2_1 at typ_0p45V_25C, from 100 ns to 400 ns of hold before A falls with B low, each sample moved by 0.088 of the bound per doubling at the median, 0.102 at the 90th percentile and 0.136 at most, where the nominal cell moved by 0.089 (``scripts/dwell_probe.py samples`` on the tree of commit 2548bfe).
 

@@ -129,28 +129,28 @@ Three causes were measured. The first 200 of our samples sit high: blocks of 200
 The CI sample over supply and temperature
 -----------------------------------------
 
-``make ci-study`` inside ``.ci/run`` at commit 35b1c43, from an empty cache under ``taskset -c 0,1`` with ``CORES=2``: the logic check and 50 Monte Carlo samples of each CI cell at its kit's nominal corner and its three study corners. Every cell passed its logic check and every sample settled with its levels right, so every condition is summarised. Reruns count the doublings of the step that slow samples needed (samples in brackets). The mean is the average over a cell's arcs and edges of each one's sample mean, and the worst the largest sample delay of any arc.
+``make ci-study CORES=3`` on a clean clone of commit eef3633, from an empty cache under ``taskset -c 2-7`` (two records at once, three workers each): the logic check and 50 Monte Carlo samples of each CI cell at its kit's nominal corner and its three study corners, with the gain of each shift at the condition's temperature and the step of the dwell rule. Every cell passed its logic check and every sample settled with its levels right, so every condition is summarised. Reruns count the doublings of the step that slow samples needed (samples in brackets). The mean is the average over a cell's arcs and edges of each one's sample mean, and the worst the largest sample delay of any arc. Before the dwell rule (commit 35b1c43) the same sample needed 187 reruns over seven conditions, and now 43 over two.
 
-========================  ==============  ========  =========  ==========  ==================
-cell                      corner          reruns    mean (ns)  worst (ns)  largest sigma/mean
-========================  ==============  ========  =========  ==========  ==================
-sky130_fd_sc_hd__xor2_1   tt_025C_1v80    0 (0)     0.1485     0.2355      0.047
-sky130_fd_sc_hd__xor2_1   tt_025C_0v90    37 (36)   4.138      12.79       0.311
-sky130_fd_sc_hd__xor2_1   tt_025C_0v60    14 (13)   373.4      1817        0.549
-sky130_fd_sc_hd__xor2_1   tt_125C_0v60    47 (46)   13.78      31.96       0.250
-sky130_fd_sc_hd__a21oi_2  tt_025C_1v80    0 (0)     0.07478    0.138       0.030
-sky130_fd_sc_hd__a21oi_2  tt_025C_0v90    0 (0)     1.986      5.732       0.204
-sky130_fd_sc_hd__a21oi_2  tt_025C_0v60    9 (9)     166.5      556.6       0.322
-sky130_fd_sc_hd__a21oi_2  tt_125C_0v60    0 (0)     6.861      13.34       0.163
-sg13g2_xor2_1             typ_1p20V_25C   0 (0)     0.1108     0.1415      0.031
-sg13g2_xor2_1             typ_0p70V_25C   0 (0)     0.5213     0.693       0.084
-sg13g2_xor2_1             typ_0p45V_25C   19 (19)   8.272      14.01       0.229
-sg13g2_xor2_1             typ_0p45V_125C  26 (26)   2.422      3.474       0.155
-sg13g2_mux2_1             typ_1p20V_25C   0 (0)     0.129      0.1836      0.026
-sg13g2_mux2_1             typ_0p70V_25C   0 (0)     0.6513     0.9718      0.070
-sg13g2_mux2_1             typ_0p45V_25C   35 (34)   11.28      21.66       0.201
-sg13g2_mux2_1             typ_0p45V_125C  0 (0)     3.162      5.28        0.129
-========================  ==============  ========  =========  ==========  ==================
+========================  ==============  =======  =========  ==========  ==================
+cell                      corner          reruns   mean (ns)  worst (ns)  largest sigma/mean
+========================  ==============  =======  =========  ==========  ==================
+sky130_fd_sc_hd__xor2_1   tt_025C_1v80    0 (0)    0.1473     0.2329      0.048
+sky130_fd_sc_hd__xor2_1   tt_025C_0v90    32 (31)  4.061      11.5        0.319
+sky130_fd_sc_hd__xor2_1   tt_025C_0v60    11 (10)  363.8      1406        0.509
+sky130_fd_sc_hd__xor2_1   tt_125C_0v60    0 (0)    13.66      28.79       0.259
+sky130_fd_sc_hd__a21oi_2  tt_025C_1v80    0 (0)    0.07471    0.1369      0.033
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v90    0 (0)    1.976      5.219       0.203
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v60    0 (0)    166.2      547.3       0.322
+sky130_fd_sc_hd__a21oi_2  tt_125C_0v60    0 (0)    6.881      12.92       0.167
+sg13g2_xor2_1             typ_1p20V_25C   0 (0)    0.1108     0.1414      0.031
+sg13g2_xor2_1             typ_0p70V_25C   0 (0)    0.5266     0.6927      0.084
+sg13g2_xor2_1             typ_0p45V_25C   0 (0)    8.364      14.25       0.229
+sg13g2_xor2_1             typ_0p45V_125C  0 (0)    2.429      3.491       0.155
+sg13g2_mux2_1             typ_1p20V_25C   0 (0)    0.129      0.1836      0.026
+sg13g2_mux2_1             typ_0p70V_25C   0 (0)    0.6512     0.9714      0.070
+sg13g2_mux2_1             typ_0p45V_25C   0 (0)    11.48      21.97       0.205
+sg13g2_mux2_1             typ_0p45V_125C  0 (0)    3.182      5.309       0.130
+========================  ==============  =======  =========  ==========  ==================
 
 At the lowest CI supply the mean delay at 125 C is 27 (sky130 xor2_1) to 3.4 (IHP xor2_1) times shorter than at 25 C, the temperature inversion of subthreshold operation. The full study of every cell is in ``doc/study.rst``.
 

@@ -7,6 +7,8 @@
       --vary-bench draws the driving inverters and the load as well, from a seed of their own
   energy CELL CORNER --point SLEW LOAD --settle SECONDS: the table bench's energy of every arc edge at one point, at the
       settle time and three doublings of it
+  table CELL CORNER --settle SECONDS: the largest moves of delay and slew at the dwell rule's probes of the first grid,
+      for three doublings of the settle time
 """
 
 import argparse
@@ -136,10 +138,35 @@ def energy(cell, corner, point, settle, cores):
     print(f"  largest change over the first doubling: {worst:.2%}")
 
 
+def table(cell, corner, settle, cores):
+    condition = decks.Condition(corner.vdd, corner.temp)
+    info = kit(cell.kit)
+    bench = direct.Bench(cell, corner.process, condition, info.header(), cores, RUN_FOLDER, engine.cache_folder())
+    scale, _ = direct.corner_scale(info, corner.process, condition, cores, RUN_FOLDER, engine.cache_folder())
+    slews = tuple(slew * scale for slew in direct.slew_index(info))
+    most = direct.largest_load(bench, slews[0], slews[-1], direct.FIRST_PERIOD * max(scale, 1))
+    loads = tuple(np.geomspace(most / direct.SPAN, most, direct.GRID_POINTS))
+    probes = direct.dwell_probes(slews, loads)
+    runs = [bench.run(probes, settle * 2 ** doubling) for doubling in range(4)]
+    for doubling in range(3):
+        moves = []
+        for point in probes:
+            short, long = direct.table_values(runs[doubling][point]), direct.table_values(runs[doubling + 1][point])
+            for (number, rising), values in short.items():
+                for which, quantity in enumerate(("delay", "slew")):
+                    after = long[(number, rising)][which]
+                    moves.append((abs(after - values[which]) / bound(after), point, bench.arcs[number].name,
+                                  "rise" if rising else "fall", quantity, values[which], after))
+        print(f"{cell.name} at {corner.name}, settle {settle * 2 ** doubling:.3g} s against twice it, largest moves:")
+        for move, point, arc, edge, quantity, before, after in sorted(moves, reverse=True)[:4]:
+            print(f"  {move:.3f} at {point[0]:.3g} s into {point[1]:.3g} F: {arc} {edge} {quantity}, "
+                  f"{before * 1e12:.2f} to {after * 1e12:.2f} ps")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0], formatter_class=argparse.RawDescriptionHelpFormatter,
                                      epilog=__doc__)
-    parser.add_argument("mode", choices=("operating-point", "samples", "energy"))
+    parser.add_argument("mode", choices=("operating-point", "samples", "energy", "table"))
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("arc", nargs="?")
@@ -155,6 +182,10 @@ def main(argv=None):
     corner = corners.parse(cell.kit, arguments.corner)
     if arguments.mode == "operating-point":
         operating_point(cell, corner, arguments.cores)
+    elif arguments.mode == "table":
+        if not arguments.settle:
+            parser.error("table takes --settle")
+        table(cell, corner, arguments.settle, arguments.cores)
     elif arguments.mode == "energy":
         if not (arguments.point and arguments.settle):
             parser.error("energy takes --point and --settle")
