@@ -263,21 +263,32 @@ def table_values(point):
     return {key: (edge.delay, edge.slew) for key, edge in point.edges.items()}
 
 
+def doubled(measure, step, where, first=None):
+    """(found, step, moves): measure(step) -> (found, {edge key: (delay, slew)}) taken at the first step, from step up,
+    that no edge moves by DWELL_SHARE of its arc bound when it doubles, with the largest move of each comparison.
+    first is measure(step) where the caller has it already."""
+    found, values = first or measure(step)
+    moves = []
+    for _ in range(DWELL_DOUBLINGS):
+        longer, longer_values = measure(2 * step)
+        moves.append(hold_move(values, longer_values))
+        if moves[-1] < DWELL_SHARE:
+            return found, step, moves
+        found, values, step = longer, longer_values, 2 * step
+    raise DirectError(f"{where}: a timed edge still moves by {moves[-1]:.2f} of its arc bound when the step doubles, "
+                      f"after {DWELL_DOUBLINGS} comparisons up to {step:.3g} s")
+
+
 def dwell(bench, probes, settle):
     """(points, settle, moves): the probe points at a settle time that no timed edge of any probe moves by DWELL_SHARE
     of its arc bound when doubled, with the largest move of each doubling.
 
     Near threshold a node that floats in the start vector (IHP mux2_1's net3 with A1 high and S low) creeps for
     microseconds, so the edge out of that vector depends on how long the vector was held."""
-    points, moves = bench.run(probes, settle), []
-    for _ in range(DWELL_DOUBLINGS):
-        longer = bench.run(probes, 2 * settle)
-        moves.append(max(hold_move(table_values(points[key]), table_values(longer[key])) for key in probes))
-        if moves[-1] < DWELL_SHARE:
-            return points, settle, moves
-        points, settle = longer, 2 * settle
-    raise DirectError(f"{bench.cell.name}: a timed edge still moves by {moves[-1]:.2f} of its arc bound when the table's step "
-                      f"doubles, after {DWELL_DOUBLINGS} doublings")
+    def measure(time):
+        points = bench.run(probes, time)
+        return points, {(key, edge): values for key in probes for edge, values in table_values(points[key]).items()}
+    return doubled(measure, settle, f"{bench.cell.name}, table")
 
 
 def dwell_probes(slews, loads):
@@ -443,18 +454,24 @@ def leakage(bench):
     return found
 
 
+def first_grid(bench, info, cores):
+    """(slew scale, slews, loads, first probe period) of the first grid of a bench's corner."""
+    scale, fanout = corner_scale(info, bench.process, bench.condition, cores, bench.folder, bench.cache)
+    slews = tuple(slew * scale for slew in slew_index(info))
+    first_period = FIRST_PERIOD * max(scale, 1)
+    most = largest_load(bench, slews[0], slews[-1], first_period)
+    if most < fanout:
+        raise DirectError(f"{bench.cell.name}: the load top {most:.3g} F lies below four {info.driver} inputs ({fanout:.3g} F)")
+    return scale, slews, tuple(np.geomspace(most / SPAN, most, GRID_POINTS)), first_period
+
+
 def characterise(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
     """Every table of one cell at one corner. Returns a plain dict that liberty_cell and the report read."""
     info = kit(cell.kit)
     header = info.header()
     bench = Bench(cell, process, condition, header, cores, folder, cache)
-    scale, fanout = corner_scale(info, process, condition, cores, folder, cache)
-    slews = tuple(slew * scale for slew in slew_index(info))
-    first_period = FIRST_PERIOD * max(scale, 1)
-    most = largest_load(bench, slews[0], slews[-1], first_period)
-    if most < fanout:
-        raise DirectError(f"{cell.name}: the load top {most:.3g} F lies below four {info.driver} inputs ({fanout:.3g} F)")
-    loads = tuple(np.geomspace(most / SPAN, most, GRID_POINTS))
+    scale, slews, loads, first_period = first_grid(bench, info, cores)
+    most = loads[-1]
     settle = settle_time(bench.run([(slews[-1], most)], first_period, PROBE_DOUBLINGS)[(slews[-1], most)])
     points, settle, moves = dwell(bench, dwell_probes(slews, loads), settle)
     points |= bench.run([(slew, load) for slew in slews for load in loads if (slew, load) not in points], settle)

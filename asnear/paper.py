@@ -6,7 +6,7 @@ import typing
 from . import deck as decks
 from . import engine
 from .arcs import arcs as arcs_of
-from .direct import DWELL_DOUBLINGS, DWELL_SHARE, DirectError, hold_move, slew_index
+from .direct import DirectError, doubled, slew_index
 from .kits import kit
 from .paths import RUN_FOLDER
 
@@ -56,8 +56,8 @@ class Nominal(typing.NamedTuple):
 
 
 def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
-    """The nominal cell's rows. The step doubles until every edge settles, then until no timed edge moves by
-    DWELL_SHARE of its arc bound when the step doubles once more."""
+    """The nominal cell's rows. The step doubles until every edge settles, then until no timed edge moves by a tenth
+    of its arc bound when the step doubles once more (direct.doubled)."""
     info = kit(cell.kit)
     header = info.header()
     circuit = decks.paper_circuit(cell, process)
@@ -80,17 +80,19 @@ def nominal(cell, process, condition, cores=1, folder=RUN_FOLDER, cache=None):
         raise DirectError(f"{cell.name}: paper bench unsettled after {DOUBLINGS} doublings ({problems[0]})")
 
     # dwell
-    moves = []
-    for _ in range(DWELL_DOUBLINGS):
-        longer, problems = walk(2 * period)
+    def measure(step):
+        found, problems = walk(step)
         if problems:
             raise DirectError(f"{cell.name}: paper bench unsettled at twice a settled step ({problems[0]})")
-        moves.append(hold_move(edge_values(rows), edge_values(longer)))
-        if moves[-1] < DWELL_SHARE:
-            return Nominal(rows, period, doublings, source_slew, tuple(moves))
-        rows, period = longer, 2 * period
-    raise DirectError(f"{cell.name}: a timed edge still moves by {moves[-1]:.2f} of its arc bound when the paper bench's step "
-                      f"doubles, after {DWELL_DOUBLINGS} doublings to {period:.3g} s")
+        return found, edge_values(found)
+    rows, period, moves = doubled(measure, period, f"{cell.name}, paper bench", (rows, edge_values(rows)))
+    return Nominal(rows, period, doublings, source_slew, tuple(moves))
+
+
+def arc_steps(cell, arc, start):
+    """The start vector of an arc edge, with the related pin at start, and the step that times the edge out of it."""
+    return [decks.Step(tuple((pin, arc.levels(start)[pin]) for pin in cell.inputs), ()),
+            decks.Step(tuple((pin, arc.levels(1 - start)[pin]) for pin in cell.inputs), (arc.related,), arc)]
 
 
 def from_operating_point(cell, process, condition, found, cores=1, folder=RUN_FOLDER, cache=None):
@@ -101,8 +103,7 @@ def from_operating_point(cell, process, condition, found, cores=1, folder=RUN_FO
     built = []
     for arc in arcs_of(cell):
         for start in (0, 1):
-            steps = [decks.Step(tuple((pin, arc.levels(start)[pin]) for pin in cell.inputs), ()),
-                     decks.Step(tuple((pin, arc.levels(1 - start)[pin]) for pin in cell.inputs), (arc.related,), arc)]
+            steps = arc_steps(cell, arc, start)
             built.append((steps, *decks.paper_deck(cell, steps, condition, found.source_slew, found.period, header)))
     (results,) = engine.run([(circuit, [deck for _, deck, _ in built])], cores, folder, cache)
     rows = []

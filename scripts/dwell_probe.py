@@ -25,10 +25,6 @@ from asnear.kits import kit
 from asnear.paths import RUN_FOLDER
 
 
-def vector(cell, levels):
-    return tuple((pin, levels[pin]) for pin in cell.inputs)
-
-
 def edge_of(cell, arc, start):
     return "rise" if cell.evaluate(arc.levels(1 - start))[arc.output] else "fall"
 
@@ -93,8 +89,8 @@ def samples(cell, corner, arc_name, edge, holds, count, cores, vary_bench=False)
     source_slew = paper.slew_index(kit(cell.kit))[0]
 
     # the related pin pulses into the start vector, which is then held for the hold
-    steps = [decks.Step(vector(cell, arc.levels(1 - start)), ()), decks.Step(vector(cell, arc.levels(start)), (arc.related,)),
-             decks.Step(vector(cell, arc.levels(1 - start)), (arc.related,), arc)]
+    held, timed_step = paper.arc_steps(cell, arc, start)
+    steps = [decks.Step(timed_step.levels, ()), decks.Step(held.levels, (arc.related,)), timed_step]
     extra = bench_shifts(cell, circuit, corner, cores) if vary_bench else (lambda index: ())
     jobs, keys = [], []
     for index in range(-1, count):
@@ -142,10 +138,7 @@ def table(cell, corner, settle, cores):
     condition = decks.Condition(corner.vdd, corner.temp)
     info = kit(cell.kit)
     bench = direct.Bench(cell, corner.process, condition, info.header(), cores, RUN_FOLDER, engine.cache_folder())
-    scale, _ = direct.corner_scale(info, corner.process, condition, cores, RUN_FOLDER, engine.cache_folder())
-    slews = tuple(slew * scale for slew in direct.slew_index(info))
-    most = direct.largest_load(bench, slews[0], slews[-1], direct.FIRST_PERIOD * max(scale, 1))
-    loads = tuple(np.geomspace(most / direct.SPAN, most, direct.GRID_POINTS))
+    _, slews, loads, _ = direct.first_grid(bench, info, cores)
     probes = direct.dwell_probes(slews, loads)
     runs = [bench.run(probes, settle * 2 ** doubling) for doubling in range(4)]
     for doubling in range(3):
