@@ -389,3 +389,98 @@ A reviewer who had only the request and the changed plan (the gain of the shift 
      - ``doc/method.rst`` now counts comparisons. At most twelve are made, so the step grows by at most eleven doublings, and every comparison's move is recorded.
      - ``tests/test_dwell.py::test_dwell_doubles_until_the_move_is_below_a_tenth``, ``test_dwell_that_never_settles_fails``
 
+
+Review of the Release 2 plan
+----------------------------
+
+The plan as changed for Release 2 (the nominal model on signed delay over a time scale, the stated training budget, predicted libraries at the CI sample's typical-process corners and the new CI table) had two reviews before any of it was built. The first worked its cases by reading and arithmetic (R13 to R17). The second had only the request and that plan, and ran 13 CPU-minutes of batch ngspice decks of its own on both kits (N1 to N7). A probe of the training grid with the project's table bench then measured each interpolation of the nominal model on its own (M1 to M4, ``runs/2026-12-21-surrogate-probe.md``). Nothing of the surrogate is built, so no row is covered by a test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The CI line for surrogate training was a third of its cost. At the measured prices, 216 nominal decks and sensitivities at five (S, C) points of 12 conditions cost about 6,000 CPU-s for the four CI cells (25 minutes on 2 cores even with the one-history walk), against 18 minutes, and IHP mux2_1 alone takes 16 of them.
+     - high
+     - Training is split into a nominal line (9 minutes) and a spread line (10 minutes), each a budget that the CI record must show met, and the training design is timed under ``taskset -c 0,1`` before it is claimed.
+     - Not built; pending as ``asnear:surrogate:training-design``. M4 prices the grid that the slew and load interpolation needs.
+   * - R14
+     - The CI line for direct tables at the slow shipped corner allowed 148 decks per cell where about 280 are measured, so CI came to 67 to 69 minutes.
+     - high
+     - That line is 8 minutes, and the paper-bench study in CI shrinks to both xor2_1 at the lowest 25 C supply.
+     - Not built; the CI study still runs 16 records (``runs/2026-12-21-ci-taskset.md``). N4 finds 8 minutes short as well.
+   * - R15
+     - The spread used log delay. sky130 inv_8 fall at tt_025C_0v60 has a zero or negative nominal delay at microsecond slews, so no sensitivity or ``ocv_sigma`` entry could be formed there.
+     - high
+     - The spread takes derivatives of the signed delay over the time scale, the nominal model's own quantity.
+     - Not built; pending as ``asnear:surrogate:signed-delay``.
+   * - R16
+     - The 5% bound was spent twice. A surrogate 4% off passes the unseen-point gate, and ``signoff`` then judges the written table between grid points, where bilinear interpolation adds up to 2.5%.
+     - medium
+     - The predicted index is refined on the surrogate until interpolation is within a tenth of the bound. N3 extends the check from cell centres to edge midpoints.
+     - Not built; pending as ``asnear:surrogate:index``.
+   * - R17
+     - The bound collapses where delay passes zero. There 5% or 2 ps is 2 ps while the fit's error scales with the time scale (362 ns for sky130 xor2_1 at 0.60 V), so any unseen or sign-off point near the sign change misses.
+     - medium
+     - The zero-delay line is found from the surrogate and the training set takes direct points along it. What still misses is left out by arc and corner with its error.
+     - Not built; pending as ``asnear:surrogate:zero-delay``. The probe found negative fall delays of sky130 xor2_1 at 1.98 V and 10 C (-0.7 and -4.0 ps at 1.33 ns and 0.48 fF), so the line reaches nominal supply.
+   * - N1
+     - The sigma written into the Liberty file is never gated, and a spread model that passes both gates writes it 16 to 23% low. On sky130 xor2_1 with A high at 0.60 V and 25 C (2 ns on B, 5 fF) the model's mean over 200 shared vectors is 0.9% low and its standard deviation 13.4% low, so both pass. At the model's 3-sigma design point the direct delay is 122.4 ns against the model's 102.1 ns, so the late sigma is 22.6% low (16.1% for X rising).
+     - high
+     - Gate what is written. At each unseen point, direct decks at the surrogate's early and late 3-sigma design points of each arc edge, with the sigma from them held to 15% plus 1 ps, and tail runs at 2 and 3 sigma on the dominant devices for the spread model. A quadratic in log delay is no fix (27% and 39% over on the same runs).
+     - Not built; pending as ``asnear:surrogate:written-sigma``.
+   * - N2
+     - The standard deviation gate on 50 shared vectors is decided by which 50 are drawn. For the N1 case four disjoint sets of 50 give 18.5, 5.8, 13.0 and 11.8% low (X falling), so one set fails and three pass. The bootstrap 95% interval is 2.7 to 25.9% low on 50 vectors and 8.3 to 18.0% low on 200.
+     - high
+     - The verdict comes from the bootstrap interval of the ratio, and an interval that reaches past the bound fails as undecided. The lowest-supply unseen point of each kit takes 200 vectors in CI (about 100 CPU-s more for the two sky130 cells).
+     - Not built; pending as ``asnear:surrogate:sigma-vectors``.
+   * - N3
+     - A check of the predicted index at cell centres alone does not bound the error between grid points. Where the curvatures in slew and load have opposite signs they cancel at the centre but not at the edge midpoints. In the shipped sky130 tt_025C_1v80 tables of the six cells, 133 of 1,250 cells are within a tenth of the bound at their centre and not at an edge midpoint (inv_8 cell_rise from 10 to 53 ps and 6.4 to 81 fF: 0.07 of the bound at the centre, 0.50 at 10 ps and 22.8 fF).
+     - medium
+     - The index check takes every cell's centre and its four edge midpoints.
+     - Not built; pending as ``asnear:surrogate:index``.
+   * - N4
+     - The CI line for the slow-corner direct tables cannot be met at the plan's own prices: 280 decks at 4.05 CPU-s for the four cells is 9.45 minutes on 2 cores against 8. In the CI record at b966853 the four slow-corner steps took 648 s of 2-worker wall time (10.8 minutes). With the nominal training that the plan says it needs (432 and 288 decks per cell, 8.5 to 10.9 minutes) the total comes to 59.0 to 61.4 minutes.
+     - medium
+     - Each CI line states CPU seconds and decks, the slow-corner line becomes 10 minutes, and the time comes back from training before the design is claimed.
+     - Not built; pending as ``asnear:surrogate:training-design``.
+   * - N5
+     - The unseen temperatures contradict the training grid. With the probe's training temperatures (25, 75 and 125 C) a 125 C unseen point lies on the grid, and with 125 C left out and no training temperature above it every 125 C library is extrapolated. A point in the last temperature interval is not a 125 C point, yet the plan counts the two as one.
+     - medium
+     - Training temperatures bracket 25 C and 125 C without holding either (the probe used 10, 70 and 140 C). Unseen points at 125 C are off the grid in V, S and C, and separate points lie in the last temperature interval.
+     - Not built; pending as ``asnear:surrogate:training-design``. M3 shows three such temperatures are not enough.
+   * - N6
+     - No transient accuracy is set near a zero crossing. sky130 inv_8 cell_rise at 0.60 V and 125 C with 0.5 fF is +15.84 ns at a 100 ns slew and -24.39 ns at 1 us. At a 572 ns slew three step settings give 779.6, 801.0 and 801.6 ps, so the coarsest is 22 ps off, ten times the 2 ps floor. At 25 C neither edge of inv_8 crosses zero, so the plan's example names the wrong edge and temperature.
+     - medium
+     - Not taken as proposed (a maximum step of the ramp over 2,000 on every deck). The project's decks leave the step to ngspice's error control with a charge tolerance in proportion to the supply, and were held within 0.1 ps of a 1 ps maximum step at 34.6 ns (row T7). The convergence check is to be run at this inv_8 point before the zero-delay line is trained.
+     - Not built; pending as ``asnear:surrogate:zero-delay``.
+   * - N7
+     - The spread's regression lever saves no decks as written. Each point has 2n unknowns (20 or 24), the plus and minus one sigma runs use 2n decks, and a regression needs at least 2n + 1 vectors.
+     - low
+     - The lever is dropped unless it pools vectors across training points, with its count per point and its error at unseen points stated.
+     - Not built; pending as ``asnear:surrogate:sensitivity-corners``.
+   * - M1
+     - The direct first grid (5 log-spaced nodes per axis) is too coarse for the surrogate's slew and load interpolation. Cubic in log slew and log load at simulated interval centres, sky130 xor2_1 over 48 conditions misses by 1.49 (delay) and 2.52 (slew) of the bound, 0.19 and 1.20 with 7 nodes and 0.18 and 1.04 with 9. The slew misses lie at the knee where a slow input ramp starts to set the output slew. IHP xor2_1 needs 9 nodes too (0.11 and 0.22; 1.00 for slew with 7).
+     - high
+     - None found yet. A grid with denser slew nodes around the knee, which moves with supply and temperature, or a slew form that carries the knee, are the candidates.
+     - ``scripts/surrogate_probe.py slew-load``; pending as ``asnear:surrogate:training-design``.
+   * - M2
+     - Thirteen supplies from 0.58 to 1.98 V are not enough across supply. At 70 C the 12 supplies between them, found by a monotone cubic in supply of delay over the ``inv_1`` slew ratio at each grid node, miss by 0.57 (delay) and 0.70 (slew) of the bound before any slew, load or temperature interpolation, worst at 1.79 V at the slowest slew and least load. Leaving one of 13 out at 10 C gives 3.29 and 5.36.
+     - high
+     - None found yet. The misses lie in the widest supply interval and at the knee, so more supplies at the top and a time scale that moves the knee with the cell are the candidates.
+     - ``scripts/surrogate_probe.py supply``; pending as ``asnear:surrogate:training-design``.
+   * - M3
+     - Three training temperatures do not carry the model. From 10, 70 and 140 C the polynomial in kelvin misses at 40 C by 1.47 (delay) and 4.32 (slew) of the bound and at 100 C by 1.09 and 3.16, at the grid nodes of five training supplies. At 0.62 V the ``inv_1`` time scale falls 112 times from 10 to 140 C while the cell's own output slew over it grows 20 times, and the knee moves from the first slew nodes to the seventh. A drive-current time scale fitted per arc edge brings the delay within 0.96 but leaves the slew at 3.72.
+     - high
+     - None found yet. A time scale of each arc edge's own on both the value and the slew axis, or more temperatures, are the candidates.
+     - ``scripts/surrogate_probe.py temperature``; pending as ``asnear:surrogate:training-design``.
+   * - M4
+     - The goal of a tenth of the direct reference cannot be met with per-condition grids. A 9 by 9 grid with the dwell rule costs 111 to 166 decks per condition on sky130 xor2_1 and 112 to 121 on IHP xor2_1, so 39 conditions cost about 5,000 decks per cell, half of the direct reference (about 9,600) and five times the goal.
+     - medium
+     - None found yet. Sharing the slew and load shape across conditions is the candidate. On the probe's data the normalised 9 by 9 tables of sky130 xor2_1 over its 38 conditions at 10, 70 and 140 C need 8 singular vectors to come within 0.44 (delay) and 0.41 (slew) of the bound at their own nodes, and those of IHP xor2_1 over 11 supplies at 70 C need 4 (0.35 and 0.26).
+     - ``scripts/surrogate_probe.py rank``; pending as ``asnear:surrogate:training-design``.
