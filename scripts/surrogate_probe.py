@@ -11,7 +11,8 @@
   temperature OUT --kept T,T,... [--drive I,J]: the error at every other temperature, found at the same supply from the
       kept temperatures by the polynomial through them in kelvin; with --drive, each arc edge's figures are divided by
       a drive-current time scale fitted to its value at node (I, J) over the kept temperatures, instead of the inv_1
-      slew ratio
+      slew ratio; with --own, each arc edge's own output slew at the fastest slew of each load node divides both the
+      figures and the slew axis, and a node counts only where every kept grid covers its slew over that scale
   rank OUT --temps T,T,...: how well the grids of every condition at these temperatures, each divided by the inv_1
       slew ratio (log slew for slew), are carried by their first singular vectors, at the nodes themselves
 """
@@ -174,6 +175,37 @@ def lagrange(nodes, at):
     return [np.prod([(at - other) / (node - other) for other in nodes if other != node]) for node in nodes]
 
 
+def own_scale_errors(found, kept, temp, supplies, key, field):
+    """(worst share, node, nodes judged) at temp, with every figure and the slew axis over the edge's own output slew at
+    the fastest slew of each load node, that scale's log and the scaled figures carried by the polynomial in kelvin."""
+    weights = lagrange([at + 273.15 for at in kept], temp + 273.15)
+    worst, where, judged = 0.0, None, 0
+    for vdd in supplies:
+        own = {at: grid_values(found[(vdd, at)], key, 1)[2][0] for at in kept}
+        scale = np.exp(sum(weight * np.log(own[at]) for weight, at in zip(weights, kept)))
+        target = found[(vdd, temp)]
+        measured = grid_values(target, key, field)[2]
+        for column in range(len(target["loads"])):
+            for row, slew in enumerate(target["slews"]):
+                scaled = []
+                for at in kept:
+                    record = found[(vdd, at)]
+                    at_slew = slew / scale[column] * own[at][column]
+                    if not record["slews"][0] * 0.999 <= at_slew <= record["slews"][-1] * 1.001:
+                        break
+                    line = grid_values(record, key, field)[2][:, column]
+                    value = CubicSpline(np.log(record["slews"]), np.log(line) if field == 1 else line)(np.log(at_slew))
+                    scaled.append(value - np.log(own[at][column]) if field == 1 else value / own[at][column])
+                else:
+                    judged += 1
+                    middle = sum(weight * value for weight, value in zip(weights, scaled))
+                    predicted = (np.exp(middle) if field == 1 else middle) * scale[column]
+                    error = share(predicted, measured[row, column])
+                    if error > worst:
+                        worst, where = error, (vdd, row, column)
+    return worst, where, judged
+
+
 def command_temperature(arguments):
     records = json.loads(Path(arguments.out).read_text())
     found = {(record["vdd"], record["temp"]): record for record in records}
@@ -196,6 +228,15 @@ def command_temperature(arguments):
         weights = lagrange(kelvins, temp + 273.15)
         for field, figure in ((0, "delay"), (1, "slew")):
             worst, where = 0.0, ""
+            if arguments.own:
+                judged = 0
+                for key in records[0]["grid"][0][2]:
+                    error, node, count = own_scale_errors(found, arguments.kept, temp, supplies, key, field)
+                    judged += count
+                    if error > worst:
+                        worst, where = error, f"{node[0]:.3g} V, {key}, {node[1:]}"
+                print(f"| {temp:g} C | {figure} | {len(supplies)} ({judged} nodes judged) | {worst:.2f} | {where} |")
+                continue
             for vdd in supplies:
                 for key in records[0]["grid"][0][2]:
                     def time_scale(at):
@@ -264,6 +305,7 @@ def main():
     part.add_argument("out")
     part.add_argument("--kept", type=lambda text: [float(word) for word in text.split(",")], required=True)
     part.add_argument("--drive", type=lambda text: [int(word) for word in text.split(",")])
+    part.add_argument("--own", action="store_true")
     part.set_defaults(run=command_temperature)
     part = commands.add_parser("rank")
     part.add_argument("out")

@@ -13,7 +13,8 @@ surrogate_probe.py grid sky130_fd_sc_hd__xor2_1 probe-sky-xor-70.json --supplies
 surrogate_probe.py grid sg13g2_xor2_1 probe-ihp-xor.json --supplies 0.38,0.42,0.47,0.52,0.58,0.65,0.75,0.85,1.0,1.15,1.32 --temps 70
 surrogate_probe.py slew-load OUT
 surrogate_probe.py supply OUT [--kept ...]
-surrogate_probe.py temperature probe-sky-xor.json --kept 10,70,140 [--drive 4,4 or 0,4]
+surrogate_probe.py temperature probe-sky-xor.json --kept 10,70,140 [--drive 4,4 or 0,4] [--own]
+surrogate_probe.py temperature probe-sky-xor.json --kept 10,70,100,140 --own   # and 10,40,70,140
 surrogate_probe.py rank probe-sky-xor.json --temps 10,70,140
 surrogate_probe.py rank probe-ihp-xor.json --temps 70
 ```
@@ -58,7 +59,16 @@ The same figures at 40 C and 100 C, found at the same supply and node from 10, 7
 | 40 C | 0.62, 0.72, 0.85, 1.10, 1.60 V | 1.47 | 4.32 | slew 0.62 V, A to X fall with B high, third slew node, least load |
 | 100 C | 0.62, 0.72, 0.85, 1.10, 1.60 V | 1.09 | 3.16 | slew 0.62 V, fourth slew node, least load |
 
-The `inv_1` time scale does not carry the cell's own temperature dependence near threshold. At 0.62 V it falls 112 times from 10 C to 140 C, while the output slew of A to X fall (B high) at the fastest slew and least load, divided by it, grows from 2.0 ps to 39.6 ps. The knee moves with it: the output slew leaves its flat part between the first and third slew nodes at 10 C, and between the fifth and seventh at 140 C. Dividing each arc edge's figures by a drive-current time scale of the plan's form, fitted to its own value at the middle node over the 38 conditions at 10, 70 and 140 C (worst log error 0.40, `--drive 4,4`), brought the delay to 0.96 and 0.79 of the bound at 40 C and 100 C but left the slew at 3.72 and 2.70. Fitted at the fastest slew instead (`--drive 0,4`) it made the delay worse (3.46 and 5.82). At the slowest slew and least load no such scale can be fitted, because two fall delays of sky130 xor2_1 at 1.98 V and 10 C are negative there (-0.7 ps and -4.0 ps at 1.33 ns and 0.48 fF).
+The `inv_1` time scale does not carry the cell's own temperature dependence near threshold. At 0.62 V it falls 112 times from 10 C to 140 C, while the output slew of A to X fall (B high) at the fastest slew and least load, divided by it, grows from 2.0 ps to 39.6 ps. The knee moves with it: the output slew leaves its flat part between the first and third slew nodes at 10 C, and between the fifth and seventh at 140 C. Dividing each arc edge's figures by a drive-current time scale of the plan's form, fitted to its own value at the middle node over the 38 conditions at 10, 70 and 140 C (worst log error 0.40, `--drive 4,4`), brought the delay to 0.96 and 0.79 of the bound at 40 C and 100 C but left the slew at 3.72 and 2.70. Fitted at the fastest slew instead (`--drive 0,4`) it made the delay worse (3.46 and 5.82). A scale of each arc edge's own does better on slew (`--own`). With each figure and the slew axis divided by the edge's output slew at the fastest slew of that load node, whose log is carried across temperature like the figures, the nodes whose scaled slew lies inside every kept grid (72% of them) give:
+
+| kept temperatures | found | delay | slew |
+|---|---|---|---|
+| 10, 70, 140 C | 40 C | 2.95 | 1.97 |
+| 10, 70, 140 C | 100 C | 2.96 | 1.70 |
+| 10, 70, 100, 140 C | 40 C | 1.03 | 0.69 |
+| 10, 40, 70, 140 C | 100 C | 1.81 | 0.72 |
+
+The other 28% would need wider training grids, because the edge's own scale and the `inv_1` one part by up to 20 times over 130 C near threshold. At the slowest slew and least load no such scale can be fitted, because two fall delays of sky130 xor2_1 at 1.98 V and 10 C are negative there (-0.7 ps and -4.0 ps at 1.33 ns and 0.48 fF).
 
 ## What follows for the training design
 
