@@ -13,6 +13,11 @@
       a drive-current time scale fitted to its value at node (I, J) over the kept temperatures, instead of the inv_1
       slew ratio; with --own, each arc edge's own output slew at the fastest slew of each load node divides both the
       figures and the slew axis, and a node counts only where every kept grid covers its slew over that scale
+  predict TRAINING HELD --temps T,T,... [--supplies V,V,...] [--nodes I,I,...]: every grid node and centre of the held-out conditions predicted from the
+      training grids at these temperatures and every supply they share, by a monotone cubic in supply and the
+      polynomial in kelvin of each node's figure over the inv_1 slew ratio, then cubic in log slew and log load at the
+      point's slew and load over the predicted ratio and load top; --supplies and --nodes take a subset of the
+      training supplies and of the grid's node indices on both axes
   rank OUT --temps T,T,...: how well the grids of every condition at these temperatures, each divided by the inv_1
       slew ratio (log slew for slew), are carried by their first singular vectors, at the nodes themselves
 """
@@ -262,6 +267,54 @@ def command_temperature(arguments):
             print(f"| {temp:g} C | {figure} | {len(supplies)} | {worst:.2f} | {where} |")
 
 
+def command_predict(arguments):
+    found = {(record["vdd"], record["temp"]): record for record in json.loads(Path(arguments.training).read_text())}
+    held = json.loads(Path(arguments.held).read_text())
+    supplies = sorted(vdd for vdd, temp in found if temp == arguments.temps[0] and all((vdd, at) in found for at in arguments.temps))
+    if arguments.supplies:
+        missing = sorted(set(arguments.supplies) - set(supplies))
+        if missing:
+            raise SystemExit(f"no grid at {missing} V and every one of {arguments.temps} C")
+        supplies = sorted(arguments.supplies)
+    if len(supplies) < 2:
+        raise SystemExit(f"fewer than two supplies hold a grid at every one of {arguments.temps} C")
+    nodes_kept = arguments.nodes or list(range(len(found[(supplies[0], arguments.temps[0])]["slews"])))
+    kelvins = [temp + 273.15 for temp in arguments.temps]
+    first = found[(supplies[0], arguments.temps[0])]
+    slew_nodes = (np.array(first["slews"]) / first["scale"])[nodes_kept]
+    load_nodes = (np.array(first["loads"]) / first["loads"][-1])[nodes_kept]
+
+    def across(figure, vdd, temp):
+        per_temp = [PchipInterpolator(supplies, np.array([figure(found[(supply, at)]) for supply in supplies]), axis=0)(vdd)
+                    for at in arguments.temps]
+        return sum(weight * value for weight, value in zip(lagrange(kelvins, temp + 273.15), per_temp))
+
+    errors = {0: [], 1: []}
+    worst = {0: (0.0, ""), 1: (0.0, "")}
+    for record in held:
+        vdd, temp = record["vdd"], record["temp"]
+        scale = np.exp(across(lambda found_record: np.log(found_record["scale"]), vdd, temp))
+        top = np.exp(across(lambda found_record: np.log(found_record["loads"][-1]), vdd, temp))
+        for key in found[(supplies[0], arguments.temps[0])]["grid"][0][2]:
+            for field in (0, 1):
+                def scaled(found_record):
+                    values = grid_values(found_record, key, field, nodes_kept)[2] / found_record["scale"]
+                    return np.log(values) if field == 1 else values
+                nodes = across(scaled, vdd, temp)
+                for slew, load, values in record["grid"] + record["centres"]:
+                    value = bicubic(slew_nodes, load_nodes, nodes, slew / scale, load / top)
+                    error = share((np.exp(value) if field == 1 else value) * scale, values[key][field])
+                    errors[field].append(error)
+                    if error > worst[field][0]:
+                        worst[field] = (error, f"{vdd:.3g} V, {temp:g} C, {key}, {slew:.3g} s, {load:.3g} F")
+    print("| figure | points | worst share | over the bound | over 0.8 | 99.9th percentile | worst at |")
+    print("|---|---|---|---|---|---|---|")
+    for field, figure in ((0, "delay"), (1, "slew")):
+        found_errors = np.array(errors[field])
+        print(f"| {figure} | {len(found_errors)} | {worst[field][0]:.2f} | {(found_errors > 1).sum()} | {(found_errors > 0.8).sum()} | "
+              f"{np.percentile(found_errors, 99.9):.2f} | {worst[field][1]} |")
+
+
 def command_rank(arguments):
     records = [record for record in json.loads(Path(arguments.out).read_text()) if record["temp"] in arguments.temps]
     print(f"| figure | conditions | worst share at rank 1 to 8 |")
@@ -307,6 +360,13 @@ def main():
     part.add_argument("--drive", type=lambda text: [int(word) for word in text.split(",")])
     part.add_argument("--own", action="store_true")
     part.set_defaults(run=command_temperature)
+    part = commands.add_parser("predict")
+    part.add_argument("training")
+    part.add_argument("held")
+    part.add_argument("--temps", type=lambda text: [float(word) for word in text.split(",")], required=True)
+    part.add_argument("--supplies", type=lambda text: [float(word) for word in text.split(",")])
+    part.add_argument("--nodes", type=lambda text: [int(word) for word in text.split(",")])
+    part.set_defaults(run=command_predict)
     part = commands.add_parser("rank")
     part.add_argument("out")
     part.add_argument("--temps", type=lambda text: [float(word) for word in text.split(",")], required=True)

@@ -15,6 +15,9 @@ surrogate_probe.py slew-load OUT
 surrogate_probe.py supply OUT [--kept ...]
 surrogate_probe.py temperature probe-sky-xor.json --kept 10,70,140 [--drive 4,4 or 0,4] [--own]
 surrogate_probe.py temperature probe-sky-xor.json --kept 10,70,100,140 --own   # and 10,40,70,140
+surrogate_probe.py grid sky130_fd_sc_hd__xor2_1 probe-sky-xor.json --supplies 0.58,...,1.98 --temps 40,100   # the 13 supplies
+surrogate_probe.py grid sky130_fd_sc_hd__xor2_1 probe-sky-held.json --supplies 0.64,0.74,0.83,1.25,1.7 --temps 20,55,85,120
+surrogate_probe.py predict probe-sky-xor.json probe-sky-held.json --temps 10,40,70,100,140 [--nodes ...] [--supplies ...]
 surrogate_probe.py rank probe-sky-xor.json --temps 10,70,140
 surrogate_probe.py rank probe-ihp-xor.json --temps 70
 ```
@@ -70,6 +73,21 @@ The `inv_1` time scale does not carry the cell's own temperature dependence near
 
 The other 28% would need wider training grids, because the edge's own scale and the `inv_1` one part by up to 20 times over 130 C near threshold. At the slowest slew and least load no such scale can be fitted, because two fall delays of sky130 xor2_1 at 1.98 V and 10 C are negative there (-0.7 ps and -4.0 ps at 1.33 ns and 0.48 fF).
 
+## Every axis at once
+
+The three interpolations in turn predict 20 held-out conditions of sky130 xor2_1 (0.64, 0.74, 0.83, 1.25 and 1.70 V at 20, 55, 85 and 120 C, each off every training supply and temperature), at their 81 grid nodes and 16 centres, 15,520 delays and as many slews. The training grids are the 12 supplies from 0.62 to 1.98 V that hold a grid at every training temperature (0.58 V failed at 10 C), with 9 nodes per axis.
+
+| training temperatures | nodes per axis | supplies | delay worst | slew worst | slews over the bound |
+|---|---|---|---|---|---|
+| 10, 40, 70, 100, 140 C | 9 | 12 | 0.84 | 1.34 | 10 |
+| 10, 40, 100, 140 C | 9 | 12 | 0.83 | 1.46 | 18 |
+| 10, 70, 140 C | 9 | 12 | 1.44 | 2.76 | 892 |
+| 10, 40, 70, 100, 140 C | 7 | 12 | 0.84 | 2.00 | 87 |
+| 10, 40, 70, 100, 140 C | 9 | 11 (no 1.60 V) | 3.82 | 2.13 | 139 |
+| 10, 40, 70, 100, 140 C | 9 | 7 | 1.73 | 1.86 | 639 |
+
+With five temperatures every delay holds the bound (99.9th percentile 0.43) and 10 slews miss it, at 0.64 V and 120 C (A to X fall with B high, 3.8 ns and 0.45 fF, 1.62 ns against 1.52 ns). That training set is 60 grids of 111 to 166 decks, about 8,000 decks for one cell, close to the direct reference it would replace.
+
 ## What follows for the training design
 
 Any training set made of fixed normalised nodes at a few supplies and three temperatures misses the bound on sky130 before the slew and load interpolation is added. Even 9 nodes per axis, which still leave sky130 slew at 1.04 of the bound, cost 111 to 166 decks per condition with the dwell rule, so 39 conditions (13 supplies at 3 temperatures) cost about 5,000 decks per cell, half of the direct reference of about 9,600 and five times the goal of a tenth. Sharing the slew and load shape across conditions would cut the decks per condition. The normalised grids carry little shared shape on sky130, though: at their own nodes, the first singular vectors of the 38 sky130 grids at 10, 70 and 140 C reach the bound's 0.44 (delay) and 0.41 (slew) only with 8 vectors, while the 11 IHP grids at 70 C reach 0.35 and 0.26 with 4.
@@ -81,4 +99,4 @@ Any training set made of fixed normalised nodes at a few supplies and three temp
 | IHP | delay | 28.9, 9.70, 2.08, 0.35, 0.14, 0.05, 0.04, 0.02 |
 | IHP | slew | 11.9, 2.91, 0.95, 0.26, 0.15, 0.06, 0.04, 0.03 |
 
-Design review rows M1 to M4 carry these cases.
+Design review rows M1 to M5 carry these cases.
