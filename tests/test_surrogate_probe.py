@@ -20,12 +20,15 @@ def plane(slew, load):
 
 
 def record(vdd, temp, scale, off):
-    """A grid whose delay and slew are planes in log slew and log load, with each edge's centre values scaled by off."""
-    grid = [[slew, load, {key: [plane(slew, load) * scale, 2 * plane(slew, load) * scale] for key in off}]
-            for slew in SLEWS for load in LOADS]
+    """A grid whose slews follow the scale, as the direct rule sets them, and whose figures over the scale are planes in
+    log slew over the scale and log load, with each edge's centre values times off."""
+    slews = [slew * scale for slew in SLEWS]
+    grid = [[slew, load, {key: [plane(slew / scale, load) * scale, 2 * plane(slew / scale, load) * scale] for key in off}]
+            for slew in slews for load in LOADS]
     centre = (2e-11, 2e-15)
-    centres = [[*centre, {key: [plane(*centre) * scale * factor, 2 * plane(*centre) * scale * factor] for key, factor in off.items()}]]
-    return {"vdd": vdd, "temp": temp, "scale": scale, "slews": SLEWS, "loads": LOADS, "grid": grid, "centres": centres}
+    centres = [[centre[0] * scale, centre[1],
+                {key: [plane(*centre) * scale * factor, 2 * plane(*centre) * scale * factor] for key, factor in off.items()}]]
+    return {"vdd": vdd, "temp": temp, "scale": scale, "slews": slews, "loads": LOADS, "grid": grid, "centres": centres}
 
 
 # interpolation
@@ -91,3 +94,33 @@ def test_a_garbled_record_fails(tmp_path):
     out.write_text("[{\"vdd\": 0.8}")
     with pytest.raises(json.JSONDecodeError):
         probe.command_slew_load(argparse.Namespace(out=str(out)))
+
+
+def held_out(vdd, temp, scale, factor):
+    found = record(vdd, temp, scale, {"0/rise": factor})
+    found["grid"] = [[slew, load, {key: [value * factor for value in values] for key, values in figures.items()}]
+                     for slew, load, figures in found["grid"]]
+    return found
+
+
+def test_predict_carries_a_plane_over_the_scale_exactly_and_reports_a_planted_miss(tmp_path, capsys):
+    training = tmp_path / "training.json"
+    held = tmp_path / "held.json"
+    scales = {(0.6, 10.0): 8.0, (0.8, 10.0): 4.0, (1.0, 10.0): 2.0, (0.6, 70.0): 4.0, (0.8, 70.0): 2.0, (1.0, 70.0): 1.0}
+    training.write_text(json.dumps([record(vdd, temp, scale, {"0/rise": 1.0}) for (vdd, temp), scale in scales.items()]))
+    # at 0.8 V and 40 C the log of the scale is carried linearly in kelvin: 2 ** 1.5 between 4 and 2
+    scale = 2 ** 1.5
+    held.write_text(json.dumps([held_out(0.8, 40.0, scale, 1.0), held_out(0.8, 40.0, scale, 1.1)]))
+    probe.command_predict(argparse.Namespace(training=str(training), held=str(held), temps=[10.0, 70.0], supplies=None, nodes=None))
+    delay = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| delay"))
+    cells = [cell.strip() for cell in delay.split("|")]
+    assert cells[2] == "34"
+    assert float(cells[3]) == pytest.approx(0.1 / 1.1 / 0.05, abs=0.01)
+    assert cells[4] == "17"
+
+
+def test_predict_fails_on_a_supply_without_a_grid(tmp_path):
+    training = tmp_path / "training.json"
+    training.write_text(json.dumps([record(vdd, 10.0, 1.0, {"0/rise": 1.0}) for vdd in (0.6, 0.8)]))
+    with pytest.raises(SystemExit, match="no grid"):
+        probe.command_predict(argparse.Namespace(training=str(training), held=str(training), temps=[10.0], supplies=[0.6, 0.7], nodes=None))
