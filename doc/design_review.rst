@@ -475,7 +475,7 @@ The plan as changed for Release 2 (the nominal model on signed delay over a time
      - None found yet. The misses lie in the widest supply interval and at the knee, so more supplies at the top and a time scale that moves the knee with the cell are the candidates.
      - ``scripts/surrogate_probe.py supply``; pending as ``asnear:surrogate:training-design``.
    * - M3
-     - Three training temperatures do not carry the model. From 10, 70 and 140 C the polynomial in kelvin misses at 40 C by 1.47 (delay) and 4.32 (slew) of the bound and at 100 C by 1.09 and 3.16, at the grid nodes of five training supplies. At 0.62 V the ``inv_1`` time scale falls 112 times from 10 to 140 C while the cell's own output slew over it grows 20 times, and the knee moves from the first slew nodes to the seventh. A drive-current time scale fitted per arc edge brings the delay within 0.96 but leaves the slew at 3.72. The edge's own fast-input slew as the scale of both the figures and the slew axis brings the slew to 1.97 with three temperatures and 0.72 with four, but the delay stays at 2.96 and 1.81, and only 72% of the nodes lie inside every kept grid.
+     - Three training temperatures do not carry the model. From 10, 70 and 140 C the polynomial in kelvin misses at 40 C by 1.47 (delay) and 4.34 (slew) of the bound and at 100 C by 1.09 and 3.16, at the grid nodes of 12 training supplies. At 0.62 V the ``inv_1`` time scale falls 112 times from 10 to 140 C while the cell's own output slew over it grows 20 times, and the knee moves from the first slew nodes to the seventh. A drive-current time scale fitted per arc edge brings the delay within 0.96 but leaves the slew at 3.75. The edge's own fast-input slew as the scale of both the figures and the slew axis brings the slew to 1.97 with three temperatures and 0.72 with four, but the delay stays at 2.96 and 1.81, and only 71 to 73% of the nodes lie inside every kept grid.
      - high
      - None found yet. Four or more temperatures with the edge's own scale, on training grids wide enough to cover its slew range, are the candidates.
      - ``scripts/surrogate_probe.py temperature``; pending as ``asnear:surrogate:training-design``.

@@ -124,6 +124,14 @@ def command_slew_load(arguments):
             print(f"| {name} | {figure} | {total} | {worst:.2f} | {where} |")
 
 
+def worst_node(middle, scale, field, record, key):
+    """(worst share, its node) of a grid predicted as middle over scale (its log for slew) against the record's own."""
+    predicted = (np.exp(middle) if field == 1 else middle) * scale
+    measured = grid_values(record, key, field)[2]
+    errors = np.abs(predicted - measured) / direct.bounds(measured)
+    return float(errors.max()), tuple(int(index) for index in np.unravel_index(errors.argmax(), errors.shape))
+
+
 def command_supply(arguments):
     records = json.loads(Path(arguments.out).read_text())
     found = {(record["vdd"], record["temp"]): record for record in records}
@@ -147,13 +155,9 @@ def command_supply(arguments):
                         return np.log(values) if field == 1 else values
                     middle = PchipInterpolator(kept, [scaled(vdd) for vdd in kept], axis=0)(left)
                     scale = np.exp(PchipInterpolator(kept, [np.log(found[(vdd, temp)]["scale"]) for vdd in kept])(left))
-                    predicted = (np.exp(middle) if field == 1 else middle) * scale
-                    measured = grid_values(found[(left, temp)], key, field)[2]
-                    errors = np.abs(predicted - measured) / np.maximum(direct.ARC_ERROR_PCT / 100 * np.abs(measured), direct.ARC_ERROR_PS * 1e-12)
-                    if errors.max() > worst:
-                        worst = float(errors.max())
-                        node = tuple(int(index) for index in np.unravel_index(errors.argmax(), errors.shape))
-                        where = f"{left:.3g} V, {key}, {node}"
+                    error, node = worst_node(middle, scale, field, found[(left, temp)], key)
+                    if error > worst:
+                        worst, where = error, f"{left:.3g} V, {key}, {node}"
             print(f"| {temp:g} C | {figure} | {len(cases)} | {worst:.2f} | {where} |")
 
 
@@ -257,13 +261,9 @@ def command_temperature(arguments):
                         scale = time_scale(temp)
                     else:
                         scale = np.exp(sum(weight * np.log(time_scale(at)) for weight, at in zip(weights, arguments.kept)))
-                    predicted = (np.exp(middle) if field == 1 else middle) * scale
-                    measured = grid_values(found[(vdd, temp)], key, field)[2]
-                    errors = np.abs(predicted - measured) / np.maximum(direct.ARC_ERROR_PCT / 100 * np.abs(measured), direct.ARC_ERROR_PS * 1e-12)
-                    if errors.max() > worst:
-                        worst = float(errors.max())
-                        node = tuple(int(index) for index in np.unravel_index(errors.argmax(), errors.shape))
-                        where = f"{vdd:.3g} V, {key}, {node}"
+                    error, node = worst_node(middle, scale, field, found[(vdd, temp)], key)
+                    if error > worst:
+                        worst, where = error, f"{vdd:.3g} V, {key}, {node}"
             print(f"| {temp:g} C | {figure} | {len(supplies)} | {worst:.2f} | {where} |")
 
 

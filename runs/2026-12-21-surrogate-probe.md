@@ -55,14 +55,14 @@ Leaving one supply out doubles the spacing there, so those rows overstate the er
 
 ## Temperature
 
-The same figures at 40 C and 100 C, found at the same supply and node from 10, 70 and 140 C by the polynomial through them in kelvin:
+The same figures at 40 C and 100 C, found at the same supply and node from 10, 70 and 140 C by the polynomial through them in kelvin, at the 12 supplies from 0.62 to 1.98 V:
 
 | temperature | supplies | delay | slew | worst at |
 |---|---|---|---|---|
-| 40 C | 0.62, 0.72, 0.85, 1.10, 1.60 V | 1.47 | 4.32 | slew 0.62 V, A to X fall with B high, third slew node, least load |
-| 100 C | 0.62, 0.72, 0.85, 1.10, 1.60 V | 1.09 | 3.16 | slew 0.62 V, fourth slew node, least load |
+| 40 C | 12 | 1.47 | 4.34 | slew 0.65 V, A to X fall with B high, third slew node, least load |
+| 100 C | 12 | 1.09 | 3.16 | slew 0.62 V, fourth slew node, least load |
 
-The `inv_1` time scale does not carry the cell's own temperature dependence near threshold. At 0.62 V it falls 112 times from 10 C to 140 C, while the output slew of A to X fall (B high) at the fastest slew and least load, divided by it, grows from 2.0 ps to 39.6 ps. The knee moves with it: the output slew leaves its flat part between the first and third slew nodes at 10 C, and between the fifth and seventh at 140 C. Dividing each arc edge's figures by a drive-current time scale of the plan's form, fitted to its own value at the middle node over the 38 conditions at 10, 70 and 140 C (worst log error 0.40, `--drive 4,4`), brought the delay to 0.96 and 0.79 of the bound at 40 C and 100 C but left the slew at 3.72 and 2.70. Fitted at the fastest slew instead (`--drive 0,4`) it made the delay worse (3.46 and 5.82). A scale of each arc edge's own does better on slew (`--own`). With each figure and the slew axis divided by the edge's output slew at the fastest slew of that load node, whose log is carried across temperature like the figures, the nodes whose scaled slew lies inside every kept grid (72% of them) give:
+The `inv_1` time scale does not carry the cell's own temperature dependence near threshold. At 0.62 V it falls 112 times from 10 C to 140 C, while the output slew of A to X fall (B high) at the fastest slew and least load, divided by it, grows from 2.0 ps to 39.6 ps. The knee moves with it: the output slew leaves its flat part between the first and third slew nodes at 10 C, and between the fifth and seventh at 140 C. Dividing each arc edge's figures by a drive-current time scale of the plan's form, fitted to its own value at the middle node over the 38 conditions at 10, 70 and 140 C (worst log error 0.40, `--drive 4,4`), brought the delay to 0.96 and 0.79 of the bound at 40 C and 100 C but left the slew at 3.75 and 2.70. Fitted at the fastest slew instead (`--drive 0,4`) it made the delay worse (3.46 and 6.51). A scale of each arc edge's own does better on slew (`--own`). With each figure and the slew axis divided by the edge's output slew at the fastest slew of that load node, whose log is carried across temperature like the figures, the nodes whose scaled slew lies inside every kept grid (71 to 73% of them) give:
 
 | kept temperatures | found | delay | slew |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The `inv_1` time scale does not carry the cell's own temperature dependence near
 | 10, 70, 100, 140 C | 40 C | 1.03 | 0.69 |
 | 10, 40, 70, 140 C | 100 C | 1.81 | 0.72 |
 
-The other 28% would need wider training grids, because the edge's own scale and the `inv_1` one part by up to 20 times over 130 C near threshold. At the slowest slew and least load no such scale can be fitted, because two fall delays of sky130 xor2_1 at 1.98 V and 10 C are negative there (-0.7 ps and -4.0 ps at 1.33 ns and 0.48 fF).
+The others would need wider training grids, because the edge's own scale and the `inv_1` one part by up to 20 times over 130 C near threshold. At the slowest slew and least load no such scale can be fitted, because two fall delays of sky130 xor2_1 at 1.98 V and 10 C are negative there (-0.7 ps and -4.0 ps at 1.33 ns and 0.48 fF).
 
 ## Every axis at once
 
