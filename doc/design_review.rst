@@ -485,7 +485,7 @@ The plan as changed for Release 2 (the nominal model on signed delay over a time
      - None found yet. Sharing the slew and load shape across conditions is the candidate. On the probe's data the normalised 9 by 9 tables of sky130 xor2_1 over its 38 conditions at 10, 70 and 140 C need 8 singular vectors to come within 0.44 (delay) and 0.41 (slew) of the bound at their own nodes, and those of IHP xor2_1 over 11 supplies at 70 C need 4 (0.35 and 0.26).
      - ``scripts/surrogate_probe.py rank``; pending as ``asnear:surrogate:training-design``.
    * - M5
-     - The plan's form holds the delay bound on sky130 xor2_1 only at about the cost of the direct reference. From 12 supplies and 10, 40, 70, 100 and 140 C, with 9 by 9 grids, 20 held-out conditions give every delay within 0.84 of the bound and 10 of 15,520 slews over it (1.34 at 0.64 V and 120 C). With 10, 70 and 140 C the worst is 1.44 and 2.76, and 892 slews miss. The five-temperature set costs about 8,000 decks for one cell.
+     - The plan's form holds the delay bound on sky130 xor2_1 only at about the cost of the direct reference. From 12 supplies and 10, 40, 70, 100 and 140 C, with 9 by 9 grids, 20 conditions outside the training set give every delay within 0.84 of the bound and 10 of 15,520 slews over it (1.34 at 0.64 V and 120 C). With 10, 70 and 140 C the worst is 1.44 and 2.76, and 892 slews miss. The five-temperature set costs about 8,000 decks for one cell.
      - high
-     - None found yet. The form is kept as the accuracy reference for cheaper designs, which must match it at the same held-out points.
+     - None found yet. The form is kept as the accuracy reference for cheaper designs, which must match it at the same 20 conditions. Those conditions chose the five temperatures, so the unseen points of a built surrogate must be others.
      - ``scripts/surrogate_probe.py predict``; pending as ``asnear:surrogate:training-design``.

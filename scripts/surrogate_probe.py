@@ -13,7 +13,7 @@
       a drive-current time scale fitted to its value at node (I, J) over the kept temperatures, instead of the inv_1
       slew ratio; with --own, each arc edge's own output slew at the fastest slew of each load node divides both the
       figures and the slew axis, and a node counts only where every kept grid covers its slew over that scale
-  predict TRAINING HELD --temps T,T,... [--supplies V,V,...] [--nodes I,I,...]: every grid node and centre of the held-out conditions predicted from the
+  predict TRAINING HELD --temps T,T,... [--supplies V,V,...] [--nodes I,I,...]: every grid node and centre of the conditions in HELD predicted from the
       training grids at these temperatures and every supply they share, by a monotone cubic in supply and the
       polynomial in kelvin of each node's figure over the inv_1 slew ratio, then cubic in log slew and log load at the
       point's slew and load over the predicted ratio and load top; --supplies and --nodes take a subset of the

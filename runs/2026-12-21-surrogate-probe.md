@@ -75,7 +75,7 @@ The others would need wider training grids, because the edge's own scale and the
 
 ## Every axis at once
 
-The three interpolations in turn predict 20 held-out conditions of sky130 xor2_1 (0.64, 0.74, 0.83, 1.25 and 1.70 V at 20, 55, 85 and 120 C, each off every training supply and temperature), at their 81 grid nodes and 16 centres, 15,520 delays and as many slews. The training grids are the 12 supplies from 0.62 to 1.98 V that hold a grid at every training temperature (0.58 V failed at 10 C), with 9 nodes per axis.
+The three interpolations in turn predict 20 conditions of sky130 xor2_1 outside the training set (0.64, 0.74, 0.83, 1.25 and 1.70 V at 20, 55, 85 and 120 C, each off every training supply and temperature), at their 81 grid nodes and 16 centres, 15,520 delays and as many slews. The training grids are the 12 supplies from 0.62 to 1.98 V that hold a grid at every training temperature (0.58 V failed at 10 C), with 9 nodes per axis.
 
 | training temperatures | nodes per axis | supplies | delay worst | slew worst | slews over the bound |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The three interpolations in turn predict 20 held-out conditions of sky130 xor2_1
 | 10, 40, 70, 100, 140 C | 9 | 11 (no 1.60 V) | 3.82 | 2.13 | 139 |
 | 10, 40, 70, 100, 140 C | 9 | 7 | 1.73 | 1.86 | 639 |
 
-With five temperatures every delay holds the bound (99.9th percentile 0.43) and 10 slews miss it, at 0.64 V and 120 C (A to X fall with B high, 3.8 ns and 0.45 fF, 1.62 ns against 1.52 ns). That training set is 60 grids of 111 to 166 decks, about 8,000 decks for one cell, close to the direct reference it would replace.
+With five temperatures every delay holds the bound (99.9th percentile 0.43) and 10 slews miss it, at 0.64 V and 120 C (A to X fall with B high, 3.8 ns and 0.45 fF, 1.62 ns against 1.52 ns). That training set is 60 grids of 111 to 166 decks, about 8,000 decks for one cell, close to the direct reference it would replace. The six training sets of the table were all judged on the same 20 conditions, so the choice of five temperatures was made on these points, and a surrogate built that way needs unseen points of its own.
 
 ## What follows for the training design
 
