@@ -34,3 +34,21 @@ At typ_1p20V_25C the largest move of IHP mux2_1 is the output slew at the slowes
 The Monte Carlo step took 1286 and 1191 s, against 1503 to 1664 s at 35b1c43 and 2b132c7, because the dwell rule's longer steps at low supply leave slow samples room to settle. The 16 records of eef3633 needed 43 reruns, against 187 at 35b1c43 (doc/results.rst).
 
 Both configurations ended SIGNOFF OPEN at both commits, with lock, logic, reference, arcs (221 of 221 on sky130 and 267 of 267 on IHP) and faults passing, and open only on the three study corners of each that `signoff/pending` lists.
+
+## Beside the full study, at 8a3d9b6
+
+The same command at 8a3d9b6, whose code and CI steps are those of b966853 (it adds the surrogate probe, its tests and documents). `make all-study STUDY_JOBS=3 CORES=2` held cores 2 to 7 the whole time, three study records at once on two workers each.
+
+| step | 8a3d9b6 |
+|---|---|
+| install (venv and pip) | 41 s |
+| unit tests (`make test`) | 310 s |
+| CI sample, direct Liberty (`make -j 2 ci-libs`) | 1080 s |
+| DC proof of the Vth sampler (`make check-vth`) | 54 s |
+| logic check and Monte Carlo, 50 samples, 16 records (`make ci-study`) | 1497 s |
+| README's main command (`make run`, from the same cache) | 9 s |
+| `signoff run signoff/ci-sky130.toml`, with the planted fault of three times the sigma | 125 s |
+| `signoff run signoff/ci-ihp.toml`, the same | 124 s |
+| whole run | 3240 s (54 min 0 s), exit 0 |
+
+The Monte Carlo step took 306 s more than at eef3633 with the same decks. Six busy cores beside CI's two slow each ngspice run, so this run is the most that CI took on this machine so far and leaves 6 minutes of the 60. Both configurations ended SIGNOFF OPEN, with lock, logic, reference, arcs (221 of 221 on sky130 and 267 of 267 on IHP) and faults passing, and open only on the three study corners of each.
