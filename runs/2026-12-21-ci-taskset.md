@@ -51,4 +51,4 @@ The same command at 8a3d9b6, whose code and CI steps are those of b966853 (it ad
 | `signoff run signoff/ci-ihp.toml`, the same | 124 s |
 | whole run | 3240 s (54 min 0 s), exit 0 |
 
-The Monte Carlo step took 306 s more than at eef3633 with the same decks. Six busy cores beside CI's two slow each ngspice run, so this run is the most that CI took on this machine so far and leaves 6 minutes of the 60. Both configurations ended SIGNOFF OPEN, with lock, logic, reference, arcs (221 of 221 on sky130 and 267 of 267 on IHP) and faults passing, and open only on the three study corners of each.
+The Monte Carlo step took 306 s more than at eef3633 with the same decks. Six busy cores beside CI's two slow each ngspice run, so the whole run took 4 min 48 s more than at eef3633 and left 6 minutes of the 60. Both configurations ended SIGNOFF OPEN, with lock, logic, reference, arcs (221 of 221 on sky130 and 267 of 267 on IHP) and faults passing, and open only on the three study corners of each.
