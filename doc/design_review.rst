@@ -465,7 +465,7 @@ The plan as changed for Release 2 (the nominal model on signed delay over a time
      - The lever is dropped unless it pools vectors across training points, with its count per point and its error at unseen points stated.
      - Not built; pending as ``asnear:surrogate:sensitivity-corners``.
    * - M1
-     - The direct first grid (5 log-spaced nodes per axis) is too coarse for the surrogate's slew and load interpolation. Cubic in log slew and log load at simulated interval centres, sky130 xor2_1 over 48 conditions misses by 1.49 (delay) and 2.52 (slew) of the bound, 0.19 and 1.20 with 7 nodes and 0.18 and 1.04 with 9. The slew misses lie at the knee where a slow input ramp starts to set the output slew. IHP xor2_1 needs 9 nodes too (0.11 and 0.22; 1.00 for slew with 7).
+     - The direct first grid (5 log-spaced nodes per axis) is too coarse for the surrogate's slew and load interpolation. Cubic in log slew and log load at simulated interval centres, sky130 xor2_1 over 48 conditions misses by 1.49 (delay) and 2.52 (slew) of the bound, 0.19 and 1.20 with 7 nodes and 0.18 and 1.04 with 9. The slew misses lie at the knee where a slow input ramp starts to set the output slew. IHP xor2_1 needs 9 nodes too (0.14 and 0.28 over 55 conditions; 1.01 for slew with 7).
      - high
      - None found yet. A grid with denser slew nodes around the knee, which moves with supply and temperature, or a slew form that carries the knee, are the candidates.
      - ``scripts/surrogate_probe.py slew-load``; pending as ``asnear:surrogate:training-design``.
@@ -475,7 +475,7 @@ The plan as changed for Release 2 (the nominal model on signed delay over a time
      - None found yet. The misses lie in the widest supply interval and at the knee, so more supplies at the top and a time scale that moves the knee with the cell are the candidates.
      - ``scripts/surrogate_probe.py supply``; pending as ``asnear:surrogate:training-design``.
    * - M3
-     - Three training temperatures do not carry the model. From 10, 70 and 140 C the polynomial in kelvin misses at 40 C by 1.47 (delay) and 4.34 (slew) of the bound and at 100 C by 1.09 and 3.16, at the grid nodes of 12 training supplies. At 0.62 V the ``inv_1`` time scale falls 112 times from 10 to 140 C while the cell's own output slew over it grows 20 times, and the knee moves from the first slew nodes to the seventh. A drive-current time scale fitted per arc edge brings the delay within 0.96 but leaves the slew at 3.75. The edge's own fast-input slew as the scale of both the figures and the slew axis brings the slew to 1.97 with three temperatures and 0.72 with four, but the delay stays at 2.96 and 1.81, and only 71 to 73% of the nodes lie inside every kept grid.
+     - Three training temperatures do not carry the model. From 10, 70 and 140 C the polynomial in kelvin misses at 40 C by 1.47 (delay) and 4.34 (slew) of the bound and at 100 C by 1.09 and 3.16, at the grid nodes of 12 training supplies. At 0.62 V the ``inv_1`` time scale falls 112 times from 10 to 140 C while the cell's own output slew over it grows 20 times, and the knee moves from the first slew nodes to the seventh. On IHP xor2_1 the same three temperatures hold (0.59 and 0.45 at most). A drive-current time scale fitted per arc edge brings the delay within 0.96 but leaves the slew at 3.75. The edge's own fast-input slew as the scale of both the figures and the slew axis brings the slew to 1.97 with three temperatures and 0.72 with four, but the delay stays at 2.96 and 1.81, and only 71 to 73% of the nodes lie inside every kept grid.
      - high
      - None found yet. Four or more temperatures with the edge's own scale, on training grids wide enough to cover its slew range, are the candidates.
      - ``scripts/surrogate_probe.py temperature``; pending as ``asnear:surrogate:training-design``.
@@ -485,7 +485,7 @@ The plan as changed for Release 2 (the nominal model on signed delay over a time
      - None found yet. Sharing the slew and load shape across conditions is the candidate. On the probe's data the normalised 9 by 9 tables of sky130 xor2_1 over its 38 conditions at 10, 70 and 140 C need 8 singular vectors to come within 0.44 (delay) and 0.41 (slew) of the bound at their own nodes, and those of IHP xor2_1 over 11 supplies at 70 C need 4 (0.35 and 0.26).
      - ``scripts/surrogate_probe.py rank``; pending as ``asnear:surrogate:training-design``.
    * - M5
-     - The plan's form holds the delay bound on sky130 xor2_1 only at about the cost of the direct reference. From 12 supplies and 10, 40, 70, 100 and 140 C, with 9 by 9 grids, 20 conditions outside the training set give every delay within 0.84 of the bound and 10 of 15,520 slews over it (1.34 at 0.64 V and 120 C). With 10, 70 and 140 C the worst is 1.44 and 2.76, and 892 slews miss. The five-temperature set costs about 8,000 decks for one cell.
+     - The plan's form holds the delay bound on sky130 xor2_1 only at about the cost of the direct reference. From 12 supplies and 10, 40, 70, 100 and 140 C, with 9 by 9 grids, 20 conditions outside the training set give every delay within 0.84 of the bound and 10 of 15,520 slews over it (1.34 at 0.64 V and 120 C). With 10, 70 and 140 C the worst is 1.44 and 2.76, and 892 slews miss. The five-temperature set costs about 8,000 decks for one cell. IHP xor2_1 holds the bound with 11 supplies and 10, 70 and 140 C (0.86 for delay, 0.40 for slew, at 20 conditions of its own), at about 4,300 decks.
      - high
      - None found yet. The form is kept as the accuracy reference for cheaper designs, which must match it at the same 20 conditions. Those conditions chose the five temperatures, so the unseen points of a built surrogate must be others.
      - ``scripts/surrogate_probe.py predict``; pending as ``asnear:surrogate:training-design``.

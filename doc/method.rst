@@ -144,7 +144,7 @@ The parts below are planned and stand on ``signoff/pending``. Their rules, inclu
 Surrogate
   The nominal model and the spread model work on the signed delay divided by a positive time scale from the drive-current base term, never on log delay. Near threshold a slow input ramp gives zero and negative delays (sky130 ``inv_8`` at 0.60 V once the slew index reaches microseconds), and such points belong in the training and unseen sets. Slew, which is always positive, is fitted in log form. Sensitivities take the nominal model's form, linear in load and cubic in log slew over at least three slews, and include the four corners of the slew and load range. A fit with two values per axis misses the centre of sky130 xor2_1's range at 1.80 V by 6 times (5.3 ps against 31.8 ps). Unseen spread points lie inside the range and in its last interval, never on a training point. Transistors in series get cross second derivatives. The 0.135% and 99.865% quantiles of delay over the shared shift vectors are gated as their distance from the median, within 15% plus 1 ps, with the distribution family fixed by the direct samples for both sides, because a family chosen separately on each side flips in about 1% of seeds and then moves the tail by 17%.
 
-  No training set is committed yet, because the plan's form does not hold the bound on sky130 with the counts it names. A probe with the table bench (``runs/2026-12-21-surrogate-probe.md``) interpolated the grid values of xor2_1 on their own across slew and load and, divided by the ``inv_1`` slew ratio, across supply and across temperature. With 9 nodes per axis the slew misses by 1.04 of the bound across slew and load. Thirteen supplies take 0.70 of it across supply, and 10, 70 and 140 C miss by 4.3 times across temperature. The misses sit at the knee where a slow input ramp starts to set the output slew, and the knee moves with supply and temperature in a way that the ``inv_1`` time scale does not follow. All at once, with 12 supplies, five temperatures from 10 to 140 C and 9 by 9 grids, 20 conditions outside the training set keep every delay within 0.84 of the bound while 10 of 15,520 slews miss it, and that training set costs about as much as the direct reference. Design review rows M1 to M5 hold the cases and the candidates.
+  No training set is committed yet, because the plan's form does not hold the bound on sky130 with the counts it names. A probe with the table bench (``runs/2026-12-21-surrogate-probe.md``) interpolated the grid values of xor2_1 on their own across slew and load and, divided by the ``inv_1`` slew ratio, across supply and across temperature. With 9 nodes per axis the slew misses by 1.04 of the bound across slew and load. Thirteen supplies take 0.70 of it across supply, and 10, 70 and 140 C miss by 4.3 times across temperature. The misses sit at the knee where a slow input ramp starts to set the output slew, and the knee moves with supply and temperature in a way that the ``inv_1`` time scale does not follow. All at once, with 12 supplies, five temperatures from 10 to 140 C and 9 by 9 grids, 20 conditions outside the training set keep every delay within 0.84 of the bound while 10 of 15,520 slews miss it, and that training set costs about as much as the direct reference. IHP xor2_1 holds the bound at 20 conditions of its own with 11 supplies and three temperatures (0.86 of it at most), at about 4,300 decks. Design review rows M1 to M5 hold the cases and the candidates.
 
 CI budget
   Budgets are kept as deck counts and CPU seconds per deck. The projection for the full locked CI sample is in ``runs/2026-12-20-ci-taskset.md``. With direct tables at all 20 cells and corners it does not fit 60 minutes on 2 cores, because the three-input cells need 49 to 55 steps per deck for their histories and IHP's PSP devices cost about three times sky130's per time point. The study corners of the CI sample are therefore to take the surrogate's tables once it exists, with direct tables at the shipped corners only.

@@ -11,6 +11,8 @@ surrogate_probe.py grid sky130_fd_sc_hd__xor2_1 probe-sky-xor.json --supplies 0.
 surrogate_probe.py grid sky130_fd_sc_hd__xor2_1 probe-sky-xor.json --supplies 0.62,0.72,0.85,1.1,1.6 --temps 40,100
 surrogate_probe.py grid sky130_fd_sc_hd__xor2_1 probe-sky-xor-70.json --supplies 0.58,0.605,...,1.79,1.98 --temps 70   # 25 supplies
 surrogate_probe.py grid sg13g2_xor2_1 probe-ihp-xor.json --supplies 0.38,0.42,0.47,0.52,0.58,0.65,0.75,0.85,1.0,1.15,1.32 --temps 70
+surrogate_probe.py grid sg13g2_xor2_1 probe-ihp-xor.json --supplies (the same 11) --temps 10,40,100,140
+surrogate_probe.py grid sg13g2_xor2_1 probe-ihp-held.json --supplies 0.44,0.55,0.68,0.9,1.25 --temps 20,55,85,120
 surrogate_probe.py slew-load OUT
 surrogate_probe.py supply OUT [--kept ...]
 surrogate_probe.py temperature probe-sky-xor.json --kept 10,70,140 [--drive 4,4 or 0,4] [--own]
@@ -22,7 +24,7 @@ surrogate_probe.py rank probe-sky-xor.json --temps 10,70,140
 surrogate_probe.py rank probe-ihp-xor.json --temps 70
 ```
 
-The 38 sky130 conditions at 10, 70 and 140 C were first simulated by a scratch script with the same steps and were then read back through the committed script from the cache. sky130 xor2_1 at 0.58 V and 10 C failed the direct rule's `inv_1` probe (unsettled after 10 doublings from 2 ns), so that condition is missing. A condition cost 111 to 166 decks on sky130 xor2_1 (15 to 47 s on 2 workers) and 112 to 121 on IHP xor2_1 (29 to 50 s).
+The 38 sky130 conditions at 10, 70 and 140 C were first simulated by a scratch script with the same steps and were then read back through the committed script from the cache. sky130 xor2_1 at 0.58 V and 10 C failed the direct rule's `inv_1` probe (unsettled after 10 doublings from 2 ns), so that condition is missing. A condition cost 111 to 166 decks on sky130 xor2_1 (15 to 47 s on 2 workers) and 112 to 157 on IHP xor2_1 (29 to 78 s).
 
 ## Slew and load
 
@@ -33,9 +35,9 @@ Cubic interpolation in log slew and log load at each condition's own simulated c
 | sky130 (48 conditions, 6,144 centres) | 5 | 1.49 | 2.52 | 0.72 V, 40 C, A to X fall with B high |
 | sky130 | 7 | 0.19 | 1.20 | 0.72 V, 40 C |
 | sky130 | 9 | 0.18 | 1.04 | 0.72 V, 40 C, B to X fall with A low, 84 ns, 0.63 fF |
-| IHP (11 conditions, 1,408 centres) | 5 | 0.97 | 1.37 | 0.38 V, 70 C |
-| IHP | 7 | 0.18 | 1.00 | 0.38 V, 70 C |
-| IHP | 9 | 0.11 | 0.22 | 0.47 V, 70 C |
+| IHP (55 conditions, 7,040 centres) | 5 | 1.23 | 1.67 | 0.42 V, 10 C |
+| IHP | 7 | 0.20 | 1.01 | 0.38 V, 100 C |
+| IHP | 9 | 0.14 | 0.28 | 0.38 V, 10 C |
 
 The sky130 slew misses lie at the knee where the output stops being set by the load and starts following a slow input ramp. At 0.72 V and 10 C the output slew of B to X fall (A low) at the least load is flat at 9.96 ns up to an input slew of 200 ns, and reaches 12.2, 20.2 and 34.9 ns at 378 ns, 707 ns and 1.32 us.
 
@@ -55,12 +57,14 @@ Leaving one supply out doubles the spacing there, so those rows overstate the er
 
 ## Temperature
 
-The same figures at 40 C and 100 C, found at the same supply and node from 10, 70 and 140 C by the polynomial through them in kelvin, at the 12 supplies from 0.62 to 1.98 V:
+The same figures at 40 C and 100 C, found at the same supply and node from 10, 70 and 140 C by the polynomial through them in kelvin, at the 12 sky130 supplies from 0.62 to 1.98 V and the 11 IHP ones:
 
 | temperature | supplies | delay | slew | worst at |
 |---|---|---|---|---|
-| 40 C | 12 | 1.47 | 4.34 | slew 0.65 V, A to X fall with B high, third slew node, least load |
-| 100 C | 12 | 1.09 | 3.16 | slew 0.62 V, fourth slew node, least load |
+| sky130, 40 C | 12 | 1.47 | 4.34 | slew 0.65 V, A to X fall with B high, third slew node, least load |
+| sky130, 100 C | 12 | 1.09 | 3.16 | slew 0.62 V, fourth slew node, least load |
+| IHP, 40 C | 11 | 0.29 | 0.37 | slew 0.47 V, slowest slew |
+| IHP, 100 C | 11 | 0.59 | 0.45 | delay 0.47 V, slowest slew, least load |
 
 The `inv_1` time scale does not carry the cell's own temperature dependence near threshold. At 0.62 V it falls 112 times from 10 C to 140 C, while the output slew of A to X fall (B high) at the fastest slew and least load, divided by it, grows from 2.0 ps to 39.6 ps. The knee moves with it: the output slew leaves its flat part between the first and third slew nodes at 10 C, and between the fifth and seventh at 140 C. Dividing each arc edge's figures by a drive-current time scale of the plan's form, fitted to its own value at the middle node over the 38 conditions at 10, 70 and 140 C (worst log error 0.40, `--drive 4,4`), brought the delay to 0.96 and 0.79 of the bound at 40 C and 100 C but left the slew at 3.75 and 2.70. Fitted at the fastest slew instead (`--drive 0,4`) it made the delay worse (3.46 and 6.51). A scale of each arc edge's own does better on slew (`--own`). With each figure and the slew axis divided by the edge's output slew at the fastest slew of that load node, whose log is carried across temperature like the figures, the nodes whose scaled slew lies inside every kept grid (71 to 73% of them) give:
 
@@ -86,7 +90,14 @@ The three interpolations in turn predict 20 conditions of sky130 xor2_1 outside 
 | 10, 40, 70, 100, 140 C | 9 | 11 (no 1.60 V) | 3.82 | 2.13 | 139 |
 | 10, 40, 70, 100, 140 C | 9 | 7 | 1.73 | 1.86 | 639 |
 
-With five temperatures every delay holds the bound (99.9th percentile 0.43) and 10 slews miss it, at 0.64 V and 120 C (A to X fall with B high, 3.8 ns and 0.45 fF, 1.62 ns against 1.52 ns). That training set is 60 grids of 111 to 166 decks, about 8,000 decks for one cell, close to the direct reference it would replace. The six training sets of the table were all judged on the same 20 conditions, so the choice of five temperatures was made on these points, and a surrogate built that way needs unseen points of its own.
+With five temperatures every delay holds the bound (99.9th percentile 0.43) and 10 slews miss it, at 0.64 V and 120 C (A to X fall with B high, 3.8 ns and 0.45 fF, 1.62 ns against 1.52 ns). IHP xor2_1 holds the bound everywhere, from its 11 supplies (0.38 to 1.32 V) at 20 conditions of its own (0.44, 0.55, 0.68, 0.90 and 1.25 V at 20, 55, 85 and 120 C):
+
+| kit | training temperatures | nodes per axis | supplies | delay worst | slew worst | slews over the bound |
+|---|---|---|---|---|---|---|
+| IHP | 10, 40, 70, 100, 140 C | 9 | 11 | 0.36 | 0.37 | 0 |
+| IHP | 10, 70, 140 C | 9 | 11 | 0.86 | 0.40 | 0 |
+| IHP | 10, 40, 70, 100, 140 C | 7 | 11 | 0.36 | 1.47 | 13 |
+ The sky130 set with five temperatures is 60 grids of 111 to 166 decks, about 8,000 decks for one cell, close to the direct reference it would replace. The IHP set with three temperatures is 33 grids of 112 to 157 decks, about 4,300. The training sets of each kit were all judged on the same 20 conditions, so the choice of five temperatures was made on these points, and a surrogate built that way needs unseen points of its own.
 
 ## What follows for the training design
 
