@@ -2,7 +2,7 @@
 
 Command: `make all-study STUDY_JOBS=3 CORES=2` under `taskset -c 2-7` on this machine (8 cores), in a worktree at commit b966853, from an empty cache. Each target is `asnear --cores 2 study CELL --corner CORNER --samples 200`. Cheap cells come first in the Makefile, so the run fills whole cells before it reaches fa_1. For part of the time a second `make -k` of the fa_1 targets, from its last condition back, ran on cores 0 and 1; it was stopped each time cores 0 and 1 were needed for CI and the surrogate probe, and it finished no record. The records of 2026-12-20 (commit 4c977cf) were not reused, because every deck of the study has changed since (the sampler's gain, the dwell rule and the pin slew of the paper bench).
 
-`asnear study-report --samples 200 --command "make all-study" --tables doc/study_tables.rst --pending signoff/pending` then wrote the tables from the records there at 12:50 UTC, 3 hours 28 minutes after the start, and `scripts/study_summary.py 200` the table below from the records and make's log. The run went on after that; `make all-study` resumes from the records and the cache.
+`asnear study-report --samples 200 --command "make all-study" --tables doc/study_tables.rst --pending signoff/pending`, the report step of `make all-study` without its `--every-condition`, run in the worktree with the main checkout's `doc/study_tables.rst` and `signoff/pending` as paths, then wrote the tables from the records there at 12:50 UTC, 3 hours 28 minutes after the start, and `scripts/study_summary.py 200` the table below from the records and make's log. The run went on after that; `make all-study` resumes from the records and the cache.
 
 ## Records
 

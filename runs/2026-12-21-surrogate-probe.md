@@ -1,8 +1,8 @@
 # Training-grid probe for the nominal surrogate, 2026-12-21
 
-The plan's nominal surrogate interpolates table-bench values, each divided by a time scale, across supply and temperature at fixed nodes of a slew and load grid, and then across the grid. This probe measured each of the three interpolation errors on its own, with direct table-bench runs on the typical process, before any training set was written. No fit was made and no unseen point was simulated. The conditions avoid the supplies and temperatures of the CI sample's study corners (0.60 and 0.90 V at 25 C, 0.60 V at 125 C, and on IHP 0.70 and 0.45 V at 25 C, 0.45 V at 125 C).
+The plan's nominal surrogate interpolates table-bench values, each divided by a time scale, across supply and temperature at fixed nodes of a slew and load grid, and then across the grid. This probe measured each of the three interpolation errors on its own and then all three at once, with direct table-bench runs on the typical process, before any training set was written. Apart from a drive-current time scale fitted for one comparison, no model was fitted, and no unseen point was simulated. The conditions avoid the supplies and temperatures of the CI sample's study corners (0.60 and 0.90 V at 25 C, 0.60 V at 125 C, and on IHP 0.70 and 0.45 V at 25 C, 0.45 V at 125 C).
 
-Each condition takes the direct tables' own ranges (the slew index scaled by the fanout-4 slew of the kit's `inv_1` there, and the load top where the slowest output slew reaches the longest slew), 9 log-spaced nodes per axis over a span of 150, the dwell rule on every other node, and 16 simulated centres of the intervals 0, 2, 6 and 7 on both axes. The figures are shares of the arc bound (5% or 2 ps, whichever is larger), worst over every arc edge.
+Each condition takes the direct tables' own ranges (the slew index scaled by the fanout-4 slew of the kit's `inv_1` there, and the load top where the slowest output slew reaches the longest slew), 9 log-spaced nodes per axis over a span of 150, the dwell rule on every other node, and 16 simulated centres of the intervals 0, 2, 5 and 7 on both axes. The figures are shares of the arc bound (5% or 2 ps, whichever is larger), worst over every arc edge.
 
 Commands, from `/work/exp16` with `ASNEAR_BUILD` and `ASNEAR_CACHE` set there, under `taskset -c 0,1` with 2 workers, at commit b966853 with `scripts/surrogate_probe.py` as committed beside this record:
 
