@@ -191,6 +191,7 @@ def own_scale_errors(found, kept, temp, supplies, key, field):
     worst, where, judged = 0.0, None, 0
     for vdd in supplies:
         own = {at: grid_values(found[(vdd, at)], key, 1)[2][0] for at in kept}
+        tables = {at: grid_values(found[(vdd, at)], key, field)[2] for at in kept}
         scale = np.exp(sum(weight * np.log(own[at]) for weight, at in zip(weights, kept)))
         target = found[(vdd, temp)]
         measured = grid_values(target, key, field)[2]
@@ -202,7 +203,7 @@ def own_scale_errors(found, kept, temp, supplies, key, field):
                     at_slew = slew / scale[column] * own[at][column]
                     if not record["slews"][0] * 0.999 <= at_slew <= record["slews"][-1] * 1.001:
                         break
-                    line = grid_values(record, key, field)[2][:, column]
+                    line = tables[at][:, column]
                     value = CubicSpline(np.log(record["slews"]), np.log(line) if field == 1 else line)(np.log(at_slew))
                     scaled.append(value - np.log(own[at][column]) if field == 1 else value / own[at][column])
                 else:
@@ -317,7 +318,7 @@ def command_predict(arguments):
 
 def command_rank(arguments):
     records = [record for record in json.loads(Path(arguments.out).read_text()) if record["temp"] in arguments.temps]
-    print(f"| figure | conditions | worst share at rank 1 to 8 |")
+    print("| figure | conditions | worst share at rank 1 to 8 |")
     print("|---|---|---|")
     for field, figure in ((0, "delay"), (1, "slew")):
         worst = np.zeros(8)
@@ -331,9 +332,17 @@ def command_rank(arguments):
                 for row, values, record in zip(kept, measured, records):
                     carried = row.reshape(values.shape)
                     carried = (carried if field == 0 else np.exp(carried)) * record["scale"]
-                    errors = np.abs(carried - values) / np.maximum(direct.ARC_ERROR_PCT / 100 * np.abs(values), direct.ARC_ERROR_PS * 1e-12)
+                    errors = np.abs(carried - values) / direct.bounds(values)
                     worst[rank - 1] = max(worst[rank - 1], errors.max())
         print(f"| {figure} | {len(records)} | {', '.join(f'{share:.2f}' for share in worst)} |")
+
+
+def numbers(text):
+    return [float(word) for word in text.split(",")]
+
+
+def indices(text):
+    return [int(word) for word in text.split(",")]
 
 
 def main():
@@ -343,8 +352,8 @@ def main():
     part = commands.add_parser("grid")
     part.add_argument("cell")
     part.add_argument("out")
-    part.add_argument("--supplies", type=lambda text: [float(word) for word in text.split(",")], required=True)
-    part.add_argument("--temps", type=lambda text: [float(word) for word in text.split(",")], required=True)
+    part.add_argument("--supplies", type=numbers, required=True)
+    part.add_argument("--temps", type=numbers, required=True)
     part.add_argument("--nodes", type=int, default=9)
     part.set_defaults(run=command_grid)
     part = commands.add_parser("slew-load")
@@ -352,24 +361,24 @@ def main():
     part.set_defaults(run=command_slew_load)
     part = commands.add_parser("supply")
     part.add_argument("out")
-    part.add_argument("--kept", type=lambda text: [float(word) for word in text.split(",")])
+    part.add_argument("--kept", type=numbers)
     part.set_defaults(run=command_supply)
     part = commands.add_parser("temperature")
     part.add_argument("out")
-    part.add_argument("--kept", type=lambda text: [float(word) for word in text.split(",")], required=True)
-    part.add_argument("--drive", type=lambda text: [int(word) for word in text.split(",")])
+    part.add_argument("--kept", type=numbers, required=True)
+    part.add_argument("--drive", type=indices)
     part.add_argument("--own", action="store_true")
     part.set_defaults(run=command_temperature)
     part = commands.add_parser("predict")
     part.add_argument("training")
     part.add_argument("held")
-    part.add_argument("--temps", type=lambda text: [float(word) for word in text.split(",")], required=True)
-    part.add_argument("--supplies", type=lambda text: [float(word) for word in text.split(",")])
-    part.add_argument("--nodes", type=lambda text: [int(word) for word in text.split(",")])
+    part.add_argument("--temps", type=numbers, required=True)
+    part.add_argument("--supplies", type=numbers)
+    part.add_argument("--nodes", type=indices)
     part.set_defaults(run=command_predict)
     part = commands.add_parser("rank")
     part.add_argument("out")
-    part.add_argument("--temps", type=lambda text: [float(word) for word in text.split(",")], required=True)
+    part.add_argument("--temps", type=numbers, required=True)
     part.set_defaults(run=command_rank)
     arguments = parser.parse_args()
     arguments.run(arguments)
