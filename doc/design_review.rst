@@ -228,6 +228,11 @@ An independent check drew 12 points off both CI grids with a new seed and simula
      - medium
      - An allow-list entry may name a later line of the same command that must follow it. The singular-matrix warning at a PSP gate node of the cell under test is allowed only where ``Dynamic gmin stepping completed`` follows, so a singular matrix that the stepping does not mend, or one in the transient, still fails the run.
      - ``tests/test_engine.py::test_singular_matrix_only_where_gmin_stepping_mends_it`` (mended, stepping unfinished, warning after the stepping, a node outside the cell) and the two cases of a bad ``followed_by`` in ``test_bad_allow_list_fails``; the sample itself runs through in the study of ``runs/2026-12-20-all-study.md``.
+   * - E8
+     - Sample 70 of 200 of IHP mux2_1 at 0.40 V and 125 C met a singular matrix at ``xdut.net3``, the net between the A1 and S nMOS of one series stack, on the first Newton step of its operating point. The gmin stepping that followed completed, but the node is not a PSP gate node, so E7's entry did not hold it and the study stopped the whole condition (19 of 20 mux2_1 conditions were made).
+     - medium
+     - E7's entry also holds a net of the cell under test (``xdut.net`` and a number), under the same condition that the gmin stepping of the same command completes.
+     - ``tests/test_engine.py::test_singular_matrix_only_where_gmin_stepping_mends_it`` (stack net mended, stepping unfinished, a net outside the cell); the condition itself in the study record of ``runs/2026-12-21-all-study.md``.
 
 Review of the study code
 ------------------------

@@ -178,6 +178,7 @@ def test_first_failing_line_wins():
 
 # a line allowed only where a later line of the same command follows it
 SINGULAR = "stderr Warning: singular matrix:  check node n.xdut.xn0.nsg13_lv_nmos#GP"
+STACK = "stderr Warning: singular matrix:  check node xdut.net3"
 STEPPING = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
 
 
@@ -186,11 +187,15 @@ STEPPING = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic
     ([SINGULAR, STEPPING[0]], "warning: singular matrix:  check node n.xdut.xn0.nsg13_lv_nmos#GP"),
     ([*STEPPING, SINGULAR], "warning: singular matrix:  check node n.xdut.xn0.nsg13_lv_nmos#GP"),
     ([SINGULAR.replace("xdut", "xload"), *STEPPING], "warning: singular matrix:  check node n.xload.xn0.nsg13_lv_nmos#GP"),
-], ids=["mended", "stepping unfinished", "after the stepping", "outside the cell"])
+    ([STACK, *STEPPING], ""),
+    ([STACK, STEPPING[0]], "warning: singular matrix:  check node xdut.net3"),
+    ([STACK.replace("xdut", "xload"), *STEPPING], "warning: singular matrix:  check node xload.net3"),
+], ids=["mended", "stepping unfinished", "after the stepping", "outside the cell", "stack net mended",
+        "stack net unfinished", "stack net outside the cell"])
 def test_singular_matrix_only_where_gmin_stepping_mends_it(lines, failure):
     step = engine.Step()
     engine.classify(lines, engine.load_allow(), step)
-    assert step.failure == failure and len(step.messages) == 3 - (lines == [SINGULAR, STEPPING[0]])
+    assert step.failure == failure and len(step.messages) == len(lines)
 
 
 # allow-list
