@@ -18,17 +18,17 @@ The run
 Results
 -------
 
-The figures below come from the records of ``make all-study`` at commit b966853 described in ``runs/2026-12-21-all-study.md``, through the generated tables at the end of this page. The run has not reached every cell yet. It holds every condition of inv_8, xor2_1, xnor2_1, a21oi_2 and mux2i_1 on sky130 and of buf_8, nand2_2, xor2_1, xnor2_1 and a21oi_1 on IHP, 9 of the 20 conditions of IHP mux2_1 (25 C, 1.32 V down to 0.45 V) and none of sky130 fa_1. ``signoff/pending`` names each cell with the conditions it still lacks. The ranges below are taken over the cells that have every condition.
+The figures below come from the 240 records of ``make all-study`` described in ``runs/2026-12-21-all-study.md``, through the generated tables at the end of this page: every cell of both kits at every study condition. 239 records were made at commit b966853 and one, IHP mux2_1 at typ_0p40V_125C, at 1bbe905, which differs from b966853 in the allow list of ngspice messages and in no deck (design review E8).
 
-Every cell passed its logic check at every condition it reached, down to 0.60 V on sky130 and 0.40 V on IHP, and every Monte Carlo sample settled with its levels right, so every condition that ran is summarised. Slow samples needed reruns at some low-supply conditions (up to 161 reruns of 144 samples, sky130 xor2_1 at tt_025C_0v70), which the conditions table counts. The IHP cells needed at most 18 reruns over all conditions of a cell (buf_8), where the run of 2026-12-20 needed up to 102 at one condition (a21oi_1 at typ_0p45V_125C). The dwell rule now lengthens the step at low supply, which leaves slow samples room to settle.
+Every cell passed its logic check at every condition, down to 0.60 V on sky130 and 0.40 V on IHP, and every Monte Carlo sample settled with its levels right, so every condition is summarised. Slow samples needed reruns at some low-supply conditions (up to 161 reruns of 144 samples, sky130 xor2_1 at tt_025C_0v70), which the conditions table counts. The IHP cells needed at most 18 reruns over all conditions of a cell (buf_8), where the run of 2026-12-20 needed up to 102 at one condition (a21oi_1 at typ_0p45V_125C). The dwell rule now lengthens the step at low supply, which leaves slow samples room to settle.
 
 **Supply.** At plus and minus 10% around nominal the worst delay falls by 12.7 to 17.7% and grows by 20.4 to 27.9% at 25 C. As in the paper, the step down costs more than the step up gains. At 125 C both moves are a few points smaller (10.8 to 15.5% and 17.2 to 23.2%).
 
 **Low supply.** Below 90% of nominal each step down costs more than the one before, until the subthreshold exponential takes over. At 25 C the sky130 worst delay grows 3,500 to 9,600 times from 1.62 V to 0.60 V, and the IHP one 280 to 430 times from 1.08 V to 0.40 V. The step from 0.70 V to 0.60 V alone multiplies the sky130 worst delay by 5.3 to 7.3, where the paper's last step (0.6 V to 0.5 V) multiplied it by 2.7 to 4.1. At 125 C the same spans cost 95 to 157 times on sky130 and 44 to 63 times on IHP.
 
-**Temperature.** At nominal supply the IHP cells are 1.6 to 6.5% slower at 125 C than at 25 C, the ordinary sign. The sky130 cells at 1.80 V sit at or past the supply where the temperature coefficient of delay changes sign: inv_8, xor2_1, mux2i_1 and a21oi_2 are 1.7 to 3.8% faster at 125 C, and xnor2_1 is unchanged to 0.1%. Below the crossing the delay falls with temperature, and by more the lower the supply. At the lowest study supply the 125 C mean delay is 3.6 to 4.9% of the 25 C one on sky130 (0.60 V) and 17.8 to 19.7% on IHP (0.40 V).
+**Temperature.** At nominal supply the IHP cells are 1.6 to 6.5% slower at 125 C than at 25 C, the ordinary sign. The sky130 cells at 1.80 V sit at or past the supply where the temperature coefficient of delay changes sign: inv_8, xor2_1, mux2i_1, a21oi_2 and fa_1 are 0.6 to 3.8% faster at 125 C, and xnor2_1 is unchanged to 0.1%. Below the crossing the delay falls with temperature, and by more the lower the supply. At the lowest study supply the 125 C mean delay is 3.6 to 5.3% of the 25 C one on sky130 (0.60 V) and 17.8 to 19.7% on IHP (0.40 V).
 
-**Temperature sign.** The supply at which the change of mean delay from 25 C to 125 C passes zero lies between 1.00 V (a21oi_1) and 1.15 V (buf_8) on IHP. On sky130 it lies at 1.97 V for a21oi_2, 1.90 V for inv_8 and 1.79 V for xnor2_1, while xor2_1 and mux2i_1 are faster at 125 C at every study supply (xor2_1 by 2.3% at 1.98 V). The nominal device gives the same supply to within 0.007 V, and the arc edges of a cell cross over a band around it (sky130 xnor2_1 from 1.26 to 1.94 V). Half the edges of sky130 mux2i_1 change sign between 1.17 and 1.34 V although its mean never does, so the crossing of a cell is a property of its mean, not of every arc.
+**Temperature sign.** The supply at which the change of mean delay from 25 C to 125 C passes zero lies between 1.00 V (a21oi_1) and 1.15 V (buf_8) on IHP. On sky130 it lies at 1.97 V for a21oi_2, 1.90 V for inv_8, 1.85 V for fa_1 and 1.79 V for xnor2_1, while xor2_1 and mux2i_1 are faster at 125 C at every study supply (xor2_1 by 2.3% at 1.98 V). The nominal device gives the same supply to within 0.007 V, and the arc edges of a cell cross over a band around it (sky130 xnor2_1 from 1.26 to 1.94 V, 31 of the 36 edges of fa_1 from 1.55 to 1.97 V). Half the edges of sky130 mux2i_1 change sign between 1.17 and 1.34 V although its mean never does, so the crossing of a cell is a property of its mean, not of every arc.
 
 **Spread.** The sigma/mean of the worst arc edge grows as the supply falls and shrinks with temperature at low supply, where a Vth shift weighs more against the smaller thermal voltage at 25 C. At nominal supply and 25 C it is 1.4 to 5.8%. At the lowest supply and 25 C it reaches 58% on sky130 (xor2_1) and 32% on IHP (a21oi_1), and at 125 C 28% (mux2i_1) and 21% (a21oi_1).
 
