@@ -52,3 +52,21 @@ The same command at 8a3d9b6, whose code and CI steps are those of b966853 (it ad
 | whole run | 3240 s (54 min 0 s), exit 0 |
 
 The Monte Carlo step took 306 s more than at eef3633 with the same decks. Six busy cores beside CI's two slow each ngspice run, so the whole run took 4 min 48 s more than at eef3633 and left 6 minutes of the 60. Both configurations ended SIGNOFF OPEN, with lock, logic, reference, arcs (221 of 221 on sky130 and 267 of 267 on IHP) and faults passing, and open only on the three study corners of each.
+
+## At fb3ca9e, after the full study
+
+The same command on a clean clone of fb3ca9e, which adds to 6be5a59 the allow-list entry for a singular matrix at a series-stack net (design review E8) and the study's records, tables and documents. It started at 17:35 UTC, when the study had just finished. For part of the run, scratch analyses of the surrogate probe's grid files ran on one or two of cores 2 to 7, and no ngspice run but a few hundred `inv_1` decks ran there.
+
+| step | fb3ca9e |
+|---|---|
+| install (venv and pip) | 34 s |
+| unit tests (`make test`) | 310 s |
+| CI sample, direct Liberty (`make -j 2 ci-libs`) | 872 s |
+| DC proof of the Vth sampler (`make check-vth`) | 60 s |
+| logic check and Monte Carlo, 50 samples, 16 records (`make ci-study`) | 1217 s |
+| README's main command (`make run`, from the same cache) | 9 s |
+| `signoff run signoff/ci-sky130.toml`, with the planted fault of three times the sigma | 121 s |
+| `signoff run signoff/ci-ihp.toml`, the same | 96 s |
+| whole run | 2720 s (45 min 20 s), exit 0 |
+
+Both configurations ended SIGNOFF OPEN, with lock, logic, reference, arcs (221 of 221 on sky130 and 267 of 267 on IHP) and faults passing, and open only on the three study corners of each that `signoff/pending` lists.
