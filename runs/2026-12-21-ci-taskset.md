@@ -55,7 +55,7 @@ The Monte Carlo step took 306 s more than at eef3633 with the same decks. Six bu
 
 ## At fb3ca9e, after the full study
 
-The same command on a clean clone of fb3ca9e, which adds to 6be5a59 the allow-list entry for a singular matrix at a series-stack net (design review E8) and the study's records, tables and documents. It started at 17:35 UTC, when the study had just finished. For part of the run, scratch analyses of the surrogate probe's grid files ran on one or two of cores 2 to 7, and no ngspice run but a few hundred `inv_1` decks ran there.
+The same command on a clean clone of fb3ca9e, which adds to 6be5a59 the allow-list entry for a singular matrix at a series-stack net (design review E8) and the study's records, tables and documents. It started at 17:35 UTC, when the study had just finished. For part of the run, scratch analyses of the surrogate probe's grid files ran on one or two of cores 2 to 7, and 211 `inv_1` decks ran on cores 4 and 5; no other ngspice run shared the machine.
 
 | step | fb3ca9e |
 |---|---|
