@@ -10,14 +10,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, study, study_tables, vth
+from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, stats, study, study_tables, vth
 from .arcs import arcs as arcs_of
 from .cells import CellError
 from .cells import cell as kit_cell
 from .deck import Condition
 from .kits import KIT_NAMES, KitError, kit
 from .paths import BUILD, LIB, RESULTS, RUN_FOLDER
-from .report import ps_text
+from .report import interval_text, ps_text, ratio_text
 
 DEFAULT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sg13g2_xor2_1")
 STEP_TOTALS = collections.Counter()
@@ -257,8 +257,10 @@ def command_montecarlo(arguments):
             path.write_text(json.dumps(record, indent=1))
         log_step(f"montecarlo {name} {corner.name}", started, counts)
         for row in record["arcs"]:
-            print(f"{name:28s} {corner.name:16s} {row['arc']:24s} {row['edge']:5s} mean {ps_text(row['mean_ps']):>10s}  "
-                  f"max {ps_text(row['max_ps']):>10s}  sigma/mean {row['sigma_over_mean']:.4f}")
+            mean = interval_text(row["mean_ps"], row["mean_interval_ps"], name)
+            ratio = interval_text(row["sigma_over_mean"], row["sigma_over_mean_interval"], name, ratio_text)
+            print(f"{name:28s} {corner.name:16s} {row['arc']:24s} {row['edge']:5s} mean {mean}  "
+                  f"max {ps_text(row['max_ps']):>10s}  sigma/mean {ratio}")
         missing = len(outcome.failed) + len(outcome.unsettled)
         if missing:
             raise direct.DirectError(f"{name} at {corner.name}: {len(outcome.failed)} samples not functional and "
@@ -323,8 +325,8 @@ def samples_count(text):
         count = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of samples") from None
-    if not 3 <= count <= montecarlo.MOST_SAMPLES:
-        raise argparse.ArgumentTypeError(f"{count} is out of range; it takes 3 to {montecarlo.MOST_SAMPLES} samples")
+    if not stats.LEAST_SAMPLES <= count <= montecarlo.MOST_SAMPLES:
+        raise argparse.ArgumentTypeError(f"{count} is out of range; it takes {stats.LEAST_SAMPLES} to {montecarlo.MOST_SAMPLES} samples")
     return count
 
 
@@ -376,7 +378,7 @@ CORNER_HELP = ("a shipped corner, or a study corner in the kit's style with a su
                "nominal (default: the kit's nominal corner)")
 CELL_HELP = "a cell of either kit, such as sky130_fd_sc_hd__xor2_1 or sg13g2_xor2_1"
 DEFAULT_SAMPLES = 200
-SAMPLES_HELP = f"Monte Carlo samples, 3 to {montecarlo.MOST_SAMPLES} (default: {DEFAULT_SAMPLES})"
+SAMPLES_HELP = f"Monte Carlo samples, {stats.LEAST_SAMPLES} to {montecarlo.MOST_SAMPLES} (default: {DEFAULT_SAMPLES})"
 
 
 def parser():
@@ -437,7 +439,7 @@ def parser():
 
     part = commands.add_parser("study-report", help="the paper's supply and temperature tables from the study records")
     part.add_argument("--samples", type=samples_count, default=DEFAULT_SAMPLES,
-                      help=f"the records of this sample count, 3 to {montecarlo.MOST_SAMPLES} (default: {DEFAULT_SAMPLES})")
+                      help=f"the records of this sample count, {stats.LEAST_SAMPLES} to {montecarlo.MOST_SAMPLES} (default: {DEFAULT_SAMPLES})")
     part.add_argument("--tables", type=Path, help=f"where the tables go (default: {BUILD}/study-nSAMPLES.rst)")
     part.add_argument("--arcs", type=Path, help=f"where the per-arc statistics go (default: {BUILD}/study-arcs-nSAMPLES.rst)")
     part.add_argument("--command", default="asnear study",

@@ -81,11 +81,12 @@ def seed_of(*words):
 
 
 def table(cell, corner, outcome):
-    """Per arc and output edge: the statistics of delay over the settled samples, with the counts, and the mean slew at
-    the cell's input pin."""
+    """Per arc and output edge: the statistics of delay over the settled samples, with the counts, the delays by
+    sample index and the mean slew at the cell's input pin."""
     found, inputs = {}, {}
-    for rows in outcome.rows.values():
-        for row in rows:
+    # by sample index, so that the bootstrap and the stored delays do not follow the order of the reruns
+    for index in sorted(outcome.rows):
+        for row in outcome.rows[index]:
             found.setdefault((row.arc, row.edge), []).append(row.delay)
             inputs.setdefault((row.arc, row.edge), []).append(row.input_slew)
     if not found:
@@ -93,5 +94,6 @@ def table(cell, corner, outcome):
     entries = []
     for (arc, edge), delays in sorted(found.items()):
         summary = stats.summary(delays, seed_of(cell.kit, cell.name, corner, arc, edge))
-        entries.append({"arc": arc, "edge": edge, "summary": summary, "input_slew": float(np.mean(inputs[(arc, edge)]))})
+        entries.append({"arc": arc, "edge": edge, "summary": summary, "delays": delays,
+                        "input_slew": float(np.mean(inputs[(arc, edge)]))})
     return entries

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .direct import ARC_ERROR_PCT, ARC_ERROR_PS
 from .paths import RESULTS
+from .stats import RESAMPLES
 
 ROOT = Path(__file__).resolve().parent.parent
 # each unit holds values up to this many of it, then the next one takes over
@@ -66,6 +67,30 @@ def quantile_text(point, source, scale=ps_text):
     return f"{scale(point['ps'])} [{scale(point['low_ps'])}, {scale(point['high_ps'])}] {point['source']}"
 
 
+def interval_problem(interval):
+    """What is wrong with a bootstrap interval [low, high], or ''."""
+    if not isinstance(interval, (list, tuple)) or len(interval) != 2:
+        return f"the interval {interval!r} is not a pair [low, high]"
+    for value in interval:
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
+            return f"the interval's end {value!r} is not a finite number"
+    if interval[0] > interval[1]:
+        return f"the interval's low end {interval[0]} lies above its high end {interval[1]}"
+    return ""
+
+
+def interval_text(value, interval, source, scale=ps_text):
+    """A figure with its bootstrap interval in brackets."""
+    problem = interval_problem(interval)
+    if problem:
+        raise ReportError(f"{source}: {problem}")
+    return f"{scale(value)} [{scale(interval[0])}, {scale(interval[1])}]"
+
+
+def ratio_text(value):
+    return f"{value:.4f}"
+
+
 def commit():
     done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
@@ -108,8 +133,11 @@ def montecarlo_rows(results):
         for arc in field(result, "arcs", source):
             tails = [quantile_text(field(arc, name, source, "asnear montecarlo"), source)
                      for name in ("median", "low", "high")]
+            mean = interval_text(arc["mean_ps"], field(arc, "mean_interval_ps", source, "asnear montecarlo"), source)
+            ratio = interval_text(arc["sigma_over_mean"], field(arc, "sigma_over_mean_interval", source, "asnear montecarlo"),
+                                  source, ratio_text)
             rows.append([result["cell"], result["corner"], arc["arc"], arc["edge"], f"{arc['count']} of {result['samples']}",
-                         ps_text(arc["mean_ps"]), ps_text(arc["max_ps"]), f"{arc['sigma_over_mean']:.4f}", *tails,
+                         mean, ps_text(arc["max_ps"]), ratio, *tails,
                          ps_text(field(arc, "input_slew_ps", source, "asnear montecarlo")),
                          result["reruns"], len(result["functional_failures"]), len(result["unsettled"])])
     return rows
@@ -164,8 +192,9 @@ def write(path):
         text += ["## Monte Carlo, paper bench", "",
                  "Every transistor of the cell takes its own Gaussian Vth shift, 3 sigma being 10% of its nominal Vth. "
                  "Delays are taken over the settled samples; a sample whose static level stayed wrong is a functional failure, "
-                 "and one still unsettled after its reruns is counted apart. Each quantile is given with its bootstrap "
-                 "95% interval in brackets and its source, the samples themselves or the better of a normal and a "
+                 "and one still unsettled after its reruns is counted apart. The mean, sigma/mean and each quantile are "
+                 f"given with their bootstrap 95% interval in brackets, all from the same {RESAMPLES:,} resamples of the samples, "
+                 "and each quantile with its source, the samples themselves or the better of a normal and a "
                  "log-normal fit. The input slew at the cell's pin is the mean over the samples.", "",
                  *[f"- {line}" for line in mechanisms], "",
                  table(["cell", "corner", "arc", "output edge", "samples", "mean", "max", "sigma/mean", "median", "0.135%",

@@ -8,6 +8,7 @@ from scipy import stats
 
 PROBABILITIES = (0.00135, 0.5, 0.99865)
 RESOLVED_COUNT = 10
+LEAST_SAMPLES = 10
 RESAMPLES = 1000
 CONFIDENCE = 0.95
 BATCH_VALUES = 1 << 22
@@ -37,6 +38,8 @@ class Summary:
     max: float
     sigma: float
     sigma_over_mean: float
+    mean_interval: tuple  # bootstrap (low, high), from the resamples of the quantiles
+    sigma_over_mean_interval: tuple
     low: Quantile
     median: Quantile
     high: Quantile
@@ -49,8 +52,6 @@ class Summary:
 def summary(samples, seed):
     """Summary of delay samples; the bootstrap draws from PCG64 seeded by seed."""
     x = checked(samples)
-    if not isinstance(seed, numbers.Integral) or isinstance(seed, bool):
-        raise ValueError(f"bootstrap seed must be an integer, got {seed!r}")
 
     sigma = float(np.std(x, ddof=1))
     if sigma == 0:
@@ -62,7 +63,7 @@ def summary(samples, seed):
     candidates = fits(x)
     chosen = better(candidates)
     values = estimates(x, chosen.family)
-    low, high = intervals(x, chosen.family, seed)
+    (low, high), means, ratios = bootstrap(x, (lambda drawn: estimates(drawn, chosen.family), mean_of, sigma_over_mean_of), seed)
     quantiles = [
         Quantile(p, float(values[i]), float(low[i]), float(high[i]), source(x.size, p, chosen.family))
         for i, p in enumerate(PROBABILITIES)
@@ -75,6 +76,8 @@ def summary(samples, seed):
         max=float(np.max(x)),
         sigma=sigma,
         sigma_over_mean=sigma / mean,
+        mean_interval=(float(means[0]), float(means[1])),
+        sigma_over_mean_interval=(float(ratios[0]), float(ratios[1])),
         low=quantiles[0],
         median=quantiles[1],
         high=quantiles[2],
@@ -104,8 +107,8 @@ def checked(samples):
 
     if len(entries) == 0:
         raise ValueError("no delay samples")
-    if len(entries) < 3:
-        raise ValueError(f"{len(entries)} delay samples; at least 3 are needed for a spread and a fit")
+    if len(entries) < LEAST_SAMPLES:
+        raise ValueError(f"{len(entries)} delay samples; at least {LEAST_SAMPLES} are needed for a spread, a fit and their intervals")
 
     x = np.asarray(entries, dtype=float)
     bad = np.flatnonzero(~np.isfinite(x))
@@ -164,20 +167,42 @@ def estimates(x, family):
     return np.moveaxis(values, 0, -1)
 
 
-def intervals(x, family, seed):
-    """Low and high ends of the percentile bootstrap interval of each quantile."""
-    generator = np.random.Generator(np.random.PCG64(seed))
-    rows = max(1, BATCH_VALUES // x.size)
+def mean_of(drawn):
+    return drawn.mean(axis=-1)
 
-    # batches bound the memory; their size depends on x.size alone, so a seed gives one answer
-    resampled = []
+
+def sigma_over_mean_of(drawn):
+    return drawn.std(axis=-1, ddof=1) / drawn.mean(axis=-1)
+
+
+def bootstrap(values, statistics, seed):
+    """Low and high ends of the percentile bootstrap interval of each statistic, all from the same resamples.
+
+    values holds one sample per row; each statistic takes the resampled sets, one per leading index, with the
+    samples along the last axis, and gives one value or one row of values per set.
+    """
+    if not isinstance(seed, numbers.Integral) or isinstance(seed, bool):
+        raise ValueError(f"bootstrap seed must be an integer, got {seed!r}")
+    values = np.asarray(values, dtype=float)
+    count = values.shape[0] if values.ndim else 0
+    if count < LEAST_SAMPLES:
+        raise ValueError(f"{count} samples; a bootstrap interval needs at least {LEAST_SAMPLES}")
+    bad = np.flatnonzero(~np.isfinite(values.reshape(count, -1)).all(axis=1))
+    if bad.size:
+        raise ValueError(f"{bad.size} samples are not finite numbers, the first is sample {bad[0]}")
+    generator = np.random.Generator(np.random.PCG64(seed))
+    rows = max(1, BATCH_VALUES // values.size)
+
+    # batches bound the memory; their size depends on the values' size alone, so a seed gives one answer
+    found = [[] for _ in statistics]
     for start in range(0, RESAMPLES, rows):
-        picks = generator.integers(0, x.size, size=(min(rows, RESAMPLES - start), x.size))
-        resampled.append(estimates(x[picks], family))
-    resampled = np.concatenate(resampled)
+        picks = generator.integers(0, count, size=(min(rows, RESAMPLES - start), count))
+        drawn = np.moveaxis(values[picks], 1, -1) if values.ndim > 1 else values[picks]
+        for statistic, kept in zip(statistics, found):
+            kept.append(statistic(drawn))
 
     tail = 100 * (1 - CONFIDENCE) / 2
-    return np.percentile(resampled, [tail, 100 - tail], axis=0)
+    return [np.percentile(np.concatenate(kept), [tail, 100 - tail], axis=0) for kept in found]
 
 
 def anderson(values):

@@ -26,10 +26,13 @@ def arc_records(cell, corner, outcome):
     for entry in montecarlo.table(cell, corner, outcome):
         summary = entry["summary"]
         records.append({"arc": entry["arc"], "edge": entry["edge"], "count": summary.count, "mean_ps": summary.mean * 1e12,
+                        "mean_interval_ps": [value * 1e12 for value in summary.mean_interval],
                         "max_ps": summary.max * 1e12, "sigma_ps": summary.sigma * 1e12,
-                        "sigma_over_mean": summary.sigma_over_mean, "fit": summary.fit.family,
+                        "sigma_over_mean": summary.sigma_over_mean,
+                        "sigma_over_mean_interval": list(summary.sigma_over_mean_interval), "fit": summary.fit.family,
                         "low": quantile_record(summary.low), "median": quantile_record(summary.median),
-                        "high": quantile_record(summary.high), "input_slew_ps": entry["input_slew"] * 1e12})
+                        "high": quantile_record(summary.high), "input_slew_ps": entry["input_slew"] * 1e12,
+                        "delays_ps": [delay * 1e12 for delay in entry["delays"]]})
     return records
 
 

@@ -2,11 +2,14 @@
 
 import json
 import math
+import numbers
 
-from . import corners, study
+import numpy as np
+
+from . import corners, montecarlo, stats, study
 from .corners import STUDY
 from .kits import kit
-from .report import commit, quantile_problem, quantile_text
+from .report import commit, interval_problem, interval_text, quantile_problem, quantile_text, ratio_text
 
 NOMINAL_TEMP = 25.0
 HOT_TEMP = 125.0
@@ -15,8 +18,8 @@ PENDING_PREFIX = "asnear:study:"
 
 COMMON_FIELDS = ("kit", "cell", "corner", "process", "vdd", "temp", "samples", "commit", "logic", "status")
 RUN_FIELDS = ("settled", "reruns", "rerun_samples", "functional_failures", "unsettled", "nominal")
-ARC_FIELDS = ("arc", "edge", "count", "mean_ps", "max_ps", "sigma_ps", "sigma_over_mean", "low", "median", "high",
-              "input_slew_ps")
+ARC_FIELDS = ("arc", "edge", "count", "mean_ps", "mean_interval_ps", "max_ps", "sigma_ps", "sigma_over_mean",
+              "sigma_over_mean_interval", "low", "median", "high", "input_slew_ps", "delays_ps")
 QUANTILES = (("median", "median"), ("low", "0.135%"), ("high", "99.865%"))
 
 
@@ -73,6 +76,15 @@ def checked(found, source):
             problem = quantile_problem(entry[name])
             if problem:
                 raise StudyError(f"{source}: {entry['arc']} {entry['edge']}, {name}: {problem}")
+        for name in ("mean_interval_ps", "sigma_over_mean_interval"):
+            problem = interval_problem(entry[name])
+            if problem:
+                raise StudyError(f"{source}: {entry['arc']} {entry['edge']}, {name}: {problem}")
+        delays = entry["delays_ps"]
+        if not isinstance(delays, list) or len(delays) != entry["count"]:
+            raise StudyError(f"{source}: {entry['arc']} {entry['edge']} has no list of {entry['count']} sample delays")
+        if not all(isinstance(delay, numbers.Real) and not isinstance(delay, bool) and math.isfinite(delay) for delay in delays):
+            raise StudyError(f"{source}: {entry['arc']} {entry['edge']} has a sample delay that is not a finite number")
     return found
 
 
@@ -103,6 +115,43 @@ def worst_ps(found):
 def mean_ps(found):
     """Mean delay of the cell: the average over its arcs and edges of each one's sample mean."""
     return sum(entry["mean_ps"] for entry in found["arcs"]) / len(found["arcs"])
+
+
+def delays(found):
+    """Sample delays of every arc edge of a summarised record in ps, one row per sample."""
+    return np.column_stack([entry["delays_ps"] for entry in found["arcs"]])
+
+
+def cell_mean_of(drawn):
+    return stats.mean_of(drawn).mean(axis=-1)
+
+
+def largest_ratio_of(drawn):
+    return stats.sigma_over_mean_of(drawn).max(axis=-1)
+
+
+def cell_interval(found, statistic, figure):
+    """Bootstrap interval of a figure of the whole cell, each resample taking whole samples across its arcs."""
+    seed = montecarlo.seed_of(found["kit"], found["cell"], found["corner"], figure)
+    (interval,) = stats.bootstrap(delays(found), (statistic,), seed)
+    return list(interval)
+
+
+def change_interval(cool, hot):
+    """Bootstrap interval of the change of mean delay from cool to hot in %. Sample i carries the same drawn shifts at
+    both conditions, so each resample takes the same samples at both."""
+    cool_delays, hot_delays = delays(cool), delays(hot)
+    if cool_delays.shape[0] != hot_delays.shape[0]:
+        raise StudyError(f"{cool['cell']}: {cool['corner']} and {hot['corner']} hold different sample counts")
+    width = cool_delays.shape[1]
+
+    def statistic(drawn):
+        means = stats.mean_of(drawn)
+        return change(means[..., width:].mean(axis=-1), means[..., :width].mean(axis=-1))
+
+    seed = montecarlo.seed_of(cool["kit"], cool["cell"], cool["corner"], hot["corner"], "change")
+    (interval,) = stats.bootstrap(np.hstack([cool_delays, hot_delays]), (statistic,), seed)
+    return list(interval)
 
 
 def nominal_mean_ps(found):
@@ -181,7 +230,11 @@ def condition_rows(records, kit_name):
             continue
         figures = ["", "", ""]
         if found["status"] == study.SUMMARISED:
-            figures = [ns(mean_ps(found)), ns(worst_ps(found)), f"{max(entry['sigma_over_mean'] for entry in found['arcs']):.3f}"]
+            largest = max(entry["sigma_over_mean"] for entry in found["arcs"])
+            figures = [interval_text(mean_ps(found), cell_interval(found, cell_mean_of, "mean"), found["corner"], ns),
+                       ns(worst_ps(found)),
+                       interval_text(largest, cell_interval(found, largest_ratio_of, "largest sigma/mean"), found["corner"],
+                                     ratio_text)]
         rows.append([cell, found["corner"], found["status"], f"{found['settled']} of {found['samples']}",
                      f"{found['reruns']} ({found['rerun_samples']})", len(found["functional_failures"]), len(found["unsettled"]),
                      *figures])
@@ -236,7 +289,9 @@ def temperature_rows(records, kit_name):
         if cool is None or hot is None:
             rows.append([cell] + [state(records, kit_name, cell, nominal, temp) for temp in (NOMINAL_TEMP, HOT_TEMP)] + [""] * 4)
             continue
-        rows.append([cell, ns(mean_ps(cool)), ns(mean_ps(hot)), percent(change(mean_ps(hot), mean_ps(cool))),
+        rows.append([cell, interval_text(mean_ps(cool), cell_interval(cool, cell_mean_of, "mean"), cool["corner"], ns),
+                     interval_text(mean_ps(hot), cell_interval(hot, cell_mean_of, "mean"), hot["corner"], ns),
+                     interval_text(change(mean_ps(hot), mean_ps(cool)), change_interval(cool, hot), hot["corner"], percent),
                      ns(worst_ps(cool)), ns(worst_ps(hot)), percent(change(worst_ps(hot), worst_ps(cool)))])
     return rows
 
@@ -403,7 +458,12 @@ def write(records, command, path):
     text += [made + " "
             "Delays are the paper bench's (driving inv_1 on each input, the kit's inv_4 as load), in ns. "
             "The worst delay is the largest sample delay over every arc and edge of the cell, and the mean delay "
-            "the average over its arcs and edges of each one's sample mean.", ""]
+            "the average over its arcs and edges of each one's sample mean. "
+            "Sample i of a cell carries the same drawn Vth shifts at every supply and temperature, so the conditions of "
+            "each table share one set of draws, and a change between two of them carries less draw error than either "
+            "figure. Where a mean, a sigma/mean or a change of mean is given, its bootstrap 95% interval follows in "
+            f"brackets, from {stats.RESAMPLES:,} resamples that take whole samples across the cell's arcs, and for a "
+            "change the same samples at both conditions.", ""]
     for kit_name in kits:
         text += heading(f"{kit_name}: {kit(kit_name).library}", "-")
         text += [*heading("Conditions", "^"),
@@ -450,16 +510,18 @@ def arc_rows(records):
         for entry in found["arcs"]:
             tails = [quantile_text(entry[name], found["corner"], ns) for name, _ in QUANTILES]
             rows.append([found["cell"], found["corner"], entry["arc"], entry["edge"], ns(nominal[(entry["arc"], entry["edge"])]),
-                         ns(entry["mean_ps"]), ns(entry["max_ps"]), f"{entry['sigma_over_mean']:.4f}", *tails,
-                         ns(entry["input_slew_ps"])])
+                         interval_text(entry["mean_ps"], entry["mean_interval_ps"], found["corner"], ns), ns(entry["max_ps"]),
+                         interval_text(entry["sigma_over_mean"], entry["sigma_over_mean_interval"], found["corner"], ratio_text),
+                         *tails, ns(entry["input_slew_ps"])])
     return rows
 
 
 def write_arcs(records, command, path):
     text = provenance(records, command)
-    text[-1] += (" Delays are in ns. Each quantile is given with its bootstrap 95% interval in brackets and its source, "
-                 "the samples themselves or the better of a normal and a log-normal fit. The input slew is taken at the "
-                 "cell's input pin, as its driving inv_1 shapes it, and is the mean over the samples.")
+    text[-1] += (" Delays are in ns. The mean, sigma/mean and each quantile are given with their bootstrap 95% interval "
+                 f"in brackets, all from the same {stats.RESAMPLES:,} resamples of the samples, and each quantile with its "
+                 "source, the samples themselves or the better of a normal and a log-normal fit. The input slew is taken at "
+                 "the cell's input pin, as its driving inv_1 shapes it, and is the mean over the samples.")
     text += ["", rst_table(["cell", "corner", "arc", "edge", "nominal", "mean", "max", "sigma/mean",
                             *[title for _, title in QUANTILES], "input slew"], arc_rows(records)), ""]
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -122,7 +122,7 @@ Monte Carlo
 
 A sample is one paper-bench deck with every transistor's ``delvto`` altered, timed through the same walk of histories as the nominal cell. It starts at the nominal cell's step period. An unsettled edge reruns the sample with the period doubled, at most three times. A sample whose static level is still wrong after that is a functional failure and one whose edge is still late is unsettled. Both are counted, and a condition with any of them gives no statistics at all, because the samples that did settle are the faster ones. It stands on ``signoff/pending`` with the counts.
 
-Per arc and output edge the statistics are the mean, max, sigma/mean and the 0.135%, 50% and 99.865% quantiles with bootstrap 95% intervals (1,000 resamples). A quantile comes from the samples only where N x min(q, 1 - q) >= 10, and otherwise from the better of a normal and a log-normal fit by likelihood, named in the results. At N = 50 and 200 both tails are therefore fitted.
+Per arc and output edge the statistics are the mean, max, sigma/mean and the 0.135%, 50% and 99.865% quantiles. The mean, sigma/mean and each quantile carry a percentile bootstrap 95% interval, all taken from the same 1,000 resamples of the samples, and at least 10 samples are needed for them. Near threshold the draw error is large: at 200 samples it is several percent of a mean and about a tenth of a sigma/mean, so the interval is printed wherever the figure is. The delays are stored by sample index, so that a figure of the whole cell (the mean over its arcs, the largest sigma/mean) takes its interval from resamples of whole samples across the arcs. Sample i carries the same drawn shifts at every condition, so the change of mean delay between two conditions takes its interval from the same resampled samples at both, and is known more closely than either mean. A quantile comes from the samples only where N x min(q, 1 - q) >= 10, and otherwise from the better of a normal and a log-normal fit by likelihood, named in the results. At N = 50 and 200 both tails are therefore fitted.
 
 Supply and temperature study
 ----------------------------

@@ -348,9 +348,9 @@ def test_study_writes_one_record_per_cell_and_condition(capsys, monkeypatch):
     from test_study import record
     made = record(0.6, 25, status=cli.study.NOT_FUNCTIONAL)
     monkeypatch.setattr(cli.study, "record", lambda cell, corner, samples, *rest: made | {"samples": samples})
-    code, out, err = call(capsys, "study", XOR, "--corner", "tt_025C_0v60", "--samples", "4")
+    code, out, err = call(capsys, "study", XOR, "--corner", "tt_025C_0v60", "--samples", "10")
     assert code == 0, err
-    path = cli.RESULTS / "study" / "n4" / "sky130" / "tt_025C_0v60" / f"{XOR}.json"
+    path = cli.RESULTS / "study" / "n10" / "sky130" / "tt_025C_0v60" / f"{XOR}.json"
     assert json.loads(path.read_text())["status"] == "not functional"
     assert not list(path.parent.glob("*.partial"))
     assert f"{XOR} at tt_025C_0v60: not functional" in out
@@ -358,15 +358,15 @@ def test_study_writes_one_record_per_cell_and_condition(capsys, monkeypatch):
 
 def test_study_report_needs_the_pending_rows(capsys, monkeypatch, tmp_path):
     from test_study import record, stored
-    stored(cli.RESULTS / "study" / "n4", record(1.8, 25), record(0.6, 25, status=cli.study.NOT_FUNCTIONAL))
+    stored(cli.RESULTS / "study" / "n10", record(1.8, 25), record(0.6, 25, status=cli.study.NOT_FUNCTIONAL))
     pending = tmp_path / "pending"
     pending.write_text("# rows\n")
-    code, out, err = call(capsys, "study-report", "--samples", "4", "--pending", str(pending))
-    assert_one_line(code, err, f"asnear:study:n4:{XOR}/tt_025C_0v60 is not functional and has no row")
-    assert (cli.BUILD / "study-n4.rst").is_file() and f"pending row: asnear:study:n4:{XOR}/tt_025C_0v60" in out
-    pending.write_text(f"asnear:study:n4:{XOR}/tt_025C_0v60     not functional\n")
-    assert call(capsys, "study-report", "--samples", "4", "--pending", str(pending))[0] == 0
-    code, _, err = call(capsys, "study-report", "--samples", "4", "--every-condition", XOR)
+    code, out, err = call(capsys, "study-report", "--samples", "10", "--pending", str(pending))
+    assert_one_line(code, err, f"asnear:study:n10:{XOR}/tt_025C_0v60 is not functional and has no row")
+    assert (cli.BUILD / "study-n10.rst").is_file() and f"pending row: asnear:study:n10:{XOR}/tt_025C_0v60" in out
+    pending.write_text(f"asnear:study:n10:{XOR}/tt_025C_0v60     not functional\n")
+    assert call(capsys, "study-report", "--samples", "10", "--pending", str(pending))[0] == 0
+    code, _, err = call(capsys, "study-report", "--samples", "10", "--every-condition", XOR)
     assert_one_line(code, err, "18 study conditions have no record", f"{XOR} at tt_025C_1v98")
 
 
@@ -425,6 +425,15 @@ def test_run_stops_at_a_stage_that_fails(capsys, monkeypatch):
     assert_one_line(code, err, "no cell library", "asnear direct")
 
 
+@pytest.mark.parametrize("text, accepted", [("9", False), ("10", True), ("1000", True), ("1001", False), ("ten", False)])
+def test_sample_count_at_its_limits(text, accepted):
+    if accepted:
+        assert cli.samples_count(text) == int(text)
+        return
+    with pytest.raises(cli.argparse.ArgumentTypeError, match="10 to 1000|not a whole number"):
+        cli.samples_count(text)
+
+
 # help text
 def test_help_shows_every_default_and_range():
     top = cli.parser()
@@ -443,7 +452,7 @@ def test_help_shows_every_default_and_range():
     most = os.cpu_count()
     assert f"1 to {most} (default: all {most})" in top.format_help()
     for name in ("montecarlo", "study", "study-report"):
-        assert "3 to 1000 (default: 200)" in " ".join(parsers[name].format_help().split())
+        assert "10 to 1000 (default: 200)" in " ".join(parsers[name].format_help().split())
     assert "(default: the kit's nominal corner)" in " ".join(parsers["paper"].format_help().split())
 
 
@@ -463,9 +472,10 @@ def test_paper_lines_scale_their_times(capsys, monkeypatch):
 
 def test_montecarlo_lines_scale_their_times(capsys, monkeypatch):
     outcome = cli.montecarlo.Outcome({0: []}, {0: 0}, {}, {}, 2e-9, 10e-12)
-    entry = {"arc": "A->X when !B", "edge": "rise", "mean_ps": 229653.48, "max_ps": 1.2e7, "sigma_over_mean": 0.3}
+    entry = {"arc": "A->X when !B", "edge": "rise", "mean_ps": 229653.48, "mean_interval_ps": [2.1e5, 2.5e5], "max_ps": 1.2e7,
+             "sigma_over_mean": 0.3, "sigma_over_mean_interval": [0.25, 0.36]}
     monkeypatch.setattr(cli.montecarlo, "run", lambda *arguments: outcome)
     monkeypatch.setattr(cli.study, "arc_records", lambda *arguments: [entry])
-    code, out, err = call(capsys, "montecarlo", XOR, "--corner", "tt_025C_0v60", "--samples", "3")
+    code, out, err = call(capsys, "montecarlo", XOR, "--corner", "tt_025C_0v60", "--samples", "10")
     assert code == 0, err
-    assert "rise mean 229.7 ns max 12.00 us sigma/mean 0.3000" in " ".join(out.split())
+    assert "rise mean 229.7 ns [210.0 ns, 250.0 ns] max 12.00 us sigma/mean 0.3000 [0.2500, 0.3600]" in " ".join(out.split())

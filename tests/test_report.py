@@ -104,7 +104,8 @@ def test_time_text_refuses_what_is_no_finite_number(value):
 def montecarlo_result():
     return {"kit": "sky130", "cell": "c", "corner": "tt_025C_0v60", "samples": 50, "reruns": 3, "functional_failures": {},
             "unsettled": {}, "mechanism": "instance shift", "arcs": [
-                {"arc": "A->X", "edge": "rise", "count": 50, "mean_ps": 229653.48, "max_ps": 401000.0, "sigma_over_mean": 0.31,
+                {"arc": "A->X", "edge": "rise", "count": 50, "mean_ps": 229653.48, "mean_interval_ps": [211000.0, 251000.0],
+                 "max_ps": 401000.0, "sigma_over_mean": 0.31, "sigma_over_mean_interval": [0.262, 0.365],
                  "low": {"ps": 90000.0, "low_ps": 81000.0, "high_ps": 99000.0, "source": "lognormal"},
                  "median": {"ps": 210000.0, "low_ps": 200000.0, "high_ps": 220000.0, "source": "samples"},
                  "high": {"ps": 520000.0, "low_ps": 450000.0, "high_ps": 610000.0, "source": "normal"},
@@ -122,7 +123,7 @@ def test_montecarlo_table_gives_the_tails_in_order(tmp_path, monkeypatch):
     store_montecarlo(tmp_path, monkeypatch, montecarlo_result())
     text = report.write(tmp_path / "report.md").read_text()
     assert "| mean | max | sigma/mean | median | 0.135% | 99.865% | input slew |" in text
-    assert ("| c | tt_025C_0v60 | A->X | rise | 50 of 50 | 229.7 ns | 401.0 ns | 0.3100 | "
+    assert ("| c | tt_025C_0v60 | A->X | rise | 50 of 50 | 229.7 ns [211.0 ns, 251.0 ns] | 401.0 ns | 0.3100 [0.2620, 0.3650] | "
             "210.0 ns [200.0 ns, 220.0 ns] samples | 90.00 ns [81.00 ns, 99.00 ns] lognormal | "
             "520.0 ns [450.0 ns, 610.0 ns] normal | 12.35 ns | 3 | 0 | 0 |") in text
 
@@ -133,6 +134,11 @@ def test_montecarlo_table_gives_the_tails_in_order(tmp_path, monkeypatch):
     (lambda arc: arc["high"].update(source="guess"), "'guess'"),
     (lambda arc: arc["high"].update(ps=float("inf")), "not a finite number"),
     (lambda arc: arc.pop("input_slew_ps"), "no 'input_slew_ps'; run asnear montecarlo"),
+    (lambda arc: arc.pop("mean_interval_ps"), "no 'mean_interval_ps'; run asnear montecarlo"),
+    (lambda arc: arc.pop("sigma_over_mean_interval"), "no 'sigma_over_mean_interval'; run asnear montecarlo"),
+    (lambda arc: arc.update(mean_interval_ps=[251000.0, 211000.0]), "low end 251000.0 lies above its high end"),
+    (lambda arc: arc.update(sigma_over_mean_interval=[0.262, "0.365"]), "'0.365' is not a finite number"),
+    (lambda arc: arc.update(sigma_over_mean_interval=0.3), "not a pair"),
 ])
 def test_montecarlo_table_refuses_a_missing_or_garbled_tail(tmp_path, monkeypatch, change, words):
     result = montecarlo_result()

@@ -90,7 +90,7 @@ def test_lognormal_likelihood_is_of_x():
 
 
 def test_no_lognormal_with_a_negative_sample():
-    x = np.array([-1.0, 2.0, 3.0, 4.0, 6.0])
+    x = np.array([-1.0, 2.0, 3.0, 4.0, 6.0, 2.5, 3.5, 4.5, 5.0, 3.0])
     result = stats.summary(x, seed=2)
 
     assert [fit.family for fit in result.fits] == ["normal"]
@@ -101,8 +101,9 @@ def test_no_lognormal_with_a_negative_sample():
 # max
 
 def test_max_largest_first_and_last():
-    assert stats.summary([9.0, 1.0, 2.0, 3.0], seed=2).max == 9.0
-    assert stats.summary([1.0, 2.0, 3.0, 9.0], seed=2).max == 9.0
+    middle = [1.0, 2.0, 3.0, 2.5, 1.5, 2.0, 3.5, 1.0, 2.0]
+    assert stats.summary([9.0, *middle], seed=2).max == 9.0
+    assert stats.summary([*middle, 9.0], seed=2).max == 9.0
 
 
 # limit of the sample rule
@@ -140,31 +141,97 @@ def test_bootstrap_follows_the_seed():
 
 # refused input
 
+TEN = [100.0, 101.0, 99.0, 102.0, 98.0, 100.5, 99.5, 101.5, 98.5, 100.0]
+
+
 @pytest.mark.parametrize("samples, message", [
     ([], "no delay samples"),
     ([100.0], "1 delay samples"),
-    ([100.0, 101.0], "2 delay samples"),
-    ([100.0, float("nan"), 101.0], "non-finite"),
-    ([100.0, 101.0, float("inf")], "non-finite"),
-    (["12ps", 13.0, 14.0], "not a number"),
-    (["12", "13", "14"], "not a number"),
-    ([True, 2.0, 3.0], "not a number"),
+    (TEN[:9], "9 delay samples; at least 10"),
+    ([float("nan"), *TEN[1:]], "non-finite"),
+    ([*TEN[:9], float("inf")], "non-finite"),
+    (["12ps", *TEN[1:]], "not a number"),
+    ([str(value) for value in TEN], "not a number"),
+    ([True, *TEN[1:]], "not a number"),
     ("12ps", "text"),
-    (np.ones((3, 2)), "1-D"),
-    ([5.0, 5.0, 5.0], "no spread"),
+    (np.ones((10, 2)), "1-D"),
+    ([5.0] * 10, "no spread"),
 ])
 def test_refused(samples, message):
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(ValueError, match=message) as raised:
         stats.summary(samples, seed=2)
+    assert "\n" not in str(raised.value)
 
 
-def test_three_samples_accepted():
-    assert stats.summary([1.0, 2.0, 4.0], seed=2).count == 3
+def test_ten_samples_accepted():
+    assert stats.summary(TEN, seed=2).count == 10
 
 
 def test_seed_must_be_an_integer():
     with pytest.raises(ValueError, match="seed"):
-        stats.summary([1.0, 2.0, 4.0], seed=None)
+        stats.summary(TEN, seed=None)
+
+
+# intervals of the mean and sigma/mean
+
+def test_mean_interval_covers_the_truth_with_the_width_of_theory():
+    x = normal_samples(200, seed=4)
+    result = stats.summary(x, seed=2)
+    low, high = result.mean_interval
+    # 100 +/- 1.96 * 10 / sqrt(200)
+    assert low < 100 < high
+    assert high - low == pytest.approx(2 * 1.96 * 10 / math.sqrt(200), rel=0.2)
+
+
+def test_sigma_over_mean_interval_covers_the_truth_with_the_width_of_theory():
+    x = normal_samples(200, seed=4)
+    result = stats.summary(x, seed=2)
+    low, high = result.sigma_over_mean_interval
+    # standard error of s/m for a normal sample: (s/m) sqrt(1 / (2n) + (s/m)^2 / n)
+    ratio = 0.1
+    assert low < ratio < high
+    assert high - low == pytest.approx(2 * 1.96 * ratio * math.sqrt(1 / 400 + ratio**2 / 200), rel=0.2)
+
+
+def test_mean_interval_is_narrower_for_more_samples():
+    narrow, wide = (stats.summary(normal_samples(count), seed=2).mean_interval for count in (800, 50))
+    assert narrow[1] - narrow[0] < wide[1] - wide[0]
+
+
+def test_intervals_share_the_resamples_of_the_quantiles():
+    x = lognormal_samples(50)
+    result = stats.summary(x, seed=2)
+    picks = np.random.Generator(np.random.PCG64(2)).integers(0, 50, size=(1000, 50))
+    drawn = x[picks]
+    means = drawn.mean(axis=-1)
+    ratios = drawn.std(axis=-1, ddof=1) / means
+    assert list(result.mean_interval) == pytest.approx(np.percentile(means, [2.5, 97.5]), rel=1e-12)
+    assert list(result.sigma_over_mean_interval) == pytest.approx(np.percentile(ratios, [2.5, 97.5]), rel=1e-12)
+
+
+def test_bootstrap_of_a_table_resamples_whole_rows():
+    # two columns that move together: a row resample keeps their sum's spread, a column-wise one would not
+    column = normal_samples(100)
+    table = np.column_stack([column, 200 - column])
+    (sums,) = stats.bootstrap(table, (lambda drawn: drawn.mean(axis=-1).sum(axis=-1),), seed=2)
+    assert sums == pytest.approx([200, 200], abs=1e-9)
+
+
+@pytest.mark.parametrize("values, message", [
+    (TEN[:9], "9 samples; a bootstrap interval needs at least 10"),
+    ([], "0 samples"),
+    ([*TEN[:5], float("nan"), *TEN[6:]], "1 samples are not finite numbers, the first is sample 5"),
+    (np.column_stack([TEN, [*TEN[:9], float("inf")]]), "the first is sample 9"),
+])
+def test_bootstrap_refuses(values, message):
+    with pytest.raises(ValueError, match=message) as raised:
+        stats.bootstrap(values, (stats.mean_of,), seed=2)
+    assert "\n" not in str(raised.value)
+
+
+def test_bootstrap_seed_must_be_an_integer():
+    with pytest.raises(ValueError, match="seed"):
+        stats.bootstrap(TEN, (stats.mean_of,), seed=2.0)
 
 
 # sigma/mean by hand

@@ -1,5 +1,6 @@
 import json
 
+import numpy as np
 import pytest
 
 from asnear import cells, corners, logic, study, study_tables
@@ -16,9 +17,15 @@ def quantile(ps, source="samples"):
     return {"ps": ps, "low_ps": 0.98 * ps, "high_ps": 1.03 * ps, "source": source}
 
 
+def spread(mean, worst, count):
+    """count sample delays of the given mean whose largest is worst."""
+    rest = (count * mean - worst) / (count - 1)
+    return [rest + 0.01 * mean * offset for offset in np.linspace(-1, 1, count - 1)] + [worst]
+
+
 def record(vdd, temp, arcs=((("A->X", "rise"), 100.0, 120.0), (("A->X", "fall"), 60.0, 70.0)), status=study.SUMMARISED,
-           cell=CELL, samples=4, failed=0, unsettled=0, nominal=None):
-    """A study record of sky130 xor2_1 whose arcs have the given (mean, max) in ps."""
+           cell=CELL, samples=10, failed=0, unsettled=0, nominal=None, delays=None):
+    """A study record of sky130 xor2_1 whose arcs have the given (mean, max) in ps, or the given sample delays."""
     found = {"kit": "sky130", "cell": cell, "corner": corners.name_of("sky130", "tt", vdd, temp), "process": "tt",
              "vdd": vdd, "temp": float(temp), "samples": samples, "commit": "1234abc", "status": status,
              "logic": {"passed": status != study.NOT_FUNCTIONAL, "failure": "", "period_s": 2e-9, "levels": []}}
@@ -31,10 +38,17 @@ def record(vdd, temp, arcs=((("A->X", "rise"), 100.0, 120.0), (("A->X", "fall"),
               "nominal": [{"arc": arc, "edge": edge, "delay_ps": mean if nominal is None else nominal, "slew_ps": 10.0,
                            "input_slew_ps": 30.0} for (arc, edge), mean, _ in arcs]}
     if status == study.SUMMARISED:
-        found["arcs"] = [{"arc": arc, "edge": edge, "count": samples, "mean_ps": mean, "max_ps": worst, "sigma_ps": 1.0,
-                          "sigma_over_mean": 1.0 / mean, "low": quantile(0.9 * mean, "normal"), "median": quantile(mean),
-                          "high": quantile(1.1 * worst, "lognormal"), "input_slew_ps": 31.0}
-                         for (arc, edge), mean, worst in arcs]
+        found["arcs"] = []
+        for number, ((arc, edge), mean, worst) in enumerate(arcs):
+            values = np.array(spread(mean, worst, samples) if delays is None else delays[number])
+            ratio = values.std(ddof=1) / values.mean()
+            found["arcs"].append({"arc": arc, "edge": edge, "count": samples, "mean_ps": values.mean(),
+                                  "mean_interval_ps": [0.99 * mean, 1.01 * mean], "max_ps": values.max(),
+                                  "sigma_ps": values.std(ddof=1), "sigma_over_mean": ratio,
+                                  "sigma_over_mean_interval": [0.9 * ratio, 1.1 * ratio],
+                                  "low": quantile(0.9 * mean, "normal"), "median": quantile(mean),
+                                  "high": quantile(1.1 * worst, "lognormal"), "input_slew_ps": 31.0,
+                                  "delays_ps": values.tolist()})
     return found
 
 
@@ -124,11 +138,52 @@ def test_temperature_change_by_hand_and_its_sense():
     # delay grows with temperature at 1.80 V and falls at 0.60 V
     cool, hot = ((("A->X", "rise"), 100.0, 120.0),), ((("A->X", "rise"), 110.0, 150.0),)
     records = keyed(record(1.80, 25, cool), record(1.80, 125, hot), record(0.60, 25, hot), record(0.60, 125, cool))
-    rows = study_tables.temperature_rows(records, "sky130")
-    assert rows == [[CELL, "0.1", "0.11", "+10.0", "0.12", "0.15", "+25.0"]]
+    (row,) = study_tables.temperature_rows(records, "sky130")
+    assert [row[0], *(figure.split()[0] for figure in row[1:])] == [CELL, "0.1", "0.11", "+10.0", "0.12", "0.15", "+25.0"]
     changes = dict(study_tables.temperature_changes(records, "sky130", CELL, study_tables.mean_ps))
     assert changes[1.80] == pytest.approx(10.0) and changes[0.60] == pytest.approx(100 / 110 * 100 - 100)
     assert changes[1.62] is None
+
+
+def test_change_interval_takes_the_same_samples_at_both_conditions():
+    # every sample 10% slower at 125 C: a paired resample gives +10% exactly, whatever the spread between samples
+    cool = [100.0 + 7.0 * offset for offset in np.linspace(-1, 1, 10)]
+    hot = [1.1 * delay for delay in cool]
+    arc = ((("A->X", "rise"), 100.0, max(cool)),)
+    records = keyed(record(1.80, 25, arc, delays=[cool]), record(1.80, 125, arc, delays=[hot]))
+    (row,) = study_tables.temperature_rows(records, "sky130")
+    assert row[3] == "+10.0 [+10.0, +10.0]"
+    # each mean alone spreads by the draws
+    low, high = study_tables.cell_interval(records[("sky130", CELL, 1.8, 25.0)], study_tables.cell_mean_of, "mean")
+    assert high - low > 4.0
+    # and the sense: 125 C faster
+    records = keyed(record(1.80, 25, arc, delays=[hot]), record(1.80, 125, arc, delays=[cool]))
+    assert study_tables.temperature_rows(records, "sky130")[0][3] == "-9.1 [-9.1, -9.1]"
+
+
+def test_cell_intervals_by_hand():
+    # two arcs; the cell mean is the mean of their means, the largest sigma/mean the larger of theirs, in both orders
+    first = [100.0 + 10.0 * offset for offset in np.linspace(-1, 1, 10)]
+    second = [50.0 + 1.0 * offset for offset in np.linspace(-1, 1, 10)]
+    arcs = ((("A->X", "rise"), 100.0, max(first)), (("A->X", "fall"), 50.0, max(second)))
+    for order in ((first, second), (second, first)):
+        found = record(1.80, 25, arcs, delays=list(order))
+        values = np.column_stack(order)
+        picks = np.random.Generator(np.random.PCG64(study_tables.montecarlo.seed_of("sky130", CELL, "tt_025C_1v80", "mean"))
+                                    ).integers(0, 10, size=(1000, 10))
+        means = values[picks].mean(axis=1).mean(axis=1)
+        assert study_tables.cell_interval(found, study_tables.cell_mean_of, "mean") == pytest.approx(
+            np.percentile(means, [2.5, 97.5]), rel=1e-12)
+        low, high = study_tables.cell_interval(found, study_tables.largest_ratio_of, "largest sigma/mean")
+        # the wide arc's sigma/mean, about 0.064, not the narrow one's, about 0.013
+        assert 0.03 < low < 0.064 < high < 0.1
+
+
+def test_change_interval_refuses_unequal_sample_counts():
+    arc = ((("A->X", "rise"), 100.0, 120.0),)
+    cool, hot = record(1.80, 25, arc), record(1.80, 125, arc, samples=12)
+    with pytest.raises(study_tables.StudyError, match="different sample counts"):
+        study_tables.change_interval(cool, hot)
 
 
 def test_sign_change_supply_from_records():
@@ -164,7 +219,7 @@ def test_record_without_a_field_fails(tmp_path, name):
 
 def test_summary_from_settled_samples_only_is_refused(tmp_path):
     found = record(1.8, 25, failed=1)
-    with pytest.raises(study_tables.StudyError, match="summarised from 3 of 4"):
+    with pytest.raises(study_tables.StudyError, match="summarised from 9 of 10"):
         study_tables.load(stored(tmp_path, found))
 
 
@@ -177,8 +232,8 @@ def test_counts_that_do_not_add_up_are_refused(tmp_path):
 
 def test_arc_short_of_samples_is_refused(tmp_path):
     found = record(1.8, 25)
-    found["arcs"][0]["count"] = 3
-    with pytest.raises(study_tables.StudyError, match="3 of 4 samples"):
+    found["arcs"][0]["count"] = 9
+    with pytest.raises(study_tables.StudyError, match="9 of 10 samples"):
         study_tables.load(stored(tmp_path, found))
 
 
@@ -194,10 +249,11 @@ def test_tables_are_written(tmp_path):
                     record(0.60, 125, status=study.NOT_SUMMARISED, unsettled=2))
     text = study_tables.write(study_tables.load(folder), "make all-study", tmp_path / "study.rst").read_text()
     assert text.startswith(".. Generated by asnear study-report")
-    assert "``make all-study`` at commit 1234abc" in text and "not functional" in text and "2 of 4" in text
+    assert "``make all-study`` at commit 1234abc" in text and "not functional" in text and "8 of 10" in text
+    assert "share one set of draws" in text
     arcs = study_tables.write_arcs(study_tables.load(folder), "make all-study", tmp_path / "arcs.rst").read_text()
     assert "``make all-study`` at commit 1234abc" in arcs and "tt_025C_0v60" not in arcs
-    assert "A->X  rise  0.1      0.1   0.12" in arcs
+    assert "A->X  rise  0.1      0.1 [0.099, 0.101]     0.12" in arcs
 
 
 def test_arc_table_tails_by_hand(tmp_path):
@@ -213,8 +269,9 @@ def test_arc_table_tails_by_hand(tmp_path):
     assert heading.split()[-5:] == ["median", "0.135%", "99.865%", "input", "slew"]
     (row,) = study_tables.arc_rows(study_tables.load(folder))
     # ps to ns, then median, the low tail and the high tail in that order
-    assert row[4:] == ["1.9", "2", "2.6", "0.0005", "1.98 [1.95, 2.01] samples", "1.7 [1.65, 1.76] lognormal",
-                       "2.5 [2.4, 2.7] normal", "0.0456"]
+    ratio = arc["sigma_over_mean"]
+    assert row[4:] == ["1.9", "2 [1.98, 2.02]", "2.6", f"{ratio:.4f} [{0.9 * ratio:.4f}, {1.1 * ratio:.4f}]",
+                       "1.98 [1.95, 2.01] samples", "1.7 [1.65, 1.76] lognormal", "2.5 [2.4, 2.7] normal", "0.0456"]
     assert "``asnear study`` at commit 1234abc" in text
 
 
@@ -250,15 +307,15 @@ def test_pending_rows_must_name_each_condition_left_unsummarised():
     records = keyed(record(1.80, 25), record(0.60, 25, status=study.NOT_FUNCTIONAL),
                     record(0.60, 125, status=study.NOT_SUMMARISED, unsettled=1))
     rows = study_tables.pending_rows(records)
-    assert [row.split()[0] for row in rows] == [f"asnear:study:n4:{CELL}/tt_025C_0v60", f"asnear:study:n4:{CELL}/tt_125C_0v60"]
+    assert [row.split()[0] for row in rows] == [f"asnear:study:n10:{CELL}/tt_025C_0v60", f"asnear:study:n10:{CELL}/tt_125C_0v60"]
     assert study_tables.pending_problems(records, "\n".join(rows)) == []
     assert len(study_tables.pending_problems(records, rows[0])) == 1
     # a row of a condition that was summarised must go
-    extra = "\n".join(rows + [f"asnear:study:n4:{CELL}/tt_025C_1v80     stale"])
+    extra = "\n".join(rows + [f"asnear:study:n10:{CELL}/tt_025C_1v80     stale"])
     assert study_tables.pending_problems(records, extra) == [
-        f"asnear:study:n4:{CELL}/tt_025C_1v80 stands in the pending list, but the condition was summarised"]
+        f"asnear:study:n10:{CELL}/tt_025C_1v80 stands in the pending list, but the condition was summarised"]
     # rows of conditions outside this run are left alone, those of another sample count among them
-    outside = [f"asnear:study:n4:{CELL}/tt_025C_0v90  x", f"asnear:study:n200:{CELL}/tt_025C_1v80  lost a later sample"]
+    outside = [f"asnear:study:n10:{CELL}/tt_025C_0v90  x", f"asnear:study:n200:{CELL}/tt_025C_1v80  lost a later sample"]
     assert study_tables.pending_problems(records, "\n".join(rows + outside)) == []
 
 
@@ -277,23 +334,42 @@ def test_not_functional_record_keeps_the_levels(monkeypatch):
 def test_record_with_a_lost_sample_has_no_statistics(monkeypatch):
     cell = cells.cell(CELL)
     verdict = logic.Verdict(CELL, "tt", Condition(0.6, 25), True, 2e-9, ())
-    rows = [Row("A->X when !B", "rise", 1e-9 * (1 + index / 10), 1e-10, 2e-11) for index in range(3)]
-    outcome = Outcome({0: rows[:1], 1: rows[1:2], 2: rows[2:]}, {0: 0, 1: 1, 2: 0}, {}, {3: "step 3: the output settled too late"},
-                      1e-8, 1e-11, (Row("A->X when !B", "rise", 1e-9, 1e-10, 2e-11),))
+    rows = [Row("A->X when !B", "rise", 1e-9 * (1 + index / 10), 1e-10, 2e-11) for index in range(10)]
+    outcome = Outcome({index: [rows[index]] for index in range(9)}, {index: int(index == 1) for index in range(9)}, {},
+                      {9: "step 3: the output settled too late"}, 1e-8, 1e-11, (Row("A->X when !B", "rise", 1e-9, 1e-10, 2e-11),))
     monkeypatch.setattr(study.logic, "check", lambda *args: verdict)
     monkeypatch.setattr(study.montecarlo, "run", lambda *args: outcome)
-    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 4)
+    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 10)
     assert found["status"] == study.NOT_SUMMARISED and "arcs" not in found
     # the unsettled sample went through all three reruns
-    assert (found["settled"], found["reruns"], found["rerun_samples"], list(found["unsettled"])) == (3, 4, 2, ["3"])
+    assert (found["settled"], found["reruns"], found["rerun_samples"], list(found["unsettled"])) == (9, 4, 2, ["9"])
     study_tables.checked(found, "this record")
 
+    # settled in a later rerun: its delay is stored in sample order all the same
     outcome.unsettled.clear()
-    outcome.rows[3] = rows[:1]
-    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 4)
-    assert found["status"] == study.SUMMARISED and found["arcs"][0]["count"] == 4
-    assert found["arcs"][0]["max_ps"] == pytest.approx(1200.0)
+    outcome.rows = {9: [rows[9]], **outcome.rows}
+    found = study.record(cell, corners.parse("sky130", "tt_025C_0v60"), 10)
+    assert found["status"] == study.SUMMARISED and found["arcs"][0]["count"] == 10
+    assert found["arcs"][0]["max_ps"] == pytest.approx(1900.0)
+    assert found["arcs"][0]["delays_ps"] == pytest.approx([1000.0 + 100.0 * index for index in range(10)])
     study_tables.checked(found, "this record")
+
+
+@pytest.mark.parametrize("name, change, words", [
+    ("mean_interval_ps", lambda entry: entry.update(mean_interval_ps=[110.0, 90.0]), "low end 110.0 lies above"),
+    ("mean_interval_ps", lambda entry: entry.update(mean_interval_ps=[90.0]), "not a pair"),
+    ("sigma_over_mean_interval", lambda entry: entry.update(sigma_over_mean_interval=[0.1, float("nan")]), "not a finite number"),
+    ("delays_ps", lambda entry: entry["delays_ps"].pop(), "no list of 10 sample delays"),
+    ("delays_ps", lambda entry: entry["delays_ps"].__setitem__(3, "1.2ns"), "not a finite number"),
+])
+def test_arc_with_a_missing_or_garbled_interval_or_delays_is_refused(tmp_path, name, change, words):
+    found = record(1.80, 25)
+    change(found["arcs"][0])
+    with pytest.raises(study_tables.StudyError, match=words):
+        study_tables.load(stored(tmp_path, found))
+    del found["arcs"][0][name]
+    with pytest.raises(study_tables.StudyError, match=f"has no {name}"):
+        study_tables.load(stored(tmp_path / "again", found))
 
 
 # a second simulation of the temperature change at 0.60 V
