@@ -17,7 +17,8 @@ from .paths import RUN_FOLDER
 
 GRID_POINTS = 5  # first grid; refinement adds the rest where the tables bend
 SPAN = 150  # last index value over the first, on both axes
-REFINE_ROUNDS = 3
+PREDICTED_ROUNDS = 3
+MEASURED_ROUNDS = 4
 MOST_POINTS = 24  # per axis
 RERUNS = 3
 PROBE_DOUBLINGS = 10
@@ -381,7 +382,7 @@ def refine(bench, points, slews, loads, settle):
     every cell centre is simulated, and a cell that still misses is split on the axis that its predicted share
     blames. A centre whose four corners did not move keeps its simulated miss."""
     slews, loads, log = list(slews), list(loads), []
-    for round_number in range(REFINE_ROUNDS):
+    for round_number in range(PREDICTED_ROUNDS):
         along_slews, along_loads, _ = cell_shares(table_set(points, slews, loads, bench.arcs), slews, loads)
         new_slews = middles(slews, np.nonzero(along_slews.max(axis=1) > PREDICTED_SHARE)[0])
         new_loads = middles(loads, np.nonzero(along_loads.max(axis=0) > PREDICTED_SHARE)[0])
@@ -392,7 +393,7 @@ def refine(bench, points, slews, loads, settle):
         slews, loads = grow(bench, points, slews, loads, new_slews, new_loads, settle)
 
     misses, measured = {}, {}
-    for round_number in range(REFINE_ROUNDS):
+    for round_number in range(MEASURED_ROUNDS):
         grid_cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         centre_of = {cell: ((slews[cell[0]] + slews[cell[0] + 1]) / 2, (loads[cell[1]] + loads[cell[1] + 1]) / 2) for cell in grid_cells}
         fresh = [centre for centre in centre_of.values() if centre not in misses]
@@ -419,7 +420,7 @@ def refine(bench, points, slews, loads, settle):
         if not failing:
             return slews, loads, log
         slews, loads = grow(bench, points, slews, loads, new_slews, new_loads, settle, measured)
-    raise DirectError(f"{bench.cell.name}: the index still misses after {REFINE_ROUNDS} rounds (worst centre at {worst:.2f} of the bound)")
+    raise DirectError(f"{bench.cell.name}: the index still misses after {MEASURED_ROUNDS} rounds (worst centre at {worst:.2f} of the bound)")
 
 
 def pin_capacitance(point, cell):

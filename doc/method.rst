@@ -81,7 +81,7 @@ At a shipped corner the first input slew index runs geometrically over five poin
 
 Below about 1 V the slowest output slew at no load already exceeds a nominal slew index (sky130 xor2_1 makes 152 ns of slew into 1 fF at 0.60 V), so the load top would fall below the light probe or below zero. At a corner the kit does not ship, the slew index is therefore the nominal one scaled by the ratio of the slowest fanout-4 output slew of the kit's ``inv_1`` at that corner to the same at the nominal corner, both at the fastest nominal slew; the fanout-4 load is four times the largest input capacitance of ``inv_1`` measured at the nominal corner. The first probe period scales with it, and the load top follows from the scaled slew top as above. A load top below the fanout-4 load is an error. Each output pin carries ``max_capacitance`` at the top of its load index; ``max_transition`` is not written yet. The factor came out at 33.5 (sky130, 0.90 V) and 3216 (0.60 V), and at 4.03 (IHP, 0.70 V), 78.8 (0.45 V) and 238 (0.40 V), all at 25 C, with 8.2 fF and 15.0 fF as the fanout-4 loads (``direct.corner_scale`` called on its own, at the commit that added it).
 
-Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. Each phase repeats at most three times, an axis stops at 24 points, and a table that still misses fails the run. The sky130 inv_8 at its nominal corner needs 14 load points: its fall delay nears zero at slow input and light load, where the 2 ps floor of the bound is tight. The sky130 xor2_1 needs 19 slew points at 0.90 V and 20 at 0.60 V, mostly for its output slew tables.
+Index points are added where interpolation needs them, on the axis that needs them. Every table of delay and slew counts, and so does each default group, the entry-wise slowest of its side states, which bends where two states swap order. The first grid has five points per axis. From the tables themselves the miss of linear interpolation at the middle of each interval is predicted (the polynomial through the interval's ends and their neighbours, less the straight line), and where it exceeds half the arc bound (5% or 2 ps, whichever is larger) the middle joins that axis's index. Then every cell centre (the arithmetic middle of two neighbouring points in each axis, where the sign-off check also looks) is simulated and compared with bilinear interpolation of every table. A cell that misses by more than half the bound is split on the axis whose predicted miss is largest, and on the other too where that is within 80% of it or where neither prediction reaches a tenth of the bound (a kink that the grid does not show). A centre whose four corners did not move keeps its simulated miss. The predicted phase repeats at most three times and the simulated one at most four times, an axis stops at 24 points, and a table that still misses fails the run. Under the dwell rule sky130 xor2_1 at ss_n40C_1v35 needed the fourth simulated round: its centres missed by 1.17, 0.54, 0.60 and then 0.49 of the bound, at 16 by 10 points, because splitting a cell in the third round made new centres that missed more than the old. The sky130 inv_8 at its nominal corner needs 14 load points: its fall delay nears zero at slow input and light load, where the 2 ps floor of the bound is tight. The sky130 xor2_1 needs 19 slew points at 0.90 V and 20 at 0.60 V, mostly for its output slew tables.
 
 An edge whose output has not crossed its far slew threshold three output slews before the next edge, or whose level is wrong at the end of its step, is rerun with the period doubled, at most three times. A point still unsettled after that fails the run. No value is ever filled in.
 
@@ -147,7 +147,7 @@ Surrogate
   No training set is committed yet, because the plan's form does not hold the bound on sky130 with the counts it names. A probe with the table bench (``runs/2026-12-21-surrogate-probe.md``) interpolated the grid values of xor2_1 on their own across slew and load and, divided by the ``inv_1`` slew ratio, across supply and across temperature. With 9 nodes per axis the slew misses by 1.04 of the bound across slew and load. Thirteen supplies take 0.70 of it across supply, and 10, 70 and 140 C miss by 4.3 times across temperature. The misses sit at the knee where a slow input ramp starts to set the output slew, and the knee moves with supply and temperature in a way that the ``inv_1`` time scale does not follow. All at once, with 12 supplies, five temperatures from 10 to 140 C and 9 by 9 grids, 20 conditions outside the training set keep every delay within 0.84 of the bound while 10 of 15,520 slews miss it, and that training set costs about as much as the direct reference. IHP xor2_1 holds the bound at 20 conditions of its own with 11 supplies and three temperatures (0.86 of it at most), at about 4,300 decks. Design review rows M1 to M5 hold the cases and the candidates.
 
 CI budget
-  Budgets are kept as deck counts and CPU seconds per deck. The projection for the full locked CI sample is in ``runs/2026-12-20-ci-taskset.md``. With direct tables at all 20 cells and corners it does not fit 60 minutes on 2 cores, because the three-input cells need 49 to 55 steps per deck for their histories and IHP's PSP devices cost about three times sky130's per time point. The study corners of the CI sample are therefore to take the surrogate's tables once it exists, with direct tables at the shipped corners only.
+  Budgets are kept as deck counts and CPU seconds per deck. The projection for the full locked CI sample is in ``runs/2026-12-20-ci-taskset.md``. With direct tables at all 20 cells and corners it does not fit 60 minutes on 2 cores, because the three-input cells need 49 to 55 steps per deck for their histories and IHP's PSP devices cost about three times sky130's per time point. So the locked CI configurations hold the paper's cells at the nominal and slow shipped corners only, with direct tables. Two more locked configurations, ``ci-sky130-predicted`` and ``ci-ihp-predicted``, hold the cheapest cell of each kit (sky130 ``inv_8``, IHP ``nand2_2``) at four typical-process corners, for the libraries that the surrogate writes. The paper's cells at the study corners are built by ``make ci-libs SET=ci-study`` outside CI and judged by ``signoff/ci-sky130-study.toml`` and ``signoff/ci-ihp-study.toml``, which add the study corners to the locked figures of the CI configuration.
 
 Mapping and timed paths
   Yosys's ``abc -liberty`` refuses a library of two cell classes, which both locked CI libraries are (xor2_1 with a21oi_2, and xor2_1 with mux2_1). The parity and compare block is therefore mapped onto each locked library with a Yosys ``techmap`` (the parity tree maps onto seven sky130 xor2_1, and an a21oi_2 with its inputs tied is an inverter), with constant nets where a cell needs a fixed input, and its longest path is timed there. A library outside the locked ones is used only if it is itself judged by a sign-off configuration.

@@ -475,6 +475,29 @@ def test_refinement_splits_just_past_half_the_bound(share, splits):
     assert len(log) == (3 if splits else 2)
 
 
+@pytest.mark.parametrize("missing_rounds, converges", [(direct.MEASURED_ROUNDS - 1, True), (direct.MEASURED_ROUNDS, False)])
+def test_refinement_stops_after_its_last_round(monkeypatch, missing_rounds, converges):
+    grown = []
+    grow = direct.grow
+    monkeypatch.setattr(direct, "grow", lambda *arguments, **named: grown.append(1) or grow(*arguments, **named))
+
+    def miss(tables, slews, loads, centre, measured, arcs):
+        # in each of the first rounds the first cell of the grid misses, and only it
+        first = ((slews[0] + slews[1]) / 2, (loads[0] + loads[1]) / 2)
+        return 0.6 if len(grown) < missing_rounds and centre == first else 0.1
+
+    monkeypatch.setattr(direct, "centre_miss", miss)
+    bench = TentBench(tent=(100.0, 1000.0))
+    points = bench.run([(slew, load) for slew in SLEWS for load in LOADS], 1e-9)
+    if not converges:
+        with pytest.raises(direct.DirectError, match=f"still misses after {direct.MEASURED_ROUNDS} rounds .worst centre at 0.60"):
+            direct.refine(bench, points, SLEWS, LOADS, 1e-9)
+        return
+    slews, loads, log = direct.refine(bench, points, SLEWS, LOADS, 1e-9)
+    assert [entry["worst"] for entry in log if entry["kind"] == "measured"] == [0.6] * missing_rounds + [0.1]
+    assert (len(slews), len(loads)) == (len(SLEWS) + missing_rounds, len(LOADS) + missing_rounds)
+
+
 def test_predicted_miss_of_a_parabola_is_exact():
     index = [1.0, 2.0, 4.0, 7.0, 8.0]
     values = [[x * x, 3 * x + 1] for x in index]
