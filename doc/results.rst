@@ -68,89 +68,100 @@ The arcs items include pin capacitance, leakage per state and rise plus fall ene
 Monte Carlo of the threshold voltages
 -------------------------------------
 
-The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 6 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, then the same for each cell with ``--corner tt_025C_0v60`` or ``--corner typ_0p45V_25C``, at commit 2548bfe from an empty cache, 25 C, 200 samples each. Each drawn shift of \|Vth\| is divided by the device's measured gain, and the step follows the dwell rule of ``doc/method.rst`` (2 ns at nominal supply, 4.1 us for sky130 at 0.60 V and 2.05 us for IHP at 0.45 V). The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. The pin slew is the mean over the samples of the slew at the cell's input pin, as the ``inv_1`` shapes it. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun, at 0.60 V 56 sky130 samples needed 61 reruns, and at 0.45 V no IHP sample needed one (71 did at the 64 ns step that the paper bench took before the dwell rule). Both tails come from the better fit, because 200 samples do not resolve them.
+The reference paper's process table (its table I) for both xor2_1: ``asnear --cores 2 montecarlo sky130_fd_sc_hd__xor2_1 sg13g2_xor2_1 --samples 200``, then the same for each cell with ``--corner tt_025C_0v60`` or ``--corner typ_0p45V_25C``, at commit 9248ac9 from an empty cache under ``taskset -c 0,1``, 25 C, 200 samples each. The figures are those of commit 2548bfe to every printed digit, because no deck changed in between. Each drawn shift of \|Vth\| is divided by the device's measured gain, and the step follows the dwell rule of ``doc/method.rst`` (2 ns at nominal supply, 4.1 us for sky130 at 0.60 V and 2.05 us for IHP at 0.45 V). The bench drives each input through the kit's ``inv_1`` from an ideal ramp of 10 ps (sky130) or 16.7 ps (IHP) and loads the output with the kit's ``inv_4``. The pin slew is the mean over the samples of the slew at the cell's input pin, as the ``inv_1`` shapes it. Every sample settled and none failed its levels. At nominal supply no sample needed a rerun, at 0.60 V 56 sky130 samples needed 61 reruns, and at 0.45 V no IHP sample needed one (71 did at the 64 ns step that the paper bench took before the dwell rule). Both tails come from the better fit, because 200 samples do not resolve them. The mean and sigma/mean are given with their bootstrap 95% intervals in brackets, from the same 1,000 resamples as the quantiles; the table was taken from the ``build/report.md`` that ``asnear report`` wrote from these records.
 
-=======================  =============  ============  ====  ==========  ==========  ==========  ======================  ======================  ==========
-cell                     corner         arc           edge  mean        max         sigma/mean  0.135% (fit)            99.865% (fit)           pin slew
-=======================  =============  ============  ====  ==========  ==========  ==========  ======================  ======================  ==========
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  fall  129.20 ps   142.77 ps   0.029       118.58 ps (lognormal)   140.65 ps (lognormal)   17.38 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  rise  199.34 ps   228.24 ps   0.043       174.92 ps (lognormal)   226.73 ps (lognormal)   47.44 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   fall  75.48 ps    80.47 ps    0.028       69.17 ps (normal)       81.78 ps (normal)       45.76 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   rise  200.48 ps   230.91 ps   0.047       173.92 ps (lognormal)   230.58 ps (lognormal)   17.27 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  fall  115.65 ps   127.56 ps   0.031       105.40 ps (lognormal)   126.78 ps (lognormal)   15.28 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  rise  204.12 ps   232.89 ps   0.044       178.63 ps (lognormal)   232.80 ps (lognormal)   48.01 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   fall  72.63 ps    79.17 ps    0.028       66.66 ps (lognormal)    79.07 ps (lognormal)    38.29 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   rise  183.73 ps   211.11 ps   0.047       159.39 ps (lognormal)   211.33 ps (lognormal)   16.01 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  fall  383.1 ns    2054 ns     0.528       103.2 ns (lognormal)    1184 ns (lognormal)     8707.05 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  rise  532.1 ns    1794 ns     0.457       157.2 ns (lognormal)    1539 ns (lognormal)     100.2 ns
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   fall  143.9 ns    232.2 ns    0.158       90.93 ns (lognormal)    222.6 ns (lognormal)    99.8 ns
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   rise  477.5 ns    2699 ns     0.584       106.8 ns (lognormal)    1693 ns (lognormal)     8835.20 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  fall  362.3 ns    1879 ns     0.523       96.45 ns (lognormal)    1131 ns (lognormal)     8538.21 ps
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  rise  532 ns      2417 ns     0.464       162.7 ns (lognormal)    1496 ns (lognormal)     99.24 ns
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   fall  124 ns      186.9 ns    0.149       79.93 ns (lognormal)    188.4 ns (lognormal)    96.82 ns
-sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   rise  466.4 ns    1916 ns     0.572       98.39 ns (lognormal)    1730 ns (lognormal)     8786.87 ps
-sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  fall  117.65 ps   123.35 ps   0.018       111.31 ps (lognormal)   124.32 ps (lognormal)   20.48 ps
-sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  rise  134.42 ps   143.51 ps   0.023       125.27 ps (normal)      143.57 ps (normal)      29.47 ps
-sg13g2_xor2_1            typ_1p20V_25C  A->X when B   fall  89.18 ps    95.96 ps    0.027       82.01 ps (normal)       96.34 ps (normal)       28.96 ps
-sg13g2_xor2_1            typ_1p20V_25C  A->X when B   rise  113.05 ps   120.95 ps   0.023       105.40 ps (lognormal)   121.20 ps (lognormal)   20.76 ps
-sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  fall  108.24 ps   114.34 ps   0.021       101.76 ps (lognormal)   115.09 ps (lognormal)   18.23 ps
-sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  rise  135.43 ps   144.70 ps   0.021       126.97 ps (normal)      143.88 ps (normal)      28.15 ps
-sg13g2_xor2_1            typ_1p20V_25C  B->X when A   fall  82.47 ps    89.76 ps    0.030       75.12 ps (normal)       89.81 ps (normal)       24.80 ps
-sg13g2_xor2_1            typ_1p20V_25C  B->X when A   rise  103.53 ps   109.12 ps   0.022       96.94 ps (lognormal)    110.52 ps (lognormal)   18.84 ps
-sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  fall  9363.37 ps  12.89 ns    0.129       6351.32 ps (lognormal)  13.58 ns (lognormal)    1760.64 ps
-sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  rise  9151.42 ps  15.92 ns    0.202       5006.50 ps (lognormal)  16.1 ns (lognormal)     1076.62 ps
-sg13g2_xor2_1            typ_0p45V_25C  A->X when B   fall  8963.65 ps  16.14 ns    0.243       4282.96 ps (lognormal)  17.73 ns (lognormal)    1070.11 ps
-sg13g2_xor2_1            typ_0p45V_25C  A->X when B   rise  6913.04 ps  10.76 ns    0.163       4262.68 ps (lognormal)  10.93 ns (lognormal)    1783.62 ps
-sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  fall  8511.33 ps  11.8 ns     0.136       5649.17 ps (lognormal)  12.6 ns (lognormal)     1730.97 ps
-sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  rise  8889.46 ps  15.89 ns    0.168       5345.31 ps (lognormal)  14.39 ns (lognormal)    1071.08 ps
-sg13g2_xor2_1            typ_0p45V_25C  B->X when A   fall  8310.77 ps  15.26 ns    0.248       3893.44 ps (lognormal)  16.72 ns (lognormal)    1058.33 ps
-sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6502.53 ps  9493.07 ps  0.148       4151.79 ps (lognormal)  9969.38 ps (lognormal)  1745.79 ps
-=======================  =============  ============  ====  ==========  ==========  ==========  ======================  ======================  ==========
+=======================  =============  ============  ====  =============================  ========  ====================  ====================  ====================  ========
+cell                     corner         arc           edge  mean                           max       sigma/mean            0.135% (fit)          99.865% (fit)         pin slew
+=======================  =============  ============  ====  =============================  ========  ====================  ====================  ====================  ========
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  fall  129.2 ps [128.7 ps, 129.7 ps]  142.8 ps  0.029 [0.026, 0.032]  118.6 ps (lognormal)  140.6 ps (lognormal)  17.38 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when !B  rise  199.3 ps [198.1 ps, 200.5 ps]  228.2 ps  0.043 [0.039, 0.048]  174.9 ps (lognormal)  226.7 ps (lognormal)  47.44 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   fall  75.48 ps [75.20 ps, 75.76 ps]  80.47 ps  0.028 [0.026, 0.030]  69.17 ps (normal)     81.78 ps (normal)     45.76 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   A->X when B   rise  200.5 ps [199.3 ps, 201.8 ps]  230.9 ps  0.047 [0.042, 0.052]  173.9 ps (lognormal)  230.6 ps (lognormal)  17.27 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  fall  115.6 ps [115.2 ps, 116.1 ps]  127.6 ps  0.031 [0.028, 0.034]  105.4 ps (lognormal)  126.8 ps (lognormal)  15.28 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when !A  rise  204.1 ps [202.9 ps, 205.4 ps]  232.9 ps  0.044 [0.040, 0.048]  178.6 ps (lognormal)  232.8 ps (lognormal)  48.01 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   fall  72.63 ps [72.38 ps, 72.91 ps]  79.17 ps  0.028 [0.025, 0.031]  66.66 ps (lognormal)  79.07 ps (lognormal)  38.29 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_1v80   B->X when A   rise  183.7 ps [182.5 ps, 184.8 ps]  211.1 ps  0.047 [0.042, 0.052]  159.4 ps (lognormal)  211.3 ps (lognormal)  16.01 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  fall  383.1 ns [356.6 ns, 412.4 ns]  2054 ns   0.528 [0.373, 0.673]  103.2 ns (lognormal)  1184 ns (lognormal)   8707 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when !B  rise  532.1 ns [499.0 ns, 566.7 ns]  1794 ns   0.457 [0.372, 0.525]  157.2 ns (lognormal)  1539 ns (lognormal)   100.2 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   fall  143.9 ns [141.0 ns, 147.2 ns]  232.2 ns  0.158 [0.137, 0.177]  90.93 ns (lognormal)  222.6 ns (lognormal)  99.80 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   A->X when B   rise  477.5 ns [441.7 ns, 515.3 ns]  2699 ns   0.584 [0.442, 0.731]  106.8 ns (lognormal)  1693 ns (lognormal)   8835 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  fall  362.3 ns [337.6 ns, 389.0 ns]  1879 ns   0.523 [0.375, 0.662]  96.45 ns (lognormal)  1131 ns (lognormal)   8538 ps
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when !A  rise  532.0 ns [498.7 ns, 567.3 ns]  2417 ns   0.464 [0.354, 0.572]  162.7 ns (lognormal)  1496 ns (lognormal)   99.24 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   fall  124.0 ns [121.5 ns, 126.5 ns]  186.9 ns  0.149 [0.132, 0.163]  79.93 ns (lognormal)  188.4 ns (lognormal)  96.82 ns
+sky130_fd_sc_hd__xor2_1  tt_025C_0v60   B->X when A   rise  466.4 ns [428.1 ns, 503.8 ns]  1916 ns   0.572 [0.473, 0.657]  98.39 ns (lognormal)  1730 ns (lognormal)   8787 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  fall  117.7 ps [117.3 ps, 117.9 ps]  123.4 ps  0.018 [0.017, 0.020]  111.3 ps (lognormal)  124.3 ps (lognormal)  20.48 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when !B  rise  134.4 ps [134.0 ps, 134.8 ps]  143.5 ps  0.023 [0.020, 0.025]  125.3 ps (normal)     143.6 ps (normal)     29.47 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when B   fall  89.18 ps [88.82 ps, 89.49 ps]  95.96 ps  0.027 [0.024, 0.029]  82.01 ps (normal)     96.34 ps (normal)     28.96 ps
+sg13g2_xor2_1            typ_1p20V_25C  A->X when B   rise  113.1 ps [112.7 ps, 113.4 ps]  121.0 ps  0.023 [0.021, 0.026]  105.4 ps (lognormal)  121.2 ps (lognormal)  20.76 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  fall  108.2 ps [107.9 ps, 108.6 ps]  114.3 ps  0.021 [0.019, 0.022]  101.8 ps (lognormal)  115.1 ps (lognormal)  18.23 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when !A  rise  135.4 ps [135.0 ps, 135.8 ps]  144.7 ps  0.021 [0.019, 0.023]  127.0 ps (normal)     143.9 ps (normal)     28.15 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when A   fall  82.47 ps [82.15 ps, 82.79 ps]  89.76 ps  0.030 [0.027, 0.033]  75.12 ps (normal)     89.81 ps (normal)     24.80 ps
+sg13g2_xor2_1            typ_1p20V_25C  B->X when A   rise  103.5 ps [103.2 ps, 103.8 ps]  109.1 ps  0.022 [0.020, 0.024]  96.94 ps (lognormal)  110.5 ps (lognormal)  18.84 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  fall  9363 ps [9207 ps, 9513 ps]     12.89 ns  0.129 [0.117, 0.139]  6351 ps (lognormal)   13.58 ns (lognormal)  1761 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when !B  rise  9151 ps [8905 ps, 9409 ps]     15.92 ns  0.202 [0.177, 0.224]  5007 ps (lognormal)   16.10 ns (lognormal)  1077 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when B   fall  8964 ps [8668 ps, 9273 ps]     16.14 ns  0.243 [0.217, 0.264]  4283 ps (lognormal)   17.73 ns (lognormal)  1070 ps
+sg13g2_xor2_1            typ_0p45V_25C  A->X when B   rise  6913 ps [6760 ps, 7064 ps]     10.76 ns  0.163 [0.144, 0.180]  4263 ps (lognormal)   10.93 ns (lognormal)  1784 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  fall  8511 ps [8345 ps, 8663 ps]     11.80 ns  0.136 [0.123, 0.148]  5649 ps (lognormal)   12.60 ns (lognormal)  1731 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when !A  rise  8889 ps [8669 ps, 9103 ps]     15.89 ns  0.168 [0.148, 0.191]  5345 ps (lognormal)   14.39 ns (lognormal)  1071 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when A   fall  8311 ps [8022 ps, 8589 ps]     15.26 ns  0.248 [0.222, 0.271]  3893 ps (lognormal)   16.72 ns (lognormal)  1058 ps
+sg13g2_xor2_1            typ_0p45V_25C  B->X when A   rise  6503 ps [6372 ps, 6633 ps]     9493 ps   0.148 [0.134, 0.161]  4152 ps (lognormal)   9969 ps (lognormal)   1746 ps
+=======================  =============  ============  ====  =============================  ========  ====================  ====================  ====================  ========
 
 At nominal supply the spread is 1.8 to 4.7% of the mean, and on sky130 the rising edges, which pass through the series PMOS, spread most. Near threshold it grows to 15 to 58% on sky130 at 0.60 V and 13 to 25% on IHP at 0.45 V, and the log-normal fits better everywhere there. The sample max lies above the fitted 99.865% point on seven of the eight sky130 edges at 0.60 V, six at 1.80 V and one IHP edge at each supply, so the tail is heavier than the log-normal, as the second-order term of review finding R2 predicts. The sky130 figures at 0.60 V lie above those of commit 551b2bf (15 to 46%), because each pfet shift is now divided by the pfet's gain of -0.913, so its extracted spread has the specified sigma, where it was 9% short before. One sigma/mean was compared with a hand calculation from the sensitivities of two devices (``tests/test_montecarlo.py::test_sigma_over_mean_against_two_device_sensitivities``): with only X4 and X8 of sky130 xor2_1 varying at 1.80 V, 60 samples gave 0.0389 for A to X rise with B low, against 0.0348 from their plus and minus one sigma runs summed in quadrature, a ratio of 1.12 that the test holds between 0.7 and 1.4 (the same computation at commit 2548bfe). The DC proof of the sampler gave sample sigmas of 1.005 to 1.035 of nominal/30 and slopes of 1.000 on the six device geometries of both xor2_1, at 25 C and at 125 C (``make check-vth``, 1,000 devices each; the values per geometry are in ``doc/method.rst``).
 
-One IHP edge against an independent run
----------------------------------------
+Draw error of one IHP edge
+--------------------------
 
-An independent check of sg13g2_xor2_1 at typ_0p45V_25C, A to X when !B, fall, drew 1,000 samples of its own, held each start vector for 100 ns and timed the edge after both of its one-input predecessors, taking the larger. It gave a mean of 8906 ps and sigma/mean 0.155, where a 200-sample run should land in 8722 to 9095 ps and 0.134 to 0.178. Commit 551b2bf had 9221.54 ps and 0.129, and the run above has 9363.37 ps and 0.129. ``scripts/dwell_probe.py samples`` ran the same edge on 1,000 of our samples at commit 2548bfe, each in a deck of its own that pulses A into the start vector and holds it:
+An independent check of sg13g2_xor2_1 at typ_0p45V_25C, A to X when !B, fall, first disagreed with the table above (8906 ps and sigma/mean 0.155 on 1,000 draws of its own). Fed with our own shift vectors, its bench gave 9349.59 ps and 0.1285 against our 9363.37 ps and 0.1288, sample by sample within 0.14% (correlation 0.99999). On its own 1,000 draws it gave 8906.50 ps and 0.1547, and our bench on those same draws 8947.35 ps and 0.1545. Those four figures come from the independent check's runs, not from ours. The two benches agree, so the gap lies in the draws.
 
-=====================================  ==========  =========  ==========
-bench cells                            hold        mean       sigma/mean
-=====================================  ==========  =========  ==========
-nominal, as the plan keeps them        100 ns      9044.1 ps  0.1399
-nominal, as the plan keeps them        2.05 us     9199.9 ps  0.1399
-drivers and load drawn too             100 ns      9128.7 ps  0.1547
-drivers and load drawn too             2.05 us     9288.9 ps  0.1551
-independent run                        100 ns      8906 ps    0.155
-=====================================  ==========  =========  ==========
+Our own 1,000 samples show the same. ``asnear --cores 2 montecarlo sg13g2_xor2_1 --corner typ_0p45V_25C --samples 1000`` ran at commit 9248ac9 under ``taskset -c 0,1``. Its first 200 samples are those of the table above, because each draw is seeded by its sample index. ``scripts/draw_blocks.py`` split its record into blocks of 200 and fitted the delay as a straight line in the draw of every transistor over all 1,000 samples. Intervals are bootstrap 95%. The same was run for sky130 xor2_1 at tt_025C_0v60, on the same edge.
 
-Three causes were measured. The first 200 of our samples sit high: blocks of 200 of the 1,000 give means from 8831 to 9190 ps at 100 ns, the first block the highest. At 2.05 us that first block gives 9350.1 ps in decks of their own against 9363.37 ps from the walk of the run above, so the walk and its histories are not the cause. The hold moves the edge by 1.7% from 100 ns to the 2.05 us that the dwell rule now gives. And the independent sigma/mean is met exactly when the driving inverters and the load are drawn as well, which the plan leaves nominal so that only the cell under test varies. A gap in the mean of 1.6% (bench nominal) to 2.5% (bench drawn) at the same 100 ns hold is left unexplained. It is about three times the sampling error of two 1,000-sample means.
+===============  ========================  ==============================  =======================
+samples          kit                       mean                            sigma/mean
+===============  ========================  ==============================  =======================
+0 to 199         ihp-sg13g2, 0.45 V        9363 ps [9200 ps, 9533 ps]      0.1288 [0.1168, 0.1398]
+200 to 399       ihp-sg13g2, 0.45 V        9196 ps [9015 ps, 9387 ps]      0.1466 [0.1332, 0.1596]
+400 to 599       ihp-sg13g2, 0.45 V        9215 ps [9043 ps, 9384 ps]      0.1330 [0.1188, 0.1464]
+600 to 799       ihp-sg13g2, 0.45 V        9290 ps [9113 ps, 9480 ps]      0.1481 [0.1330, 0.1627]
+800 to 999       ihp-sg13g2, 0.45 V        8997 ps [8822 ps, 9172 ps]      0.1419 [0.1296, 0.1523]
+all 1,000        ihp-sg13g2, 0.45 V        9212 ps [9134 ps, 9292 ps]      0.1402 [0.1335, 0.1458]
+0 to 199         sky130, 0.60 V            383.1 ns [357.5 ns, 413.9 ns]   0.5277 [0.3709, 0.6763]
+200 to 399       sky130, 0.60 V            367.7 ns [345.5 ns, 390.9 ns]   0.4557 [0.4078, 0.4993]
+400 to 599       sky130, 0.60 V            388.0 ns [365.7 ns, 413.7 ns]   0.4359 [0.3798, 0.4909]
+600 to 799       sky130, 0.60 V            381.6 ns [360.1 ns, 405.2 ns]   0.4623 [0.3792, 0.5453]
+800 to 999       sky130, 0.60 V            358.5 ns [339.1 ns, 377.2 ns]   0.3898 [0.3377, 0.4334]
+all 1,000        sky130, 0.60 V            375.8 ns [365.9 ns, 386.4 ns]   0.4582 [0.4149, 0.5046]
+===============  ========================  ==============================  =======================
+
+On IHP the first block is the slowest of the five and has the smallest sigma/mean. Three devices carry this edge, with slopes of 832 ps (XN2), 796 ps (XP0) and 549 ps (XP1) per sigma, and every other device less than 18 ps. In the first 200 samples their mean draws are +0.107, +0.178 and +0.034 sigma, which puts +249 ps of the first block's mean on the slow side, 2.7 standard errors of a 200-sample mean (91 ps). That explains the gap between the 200-sample table and our own 1,000 samples. It does not explain all of the gap between the two sets of 1,000 draws: our mean of 9212 ps [9134 ps, 9292 ps] lies 265 ps above the 8947.35 ps that our bench gave on the independent check's draws, 4.4 standard errors of the difference of two 1,000-sample means, and our sigma/mean of 0.140 [0.134, 0.146] lies below its 0.1545. The two seeds' draws were not compared device by device, so that part of the gap is open. On sky130 the first block's sigma/mean (0.528) is the largest of five that run from 0.390 to 0.528, against 0.432 from 400 draws of the independent check's seed and 0.526 from our own draws through its bench. There the sigma/mean is set by the few slowest samples (the first block holds the 2054 ns maximum), and the block means sit within 30 ns of each other.
+
+So a 200-sample figure near threshold carries a draw error of 2% (IHP) to 6% (sky130) in its mean and a tenth (IHP) to a third (sky130) in its sigma/mean, at 95%, which the intervals in every Monte Carlo table now show. The 1,000-sample run at 0.60 V needed 317 reruns of 294 samples, and the one at 0.45 V none.
 
 The CI sample over supply and temperature
 -----------------------------------------
 
-``make ci-study CORES=3`` on a clean clone of commit eef3633, from an empty cache under ``taskset -c 2-7`` (two records at once, three workers each): the logic check and 50 Monte Carlo samples of each CI cell at its kit's nominal corner and its three study corners, with the gain of each shift at the condition's temperature and the step of the dwell rule. Every cell passed its logic check and every sample settled with its levels right, so every condition is summarised. Reruns count the doublings of the step that slow samples needed (samples in brackets). The mean is the average over a cell's arcs and edges of each one's sample mean, and the worst the largest sample delay of any arc. Before the dwell rule (commit 35b1c43) the same sample needed 187 reruns over seven conditions, and now 43 over two.
+``make ci-study CORES=2`` on the tree of commit 9248ac9 under ``taskset -c 0,1`` (two records at once, two workers each), after the Monte Carlo runs above in the same tree, so that their decks came from its cache: the logic check and 50 Monte Carlo samples of each CI cell at its kit's nominal corner and its three study corners, with the gain of each shift at the condition's temperature and the step of the dwell rule. The figures are those of commit eef3633 to every printed digit. Every cell passed its logic check and every sample settled with its levels right, so every condition is summarised. Reruns count the doublings of the step that slow samples needed (samples in brackets). The mean is the average over a cell's arcs and edges of each one's sample mean, and the worst the largest sample delay of any arc. The mean and the largest sigma/mean are given with their bootstrap 95% intervals, from 1,000 resamples that take whole samples across the cell's arcs; the table is the conditions table of the ``build/study-n50.rst`` that ``asnear study-report`` wrote. Before the dwell rule (commit 35b1c43) the same sample needed 187 reruns over seven conditions, and now 43 over two.
 
-========================  ==============  =======  =========  ==========  ==================
-cell                      corner          reruns   mean (ns)  worst (ns)  largest sigma/mean
-========================  ==============  =======  =========  ==========  ==================
-sky130_fd_sc_hd__xor2_1   tt_025C_1v80    0 (0)    0.1473     0.2329      0.048
-sky130_fd_sc_hd__xor2_1   tt_025C_0v90    32 (31)  4.061      11.5        0.319
-sky130_fd_sc_hd__xor2_1   tt_025C_0v60    11 (10)  363.8      1406        0.509
-sky130_fd_sc_hd__xor2_1   tt_125C_0v60    0 (0)    13.66      28.79       0.259
-sky130_fd_sc_hd__a21oi_2  tt_025C_1v80    0 (0)    0.07471    0.1369      0.033
-sky130_fd_sc_hd__a21oi_2  tt_025C_0v90    0 (0)    1.976      5.219       0.203
-sky130_fd_sc_hd__a21oi_2  tt_025C_0v60    0 (0)    166.2      547.3       0.322
-sky130_fd_sc_hd__a21oi_2  tt_125C_0v60    0 (0)    6.881      12.92       0.167
-sg13g2_xor2_1             typ_1p20V_25C   0 (0)    0.1108     0.1414      0.031
-sg13g2_xor2_1             typ_0p70V_25C   0 (0)    0.5266     0.6927      0.084
-sg13g2_xor2_1             typ_0p45V_25C   0 (0)    8.364      14.25       0.229
-sg13g2_xor2_1             typ_0p45V_125C  0 (0)    2.429      3.491       0.155
-sg13g2_mux2_1             typ_1p20V_25C   0 (0)    0.129      0.1836      0.026
-sg13g2_mux2_1             typ_0p70V_25C   0 (0)    0.6512     0.9714      0.070
-sg13g2_mux2_1             typ_0p45V_25C   0 (0)    11.48      21.97       0.205
-sg13g2_mux2_1             typ_0p45V_125C  0 (0)    3.182      5.309       0.130
-========================  ==============  =======  =========  ==========  ==================
+========================  ==============  =======  =========================  ==========  =======================
+cell                      corner          reruns   mean (ns)                  worst (ns)  largest sigma/mean
+========================  ==============  =======  =========================  ==========  =======================
+sky130_fd_sc_hd__xor2_1   tt_025C_1v80    0 (0)    0.1473 [0.1462, 0.1484]    0.2329      0.0483 [0.0382, 0.0605]
+sky130_fd_sc_hd__xor2_1   tt_025C_0v90    32 (31)  4.061 [3.891, 4.244]       11.5        0.3192 [0.2580, 0.3809]
+sky130_fd_sc_hd__xor2_1   tt_025C_0v60    11 (10)  363.8 [340.6, 392.5]       1406        0.5090 [0.4075, 0.6288]
+sky130_fd_sc_hd__xor2_1   tt_125C_0v60    0 (0)    13.66 [13.19, 14.13]       28.79       0.2590 [0.2174, 0.3212]
+sky130_fd_sc_hd__a21oi_2  tt_025C_1v80    0 (0)    0.07471 [0.07433, 0.0751]  0.1369      0.0327 [0.0280, 0.0380]
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v90    0 (0)    1.976 [1.91, 2.035]        5.219       0.2029 [0.1785, 0.2429]
+sky130_fd_sc_hd__a21oi_2  tt_025C_0v60    0 (0)    166.2 [158.7, 173.9]       547.3       0.3222 [0.2783, 0.3900]
+sky130_fd_sc_hd__a21oi_2  tt_125C_0v60    0 (0)    6.881 [6.723, 7.049]       12.92       0.1673 [0.1505, 0.1931]
+sg13g2_xor2_1             typ_1p20V_25C   0 (0)    0.1108 [0.1104, 0.1111]    0.1414      0.0306 [0.0249, 0.0357]
+sg13g2_xor2_1             typ_0p70V_25C   0 (0)    0.5266 [0.5222, 0.5313]    0.6927      0.0836 [0.0716, 0.0950]
+sg13g2_xor2_1             typ_0p45V_25C   0 (0)    8.364 [8.173, 8.566]       14.25       0.2288 [0.1909, 0.2637]
+sg13g2_xor2_1             typ_0p45V_125C  0 (0)    2.429 [2.393, 2.468]       3.491       0.1552 [0.1311, 0.1729]
+sg13g2_mux2_1             typ_1p20V_25C   0 (0)    0.129 [0.1285, 0.1294]     0.1836      0.0263 [0.0227, 0.0315]
+sg13g2_mux2_1             typ_0p70V_25C   0 (0)    0.6512 [0.6445, 0.6572]    0.9714      0.0699 [0.0632, 0.0829]
+sg13g2_mux2_1             typ_0p45V_25C   0 (0)    11.48 [11.18, 11.81]       21.97       0.2047 [0.1850, 0.2419]
+sg13g2_mux2_1             typ_0p45V_125C  0 (0)    3.182 [3.124, 3.24]        5.309       0.1302 [0.1150, 0.1525]
+========================  ==============  =======  =========================  ==========  =======================
 
 At the lowest CI supply the mean delay at 125 C is 27 (sky130 xor2_1) to 3.4 (IHP xor2_1) times shorter than at 25 C, the temperature inversion of subthreshold operation. The full study of every cell is in ``doc/study.rst``.
 

@@ -30,6 +30,6 @@ Every cell passed its logic check at every condition, down to 0.60 V on sky130 a
 
 **Temperature sign.** The supply at which the change of mean delay from 25 C to 125 C passes zero lies between 1.00 V (a21oi_1) and 1.15 V (buf_8) on IHP. On sky130 it lies at 1.97 V for a21oi_2, 1.90 V for inv_8, 1.85 V for fa_1 and 1.79 V for xnor2_1, while xor2_1 and mux2i_1 are faster at 125 C at every study supply (xor2_1 by 2.3% at 1.98 V). The nominal device gives the same supply to within 0.007 V, and the arc edges of a cell cross over a band around it (sky130 xnor2_1 from 1.26 to 1.94 V, 31 of the 36 edges of fa_1 from 1.55 to 1.97 V). Half the edges of sky130 mux2i_1 change sign between 1.17 and 1.34 V although its mean never does, so the crossing of a cell is a property of its mean, not of every arc.
 
-**Spread.** The sigma/mean of the worst arc edge grows as the supply falls and shrinks with temperature at low supply, where a Vth shift weighs more against the smaller thermal voltage at 25 C. At nominal supply and 25 C it is 1.4 to 5.8%. At the lowest supply and 25 C it reaches 58% on sky130 (xor2_1) and 32% on IHP (a21oi_1), and at 125 C 28% (mux2i_1) and 21% (a21oi_1).
+**Spread.** The sigma/mean of the worst arc edge grows as the supply falls and shrinks with temperature at low supply, where a Vth shift weighs more against the smaller thermal voltage at 25 C. At nominal supply and 25 C it is 1.4 to 5.8%. At the lowest supply and 25 C it reaches 58% on sky130 (xor2_1) and 32% on IHP (a21oi_1), and at 125 C 28% (mux2i_1) and 21% (a21oi_1). Each of these is one draw of 200 samples. Near threshold such a sigma/mean carries a draw error of a tenth to a third of itself and a mean one of 2 to 6%, at 95%, (``doc/results.rst``, Draw error of one IHP edge), while a change between two conditions carries less, because every condition takes the same draws. The tables below were written before the records kept their sample delays, so they give no intervals; ``asnear study-report`` now prints them beside every mean and sigma/mean, and a new ``make all-study`` is needed to write them here.
 
 .. include:: study_tables.rst

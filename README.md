@@ -25,7 +25,7 @@ make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply a
 
 `make all-direct` runs `ALL_JOBS` cells at once with `CORES` workers each. A cell that fails at a corner is left out of that corner's library, and the run goes on with the others. It takes hours: the sky130 fa_1 alone needs about 9 minutes per corner on 2 cores.
 
-`make all-study` runs `STUDY_JOBS` cells and conditions at once. It writes one record per cell and condition under `build/results/study/n200/`, and `asnear study-report` then writes the paper's supply and temperature tables to `doc/study_tables.rst`. It also writes a table of every arc and edge to `build/study-arcs-nSAMPLES.rst`, with the nominal delay, mean, max, sigma/mean, the median and the 0.135% and 99.865% points, each point with its bootstrap 95% interval and its source (the samples, a normal or a log-normal fit). Both name the command and the commit that made the records. The report fails when a condition has no record or when a condition without statistics has no row on `signoff/pending`. A run that stops resumes from the records and the cache. The 240 conditions take many hours: one Monte Carlo sample of fa_1 is a 131-step transient, and the run of `runs/2026-12-21-all-study.md` took about 7 hours 15 minutes on 8 cores, half of it for fa_1.
+`make all-study` runs `STUDY_JOBS` cells and conditions at once. It writes one record per cell and condition under `build/results/study/n200/`, and `asnear study-report` then writes the paper's supply and temperature tables to `doc/study_tables.rst`. It also writes a table of every arc and edge to `build/study-arcs-nSAMPLES.rst`, with the nominal delay, mean, max, sigma/mean, the median and the 0.135% and 99.865% points. The mean, sigma/mean and each point carry their bootstrap 95% interval, and each point its source (the samples, a normal or a log-normal fit). Every record keeps its sample delays by sample index, so the conditions table gives intervals for the cell's mean and largest sigma/mean too, and the temperature table for the change of mean, whose samples share their draws at both temperatures. Both name the command and the commit that made the records. The report fails when a condition has no record or when a condition without statistics has no row on `signoff/pending`. A run that stops resumes from the records and the cache. The 240 conditions take many hours: one Monte Carlo sample of fa_1 is a 131-step transient, and the run of `runs/2026-12-21-all-study.md` took about 7 hours 15 minutes on 8 cores, half of it for fa_1.
 
 Each stage also runs on its own:
 
@@ -73,7 +73,7 @@ The Makefile names its targets under `build`, so `make` works with the default `
 
 The tests parse every document under `doc/` with docutils and fail on any message of WARNING level or above. They parse `README.md` with markdown-it-py and fail on a table row whose cell count differs from its header and on a pipe row outside a table.
 
-`signoff` is installed on the machine and is not part of this repository. CI runs `signoff run signoff/ci-sky130.toml` and `signoff run signoff/ci-ihp.toml` whole on the libraries it has just built. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the single list of what is not built yet, which CI prints. No release is made while that list holds a row.
+`signoff` is installed on the machine and is not part of this repository. CI runs `signoff run signoff/ci-sky130.toml` and `signoff run signoff/ci-ihp.toml` whole on the libraries it has just built. Their locked limits hold the paper's cells at the nominal and slow shipped corners. The locked limits of `ci-sky130-predicted` and `ci-ihp-predicted` hold sky130 inv_8 and IHP nand2_2 at four typical-process corners, for the predicted libraries of Release 2. Until the surrogate writes those libraries, both stand on `signoff/pending` and CI does not run them. `signoff/ci-sky130-study.toml` and `signoff/ci-ihp-study.toml` add the CI cells' study corners to the locked figures, for `make ci-libs SET=ci-study` outside CI. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the single list of what is not built yet, which CI prints. No release is made while that list holds a row.
 
 ## Layout
 
