@@ -21,6 +21,8 @@ RUN_FIELDS = ("settled", "reruns", "rerun_samples", "functional_failures", "unse
 ARC_FIELDS = ("arc", "edge", "count", "mean_ps", "mean_interval_ps", "max_ps", "sigma_ps", "sigma_over_mean",
               "sigma_over_mean_interval", "low", "median", "high", "input_slew_ps", "delays_ps")
 QUANTILES = (("median", "median"), ("low", "0.135%"), ("high", "99.865%"))
+SHARED = ("Its conditions share one set of draws, so the changes between them carry less draw error than the figures "
+          "themselves.")
 
 
 class StudyError(Exception):
@@ -473,19 +475,19 @@ def write(records, command, path):
                             "worst ns", "largest sigma/mean"], condition_rows(records, kit_name)), ""]
         for temp in (NOMINAL_TEMP, HOT_TEMP):
             headings, rows = supply_rows(records, kit_name, temp)
-            text += [*heading(f"Supply at plus and minus 10%, {temp:.0f} C (table II)", "^"),
+            text += [*heading(f"Supply at plus and minus 10%, {temp:.0f} C (table II)", "^"), SHARED, "",
                      rst_table(["cell", *headings], rows), ""]
         for temp in (NOMINAL_TEMP, HOT_TEMP):
             headings, rows = low_supply_rows(records, kit_name, temp)
             text += [*heading(f"Low supply, {temp:.0f} C (table III)", "^"),
-                     "Worst delay in ns, with its change from the supply above in brackets (%).", "",
+                     f"Worst delay in ns, with its change from the supply above in brackets (%). {SHARED}", "",
                      rst_table(["cell", *headings], rows), ""]
         nominal = kit(kit_name).nominal_vdd
-        text += [*heading(f"Temperature at {nominal:.2f} V (figure 8)", "^"),
+        text += [*heading(f"Temperature at {nominal:.2f} V (figure 8)", "^"), SHARED, "",
                  rst_table(["cell", "mean 25 C", "mean 125 C", "mean (%)", "worst 25 C", "worst 125 C", "worst (%)"],
                            temperature_rows(records, kit_name)), ""]
         headings, rows = change_rows(records, kit_name)
-        text += [*heading("Change of mean delay from 25 C to 125 C", "^"), "Per supply in V, in %.", "",
+        text += [*heading("Change of mean delay from 25 C to 125 C", "^"), f"Per supply in V, in %. {SHARED}", "",
                  rst_table(["cell", *headings], rows), ""]
         text += [*heading("Supply of the temperature sign change", "^"),
                  "Interpolated linearly in supply between the study supplies whose changes of delay from 25 C to 125 C "
