@@ -18,16 +18,16 @@ No run needed a rerun for settling, and no timed edge crossed a slew threshold t
 Every cell at every shipped corner
 ----------------------------------
 
-``make all-direct`` at commit 1d9bc3b: six cells of each kit at the 16 sky130 and 6 IHP shipped corners, signed off whole (``runs/2026-12-20-all-direct.md`` has the per-corner and per-cell tables and how the libraries were built). ihp-direct ended SIGNOFF PASS. sky130-direct ended SIGNOFF OPEN on three rows, fa_1 left out at three slow corners where the kit median misses with it.
+``make all-direct`` in a worktree of commit 79d2ac7, under the dwell rule, with sky130 xor2_1 at ss_n40C_1v35 built again at be68490, whose fourth simulated refinement round it needed: six cells of each kit at the 16 sky130 and 6 IHP shipped corners, signed off whole. ``runs/2026-12-22-all-direct.md`` has the per-corner and per-cell tables, the settle times that the dwell rule set and how the libraries were built. ihp-direct ended SIGNOFF PASS. sky130-direct ended SIGNOFF OPEN on three rows, fa_1 left out at three slow corners where the kit median misses with it.
 
 ==========  =======  ====================  ==============================  ======================================================
 kit         corners  arcs items passed     kit median (plain), range       left out
 ==========  =======  ====================  ==============================  ======================================================
-sky130      16       6729 of 6729          9.2% (tt_025C_1v80) to 24.3%    fa_1 at ss_100C_1v40, ss_n40C_1v28, ss_n40C_1v35
+sky130      16       6729 of 6729          9.2% (tt_025C_1v80) to 24.6%    fa_1 at ss_100C_1v40, ss_n40C_1v28, ss_n40C_1v35
 ihp-sg13g2  6        1677 of 1677          2.4% to 2.9%                    none
 ==========  =======  ====================  ==============================  ======================================================
 
-The sky130 slow corners sit at 21.5 to 24.3% from the kit's tables, close to the specification's 25%, and the fast and typical ones at 9.2 to 11.2%. With fa_1 the three slow corners above come to 27.7%, 27.5% and 25.04%, while fa_1's own arcs items pass against ngspice there.
+The sky130 slow corners sit at 21.7 to 24.6% from the kit's tables, close to the specification's 25%, and the fast and typical ones at 9.2 to 11.3%. With fa_1 the three slow corners above come to 27.6%, 27.6% and 25.2%, while fa_1's own arcs items pass against ngspice there. The dwell rule lengthened the table's settle time at 45 of the 132 cells and corners, up to eight doublings, and moved no kit median by more than 0.3 points from the run before it (``runs/2026-12-20-all-direct.md``, commit 1d9bc3b).
 
 The CI sample at all five corners
 ---------------------------------
