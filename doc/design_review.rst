@@ -494,3 +494,33 @@ The plan as changed for Release 2 (the nominal model on signed delay over a time
      - high
      - None found yet. The form is kept as the accuracy reference for cheaper designs, which must match it at the same 20 conditions. Those conditions chose the five temperatures, so the unseen points of a built surrogate must be others.
      - ``scripts/surrogate_probe.py predict``; pending as ``asnear:surrogate:training-design``.
+
+Review of the direct reference after the full study
+---------------------------------------------------
+
+An independent bench was fed with our own shift vectors and with 1,000 draws of its own seed, on the IHP xor2_1 edge of ``doc/results.rst`` (Draw error of one IHP edge). Its findings, and one that the new ``make all-direct`` met, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Means and sigma/means of 200 samples were printed without their draw error. IHP xor2_1 at typ_0p45V_25C, A to X when !B, fall, was published as 9363.37 ps and 0.1288. Blocks of 200 of our own 1,000 samples give 8997 to 9363 ps and 0.129 to 0.148, and on sky130 xor2_1 at 0.60 V the same edge gives 0.390 to 0.528.
+     - medium
+     - Every Monte Carlo table prints the bootstrap 95% interval of each mean and sigma/mean, from the resamples of the quantiles. Records keep their delays by sample index, so cell figures resample whole samples across arcs and a change between two conditions resamples the same samples at both.
+     - ``tests/test_stats.py::test_mean_interval_covers_the_truth_with_the_width_of_theory`` and ``::test_sigma_over_mean_interval_covers_the_truth_with_the_width_of_theory``; ``tests/test_study.py::test_change_interval_takes_the_same_samples_at_both_conditions``; the tables of ``doc/results.rst``. ``doc/study_tables.rst`` waits for a new ``make all-study`` (pending as ``asnear:study:intervals``).
+   * - V2
+     - The two seeds' 1,000-sample figures differ by more than draws of one distribution should. Our bench gives 9212 ps [9134 ps, 9292 ps] and 0.140 [0.134, 0.146] on our 1,000 draws and 8947.35 ps and 0.1545 on the independent check's 1,000, 4.4 standard errors apart in the mean.
+     - medium
+     - None yet. The two sets of draws were not compared device by device (mean, sigma and sign of each device's draw, and the gain applied to it).
+     - ``scripts/draw_blocks.py`` on the record of ``asnear montecarlo sg13g2_xor2_1 --corner typ_0p45V_25C --samples 1000``; open.
+   * - V3
+     - The index refinement allowed three simulated rounds. Under the dwell rule sky130 xor2_1 at ss_n40C_1v35 missed by 1.17, 0.54 and 0.60 of the bound in those rounds, because a split in the third made new centres that missed more, so the cell was left out of that corner.
+     - medium
+     - A fourth simulated round (0.49 at 16 by 10 points). The predicted phase keeps three rounds, so every cell and corner that had converged keeps its decks and tables.
+     - ``tests/test_measure.py::test_refinement_stops_after_its_last_round``; ``runs/2026-12-22-all-direct.md``.
