@@ -515,7 +515,7 @@ An independent bench was fed with our own shift vectors and with 1,000 draws of 
      - Every Monte Carlo table prints the bootstrap 95% interval of each mean and sigma/mean, from the resamples of the quantiles. Records keep their delays by sample index, so cell figures resample whole samples across arcs and a change between two conditions resamples the same samples at both.
      - ``tests/test_stats.py::test_mean_interval_covers_the_truth_with_the_width_of_theory`` and ``::test_sigma_over_mean_interval_covers_the_truth_with_the_width_of_theory``; ``tests/test_study.py::test_change_interval_takes_the_same_samples_at_both_conditions``; the tables of ``doc/results.rst``. ``doc/study_tables.rst`` waits for a new ``make all-study`` (pending as ``asnear:study:intervals``).
    * - V2
-     - The two seeds' 1,000-sample figures differ by more than draws of one distribution should. Our bench gives 9212 ps [9134 ps, 9292 ps] and 0.140 [0.134, 0.146] on our 1,000 draws and 8947.35 ps and 0.1545 on the independent check's 1,000, 4.4 standard errors apart in the mean.
+     - The two seeds' 1,000-sample figures differ by more than draws of one distribution should. Our bench gives 9212 ps [9134 ps, 9292 ps] and 0.140 [0.134, 0.146] on our 1,000 draws and 8947.35 ps and 0.1545 on the independent check's 1,000, 4.4 standard errors apart in the mean. A straight line in each device's draw puts +97 ps of our mean on the three devices that carry the edge (2.4 standard errors), about a third of the 265 ps.
      - medium
      - None yet. The two sets of draws were not compared device by device (mean, sigma and sign of each device's draw, and the gain applied to it).
      - ``scripts/draw_blocks.py`` on the record of ``asnear montecarlo sg13g2_xor2_1 --corner typ_0p45V_25C --samples 1000``; open.

@@ -133,7 +133,7 @@ all 1,000        ihp-sg13g2, 0.45 V        9212 ps [9134 ps, 9292 ps]      0.140
 all 1,000        sky130, 0.60 V            375.8 ns [365.9 ns, 386.4 ns]   0.4582 [0.4149, 0.5046]
 ===============  ========================  ==============================  =======================
 
-On IHP the first block is the slowest of the five and has the smallest sigma/mean. Three devices carry this edge, with slopes of 832 ps (XN2), 796 ps (XP0) and 549 ps (XP1) per sigma, and every other device less than 18 ps. In the first 200 samples their mean draws are +0.107, +0.178 and +0.034 sigma, which puts +249 ps of the first block's mean on the slow side, 2.7 standard errors of a 200-sample mean (91 ps). That explains the gap between the 200-sample table and our own 1,000 samples. It does not explain all of the gap between the two sets of 1,000 draws: our mean of 9212 ps [9134 ps, 9292 ps] lies 265 ps above the 8947.35 ps that our bench gave on the independent check's draws, 4.4 standard errors of the difference of two 1,000-sample means, and our sigma/mean of 0.140 [0.134, 0.146] lies below its 0.1545. The two seeds' draws were not compared device by device, so that part of the gap is open. On sky130 the first block's sigma/mean (0.528) is the largest of five that run from 0.390 to 0.528, against 0.432 from 400 draws of the independent check's seed and 0.526 from our own draws through its bench. There the sigma/mean is set by the few slowest samples (the first block holds the 2054 ns maximum), and the block means sit within 30 ns of each other.
+On IHP the first block is the slowest of the five and has the smallest sigma/mean. Three devices carry this edge, with slopes of 832 ps (XN2), 796 ps (XP0) and 549 ps (XP1) per sigma, and every other device less than 18 ps. In the first 200 samples their mean draws are +0.107, +0.178 and +0.034 sigma, which puts +249 ps of the first block's mean on the slow side, 2.7 standard errors of a 200-sample mean (91 ps). That explains the gap between the 200-sample table and our own 1,000 samples. It does not explain all of the gap between the two sets of 1,000 draws: our mean of 9212 ps [9134 ps, 9292 ps] lies 265 ps above the 8947.35 ps that our bench gave on the independent check's draws, 4.4 standard errors of the difference of two 1,000-sample means, and our sigma/mean of 0.140 [0.134, 0.146] lies below its 0.1545. Over all 1,000 of our samples the same line puts +97 ps of the mean on those three devices (mean draws of +0.066, +0.057 and -0.006 sigma), 2.4 standard errors of the line's part of a 1,000-sample mean (40 ps), so about a third of the gap lies in our own draws. The independent check's draws were not compared device by device, so the rest of the gap is open. On sky130 the first block's sigma/mean (0.528) is the largest of five that run from 0.390 to 0.528, against 0.432 from 400 draws of the independent check's seed and 0.526 from our own draws through its bench. There the sigma/mean is set by the few slowest samples (the first block holds the 2054 ns maximum), and the block means sit within 30 ns of each other.
 
 So a 200-sample figure near threshold carries a draw error of 2% (IHP) to 6% (sky130) in its mean and a tenth (IHP) to a third (sky130) in its sigma/mean, at 95%, which the intervals in every Monte Carlo table now show. The 1,000-sample run at 0.60 V needed 317 reruns of 294 samples, and the one at 0.45 V none.
 
