@@ -32,7 +32,7 @@ The sky130 slow corners sit at 21.7 to 24.6% from the kit's tables, close to the
 The CI sample at all five corners
 ---------------------------------
 
-The locked CI sample, xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP) at each kit's nominal, slow shipped and three study corners. The libraries came from ``make ci-libs`` and ``make ci-libs SET=ci-study`` between commits 7508ef7 and 511a7fa; the changes in between touch the classification of ngspice's messages, the logic deck and the cap on index points, not the tables of a corner that ran through. ``signoff run signoff/ci-sky130-study.toml`` and ``signoff/ci-ihp-study.toml`` judged them together, and ``scripts/signoff_summary.py`` tabled the reports. Both verdicts were SIGNOFF PASS. The kit ships no tables at a study corner, so no kit median exists there.
+The CI sample, xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP), at each kit's nominal and slow shipped corners, which the CI configurations lock, and at three study corners, which ``signoff/ci-sky130-study.toml`` and ``signoff/ci-ihp-study.toml`` add to the locked figures. ``make -j 3 ci-libs CORES=2`` and ``make -k -j 3 ci-libs SET=ci-study CORES=2`` built the libraries in a worktree of commit be68490 under ``taskset -c 2-7`` from an empty cache, in 5 min 29 s and 8 min 53 s, and ``signoff run`` on both study configurations judged them: SIGNOFF PASS on both. The dwell rule doubled the settle time at 10 of the 20 cells and corners, up to five times (IHP mux2_1 at typ_0p70V_25C, 7.3 us). The counts and medians below are those that the libraries built before the dwell rule (commits 7508ef7 to 511a7fa) gave as well. The kit ships no tables at a study corner, so no kit median exists there.
 
 ==========  ===============  ============  ==================  ==================
 kit         corner           cells         arcs items passed   kit median (plain)
@@ -49,7 +49,7 @@ ihp-sg13g2  typ_0p45V_25C    2             134 of 134          none
 ihp-sg13g2  typ_0p45V_125C   2             134 of 134          none
 ==========  ===============  ============  ==================  ==================
 
-CI builds the two shipped corners of each kit only; the study corners do not fit its 60 minutes on 2 cores (``runs/2026-12-20-ci-taskset.md``).
+CI builds the two shipped corners of each kit only; the study corners do not fit its 60 minutes on 2 cores (``runs/2026-12-20-ci-taskset.md``), and the predicted libraries of Release 2 are to cover typical-process corners there.
 
 Sign-off of the same libraries
 ------------------------------
