@@ -114,11 +114,16 @@ ALL_STUDY_RECORDS = $(foreach cell,$(STUDY_CELLS),\
 $(STUDY_DIR)/%.json: $(VENV)/.installed
 	$(ASNEAR) study $(notdir $*) --corner $(notdir $(patsubst %/,%,$(dir $*))) --samples $(STUDY_SAMPLES)
 
+# CI_STUDY_SET=lowest keeps both xor2_1 at the lowest 25 C study supply of the CI sample, which is what CI runs
+# within its budget; the default is every CI cell at its nominal and study corners
+CI_STUDY_SET ?= all
+CI_LOWEST_RECORDS = $(call study_record,sky130_fd_sc_hd__xor2_1,tt_025C_0v60,$(CI_SAMPLES)) \
+  $(call study_record,sg13g2_xor2_1,typ_0p45V_25C,$(CI_SAMPLES))
 # Two records at once keep both cores busy through each record's serial logic check, nominal run and rerun tail.
 CI_STUDY_JOBS ?= 2
 
 ci-study: $(VENV)/.installed
-	$(MAKE) -j $(CI_STUDY_JOBS) $(CI_STUDY_RECORDS) STUDY_SAMPLES=$(CI_SAMPLES)
+	$(MAKE) -j $(CI_STUDY_JOBS) $(if $(filter lowest,$(CI_STUDY_SET)),$(CI_LOWEST_RECORDS),$(CI_STUDY_RECORDS)) STUDY_SAMPLES=$(CI_SAMPLES)
 	$(ASNEAR) study-report --samples $(CI_SAMPLES) --command "make ci-study" --pending signoff/pending
 
 all-study: $(VENV)/.installed

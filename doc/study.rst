@@ -13,7 +13,7 @@ ihp-sg13g2  1.32, 1.20, 1.08, 0.90, 0.80, 0.70, 0.60, 0.50, 0.45, 0.40  25 C, 12
 The run
 -------
 
-``make all-study`` runs each cell and condition as ``asnear study CELL --corner CORNER --samples 200``, one record each under ``build/results/study/n200``, and then ``asnear study-report``, which writes the tables below into ``doc/study_tables.rst``. The report refuses a record whose counts do not add up, a condition summarised from part of its samples, a missing condition, and a condition without statistics that has no row on ``signoff/pending``. CI runs the same on its four cells at their nominal and study corners with 50 samples (``make ci-study``).
+``make all-study`` runs each cell and condition as ``asnear study CELL --corner CORNER --samples 200``, one record each under ``build/results/study/n200``, and then ``asnear study-report``, which writes the tables below into ``doc/study_tables.rst``. The report refuses a record whose counts do not add up, a condition summarised from part of its samples, a missing condition, and a condition without statistics that has no row on ``signoff/pending``. ``make ci-study`` runs the same on the four CI cells at their nominal and study corners with 50 samples, and CI runs it on both xor2_1 at the lowest 25 C study supply (``make ci-study CI_STUDY_SET=lowest``), which is what its budget holds.
 
 Results
 -------

@@ -68,6 +68,12 @@ def test_ci_study_is_planned():
     assert cells == {"sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__a21oi_2", "sg13g2_xor2_1", "sg13g2_mux2_1"}
 
 
+def test_ci_landing_study_is_both_xor2_1_at_the_lowest_25C_supply():
+    found = studied("ci-study", "CI_STUDY_SET=lowest")
+    assert sorted((words[-5], words[-3], words[-1]) for words in found) == [
+        ("sg13g2_xor2_1", "typ_0p45V_25C", "50"), ("sky130_fd_sc_hd__xor2_1", "tt_025C_0v60", "50")]
+
+
 def test_every_cell_at_every_study_condition_is_planned():
     found = studied("all-study")
     assert len(found) == 12 * 20

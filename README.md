@@ -11,7 +11,7 @@ make run     # both xor2_1 at their kit's nominal corner: direct Liberty, merged
 make test    # the unit tests
 ```
 
-`make run` takes about 4 minutes on 2 cores from a fresh clone, the install included. A fresh clone of commit 2b132c7, with the change that lets `asnear run` reach the report applied, took 3 min 34 s under `taskset -c 4,5` with `CORES=2` and an empty cache. The job itself ran 559 decks in 177 s, and the rest was the install. It characterises both xor2_1 at their kit's nominal corner and writes one Liberty file per cell under `build/lib/direct/KIT/CORNER/cells/`. Every cell library built at each of those two corners is then merged into the corner's library under `build/lib/direct/KIT/CORNER/`, so a cell that `make ci-libs` built there beside xor2_1 (a21oi_2 or mux2_1) stays in it. The direct tables and the paper-bench delays go as JSON under `build/results/`, and `build/report.md` reports everything found there. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried. A call of more than four decks to run also prints its progress on stderr, every tenth of its decks and at the last one. CI runs `make run` after `make ci-study`, from the same cache.
+`make run` takes about 4 minutes on 2 cores from a fresh clone, the install included. A fresh clone of commit 2b132c7, with the change that lets `asnear run` reach the report applied, took 3 min 34 s under `taskset -c 4,5` with `CORES=2` and an empty cache. The job itself ran 559 decks in 177 s, and the rest was the install. It characterises both xor2_1 at their kit's nominal corner and writes one Liberty file per cell under `build/lib/direct/KIT/CORNER/cells/`. Every cell library built at each of those two corners is then merged into the corner's library under `build/lib/direct/KIT/CORNER/`, so a cell that `make ci-libs` built there beside xor2_1 (a21oi_2 or mux2_1) stays in it. The direct tables and the paper-bench delays go as JSON under `build/results/`, and `build/report.md` reports everything found there. `CORES=N` sets the number of ngspice workers, from 1 up to the number of cores, and all cores by default. Each step prints how many decks ngspice ran, how many came from the cache, and how many were rerun or retried. A call of more than four decks to run also prints its progress on stderr, every tenth of its decks and at the last one. CI runs `make run` after `make ci-study CI_STUDY_SET=lowest`, from the same cache.
 
 Two larger targets build more than the default job:
 
@@ -20,6 +20,7 @@ make ci-libs                                # the CI sample: xor2_1 with a21oi_2
 make all-direct ALL_JOBS=3 CORES=2          # every cell at every shipped corner of both kits, then both direct sign-offs whole
 make ci-libs SET=ci-study                   # the CI cells at the CI sample's study corners, which CI has no time for
 make ci-study                               # the CI cells' logic check and Monte Carlo (50 samples) at nominal and their study corners
+make ci-study CI_STUDY_SET=lowest           # only both xor2_1 at the lowest 25 C study supply, as CI runs it
 make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply and temperature, 200 samples, then the tables in doc/
 ```
 
