@@ -2,7 +2,7 @@
 
 Command: `make all-direct ALL_JOBS=3 CORES=2` under `taskset -c 2-7` on this machine (8 cores), in a worktree of commit 79d2ac7, from an empty cache. It built the 132 cell libraries, merged each corner's library and ran `signoff run signoff/sky130-direct.toml` and `signoff run signoff/ihp-direct.toml` whole. It started at 00:09 UTC and ended at 01:28 UTC, 1 h 19 min, with 35,321 decks run. fa_1 took 6,485 s of step wall time over its 16 corners, and the 36 IHP cells and corners 2,683 s.
 
-One cell failed: sky130 xor2_1 at ss_n40C_1v35, whose index still missed after the three simulated refinement rounds that the code then allowed (worst centre at 0.60 of the bound, against the target of 0.50). Commit ea3dccd allows a fourth simulated round and keeps three predicted ones, so every cell and corner that had converged builds the same decks and tables. The worktree was moved to be68490 and `make all-direct` run again in it at 01:29 UTC: it built only that library (23 decks run, 368 from the cache, four rounds missing by 1.17, 0.54, 0.60 and 0.49 of the bound, 16 x 10 points), merged every corner again and ran both sign-offs whole. Between 79d2ac7 and be68490 nothing under `asnear/` changed but the round count, the study tables and the intervals of the Monte Carlo statistics, which no direct table reads.
+One cell failed: sky130 xor2_1 at ss_n40C_1v35, whose index still missed after the three simulated refinement rounds that the code then allowed (worst centre at 0.60 of the bound, against the target of 0.50). Commit 403d6b5 allows a fourth simulated round and keeps three predicted ones, so every cell and corner that had converged builds the same decks and tables. The worktree was moved to be68490 and `make all-direct` run again in it at 01:29 UTC: it built only that library (23 decks run, 368 from the cache, four rounds missing by 1.17, 0.54, 0.60 and 0.49 of the bound, 16 x 10 points), merged every corner again and ran both sign-offs whole. Between 79d2ac7 and be68490 nothing under `asnear/` changed but the round count, the study tables and the intervals of the Monte Carlo statistics, which no direct table reads.
 
 ## Verdicts
 
