@@ -124,7 +124,8 @@ CI_STUDY_JOBS ?= 2
 
 ci-study: $(VENV)/.installed
 	$(MAKE) -j $(CI_STUDY_JOBS) $(if $(filter lowest,$(CI_STUDY_SET)),$(CI_LOWEST_RECORDS),$(CI_STUDY_RECORDS)) STUDY_SAMPLES=$(CI_SAMPLES)
-	$(ASNEAR) study-report --samples $(CI_SAMPLES) --command "make ci-study" --pending signoff/pending
+	$(ASNEAR) study-report --samples $(CI_SAMPLES) --command "make ci-study$(if $(filter lowest,$(CI_STUDY_SET)), CI_STUDY_SET=lowest)" \
+	  --pending signoff/pending
 
 all-study: $(VENV)/.installed
 	-$(MAKE) -k -j $(STUDY_JOBS) $(ALL_STUDY_RECORDS)

@@ -72,6 +72,10 @@ def test_ci_landing_study_is_both_xor2_1_at_the_lowest_25C_supply():
     found = studied("ci-study", "CI_STUDY_SET=lowest")
     assert sorted((words[-5], words[-3], words[-1]) for words in found) == [
         ("sg13g2_xor2_1", "typ_0p45V_25C", "50"), ("sky130_fd_sc_hd__xor2_1", "tt_025C_0v60", "50")]
+    # the report names the command that was run
+    report = dry_run("ci-study", "CI_STUDY_SET=lowest", "VENV=/nonexistent-venv").stdout
+    assert '--command "make ci-study CI_STUDY_SET=lowest"' in report
+    assert '--command "make ci-study"' in dry_run("ci-study", "VENV=/nonexistent-venv").stdout
 
 
 def test_every_cell_at_every_study_condition_is_planned():
