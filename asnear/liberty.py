@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import math
 import numbers
 import re
@@ -119,6 +120,7 @@ PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+TEMPLATE_DIGEST = 8  # hex digits of the index digest in a template name
 THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -239,16 +241,17 @@ def _render(library: Library) -> str:
         for supply, volts in library.voltage_map:
             text.put(f"voltage_map ({supply}, {_number(volts / header.voltage_unit)});")
 
-        # Templates carry no index because every table writes its own. That keeps
-        # a template of one name equal across cells, which the merge requires.
-        for rows, columns in templates["delay"]:
-            with text.group(f"lu_table_template ({_template_name('delay', rows, columns)})"):
-                text.put("variable_1 : input_net_transition;")
-                text.put("variable_2 : total_output_net_capacitance;")
-        for rows, columns in templates["power"]:
-            with text.group(f"power_lut_template ({_template_name('power', rows, columns)})"):
-                text.put("variable_1 : input_transition_time;")
-                text.put("variable_2 : total_output_net_capacitance;")
+        # One template per index, named by its size and a digest of its index, so that a template of one name is
+        # equal across cells, which the merge requires. ABC's Liberty reader takes each table's size from its
+        # template and crashes on a template without an index.
+        for kind, group, first in (("delay", "lu_table_template", "input_net_transition"),
+                                   ("power", "power_lut_template", "input_transition_time")):
+            for slews, loads in templates[kind]:
+                with text.group(f"{group} ({_template_name(kind, slews, loads, units)})"):
+                    text.put(f"variable_1 : {first};")
+                    text.put("variable_2 : total_output_net_capacitance;")
+                    text.put(f'index_1 ("{_row(slews, units.time)}");')
+                    text.put(f'index_2 ("{_row(loads, units.capacitance)}");')
 
         for cell in library.cells:
             _render_cell(text, cell, units)
@@ -273,23 +276,28 @@ class _Units:
         self.energy = header.voltage_unit**2 * header.capacitive_load_unit
 
 
-def _template_name(kind: str, rows: int, columns: int) -> str:
-    return f"{kind}_template_{rows}x{columns}"
+def _template_name(kind: str, slews: Sequence[float], loads: Sequence[float], units: _Units) -> str:
+    index = f"{_row(slews, units.time)};{_row(loads, units.capacitance)}"
+    digest = hashlib.sha256(index.encode("ascii")).hexdigest()[:TEMPLATE_DIGEST]
+    return f"{kind}_template_{len(slews)}x{len(loads)}_{digest}"
 
 
-def _templates(library: Library) -> dict[str, list[tuple[int, int]]]:
-    delay: set[tuple[int, int]] = set()
-    power: set[tuple[int, int]] = set()
+def _templates(library: Library) -> dict[str, list[tuple[tuple[float, ...], tuple[float, ...]]]]:
+    delay: set[tuple[tuple[float, ...], tuple[float, ...]]] = set()
+    power: set[tuple[tuple[float, ...], tuple[float, ...]]] = set()
     for cell in library.cells:
         for arc in cell.arcs:
-            delay.add(_shape(arc.cell_rise))
-            if arc.rise_power is not None:
-                power.add(_shape(arc.rise_power))
-    return {"delay": sorted(delay), "power": sorted(power)}
+            for kind in DELAY_TABLES:
+                delay.add(_index(getattr(arc, kind)))
+            for kind in POWER_TABLES:
+                if getattr(arc, kind) is not None:
+                    power.add(_index(getattr(arc, kind)))
+    order = lambda index: (len(index[0]), len(index[1]), index)
+    return {"delay": sorted(delay, key=order), "power": sorted(power, key=order)}
 
 
-def _shape(table: Table) -> tuple[int, int]:
-    return len(table.slews), len(table.loads)
+def _index(table: Table) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    return tuple(table.slews), tuple(table.loads)
 
 
 # Cell groups
@@ -384,8 +392,7 @@ def _render_internal_power(text: _Text, related: str, arcs: list[Arc], units: _U
 
 
 def _render_table(text: _Text, kind: str, template: str, table: Table, units: _Units, unit: float) -> None:
-    rows, columns = _shape(table)
-    with text.group(f'{kind} ("{_template_name(template, rows, columns)}")'):
+    with text.group(f'{kind} ("{_template_name(template, table.slews, table.loads, units)}")'):
         text.put(f'index_1 ("{_row(table.slews, units.time)}");')
         text.put(f'index_2 ("{_row(table.loads, units.capacitance)}");')
         rows_text = [f'"{_row(row, unit)}"' for row in table.values]
@@ -646,7 +653,7 @@ def _check_table(table: Table, what: str, positive: bool) -> None:
 
 CELL_HEAD = re.compile(r'  cell \("([A-Za-z_][A-Za-z0-9_]*)"\) \{')
 LIBRARY_HEAD = re.compile(r'library \("([A-Za-z_][A-Za-z0-9_]*)"\) \{')
-TEMPLATE_NAME = re.compile(r"(delay|power)_template_([1-9][0-9]*)x([1-9][0-9]*)")
+TEMPLATE_NAME = re.compile(r"(delay|power)_template_([1-9][0-9]*)x([1-9][0-9]*)_([0-9a-f]{%d})" % TEMPLATE_DIGEST)
 TEMPLATE_HEAD = re.compile(r"  (?:lu_table_template|power_lut_template) \((" + TEMPLATE_NAME.pattern + r")\) \{")
 TEMPLATE_KINDS = {"lu_table_template": "delay", "power_lut_template": "power"}
 KEYWORD = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)")
@@ -735,10 +742,10 @@ def _header_parts(header: list[str], path: Path) -> tuple[list[str], list[int], 
     return rest, numbers, templates
 
 
-def _template_order(name: str) -> tuple[int, int, int]:
-    kind, _, size = name.split("_")
+def _template_order(name: str) -> tuple[int, int, int, str]:
+    kind, _, size, digest = name.split("_")
     rows, columns = size.split("x")
-    return ("delay", "power").index(kind), int(rows), int(columns)
+    return ("delay", "power").index(kind), int(rows), int(columns), digest
 
 
 def _first_difference(first: list[str], second: list[str]) -> int:

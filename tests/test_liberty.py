@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -241,10 +242,13 @@ def test_example_header_and_cell_attributes(tmp_path):
     assert plain(conditions.args[0]) == library.corner
     assert conditions["voltage"] == pytest.approx(0.4)
     assert parsed.get_attributes("voltage_map") == [["VPWR", 0.4], ["VGND", 0], ["VPB", 0.4], ["VNB", 0]]
-    template = parsed.get_group("lu_table_template", "delay_template_3x4")
+    (template,) = parsed.get_groups("lu_table_template")
+    assert plain(template.args[0]).startswith("delay_template_3x4_")
     assert template["variable_1"] == "input_net_transition"
     assert template["variable_2"] == "total_output_net_capacitance"
-    assert parsed.get_group("power_lut_template", "power_template_3x4")["variable_1"] == "input_transition_time"
+    (power,) = parsed.get_groups("power_lut_template")
+    assert plain(power.args[0]).startswith("power_template_3x4_")
+    assert power["variable_1"] == "input_transition_time"
 
     for cell in library.cells:
         group = cell_group(parsed, cell.name)
@@ -446,6 +450,42 @@ def template_names(parsed, kind: str) -> list[str]:
     return [plain(group.args[0]) for group in parsed.get_groups(kind)]
 
 
+def template_head(path: Path, kind: str, size: str) -> str:
+    """The line that opens the one template of a kind and size in a written file."""
+    (line,) = [line for line in path.read_text().splitlines() if line.startswith(f"  {kind} ({size}_")]
+    return line
+
+
+def test_every_table_names_a_template_that_holds_its_index(tmp_path):
+    library = load_example()
+    library = dataclasses.replace(library, cells=resized(library, "example_xor2", 11, 5).cells + only(library, "example_nand2").cells)
+    path = tmp_path / "both.lib"
+    write(library, path)
+    parsed = parse_liberty(path.read_text())
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in parsed.get_groups(kind):
+            templates[plain(group.args[0])] = (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]))
+    assert len(templates) == 4
+    tables = 0
+    for cell in parsed.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                for table in group.groups:
+                    name = plain(table.args[0])
+                    assert (list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])) == templates[name]
+                    tables += 1
+    assert tables > 0
+
+
+def test_abc_reads_a_written_library(tmp_path):
+    path = tmp_path / "both.lib"
+    write(load_example(), path)
+    done = subprocess.run(["yosys-abc", "-c", f"read_lib -w {path}"], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "has 2 cells (0 skipped" in done.stdout
+
+
 @pytest.mark.parametrize("order", ["large first", "small first"])
 def test_merge_unites_templates_of_different_sizes(tmp_path, order):
     library = load_example()
@@ -466,8 +506,10 @@ def test_merge_unites_templates_of_different_sizes(tmp_path, order):
     assert out.read_text().splitlines()[1:] == whole.read_text().splitlines()[1:]
 
     parsed = parse_liberty(out.read_text())
-    assert template_names(parsed, "lu_table_template") == ["delay_template_3x4", "delay_template_11x5"]
-    assert template_names(parsed, "power_lut_template") == ["power_template_3x4", "power_template_11x5"]
+    assert [name.rsplit("_", 1)[0] for name in template_names(parsed, "lu_table_template")] == [
+        "delay_template_3x4", "delay_template_11x5"]
+    assert [name.rsplit("_", 1)[0] for name in template_names(parsed, "power_lut_template")] == [
+        "power_template_3x4", "power_template_11x5"]
     units = units_of(library)
     for part in (large, small):
         cell = part.cells[0]
@@ -487,17 +529,19 @@ def swap_template_variables(path: Path, head: str) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("kind, name", [
+@pytest.mark.parametrize("kind, size", [
     ("lu_table_template", "delay_template_3x4"),
     ("power_lut_template", "power_template_3x4"),
 ])
-def test_merge_refuses_a_differing_template(tmp_path, kind, name):
+def test_merge_refuses_a_differing_template(tmp_path, kind, size):
     library = load_example()
     first = tmp_path / "xor2.lib"
     second = tmp_path / "nand2.lib"
     write(only(library, "example_xor2"), first)
     write(only(library, "example_nand2"), second)
-    swap_template_variables(second, f"  {kind} ({name}) {{")
+    head = template_head(second, kind, size)
+    name = head.split("(")[1].split(")")[0]
+    swap_template_variables(second, head)
     with pytest.raises(LibertyError, match=f"template {name} differs"):
         merge([first, second], tmp_path / "out.lib", "merged")
     with pytest.raises(LibertyError, match=f"template {name} differs"):
@@ -517,7 +561,7 @@ def test_merge_refuses_garbled_templates(tmp_path, how):
     bad = tmp_path / "xor2.lib"
     write(only(load_example(), "example_xor2"), bad)
     text = bad.read_text()
-    head = "lu_table_template (delay_template_3x4) {"
+    head = template_head(bad, "lu_table_template", "delay_template_3x4").strip()
     if how == "template not named after its size":
         text = text.replace(head, "lu_table_template (delay_table) {")
     elif how == "template of zero rows":
@@ -527,9 +571,9 @@ def test_merge_refuses_garbled_templates(tmp_path, how):
     elif how == "template twice":
         lines = text.splitlines()
         k = lines.index("  " + head)
-        text = "\n".join(lines[:k + 4] + lines[k:]) + "\n"
+        text = "\n".join(lines[:k + 6] + lines[k:]) + "\n"
     elif how == "template without parentheses":
-        text = text.replace(head, "lu_table_template delay_template_3x4 {")
+        text = text.replace(head, head.replace("(", "").replace(")", ""))
     assert text != bad.read_text()
     bad.write_text(text)
     with pytest.raises(LibertyError, match="template"):
