@@ -4,7 +4,7 @@ CORES ?= $(shell nproc)
 ASNEAR = $(VENV)/bin/asnear --cores $(CORES)
 LIB_DIR = build/lib/direct
 
-.PHONY: run test ci-libs cell-libs all-direct ci-study all-study signoff-ci check-vth clean
+.PHONY: run test ci-libs cell-libs all-direct ci-paths all-paths ci-study all-study signoff-ci check-vth clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -84,6 +84,22 @@ all-direct: $(VENV)/.installed
 	status=0; for config in sky130-direct ihp-direct; do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 ci-libs: $(CI_LIBS)
+
+# Mapping and timed paths: the parity and compare block on the CI libraries at their corners; in full runs on every
+# direct library at every shipped corner, and the one-cell designs on the libraries of inv_8 and nand2_2
+PATH_CELL_sky130 = sky130_fd_sc_hd__inv_8
+PATH_CELL_ihp-sg13g2 = sg13g2_nand2_2
+
+ci-paths: $(CI_LIBS)
+	rm -rf build/results/paths/direct
+	status=0; $(foreach kit,sky130 ihp-sg13g2,$(ASNEAR) timed-path $(kit) $(CI_CORNERS_$(kit)) || status=1;) \
+	  $(ASNEAR) paths-report --command "make ci-paths" || status=1; exit $$status
+
+all-paths: $(VENV)/.installed
+	rm -rf build/results/paths/direct
+	status=0; $(foreach kit,sky130 ihp-sg13g2,$(ASNEAR) timed-path $(kit) $(ALL_CORNERS_$(kit)) || status=1; \
+	  $(ASNEAR) timed-path $(kit) $(ALL_CORNERS_$(kit)) --cell $(PATH_CELL_$(kit)) || status=1;) \
+	  $(ASNEAR) paths-report --command "make all-paths" || status=1; exit $$status
 
 # DC proof of the Vth sampler on both kits: six decks of 1,000 devices
 VTH_CORES ?= 2

@@ -10,7 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import corners, direct, engine, liberty, logic, logicexpr, models, montecarlo, paper, report, stats, study, study_tables, vth
+from . import (corners, direct, engine, liberty, logic, logicexpr, mapping, models, montecarlo, paper, paths_report, report, stats, study,
+               study_tables, timedpath, vth)
 from .arcs import arcs as arcs_of
 from .cells import CellError
 from .cells import cell as kit_cell
@@ -30,7 +31,7 @@ class InputError(Exception):
 # errors of bad input or a bad environment, printed as one line
 INPUT_ERRORS = (InputError, KitError, CellError, direct.DirectError, logic.LogicError, liberty.LibertyError,
                 models.ModelError, logicexpr.ExpressionError, report.ReportError, engine.EngineError, vth.VthError,
-                study_tables.StudyError)
+                study_tables.StudyError, mapping.MappingError, timedpath.PathError)
 
 
 def corner_of(cell, name):
@@ -320,6 +321,57 @@ def command_study_report(arguments):
                              f"without statistics needs a row {study_tables.PENDING_PREFIX}nSAMPLES:CELL/CORNER, and a summarised one none")
 
 
+def command_timed_path(arguments):
+    info = kit(arguments.kit)
+    cell = None
+    if arguments.cell:
+        cell = kit_cell(arguments.cell)
+        if cell.kit != info.name:
+            raise InputError(f"{cell.name} is a cell of {cell.kit}, not of {info.name}")
+    prepared, records = [], []
+    for name in arguments.corners:
+        corner = corners.parse(info.name, name)
+        library = cell_lib_path(info, arguments.source, corner.name, cell.name) if cell else merged_path(info, arguments.source, corner.name)
+        folder = BUILD / "paths" / arguments.source / info.name / corner.name / (cell.name if cell else "library")
+        try:
+            prepared.append(timedpath.prepare(info.name, corner, library, folder, arguments.design))
+        except (timedpath.PathError, mapping.MappingError, engine.EngineError) as error:
+            records.append({"kit": info.name, "corner": corner.name, "library": str(library), "design": arguments.design or "",
+                            "failure": one_line(str(error)), "passed": False})
+
+    started = start_step()
+    results = engine.run([(entry.circuit, [entry.deck]) for entry in prepared], arguments.cores, RUN_FOLDER, engine.cache_folder())
+    log_step(f"timed paths {info.name}", started)
+    for entry, (result,) in zip(prepared, results):
+        try:
+            records.append(timedpath.finish(entry, result))
+        except timedpath.PathError as error:
+            records.append({**entry.record, "failure": one_line(str(error)), "passed": False})
+
+    for record in records:
+        label = record["design"] or "unmapped"
+        path = RESULTS / "paths" / arguments.source / info.name / record["corner"] / f"{label}{'-' + cell.name if cell else ''}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with naming(path):
+            path.write_text(json.dumps(record, indent=1))
+        print(paths_report.line(record))
+    failed = [record for record in records if not record["passed"]]
+    if failed:
+        raise timedpath.PathError(f"{len(failed)} of {len(records)} timed paths failed: "
+                                  + "; ".join(f"{record['corner']} {paths_report.verdict(record)}" for record in failed))
+
+
+def command_paths_report(arguments):
+    records = paths_report.load(RESULTS / "paths" / arguments.source)
+    out = arguments.out or BUILD / f"paths-{arguments.source}.rst"
+    with naming(out):
+        paths_report.write(records, arguments.command, out)
+    print(f"wrote {out} from {len(records)} records")
+    failed = [record for record in records if not record["passed"]]
+    if failed:
+        raise timedpath.PathError(f"{len(failed)} of {len(records)} timed paths failed; {out} lists them")
+
+
 def samples_count(text):
     try:
         count = int(text)
@@ -449,6 +501,23 @@ def parser():
     part.add_argument("--every-condition", nargs="+", default=[], metavar="CELL",
                       help="fail unless each of these cells has a record at every study condition of its kit (default: none)")
     part.set_defaults(run=command_study_report)
+
+    part = commands.add_parser("timed-path", help="map a small design onto written libraries and time its longest path "
+                               "in OpenSTA and ngspice")
+    part.add_argument("kit", help=f"one of {', '.join(KIT_NAMES)}")
+    part.add_argument("corners", nargs="+", help="corners whose libraries are written")
+    part.add_argument("--source", default="direct", choices=("direct", "predicted"), help="which libraries (default: direct)")
+    part.add_argument("--cell", help="the one-cell library of this cell (default: the corner's merged library)")
+    part.add_argument("--design", choices=tuple(mapping.DESIGNS),
+                      help="the design under synth/ (default: the one that the library can express)")
+    part.set_defaults(run=command_timed_path)
+
+    part = commands.add_parser("paths-report", help="the table of every timed-path record")
+    part.add_argument("--source", default="direct", choices=("direct", "predicted"), help="which libraries (default: direct)")
+    part.add_argument("--out", type=Path, help=f"where the table goes (default: {BUILD}/paths-SOURCE.rst)")
+    part.add_argument("--command", default="asnear timed-path",
+                      help="the command that made the records, named in the table (default: asnear timed-path)")
+    part.set_defaults(run=command_paths_report)
 
     part = commands.add_parser("report", help="a short report of the results under build/results")
     part.set_defaults(run=command_report)

@@ -150,4 +150,20 @@ CI budget
   Budgets are kept as deck counts and CPU seconds per deck. The projection for the full locked CI sample is in ``runs/2026-12-20-ci-taskset.md``. With direct tables at all 20 cells and corners it does not fit 60 minutes on 2 cores, because the three-input cells need 49 to 55 steps per deck for their histories and IHP's PSP devices cost about three times sky130's per time point. So the locked CI configurations hold the paper's cells at the nominal and slow shipped corners only, with direct tables. Two more locked configurations, ``ci-sky130-predicted`` and ``ci-ihp-predicted``, hold the cheapest cell of each kit (sky130 ``inv_8``, IHP ``nand2_2``) at four typical-process corners, for the libraries that the surrogate writes. The paper's cells at the study corners are built by ``make ci-libs SET=ci-study`` outside CI and judged by ``signoff/ci-sky130-study.toml`` and ``signoff/ci-ihp-study.toml``, which add the study corners to the locked figures of the CI configuration.
 
 Mapping and timed paths
-  Yosys's ``abc -liberty`` refuses a library of two cell classes, which both locked CI libraries are (xor2_1 with a21oi_2, and xor2_1 with mux2_1). The parity and compare block is therefore mapped onto each locked library with a Yosys ``techmap`` (the parity tree maps onto seven sky130 xor2_1, and an a21oi_2 with its inputs tied is an inverter), with constant nets where a cell needs a fixed input, and its longest path is timed there. A library outside the locked ones is used only if it is itself judged by a sign-off configuration.
+-----------------------
+
+Every library that asnear writes maps a small design in Yosys, and OpenSTA times the longest path of the mapped netlist, which ngspice then runs with the kit's transistor netlists. The designs lie under ``synth/``.
+
+===============  ==================================================  =============================================
+design           what it is                                          library
+===============  ==================================================  =============================================
+parity_compare   parity of two 16-bit words and their equality       any that holds an XOR, so every direct library
+inv_chain        five inverters, each output loaded by four          one inverter (inv_8)
+nand_parity      parity of eight bits                                one two-input NAND (nand2_2)
+===============  ==================================================  =============================================
+
+``abc -liberty`` cannot map onto our libraries. It refuses a library of fewer than three cell classes (both locked CI libraries have two), and of the six-cell libraries the sky130 one has no two-input AND or NAND, which ABC's ``map`` needs, and the IHP one has no inverter, without which ``&nf`` crashes (Yosys 0.69). So ``asnear.mapping`` reads the library's function strings and finds, for each of Yosys's generic gates, the smallest cell that realises it with its other inputs tied to a rail (a21oi_2 with B1 low is a NAND, xor2_1 with B high an inverter). A realisation that drives two pins of a cell from one gate input is taken only where no tie will do, because an edge on such an input moves two pins at once and no Liberty group times that. ``abc -g`` then maps to the gates found, ``techmap`` puts the cells in, and the mapped netlist is written as Verilog and JSON. The gate fails when a generic gate is left, when the netlist holds a cell that the library lacks, when abc cannot build the design from the gates (a library that cannot express it) or when Yosys prints an error or warning. Yosys then proves the mapped netlist equal to the design at every output by SAT over a miter, with each cell's logic read by ``read_liberty`` from the same function strings. The inverter chain keeps each inverter as a module of its own until it is mapped, so that abc folds no pair of inverters and no side load is swept away.
+
+OpenSTA (``sta/timed_path.tcl``) reads the library and the mapped Verilog with no wire load, so every net carries exactly the pin capacitances of the library. Every input has a slew of ten times the library's smallest slew index point (100 ps at sky130's shipped corners, 167 ps at IHP's, 322 ns at sky130 tt_025C_0v60, whose index is scaled with the corner's drive), so that the first stage lies inside its tables, and every output a 5 fF load. Where a cell has groups with ``when``, OpenSTA is run with ``sta_cond_default_arcs_enabled`` off, so that it times with those groups and leaves out the default group. The default group holds the slowest side state at every entry, whatever input edge gave it. On an XOR its rise table is the larger of A rising with B low and A falling with B high, so a path timed with it has no single set of side inputs in ngspice. With the default group OpenSTA's parity path at tt_025C_1v80 is 1015 ps, against 871 ps with the ``when`` groups and 858 ps in ngspice. The gate takes the ``when`` figure and the report gives the other beside it.
+
+Each cell on the reported path takes the side state whose group is slowest at the input slew and load that OpenSTA reports, among those that give the reported input and output edges and agree with pins tied to a rail. A depth-first search over the other inputs, with three-valued simulation of the mapped netlist before and after the edge, finds levels that hold every side input at its state and move every path net with its reported edge. OpenSTA then times the same route again with those levels held by case analysis, and a different route fails the gate. ngspice runs the whole mapped netlist (``decks/path_bench.sp``), each cell the kit's subcircuit, the path's input ramping over the stated slew by the kit's thresholds and derate, the other inputs held, each output loaded by 5 fF. The arrival runs from the input's threshold crossing to the last output's, and the gate holds OpenSTA's arrival within 10% of it. As a hand check, each stage's delay is interpolated from its group's table at the slew and load that OpenSTA reports, and must agree with OpenSTA's within 1%. OpenSTA's slews are not checked this way, because it takes the largest transition of every enabled group into a pin, whichever input moved.

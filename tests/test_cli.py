@@ -441,7 +441,7 @@ def test_help_shows_every_default_and_range():
     for action in top._actions:
         if isinstance(action, cli.argparse._SubParsersAction):
             parsers.update(action.choices)
-    assert len(parsers) == 13
+    assert len(parsers) == 15
     for name, parser in parsers.items():
         for action in parser._actions:
             if isinstance(action, (cli.argparse._HelpAction, cli.argparse._SubParsersAction)):

@@ -19,6 +19,8 @@ Two larger targets build more than the default job:
 make ci-libs                                # the CI sample: xor2_1 with a21oi_2 (sky130) or mux2_1 (IHP), at each kit's nominal and slow CI corners
 make all-direct ALL_JOBS=3 CORES=2          # every cell at every shipped corner of both kits, then both direct sign-offs whole
 make ci-libs SET=ci-study                   # the CI cells at the CI sample's study corners, which CI has no time for
+make ci-paths                               # the parity and compare block mapped onto each CI library and timed against ngspice, as CI runs it
+make all-paths                              # the same on every library of make all-direct, and the one-cell designs on inv_8 and nand2_2
 make ci-study                               # the CI cells' logic check and Monte Carlo (50 samples) at nominal and their study corners
 make ci-study CI_STUDY_SET=lowest           # only both xor2_1 at the lowest 25 C study supply, as CI runs it
 make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply and temperature, 200 samples, then the tables in doc/
@@ -41,6 +43,8 @@ Each stage also runs on its own:
 | `asnear paper CELL... [--corner C]` | nominal delays and slews of every arc in the paper bench, with the input slew at the cell's pin |
 | `asnear montecarlo CELL... [--corner C] [--samples N]` | the Vth Monte Carlo of every arc in the paper bench |
 | `asnear study CELL... [--corner C] [--samples N]` | the logic check, then the Monte Carlo, as one study record per cell |
+| `asnear timed-path KIT CORNER... [--cell CELL]` | maps the small design that each written library can express in Yosys, times its longest path in OpenSTA and runs the same path in ngspice; fails over 10% |
+| `asnear paths-report` | the table of the timed-path records in `build/paths-direct.rst` |
 | `asnear study-report [--samples N]` | the paper's supply and temperature tables from the study records, and the per-arc table with its tails |
 | `asnear report` | a short report of the results under `build/results` in `build/report.md` |
 | `asnear run` | the default job of `make run`: `direct`, `merge`, `paper` and `report` in turn, each with its own defaults |
@@ -67,7 +71,7 @@ The Makefile names its targets under `build`, so `make` works with the default `
 | tool | use |
 |---|---|
 | ngspice 45 with libngspice | every simulation, driven through ctypes |
-| OpenSTA (`sta`) and Yosys | read the written Liberty files in the tests |
+| OpenSTA (`sta`) and Yosys | map and time the small designs under `synth/` on every written library (`sta/timed_path.tcl`), and read the written Liberty files in the tests |
 | `signoff` | the project's sign-off of its Liberty files |
 | Python 3.11 | numpy, scipy, liberty-parser, pytest, docutils, markdown-it-py |
 | process kits in `$PDK_ROOT` (default `/opt/pdk`) | sky130A and ihp-sg13g2 |
@@ -80,8 +84,10 @@ The tests parse every document under `doc/` with docutils and fail on any messag
 
 | path | holds |
 |---|---|
-| `asnear/` | the package: kits, cells, arcs, logic, deck, engine, direct, paper, vth, montecarlo, study, liberty, report, cli |
-| `decks/` | SPICE templates of the paper bench and the table bench |
+| `asnear/` | the package: kits, cells, arcs, logic, deck, engine, direct, paper, vth, montecarlo, study, liberty, mapping, timedpath, report, cli |
+| `decks/` | SPICE templates of the paper bench, the table bench and the path bench |
+| `synth/` | the small designs and the Yosys scripts that map them and prove the result equal |
+| `sta/` | the OpenSTA script of the timed path |
 | `signoff/` | sign-off configurations, their locked limits and the pending list |
 | `tests/` | pytest tests, with inputs we write in `tests/cases` and files taken from elsewhere in `tests/fixtures` |
 | `doc/` | the method, results, the supply and temperature study and the design review |
