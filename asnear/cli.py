@@ -340,11 +340,13 @@ def command_timed_path(arguments):
                             "failure": one_line(str(error)), "passed": False})
 
     started = start_step()
-    results = engine.run([(entry.circuit, [entry.deck]) for entry in prepared], arguments.cores, RUN_FOLDER, engine.cache_folder())
+    jobs = [(circuit, [deck]) for entry in prepared for circuit, deck in entry.jobs]
+    results = iter(engine.run(jobs, arguments.cores, RUN_FOLDER, engine.cache_folder()))
     log_step(f"timed paths {info.name}", started)
-    for entry, (result,) in zip(prepared, results):
+    for entry in prepared:
+        ran = [next(results)[0] for _ in entry.jobs]
         try:
-            records.append(timedpath.finish(entry, result))
+            records.append(timedpath.finish(entry, ran))
         except timedpath.PathError as error:
             records.append({**entry.record, "failure": one_line(str(error)), "passed": False})
 

@@ -189,10 +189,16 @@ class Mapped:
     netlist: dict  # Yosys's JSON of the top module
     cells: dict  # {instance: cell name}
     counts: dict  # {cell name: instances}
+    realisations: dict  # {generic gate: the cell and its pins, as text}
+
+
+# Lines that Yosys relays from ABC and that are no fault: abc -g always runs scorr, which says this of any
+# combinational network
+QUIET_LINES = frozenset({'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'})
 
 
 def run_yosys(script, environment, log):
-    """Runs a Yosys Tcl script; any error or warning that Yosys prints fails."""
+    """Runs a Yosys Tcl script; any error or warning that Yosys prints or relays from ABC fails, but QUIET_LINES."""
     env = dict(os.environ, TMPDIR="/tmp", **environment)
     try:
         done = subprocess.run(["yosys", "-c", str(script)], capture_output=True, text=True, env=env, timeout=YOSYS_TIMEOUT)
@@ -201,7 +207,8 @@ def run_yosys(script, environment, log):
     except subprocess.TimeoutExpired:
         raise MappingError(f"yosys {script.name} took over {YOSYS_TIMEOUT} s") from None
     Path(log).write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*(ERROR|Warning)\b", line)]
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if re.match(r"\s*(ABC:\s*)?(ERROR|Error|Warning|WARNING)\b", line) and line.strip() not in QUIET_LINES]
     if done.returncode != 0 or problems:
         shown = problems[0] if problems else f"exit {done.returncode}"
         raise MappingError(f"yosys {script.name}: {shown} (log: {log})")
@@ -235,10 +242,38 @@ def map_design(liberty_path, folder, design=None):
     instances = library_cells(netlist, cells, liberty_path.name)
     run_yosys(SYNTH / "equiv.tcl", {"ASNEAR_DESIGN": str(source), "ASNEAR_TOP": design, "ASNEAR_LIBERTY": str(liberty_path),
                                     "ASNEAR_NETLIST": str(verilog)}, folder / f"{design}.equiv.log")
+    if design == "inv_chain":
+        check_chain(netlist, cells)
     counts = {}
     for kind in instances.values():
         counts[kind] = counts.get(kind, 0) + 1
-    return Mapped(design, design, verilog, netlist, instances, dict(sorted(counts.items())))
+    realised = {gate: f"{r.cell} ({', '.join(f'{pin}={source}' for pin, source in r.pins)})" for gate, r in found.items()}
+    return Mapped(design, design, verilog, netlist, instances, dict(sorted(counts.items())), realised)
+
+
+CHAIN_STAGES = 5
+CHAIN_FANOUT = 4
+
+
+def check_chain(netlist, cells):
+    """Every stage of the inverter chain drives four inverters, the last three and the output port, so that no
+    side load was swept away in the mapping."""
+    inputs = {name: set(cell.inputs) for name, cell in cells.items()}
+    sinks = {}
+    for name, cell in netlist["cells"].items():
+        for pin, bits in cell["connections"].items():
+            if pin in inputs.get(cell["type"], ()):
+                sinks[bits[0]] = sinks.get(bits[0], 0) + 1
+    names = netlist.get("netnames", {})
+    if "stage" not in names:
+        raise MappingError("the mapped inverter chain has no net named stage")
+    stages = names["stage"]["bits"]
+    if len(stages) != CHAIN_STAGES + 1:
+        raise MappingError(f"the mapped inverter chain has {len(stages) - 1} stages, not {CHAIN_STAGES}")
+    for index, bit in enumerate(stages[1:], start=1):
+        wanted = CHAIN_FANOUT if index < CHAIN_STAGES else CHAIN_FANOUT - 1
+        if sinks.get(bit, 0) != wanted:
+            raise MappingError(f"stage {index} of the mapped inverter chain drives {sinks.get(bit, 0)} inverters, not {wanted}")
 
 
 def library_cells(netlist, cells, library_name):
@@ -266,4 +301,4 @@ def read_netlist(path, top):
     for name, cell in cells.items():
         if not isinstance(cell, dict) or "type" not in cell or "connections" not in cell:
             raise MappingError(f"{path}: cell {name} has no type or connections")
-    return {"ports": ports, "cells": cells}
+    return {"ports": ports, "cells": cells, "netnames": module.get("netnames", {})}

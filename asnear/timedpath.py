@@ -140,15 +140,20 @@ def parse_report(text, time_unit=1e-9, capacitance_unit=1e-12):
     return Path_(start=start[1], start_edge=first[1], end=end[1], end_edge=last[1], stages=tuple(stages), arrival=arrival)
 
 
-def run_sta(liberty_path, verilog, top, slew, load, log, when=True, case=None):
-    """OpenSTA's report of the longest path, or with case, of the path that case names. With when, a cell's
-    groups with `when` stand in for its group without."""
+def run_sta(liberty_path, verilog, top, slew, load, log, when=True, held=None, start=None, end=None):
+    """OpenSTA's report of the longest path to an output. With when, a cell's groups with `when` stand in for its
+    group without; held ({port: level}) holds inputs by case analysis; start (port, edge) and end (port, edge or
+    "any") narrow the paths."""
     env = dict(os.environ, ASNEAR_LIBERTY=str(liberty_path), ASNEAR_NETLIST=str(verilog), ASNEAR_TOP=top,
                ASNEAR_SLEW=f"{slew / 1e-9:.9g}", ASNEAR_LOAD=f"{load / 1e-12:.9g}", ASNEAR_WHEN="1" if when else "0")
-    if case is not None:
-        held, (start, start_edge), (end, end_edge) = case
-        env.update(ASNEAR_CASE=" ".join(f"{{{port}}} {value}" for port, value in held.items()),
-                   ASNEAR_FROM=start, ASNEAR_FROM_EDGE=start_edge, ASNEAR_TO=end, ASNEAR_TO_EDGE=end_edge)
+    for name in ("ASNEAR_CASE", "ASNEAR_FROM", "ASNEAR_FROM_EDGE", "ASNEAR_TO", "ASNEAR_TO_EDGE"):
+        env.pop(name, None)
+    if held:
+        env["ASNEAR_CASE"] = " ".join(f"{{{port}}} {value}" for port, value in held.items())
+    if start:
+        env["ASNEAR_FROM"], env["ASNEAR_FROM_EDGE"] = start
+    if end:
+        env["ASNEAR_TO"], env["ASNEAR_TO_EDGE"] = end
     try:
         done = subprocess.run(["sta", "-no_init", "-exit", str(STA_SCRIPT)], capture_output=True, text=True, env=env,
                               timeout=STA_TIMEOUT)
@@ -496,16 +501,15 @@ def hand_misses(rows):
 
 @dataclasses.dataclass
 class Prepared:
-    """A path ready for ngspice: what OpenSTA and the mapping gave, and the deck of the same path."""
+    """Paths ready for ngspice: what the mapping and OpenSTA gave, and one deck for each timed path."""
 
     record: dict
-    circuit: object
-    deck: object
-    stages: int
+    jobs: list  # [(circuit, deck)], one per entry of record["paths"]
 
 
 def prepare(kit_name, corner, liberty_path, folder, design=None):
-    """Maps and times one library's small design, and builds the ngspice deck of its longest path."""
+    """Maps and times one library's small design: OpenSTA's longest path, and the longest from the same input with
+    its other edge to the same output, each with the ngspice deck of the same path."""
     from . import mapping
 
     folder = Path(folder)
@@ -517,18 +521,40 @@ def prepare(kit_name, corner, liberty_path, folder, design=None):
     inputs_of = {name: cell.inputs for name, cell in library.items()}
     arcs, functions = read_timing(liberty_path)
     slew, load = input_slew(arcs), OUTPUT_LOAD
-    header = kit(kit_name).header()
+    logic = Logic(mapped.netlist, functions, inputs_of)
+    timing = dict(liberty_path=liberty_path, verilog=mapped.verilog, top=design, slew=slew, load=load)
 
     # OpenSTA's default: the group without `when` holds the slowest side state of every entry, whatever input edge
-    # gave it, so its path is one that no single set of side inputs gives; reported beside the gated figure
-    every_group = parse_report(run_sta(liberty_path, mapped.verilog, design, slew, load, folder / f"{design}.every.sta.log",
-                                       when=False))
-    longest = parse_report(run_sta(liberty_path, mapped.verilog, design, slew, load, folder / f"{design}.sta.log"))
-    logic = Logic(mapped.netlist, functions, inputs_of)
-    rising = longest.start_edge == "rise"
-    needs = {logic.ports[longest.start][1]: (int(not rising), int(rising))}
+    # gave it, so its path is one that no single set of side inputs gives; reported beside the gated figures
+    every_group = parse_report(run_sta(**timing, log=folder / f"{design}.every.sta.log", when=False))
+    longest = parse_report(run_sta(**timing, log=folder / f"{design}.sta.log"))
+    other = {"rise": "fall", "fall": "rise"}[longest.start_edge]
+    turned = parse_report(run_sta(**timing, log=folder / f"{design}.{other}.sta.log", start=(longest.start, other),
+                                  end=(longest.end, "any")))
+
+    paths, jobs = [], []
+    for name, path in (("longest", longest), (f"{longest.start} {other}", turned)):
+        entry, circuit, deck = timed(kit_name, corner, design, liberty_path, logic, arcs, functions, inputs_of, path, timing,
+                                     folder / f"{design}.{path.start_edge}.held.sta.log")
+        paths.append({"name": name, **entry})
+        jobs.append((circuit, deck))
+    record = {
+        "kit": kit_name, "corner": corner.name, "library": str(liberty_path), "library_cells": sorted(library), "design": design,
+        "cells_mapped": sum(mapped.counts.values()), "cell_counts": mapped.counts, "realisations": mapped.realisations,
+        "input_slew_s": slew, "output_load_f": load,
+        "every_group_arrival_s": every_group.arrival, "every_group_start": f"{every_group.start} {every_group.start_edge}",
+        "every_group_end": f"{every_group.end} {every_group.end_edge}", "paths": paths,
+    }
+    return Prepared(record, jobs)
+
+
+def timed(kit_name, corner, design, liberty_path, logic, arcs, functions, inputs_of, path, timing, held_log):
+    """One reported path: its side states, the input levels that hold them, OpenSTA again with those levels held,
+    the hand sum, and the ngspice deck."""
+    rising = path.start_edge == "rise"
+    needs = {logic.ports[path.start][1]: (int(not rising), int(rising))}
     states = []
-    for stage in longest.stages:
+    for stage in path.stages:
         pins = next(p for name, _, p in logic.cells if name == stage.instance)
         tied = {pin: int(bit) for pin, bit in pins.items() if bit in ("0", "1")}
         delay, side, arc = side_states(stage, arcs[stage.cell], functions[stage.cell][stage.output], inputs_of[stage.cell], tied)[0]
@@ -538,51 +564,66 @@ def prepare(kit_name, corner, liberty_path, folder, design=None):
         wanted.update({pins[pin]: (level, level) for pin, level in side.items() if pin not in tied})
         for bit, levels in wanted.items():
             if needs.setdefault(bit, levels) != levels:
-                raise PathError(f"the path needs net {bit} at two levels; it is no single-input path")
-    held = sensitise(logic, longest.start, rising, needs)
+                raise PathError(f"the path from {path.start} {path.start_edge} needs net {bit} at two levels; it is no "
+                                f"single-input path")
+    held = sensitise(logic, path.start, rising, needs)
     if held is None:
-        raise PathError(f"no levels of the other inputs hold the side states of OpenSTA's longest path from {longest.start}")
-    rows = hand_sum(longest, [arc for _, arc in states])
+        raise PathError(f"no levels of the other inputs hold the side states of OpenSTA's path from {path.start} {path.start_edge}")
+    rows = hand_sum(path, [arc for _, arc in states])
 
-    case_report = run_sta(liberty_path, mapped.verilog, design, slew, load, folder / f"{design}.held.sta.log",
-                          case=(held, (longest.start, longest.start_edge), (longest.end, longest.end_edge)))
-    held_path = parse_report(case_report)
-    route = lambda path: [(s.instance, s.input, s.output, s.input_edge, s.output_edge) for s in path.stages]
-    if route(held_path) != route(longest):
-        raise PathError("with the side inputs held, OpenSTA times another route than its longest path")
+    held_path = parse_report(run_sta(**timing, log=held_log, held=held, start=(path.start, path.start_edge),
+                                     end=(path.end, path.end_edge)))
+    route = lambda p: [(s.instance, s.input, s.output, s.input_edge, s.output_edge) for s in p.stages]
+    if route(held_path) != route(path):
+        raise PathError(f"with the side inputs held, OpenSTA times another route than its path from {path.start} {path.start_edge}")
 
-    circuit, deck = bench(kit_name, corner, design, liberty_path.stem, logic, longest, held, slew, load, header)
-    record = {
-        "kit": kit_name, "corner": corner.name, "library": str(liberty_path), "library_cells": sorted(library), "design": design,
-        "cells_mapped": sum(mapped.counts.values()), "cell_counts": mapped.counts,
-        "input_slew_s": slew, "output_load_f": load,
-        "start": f"{longest.start} {longest.start_edge}", "end": f"{longest.end} {longest.end_edge}",
-        "depth": len(longest.stages), "held": held,
+    circuit, deck = bench(kit_name, corner, design, liberty_path.stem, logic, path, held, timing["slew"], timing["load"],
+                          kit(kit_name).header())
+    entry = {
+        "start": f"{path.start} {path.start_edge}", "end": f"{path.end} {path.end_edge}", "depth": len(path.stages),
+        "held": held,
         "stages": [{"instance": s.instance, "cell": s.cell, "pins": f"{s.input}->{s.output}",
                     "edges": f"{s.input_edge}->{s.output_edge}", "side": side, "when": arc.when,
-                    "input_slew_s": s.input_slew, "load_f": s.load, "sta_delay_s": s.delay, "held_sta_delay_s": h.delay,
-                    "table_delay_s": row[2]}
-                   for s, h, (side, arc), row in zip(longest.stages, held_path.stages, states, rows)],
-        "sta_arrival_s": longest.arrival, "held_sta_arrival_s": held_path.arrival,
-        "every_group_arrival_s": every_group.arrival, "every_group_start": f"{every_group.start} {every_group.start_edge}",
-        "every_group_end": f"{every_group.end} {every_group.end_edge}",
+                    "input_slew_s": s.input_slew, "load_f": s.load, "outside": outside(arc, s),
+                    "sta_delay_s": s.delay, "held_sta_delay_s": h.delay, "table_delay_s": row[2]}
+                   for s, h, (side, arc), row in zip(path.stages, held_path.stages, states, rows)],
+        "sta_arrival_s": path.arrival, "held_sta_arrival_s": held_path.arrival,
         "hand_sum_s": sum(row[2] for row in rows), "hand_misses": hand_misses(rows),
     }
-    return Prepared(record, circuit, deck, len(longest.stages))
+    return entry, circuit, deck
 
 
-def finish(prepared, result):
-    """The record with ngspice's arrival, the error and the verdict."""
+def outside(arc, stage):
+    """Which of the stage's input slew and load lie outside its delay table, which OpenSTA then extrapolates."""
+    slews, loads, _ = arc.tables["cell_rise" if stage.output_edge == "rise" else "cell_fall"]
+    found = []
+    if not slews[0] <= stage.input_slew <= slews[-1]:
+        found.append("slew")
+    if not loads[0] <= stage.load <= loads[-1]:
+        found.append("load")
+    return found
+
+
+def finish(prepared, results):
+    """The record with ngspice's arrival of each path, their errors and the verdict, which takes the larger error."""
     record = dict(prepared.record)
-    if not result.ok:
-        raise PathError(f"ngspice of the path failed: {result.failure}")
-    crossings = [result.values[f"t_stage{k}"] for k in range(prepared.stages)]
-    spice_arrival = crossings[-1] - result.values["t_launch"]
-    for stage, before, after in zip(record["stages"], [result.values["t_launch"]] + crossings[:-1], crossings):
-        stage["spice_delay_s"] = after - before
-    record["spice_arrival_s"] = spice_arrival
-    record["error"] = error_share(record["sta_arrival_s"], spice_arrival)
-    record["held_error"] = error_share(record["held_sta_arrival_s"], spice_arrival)
-    record["every_group_error"] = error_share(record["every_group_arrival_s"], spice_arrival)
+    paths = []
+    for entry, result in zip(record["paths"], results, strict=True):
+        entry = dict(entry)
+        if not result.ok:
+            raise PathError(f"ngspice of the path from {entry['start']} failed: {result.failure}")
+        crossings = [result.values[f"t_stage{k}"] for k in range(entry["depth"])]
+        entry["stages"] = [dict(stage, spice_delay_s=after - before) for stage, before, after
+                           in zip(entry["stages"], [result.values["t_launch"]] + crossings[:-1], crossings)]
+        entry["spice_arrival_s"] = crossings[-1] - result.values["t_launch"]
+        entry["error"] = error_share(entry["sta_arrival_s"], entry["spice_arrival_s"])
+        entry["held_error"] = error_share(entry["held_sta_arrival_s"], entry["spice_arrival_s"])
+        paths.append(entry)
+    record["paths"] = paths
+    gated = worst(paths)
+    record["error"] = gated["error"]
+    record["worst_path"] = gated["start"]
+    record["every_group_error"] = error_share(record["every_group_arrival_s"], paths[0]["spice_arrival_s"])
+    record["hand_misses"] = [miss for entry in paths for miss in entry["hand_misses"]]
     record["passed"] = passes(record["error"]) and not record["hand_misses"]
     return record

@@ -524,3 +524,73 @@ An independent bench was fed with our own shift vectors and with 1,000 draws of 
      - medium
      - A fourth simulated round (0.49 at 16 by 10 points). The predicted phase keeps three rounds, so every cell and corner that had converged keeps its decks and tables.
      - ``tests/test_measure.py::test_refinement_stops_after_its_last_round``; ``runs/2026-12-22-all-direct.md``.
+
+Review of the mapping and timed-path gates
+------------------------------------------
+
+The plan's mapping and timed-path gates were changed when they were built: ``abc -g`` and ``techmap`` in place of ``abc -liberty``, OpenSTA timing with the groups that have ``when``, and the input levels found by search. One reviewer had only the request and the changed plan (now ``doc/method.rst``, Mapping and timed paths) and ran Yosys, OpenSTA and ngspice on cases of its own, against the six-cell and one-cell direct libraries of ``make all-direct``. Rows W3 to W10 are its findings, and W1, W2 and W11 were found while the gates were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - ABC crashed (segmentation fault) reading every library that asnear wrote, so ``abc -liberty`` failed with status B before any mapping. Its Liberty reader takes each table's size from the table's template, and our templates had no index.
+     - high
+     - Each template carries its index and is named by its size and a digest of it, so that a template of one name is equal across cells and the merge still unites them.
+     - ``tests/test_liberty.py::test_abc_reads_a_written_library`` and ``::test_every_table_names_a_template_that_holds_its_index``
+   * - W2
+     - ``abc -liberty`` cannot map onto any library that asnear writes. It refuses the two-cell CI libraries ("Library with only 2 cell classes cannot be used"), ``map`` fails on the six-cell sky130 library for want of a two-input AND or NAND, and ``&nf`` crashes on the six-cell IHP library, which has no inverter.
+     - high
+     - abc maps to the generic gates that the library's cells realise with pins tied to a rail, ``techmap`` puts the cells in, and a SAT proof over a miter shows the mapped netlist equal to the design with the cells' logic as ``read_liberty`` reads it.
+     - ``tests/test_mapping.py`` (``::test_parity_compare_maps_onto_the_example_cells``, ``::test_a_wrong_techmap_fails_the_proof``, ``::test_a_library_that_cannot_express_the_design_fails``); ``make ci-paths``
+   * - W3
+     - A rise and fall swap passes the gate. With the rise and fall tables of sky130 inv_8 swapped, the chain's longest path was +9.5% at tt_025C_1v80 and passed at 6 of 16 sky130 corners, because the larger of the two edges barely moves. The longest path from the other input edge was -13.3%. The hand check reads the same swapped tables and cannot see it.
+     - medium
+     - The longest path from each edge of the same input is timed and run in ngspice, and the gate takes the larger error. Each stage's difference is reported.
+     - ``tests/test_timedpath.py::test_the_verdict_takes_the_worse_of_both_edges_in_either_order``; the swapped library of ``runs/2026-12-22-timed-paths.md``
+   * - W4
+     - Keeping each inverter of the chain as a module of its own does not stop ``opt_clean`` from removing the side loads, whose outputs are unused. The chain would then be timed at a fanout of 1.
+     - high
+     - The chain's nets are kept as well (the mapped chain has 20 inv_8), and the gate counts the inverters on every stage (four, and three beside the output on the last).
+     - ``tests/test_mapping.py::test_the_chain_keeps_four_loads_on_every_stage``; the inv_chain rows of ``runs/2026-12-22-timed-paths.md``
+   * - W5
+     - OpenSTA's longest unconstrained path ends at the output of a side load (437.6 ps, at 0 fF) rather than at the output port (421.2 ps), so ngspice would time another route.
+     - medium
+     - OpenSTA reports paths to outputs only, and a path that does not end at a port fails the parse.
+     - ``tests/test_timedpath.py::test_a_garbled_report_fails`` (ends at a pin)
+   * - W6
+     - The gate never reads a cell's default group. With the xor2_1 default groups doubled, the gated arrival stays at 589.2 ps, and only OpenSTA's default setting moves (681.8 to 1324.6 ps).
+     - medium
+     - None in the gate. ``signoff``'s arcs check times every table against ngspice, and by its own description a group's delay must be that of the slowest side state that its ``when`` allows, which for a group without ``when`` is every state. The report gives the default-group arrival beside the gated one.
+     - ``signoff run`` in CI; ``tests/test_liberty.py::test_default_arc_takes_entry_maximum``
+   * - W7
+     - Yosys relays ``ABC: Warning: The network is combinational`` on every ``abc -g`` run. Read literally, the rule fails every run, and a loose filter would let real ABC warnings through.
+     - low
+     - Errors and warnings of Yosys and those it relays from ABC fail, except that one line, matched exactly.
+     - ``tests/test_mapping.py::test_yosys_warnings_fail_but_the_quiet_line``
+   * - W8
+     - On IHP the first load point of a table can lie above a single pin's capacitance (4.38 fF against 3.5 fF on a mux2_1 input at typ_1p20V_25C), so OpenSTA extrapolates. A hand check that clamped to the table would miss by 2%.
+     - low
+     - The hand check extrapolates linearly as OpenSTA does, and the report counts the stages outside their tables. The IHP load index is left as it is, open.
+     - ``tests/test_measure.py`` (extrapolation past the ends); the outside-tables column of ``runs/2026-12-22-timed-paths.md``
+   * - W9
+     - OpenSTA warns when two one-cell libraries of one corner are read together, since both carry the same library name.
+     - low
+     - None needed: the gate and ``signoff`` read the merged library of the corner, one file.
+     - ``make ci-paths``
+   * - W10
+     - Which cell realises a gate is undefined where areas tie (sky130 xor2_1, xnor2_1 and a21oi_2 all have 8.7584 um\ :sup:`2`).
+     - low
+     - The order is area, then shared pins, then tied pins, then the cell's name, and each record lists the realisation of every gate.
+     - ``tests/test_mapping.py::test_the_smaller_of_two_cells_is_taken``
+   * - W11
+     - With OpenSTA's default setting the parity path at tt_025C_1v80 is 1015 ps against 858 ps in ngspice (+18%). The default group of an XOR holds the slowest side state of every entry, whatever input edge gave it, so no set of side inputs gives that path.
+     - medium
+     - OpenSTA times with the groups that have ``when``, whose every path has one set of side inputs, and the default-group arrival is reported beside it, not gated.
+     - the default-groups column of the paths tables

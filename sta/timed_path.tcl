@@ -1,7 +1,7 @@
 # Longest path to an output of a mapped design, with no wire load; asnear.timedpath sets the environment.
 # ASNEAR_SLEW is in ns and ASNEAR_LOAD in pF. ASNEAR_WHEN 1 times with the groups that have `when` and leaves out
-# each cell's default group; ASNEAR_CASE ("port level ...") holds inputs by case analysis and reports the path
-# from ASNEAR_FROM to ASNEAR_TO with the edges ASNEAR_FROM_EDGE and ASNEAR_TO_EDGE.
+# each cell's default group. ASNEAR_CASE ("port level ...") holds inputs by case analysis. ASNEAR_FROM with
+# ASNEAR_FROM_EDGE, and ASNEAR_TO with ASNEAR_TO_EDGE (rise, fall or any), narrow the paths reported.
 foreach name {ASNEAR_LIBERTY ASNEAR_NETLIST ASNEAR_TOP ASNEAR_SLEW ASNEAR_LOAD ASNEAR_WHEN} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts "timed_path.tcl: $name is not set"
@@ -22,13 +22,20 @@ set_cmd_units -time ns -capacitance pF
 set_input_transition $::env(ASNEAR_SLEW) [all_inputs]
 set_load $::env(ASNEAR_LOAD) [all_outputs]
 
-if {[info exists ::env(ASNEAR_CASE)] && $::env(ASNEAR_CASE) ne ""} {
+proc given {name} {
+    return [expr {[info exists ::env($name)] && $::env($name) ne ""}]
+}
+if {[given ASNEAR_CASE]} {
     foreach {port value} $::env(ASNEAR_CASE) {
         set_case_analysis $value [get_ports $port]
     }
-    report_checks -path_delay max -unconstrained -fields {slew cap input_pins} -digits 6 \
-        -$::env(ASNEAR_FROM_EDGE)_from [get_ports $::env(ASNEAR_FROM)] \
-        -$::env(ASNEAR_TO_EDGE)_to [get_ports $::env(ASNEAR_TO)]
-} else {
-    report_checks -path_delay max -unconstrained -fields {slew cap input_pins} -digits 6 -to [all_outputs]
 }
+set ends [list -to [all_outputs]]
+if {[given ASNEAR_FROM]} {
+    lappend ends -$::env(ASNEAR_FROM_EDGE)_from [get_ports $::env(ASNEAR_FROM)]
+}
+if {[given ASNEAR_TO]} {
+    set edge $::env(ASNEAR_TO_EDGE)
+    set ends [lreplace $ends 0 1 [expr {$edge eq "any" ? "-to" : "-${edge}_to"}] [get_ports $::env(ASNEAR_TO)]]
+}
+report_checks -path_delay max -unconstrained -fields {slew cap input_pins} -digits 6 {*}$ends

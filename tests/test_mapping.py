@@ -145,3 +145,39 @@ def test_a_missing_or_garbled_netlist_fails(tmp_path, how):
         path.write_text(json.dumps({"modules": {"other": {"ports": {}, "cells": {}}}}))
     with pytest.raises(MappingError):
         mapping.read_netlist(path, "parity_compare")
+
+
+def chain_netlist(loads_per_stage=3):
+    cells, bit = {}, 10
+    stage = [2] + list(range(3, 8))
+    for k in range(5):
+        cells[f"drive{k}"] = {"type": "inv", "connections": {"A": [stage[k]], "Y": [stage[k + 1]]}}
+        for j in range(loads_per_stage):
+            cells[f"load{k}_{j}"] = {"type": "inv", "connections": {"A": [stage[k + 1]], "Y": [bit]}}
+            bit += 1
+    return {"ports": {}, "cells": cells, "netnames": {"stage": {"bits": stage}}}
+
+
+def test_the_chain_keeps_four_loads_on_every_stage():
+    cells = {"inv": LibraryCell("inv", 1.0, ("A",), {"Y": "!A"})}
+    mapping.check_chain(chain_netlist(), cells)
+    with pytest.raises(MappingError, match="drives 1 inverters, not 4"):
+        mapping.check_chain(chain_netlist(loads_per_stage=0), cells)
+    with pytest.raises(MappingError, match="no net named stage"):
+        mapping.check_chain({"ports": {}, "cells": {}, "netnames": {}}, cells)
+
+
+@pytest.mark.parametrize("line, fails", [
+    ('ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").', False),
+    ("ABC: Warning: The library does not have an inverter.", True),
+    ("Warning: Replacing memory with list of registers.", True),
+    ("ERROR: something went wrong", True),
+])
+def test_yosys_warnings_fail_but_the_quiet_line(tmp_path, line, fails):
+    script = tmp_path / "say.tcl"
+    script.write_text("puts {" + line + "}\n")
+    if fails:
+        with pytest.raises(MappingError):
+            mapping.run_yosys(script, {}, tmp_path / "say.log")
+    else:
+        mapping.run_yosys(script, {}, tmp_path / "say.log")

@@ -207,10 +207,15 @@ def test_a_missing_library_has_no_timing(tmp_path):
 # Records
 
 def record(**changes):
+    path = {"name": "longest", "start": "a[6] fall", "end": "parity rise", "depth": 5,
+            "stages": [{"sta_delay_s": 160e-12, "spice_delay_s": 158e-12, "outside": []}] * 5,
+            "sta_arrival_s": 800e-12, "spice_arrival_s": 790e-12, "error": 0.0127}
+    errors = changes.pop("errors", (0.0127, 0.0080))
+    paths = [dict(path, error=errors[0]), dict(path, name="a[6] rise", start="a[6] rise", error=errors[1])]
     base = {"kit": "sky130", "corner": "tt_025C_1v80", "design": "parity_compare", "library": "x.lib",
-            "library_cells": ["a", "b"], "cells_mapped": 47, "depth": 5, "start": "a[6] fall", "end": "parity rise",
-            "sta_arrival_s": 800e-12, "spice_arrival_s": 790e-12, "error": 0.0127, "held_error": 0.0127,
-            "every_group_arrival_s": 900e-12, "every_group_error": 0.139, "hand_misses": [], "passed": True}
+            "library_cells": ["a", "b"], "cells_mapped": 47, "paths": paths, "error": max(errors, key=abs),
+            "worst_path": "a[6] fall", "every_group_arrival_s": 900e-12, "every_group_error": 0.139, "hand_misses": [],
+            "passed": True}
     return {**base, **changes}
 
 
@@ -222,7 +227,7 @@ def save(folder, name, entry):
 
 def test_the_report_tables_every_record(tmp_path):
     save(tmp_path, "one", record())
-    save(tmp_path, "two", record(corner="ss_n40C_1v60", error=-0.12, passed=False))
+    save(tmp_path, "two", record(corner="ss_n40C_1v60", errors=(0.03, -0.12), passed=False))
     records = paths_report.load(tmp_path)
     out = tmp_path / "paths.rst"
     paths_report.write(records, "make ci-paths", out)
@@ -230,17 +235,19 @@ def test_the_report_tables_every_record(tmp_path):
     assert "+1.3%" in text and "missed: -12.0%" in text and "Largest error: -12.0%" in text
 
 
-@pytest.mark.parametrize("how", ["none", "garbled", "lacks a field", "passes a miss"])
+@pytest.mark.parametrize("how", ["none", "garbled", "lacks a field", "passes a miss", "no path"])
 def test_a_missing_or_garbled_record_fails(tmp_path, how):
     if how == "garbled":
         (tmp_path / "sky130" / "tt").mkdir(parents=True)
         (tmp_path / "sky130" / "tt" / "one.json").write_text("{")
     elif how == "lacks a field":
         entry = record()
-        del entry["error"]
+        del entry["paths"][1]["spice_arrival_s"]
         save(tmp_path, "one", entry)
+    elif how == "no path":
+        save(tmp_path, "one", record(paths=[]))
     elif how == "passes a miss":
-        save(tmp_path, "one", record(error=0.11))
+        save(tmp_path, "one", record(errors=(0.02, 0.11), error=0.02))
     with pytest.raises(PathError):
         paths_report.load(tmp_path)
 
@@ -275,3 +282,42 @@ def test_the_input_slew_is_ten_times_the_smallest_index_point(order):
     assert timedpath.input_slew({"one": arcs[:1], "two": arcs[1:]}) == pytest.approx(20e-12)
     with pytest.raises(PathError):
         timedpath.input_slew({"none": []})
+
+
+class Ran:
+    def __init__(self, **values):
+        self.ok, self.values, self.failure = True, values, ""
+
+
+def prepared_pair():
+    entry = {"name": "longest", "start": "a fall", "end": "y rise", "depth": 1, "held": {},
+             "stages": [{"sta_delay_s": 100e-12}], "sta_arrival_s": 100e-12, "held_sta_arrival_s": 100e-12,
+             "hand_sum_s": 100e-12, "hand_misses": []}
+    record = {"every_group_arrival_s": 120e-12, "paths": [entry, dict(entry, name="a rise", start="a rise")]}
+    return timedpath.Prepared(record, [None, None])
+
+
+@pytest.mark.parametrize("spice, worst, passed", [((95e-12, 88e-12), "a rise", False), ((88e-12, 95e-12), "a fall", False),
+                                                   ((95e-12, 92e-12), "a rise", True), ((92e-12, 95e-12), "a fall", True)])
+def test_the_verdict_takes_the_worse_of_both_edges_in_either_order(spice, worst, passed):
+    results = [Ran(t_launch=0.0, t_stage0=value) for value in spice]
+    record = timedpath.finish(prepared_pair(), results)
+    assert record["worst_path"] == worst
+    assert record["passed"] is passed
+
+
+def test_a_failed_ngspice_run_fails_the_path():
+    failed = Ran()
+    failed.ok, failed.failure = False, "measure t_stage0 failed"
+    with pytest.raises(PathError, match="failed"):
+        timedpath.finish(prepared_pair(), [Ran(t_launch=0.0, t_stage0=95e-12), failed])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_opensta_times_the_path_from_either_edge(tmp_path, edge):
+    library = tmp_path / "example.lib"
+    write(load_example(), library)
+    text = timedpath.run_sta(library, CASES / "chain.v", "chain", SLEW, LOAD, tmp_path / "sta.log", start=("a", edge),
+                             end=("y", "any"))
+    path = timedpath.parse_report(text)
+    assert (path.start, path.start_edge, path.end) == ("a", edge, "y")
