@@ -85,10 +85,15 @@ all-direct: $(VENV)/.installed
 
 ci-libs: $(CI_LIBS)
 
-# Mapping and timed paths: the parity and compare block on the CI libraries at their corners; in full runs on every
-# direct library at every shipped corner, and the one-cell designs on the libraries of inv_8 and nand2_2
+# Mapping and timed paths: the parity and compare block on the CI libraries at their corners. In full runs: every
+# library of make all-direct at every shipped corner, the one-cell designs on the libraries of inv_8 and nand2_2, and
+# the CI cells at their study corners (make ci-libs SET=ci-study), with a Monte Carlo of the gated path at each kit's
+# lowest 25 C study supply
 PATH_CELL_sky130 = sky130_fd_sc_hd__inv_8
 PATH_CELL_ihp-sg13g2 = sg13g2_nand2_2
+PATH_SAMPLES = 200
+LOWEST_sky130 = tt_025C_0v60
+LOWEST_ihp-sg13g2 = typ_0p45V_25C
 
 ci-paths: $(CI_LIBS)
 	rm -rf build/results/paths/direct
@@ -98,7 +103,9 @@ ci-paths: $(CI_LIBS)
 all-paths: $(VENV)/.installed
 	rm -rf build/results/paths/direct
 	status=0; $(foreach kit,sky130 ihp-sg13g2,$(ASNEAR) timed-path $(kit) $(ALL_CORNERS_$(kit)) || status=1; \
-	  $(ASNEAR) timed-path $(kit) $(ALL_CORNERS_$(kit)) --cell $(PATH_CELL_$(kit)) || status=1;) \
+	  $(ASNEAR) timed-path $(kit) $(ALL_CORNERS_$(kit)) --cell $(PATH_CELL_$(kit)) || status=1; \
+	  $(ASNEAR) timed-path $(kit) $(filter-out $(LOWEST_$(kit)),$(CI_STUDY_CORNERS_$(kit))) || status=1; \
+	  $(ASNEAR) timed-path $(kit) $(LOWEST_$(kit)) --samples $(PATH_SAMPLES) || status=1;) \
 	  $(ASNEAR) paths-report --command "make all-paths" || status=1; exit $$status
 
 # DC proof of the Vth sampler on both kits: six decks of 1,000 devices

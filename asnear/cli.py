@@ -349,6 +349,16 @@ def command_timed_path(arguments):
             records.append(timedpath.finish(entry, ran))
         except timedpath.PathError as error:
             records.append({**entry.record, "failure": one_line(str(error)), "passed": False})
+            continue
+        if arguments.samples:
+            corner = corners.parse(info.name, entry.record["corner"])
+            started = start_step()
+            try:
+                records[-1]["montecarlo"] = timedpath.montecarlo(entry, records[-1], corner, arguments.samples, arguments.cores,
+                                                                 RUN_FOLDER, engine.cache_folder())
+            except (timedpath.PathError, ValueError) as error:
+                records[-1]["montecarlo"] = {"samples": arguments.samples, "failure": one_line(str(error))}
+            log_step(f"path Monte Carlo {info.name} {corner.name}", started)
 
     for record in records:
         label = record["design"] or "unmapped"
@@ -512,6 +522,9 @@ def parser():
     part.add_argument("--cell", help="the one-cell library of this cell (default: the corner's merged library)")
     part.add_argument("--design", choices=tuple(mapping.DESIGNS),
                       help="the design under synth/ (default: the one that the library can express)")
+    part.add_argument("--samples", type=samples_count,
+                      help=f"also a Monte Carlo of the gated path with this many samples, {stats.LEAST_SAMPLES} to "
+                           f"{montecarlo.MOST_SAMPLES}, reported and not gated (default: none)")
     part.set_defaults(run=command_timed_path)
 
     part = commands.add_parser("paths-report", help="the table of every timed-path record")

@@ -103,6 +103,9 @@ def write(records, command, out):
                              str(outside), share(record["every_group_error"]) if first else "",
                              verdict(record) if first else ""))
         lines += table(head, body) + [""]
+        sampled = [record for record in rows if "montecarlo" in record]
+        if sampled:
+            lines += montecarlo_table(sampled)
         measured = [record for record in rows if "failure" not in record]
         if measured:
             worst = max(measured, key=lambda record: abs(record["error"]))
@@ -110,6 +113,27 @@ def write(records, command, out):
                       f"{worst['worst_path']}), bound {ARRIVAL_BOUND * 100:.0f}%.", ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
+
+
+def montecarlo_table(records):
+    """The Monte Carlo of each gated path, with the bootstrap 95% intervals; reported, not gated."""
+    head = ("corner", "path", "samples", "ngspice nominal (ps)", "mean (ps)", "sigma/mean", "99.865% (ps)", "from")
+    body = []
+    for record in records:
+        found = record["montecarlo"]
+        if "failure" in found:
+            body.append((record["corner"], "", str(found["samples"]), "", "", "", "", f"failed: {found['failure']}"))
+            continue
+        nominal = next(entry for entry in record["paths"] if entry["start"] == found["path"])["spice_arrival_s"]
+        low, high = found["mean_interval_s"]
+        ratio_low, ratio_high = found["sigma_over_mean_interval"]
+        late_low, late_high = found["late_interval_s"]
+        body.append((record["corner"], found["path"], str(found["samples"]), ps(nominal),
+                     f"{ps(found['mean_s'])} [{ps(low)}, {ps(high)}]",
+                     f"{found['sigma_over_mean']:.4f} [{ratio_low:.4f}, {ratio_high:.4f}]",
+                     f"{ps(found['late_s'])} [{ps(late_low)}, {ps(late_high)}]", found["late_source"]))
+    return ["Monte Carlo of the gated path, every transistor of the mapped netlist drawn, reported and not gated:", ""] + \
+        table(head, body) + [""]
 
 
 def table(head, body):

@@ -396,13 +396,14 @@ def node_of(bit, logic):
     return f"n{bit}"
 
 
-def bench(kit_name, corner, design, library_name, logic, path, held, slew, load, header):
-    """The path bench and its deck: each stage output timed at the output threshold, the launch at the input one."""
+def bench(kit_name, corner, design, library_name, logic, path, held, slew, load, header, stretch=1):
+    """The path bench and its deck: each stage output timed at the output threshold, the launch at the input one.
+    stretch lengthens the transient past the ramp."""
     info = kit(kit_name)
     rising = path.start_edge == "rise"
     length = decks.ramp(header, slew, rising)
     start = length
-    stop = start + length + STOP_ARRIVALS * path.arrival
+    stop = start + length + stretch * STOP_ARRIVALS * path.arrival
     launch = node_of(logic.ports[path.start][1], logic)
     sources = [f"v{launch} {launch} 0 pwl(0 {0 if rising else corner.vdd:.9g} {start:.6g} {0 if rising else corner.vdd:.9g} "
                f"{start + length:.6g} {corner.vdd if rising else 0:.9g})"]
@@ -505,6 +506,8 @@ class Prepared:
 
     record: dict
     jobs: list  # [(circuit, deck)], one per entry of record["paths"]
+    remake: list = dataclasses.field(default_factory=list)  # per path: stretch -> (circuit, deck)
+    logic: object = None
 
 
 def prepare(kit_name, corner, liberty_path, folder, design=None):
@@ -532,12 +535,14 @@ def prepare(kit_name, corner, liberty_path, folder, design=None):
     turned = parse_report(run_sta(**timing, log=folder / f"{design}.{other}.sta.log", start=(longest.start, other),
                                   end=(longest.end, "any")))
 
-    paths, jobs = [], []
+    paths, jobs, remake = [], [], []
     for name, path in (("longest", longest), (f"{longest.start} {other}", turned)):
         entry, circuit, deck = timed(kit_name, corner, design, liberty_path, logic, arcs, functions, inputs_of, path, timing,
                                      folder / f"{design}.{path.start_edge}.held.sta.log")
         paths.append({"name": name, **entry})
         jobs.append((circuit, deck))
+        remake.append(lambda stretch, path=path, held=entry["held"]: bench(
+            kit_name, corner, design, liberty_path.stem, logic, path, held, slew, load, kit(kit_name).header(), stretch))
     record = {
         "kit": kit_name, "corner": corner.name, "library": str(liberty_path), "library_cells": sorted(library), "design": design,
         "cells_mapped": sum(mapped.counts.values()), "cell_counts": mapped.counts, "realisations": mapped.realisations,
@@ -545,7 +550,7 @@ def prepare(kit_name, corner, liberty_path, folder, design=None):
         "every_group_arrival_s": every_group.arrival, "every_group_start": f"{every_group.start} {every_group.start_edge}",
         "every_group_end": f"{every_group.end} {every_group.end_edge}", "paths": paths,
     }
-    return Prepared(record, jobs)
+    return Prepared(record, jobs, remake, logic)
 
 
 def timed(kit_name, corner, design, liberty_path, logic, arcs, functions, inputs_of, path, timing, held_log):
@@ -627,3 +632,71 @@ def finish(prepared, results):
     record["hand_misses"] = [miss for entry in paths for miss in entry["hand_misses"]]
     record["passed"] = passes(record["error"]) and not record["hand_misses"]
     return record
+
+
+# Monte Carlo of the path
+
+MONTE_CARLO_RERUNS = 2  # each doubles the transient of the samples that did not cross
+
+
+def transistors(kit_name, design, logic):
+    """{(instance, transistor): (device path, kit cell, transistor, draw name)} of every transistor of the mapped
+    netlist; the draw name keeps each instance's draws apart from those of every other instance and cell."""
+    from . import vth
+
+    found = {}
+    for name, kind, _ in logic.cells:
+        cell = kit_cell(kind)
+        for device in cell.transistors:
+            path = vth.device_path(kit_name, f"x{decks.node(name)}.{device.name}", device.model)
+            found[(name, device.name)] = (path, cell, device, f"{design}/{name}/{kind}")
+    return found
+
+
+def montecarlo(prepared, record, corner, samples, cores, folder, cache):
+    """Per-transistor Vth samples of the gated path, each transistor of every cell of the mapped netlist drawn
+    as the cell Monte Carlo draws it. Returns {samples, arrivals by sample index, summary}; a sample that does not
+    cross after MONTE_CARLO_RERUNS longer runs fails it, and no summary is made from the rest."""
+    from . import stats, vth
+    from .montecarlo import seed_of
+
+    kit_name, design = record["kit"], record["design"]
+    index = next(k for k, entry in enumerate(record["paths"]) if entry["start"] == record["worst_path"])
+    circuit, deck = prepared.jobs[index]
+    logic = prepared.logic
+    devices = transistors(kit_name, design, logic)
+    present = vth.read_delvto(circuit, {key: entry[0] for key, entry in devices.items()}, cores, folder, cache)
+    shapes = sorted({vth.geometry(kit_name, device) for _, _, device, _ in devices.values()}, key=vth.order)
+    vth.extract_gains(shapes, corner.process, corner.temp, cores, folder, cache)
+
+    def alters(sample):
+        return tuple((path, "delvto", vth.delvto(vth.geometry(kit_name, device), present[key],
+                                                 vth.sigma(kit_name, device) * vth.draw(kit_name, draw, device.name, sample),
+                                                 corner.process, corner.temp))
+                     for key, (path, cell, device, draw) in devices.items())
+
+    arrivals, waiting, last = {}, list(range(samples)), {}
+    for attempt in range(MONTE_CARLO_RERUNS + 1):
+        circuit, deck = prepared.remake[index](2 ** attempt)
+        built = [engine.Deck(deck.commands, deck.values, alters(sample)) for sample in waiting]
+        (results,) = engine.run([(circuit, built)], cores, folder, cache)
+        still = []
+        for sample, result in zip(waiting, results, strict=True):
+            stages = record["paths"][index]["depth"]
+            if result.ok:
+                arrivals[sample] = result.values[f"t_stage{stages - 1}"] - result.values["t_launch"]
+            else:
+                still.append(sample)
+                last[sample] = result.failure
+        waiting = still
+        if not waiting:
+            break
+    if waiting:
+        raise PathError(f"{len(waiting)} of {samples} Monte Carlo samples of the path did not cross after "
+                        f"{MONTE_CARLO_RERUNS} longer runs (sample {waiting[0]}: {last[waiting[0]]})")
+    ordered = [arrivals[sample] for sample in range(samples)]
+    summary = stats.summary(ordered, seed_of(kit_name, design, corner.name, record["worst_path"]))
+    return {"samples": samples, "path": record["worst_path"], "arrivals_s": ordered, "mean_s": summary.mean,
+            "mean_interval_s": summary.mean_interval, "sigma_over_mean": summary.sigma_over_mean,
+            "sigma_over_mean_interval": summary.sigma_over_mean_interval, "fit": summary.fit.family,
+            "late_s": summary.high.value, "late_interval_s": (summary.high.low, summary.high.high), "late_source": summary.high.source}

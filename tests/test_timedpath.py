@@ -321,3 +321,16 @@ def test_opensta_times_the_path_from_either_edge(tmp_path, edge):
                              end=("y", "any"))
     path = timedpath.parse_report(text)
     assert (path.start, path.start_edge, path.end) == ("a", edge, "y")
+
+
+def test_the_report_gives_the_path_monte_carlo_with_its_intervals(tmp_path):
+    sampled = record(montecarlo={"samples": 200, "path": "a[6] fall", "mean_s": 801e-12, "mean_interval_s": (799e-12, 803e-12),
+                                 "sigma_over_mean": 0.0126, "sigma_over_mean_interval": (0.0112, 0.0141), "fit": "lognormal",
+                                 "late_s": 832e-12, "late_interval_s": (826e-12, 838e-12), "late_source": "lognormal"})
+    save(tmp_path, "one", sampled)
+    save(tmp_path, "two", record(corner="ss_n40C_1v60", montecarlo={"samples": 200, "failure": "3 of 200 samples did not cross"}))
+    out = tmp_path / "paths.rst"
+    paths_report.write(paths_report.load(tmp_path), "make all-paths", out)
+    text = out.read_text()
+    assert "801.0 [799.0, 803.0]" in text and "0.0126 [0.0112, 0.0141]" in text and "832.0 [826.0, 838.0]" in text
+    assert "failed: 3 of 200 samples did not cross" in text

@@ -20,7 +20,7 @@ make ci-libs                                # the CI sample: xor2_1 with a21oi_2
 make all-direct ALL_JOBS=3 CORES=2          # every cell at every shipped corner of both kits, then both direct sign-offs whole
 make ci-libs SET=ci-study                   # the CI cells at the CI sample's study corners, which CI has no time for
 make ci-paths                               # the parity and compare block mapped onto each CI library and timed against ngspice, as CI runs it
-make all-paths                              # the same on every library of make all-direct, and the one-cell designs on inv_8 and nand2_2
+make all-paths CORES=6                      # the same on every library of make all-direct and make ci-libs SET=ci-study, the one-cell designs on inv_8 and nand2_2, and a 200-sample Monte Carlo of the path at the lowest 25 C study supply
 make ci-study                               # the CI cells' logic check and Monte Carlo (50 samples) at nominal and their study corners
 make ci-study CI_STUDY_SET=lowest           # only both xor2_1 at the lowest 25 C study supply, as CI runs it
 make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply and temperature, 200 samples, then the tables in doc/
