@@ -163,8 +163,8 @@ def render(template, **fields):
     return string.Template(text).substitute(fields)
 
 
-def dut_nodes(cell, info):
-    """The subcircuit's ports as bench nodes: supplies to vdd or ground, signals by name."""
+def dut_nodes(cell, info, signal=None):
+    """The subcircuit's ports as bench nodes: supplies to vdd or ground, signals by name or by signal(port)."""
     nodes = []
     for port in cell.ports:
         if port in info.power_pins:
@@ -172,7 +172,7 @@ def dut_nodes(cell, info):
         elif port in info.ground_pins:
             nodes.append("0")
         else:
-            nodes.append(node(port))
+            nodes.append(signal(port) if signal else node(port))
     return " ".join(nodes)
 
 

@@ -55,10 +55,10 @@ def verdict(record):
     return "passed"
 
 
-def largest_stage(entry):
-    """The stage whose OpenSTA delay lies furthest from ngspice's, as a share of ngspice's."""
-    shares = [(stage["sta_delay_s"] - stage["spice_delay_s"]) / stage["spice_delay_s"] for stage in entry["stages"]
-              if stage.get("spice_delay_s", 0) > 0]
+def largest_stage(entry, field="delay"):
+    """The stage whose OpenSTA delay (or output slew) lies furthest from ngspice's, as a share of ngspice's."""
+    sta, spice = ("sta_delay_s", "spice_delay_s") if field == "delay" else ("output_slew_s", "spice_slew_s")
+    shares = [(stage[sta] - stage[spice]) / stage[spice] for stage in entry["stages"] if stage.get(spice, 0) > 0 and sta in stage]
     return max(shares, key=abs) if shares else None
 
 
@@ -85,22 +85,22 @@ def write(records, command, out):
         rows = [record for record in records if record["kit"] == kit_name]
         lines += [kit_name, "-" * len(kit_name), ""]
         head = ("corner", "design", "library", "cells", "path", "depth", "OpenSTA (ps)", "ngspice (ps)", "error",
-                "largest stage", "outside tables", "default groups", "verdict")
+                "largest stage", "largest slew", "outside tables", "default groups", "verdict")
         body = []
         for record in rows:
             if "failure" in record:
                 body.append((record["corner"], record["design"] or "-", library_label(record), "", "", "", "", "", "", "", "",
-                             "", verdict(record)))
+                             "", "", verdict(record)))
                 continue
             for k, entry in enumerate(record["paths"]):
-                stage = largest_stage(entry)
+                stage, slew = largest_stage(entry), largest_stage(entry, "slew")
                 outside = sum(bool(s.get("outside")) for s in entry["stages"])
                 first = k == 0
                 body.append((record["corner"] if first else "", record["design"] if first else "",
                              library_label(record) if first else "", str(record["cells_mapped"]) if first else "",
                              f"{entry['start']} to {entry['end']}", str(entry["depth"]), ps(entry["sta_arrival_s"]),
                              ps(entry["spice_arrival_s"]), share(entry["error"]), share(stage) if stage is not None else "",
-                             str(outside), share(record["every_group_error"]) if first else "",
+                             share(slew) if slew is not None else "", str(outside), share(record["every_group_error"]) if first else "",
                              verdict(record) if first else ""))
         lines += table(head, body) + [""]
         sampled = [record for record in rows if "montecarlo" in record]

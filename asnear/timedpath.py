@@ -412,18 +412,12 @@ def bench(kit_name, corner, design, library_name, logic, path, held, slew, load,
         sources.append(f"v{name} {name} 0 {level * corner.vdd:.9g}")
     instances = []
     for name, kind, pins in logic.cells:
-        cell = kit_cell(kind)
-        nodes = []
-        for port in cell.ports:
-            if port in info.power_pins:
-                nodes.append("vdd")
-            elif port in info.ground_pins:
-                nodes.append("0")
-            elif port in pins:
-                nodes.append(node_of(pins[port], logic))
-            else:
+        def signal(port, name=name, kind=kind, pins=pins):
+            if port not in pins:
                 raise PathError(f"port {port} of {name} ({kind}) is not connected in the mapped netlist")
-        instances.append(f"x{decks.node(name)} {' '.join(nodes)} {kind}")
+            return node_of(pins[port], logic)
+
+        instances.append(f"x{decks.node(name)} {decks.dut_nodes(kit_cell(kind), info, signal)} {kind}")
     loads = [f"cload_{node_of(bit, logic)} {node_of(bit, logic)} 0 {load:.9g}"
              for label, (direction, bit) in logic.ports.items() if direction == "output"]
     text = decks.render("path_bench.sp", design=design, library=library_name, kit=info.name, process=corner.process,
@@ -431,16 +425,18 @@ def bench(kit_name, corner, design, library_name, logic, path, held, slew, load,
                         sources="\n".join(sources), instances="\n".join(instances), loads="\n".join(loads), options=decks.OPTIONS)
     circuit = decks.circuit_of(text, info)
 
-    # crossings: the launch at the input threshold, each stage output at the output threshold
+    # crossings: the launch at the input threshold, each stage output at the output and both slew thresholds
     measures = {}
     edge = "rise" if rising else "fall"
     level = getattr(header, f"input_threshold_pct_{edge}") / 100 * corner.vdd
     measures["t_launch"] = (launch, rising, level)
     for k, stage in enumerate(path.stages):
-        bit = logic_pin_bit(logic, stage.instance, stage.output)
-        edge = stage.output_edge
-        level = getattr(header, f"output_threshold_pct_{edge}") / 100 * corner.vdd
-        measures[f"t_stage{k}"] = (node_of(bit, logic), edge == "rise", level)
+        where = node_of(logic_pin_bit(logic, stage.instance, stage.output), logic)
+        up = stage.output_edge == "rise"
+        lower, middle, upper = decks.output_thresholds(header, corner.vdd, up)
+        measures[f"t_stage{k}"] = (where, up, middle)
+        measures[f"near_stage{k}"] = (where, up, lower if up else upper)
+        measures[f"far_stage{k}"] = (where, up, upper if up else lower)
     commands = [f"option temp={corner.temp:g}", decks.charge_option(decks.Condition(corner.vdd, corner.temp)),
                 f"tran {stop / PRINT_POINTS:.6g} {stop:.12g}"]
     commands += [f"meas tran {name} when v({where})={level:.9g} {'rise' if up else 'fall'}=1 from={start:.12g} to={stop:.12g}"
@@ -546,7 +542,7 @@ def prepare(kit_name, corner, liberty_path, folder, design=None):
     record = {
         "kit": kit_name, "corner": corner.name, "library": str(liberty_path), "library_cells": sorted(library), "design": design,
         "cells_mapped": sum(mapped.counts.values()), "cell_counts": mapped.counts, "realisations": mapped.realisations,
-        "input_slew_s": slew, "output_load_f": load,
+        "input_slew_s": slew, "output_load_f": load, "slew_derate": kit(kit_name).header().slew_derate_from_library,
         "every_group_arrival_s": every_group.arrival, "every_group_start": f"{every_group.start} {every_group.start_edge}",
         "every_group_end": f"{every_group.end} {every_group.end_edge}", "paths": paths,
     }
@@ -589,7 +585,7 @@ def timed(kit_name, corner, design, liberty_path, logic, arcs, functions, inputs
         "held": held,
         "stages": [{"instance": s.instance, "cell": s.cell, "pins": f"{s.input}->{s.output}",
                     "edges": f"{s.input_edge}->{s.output_edge}", "side": side, "when": arc.when,
-                    "input_slew_s": s.input_slew, "load_f": s.load, "outside": outside(arc, s),
+                    "input_slew_s": s.input_slew, "output_slew_s": s.output_slew, "load_f": s.load, "outside": outside(arc, s),
                     "sta_delay_s": s.delay, "held_sta_delay_s": h.delay, "table_delay_s": row[2]}
                    for s, h, (side, arc), row in zip(path.stages, held_path.stages, states, rows)],
         "sta_arrival_s": path.arrival, "held_sta_arrival_s": held_path.arrival,
@@ -618,8 +614,11 @@ def finish(prepared, results):
         if not result.ok:
             raise PathError(f"ngspice of the path from {entry['start']} failed: {result.failure}")
         crossings = [result.values[f"t_stage{k}"] for k in range(entry["depth"])]
-        entry["stages"] = [dict(stage, spice_delay_s=after - before) for stage, before, after
-                           in zip(entry["stages"], [result.values["t_launch"]] + crossings[:-1], crossings)]
+        derate = prepared.record.get("slew_derate", 1.0)
+        entry["stages"] = [dict(stage, spice_delay_s=after - before,
+                                spice_slew_s=(result.values[f"far_stage{k}"] - result.values[f"near_stage{k}"]) / derate)
+                           for k, (stage, before, after)
+                           in enumerate(zip(entry["stages"], [result.values["t_launch"]] + crossings[:-1], crossings))]
         entry["spice_arrival_s"] = crossings[-1] - result.values["t_launch"]
         entry["error"] = error_share(entry["sta_arrival_s"], entry["spice_arrival_s"])
         entry["held_error"] = error_share(entry["held_sta_arrival_s"], entry["spice_arrival_s"])

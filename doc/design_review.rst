@@ -594,3 +594,8 @@ The plan's mapping and timed-path gates were changed when they were built: ``abc
      - medium
      - OpenSTA times with the groups that have ``when``, whose every path has one set of side inputs, and the default-group arrival is reported beside it, not gated.
      - the default-groups column of the paths tables
+   * - W12
+     - The full run's timed path of sky130 tt_125C_0v60 from a[6] fall misses the bound: OpenSTA 76.34 ns against ngspice 69.24 ns (+10.2%), with every xor2_1 stage 9 to 18% slow. OpenSTA's delay calculation takes the slew at each output from the cell's default group, the slowest state of every entry, even with ``sta_cond_default_arcs_enabled`` off and with the side inputs held by case analysis. There that is 11.03 ns, from A rising with B high, where the path's own state (A falling with B low) gives 5.17 ns and ngspice 4.68 ns.
+     - high
+     - None found yet. Without the default group OpenSTA would still take the larger of both states' slews wherever the side input is not held. The corner is left out of the CI sample's study libraries and stands on ``signoff/pending`` with its error. The path bench now measures every stage's output slew, so the report shows where OpenSTA's slews depart from ngspice's.
+     - ``runs/2026-12-22-timed-paths.md``; pending as ``ci-sky130-study:liberty:tt_125C_0v60/present``

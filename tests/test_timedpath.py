@@ -300,7 +300,7 @@ def prepared_pair():
 @pytest.mark.parametrize("spice, worst, passed", [((95e-12, 88e-12), "a rise", False), ((88e-12, 95e-12), "a fall", False),
                                                    ((95e-12, 92e-12), "a rise", True), ((92e-12, 95e-12), "a fall", True)])
 def test_the_verdict_takes_the_worse_of_both_edges_in_either_order(spice, worst, passed):
-    results = [Ran(t_launch=0.0, t_stage0=value) for value in spice]
+    results = [Ran(t_launch=0.0, t_stage0=value, near_stage0=value - 10e-12, far_stage0=value + 10e-12) for value in spice]
     record = timedpath.finish(prepared_pair(), results)
     assert record["worst_path"] == worst
     assert record["passed"] is passed
@@ -310,7 +310,7 @@ def test_a_failed_ngspice_run_fails_the_path():
     failed = Ran()
     failed.ok, failed.failure = False, "measure t_stage0 failed"
     with pytest.raises(PathError, match="failed"):
-        timedpath.finish(prepared_pair(), [Ran(t_launch=0.0, t_stage0=95e-12), failed])
+        timedpath.finish(prepared_pair(), [Ran(t_launch=0.0, t_stage0=95e-12, near_stage0=90e-12, far_stage0=100e-12), failed])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -334,3 +334,14 @@ def test_the_report_gives_the_path_monte_carlo_with_its_intervals(tmp_path):
     text = out.read_text()
     assert "801.0 [799.0, 803.0]" in text and "0.0126 [0.0112, 0.0141]" in text and "832.0 [826.0, 838.0]" in text
     assert "failed: 3 of 200 samples did not cross" in text
+
+
+@pytest.mark.parametrize("order", ["small first", "large first"])
+def test_the_largest_stage_difference_is_taken_in_either_order(order):
+    stages = [{"sta_delay_s": 110e-12, "spice_delay_s": 100e-12, "output_slew_s": 50e-12, "spice_slew_s": 100e-12},
+              {"sta_delay_s": 95e-12, "spice_delay_s": 100e-12, "output_slew_s": 105e-12, "spice_slew_s": 100e-12}]
+    if order == "large first":
+        stages.reverse()
+    entry = {"stages": stages}
+    assert paths_report.largest_stage(entry) == pytest.approx(0.10)
+    assert paths_report.largest_stage(entry, "slew") == pytest.approx(-0.50)
