@@ -652,17 +652,10 @@ def transistors(kit_name, design, logic):
     return found
 
 
-def montecarlo(prepared, record, corner, samples, cores, folder, cache):
-    """Per-transistor Vth samples of the gated path, each transistor of every cell of the mapped netlist drawn
-    as the cell Monte Carlo draws it. Returns {samples, arrivals by sample index, summary}; a sample that does not
-    cross after MONTE_CARLO_RERUNS longer runs fails it, and no summary is made from the rest."""
-    from . import stats, vth
-    from .montecarlo import seed_of
+def shift_alters(kit_name, design, logic, circuit, corner, cores, folder, cache):
+    """A function from a sample index to the delvto alters of every transistor of the mapped netlist."""
+    from . import vth
 
-    kit_name, design = record["kit"], record["design"]
-    index = next(k for k, entry in enumerate(record["paths"]) if entry["start"] == record["worst_path"])
-    circuit, deck = prepared.jobs[index]
-    logic = prepared.logic
     devices = transistors(kit_name, design, logic)
     present = vth.read_delvto(circuit, {key: entry[0] for key, entry in devices.items()}, cores, folder, cache)
     shapes = sorted({vth.geometry(kit_name, device) for _, _, device, _ in devices.values()}, key=vth.order)
@@ -673,6 +666,21 @@ def montecarlo(prepared, record, corner, samples, cores, folder, cache):
                                                  vth.sigma(kit_name, device) * vth.draw(kit_name, draw, device.name, sample),
                                                  corner.process, corner.temp))
                      for key, (path, cell, device, draw) in devices.items())
+
+    return alters
+
+
+def montecarlo(prepared, record, corner, samples, cores, folder, cache):
+    """Per-transistor Vth samples of the gated path, each transistor of every cell of the mapped netlist drawn
+    as the cell Monte Carlo draws it. Returns {samples, arrivals by sample index, summary}; a sample that does not
+    cross after MONTE_CARLO_RERUNS longer runs fails it, and no summary is made from the rest."""
+    from . import stats
+    from .montecarlo import seed_of
+
+    kit_name, design = record["kit"], record["design"]
+    index = next(k for k, entry in enumerate(record["paths"]) if entry["start"] == record["worst_path"])
+    circuit, deck = prepared.jobs[index]
+    alters = shift_alters(kit_name, design, prepared.logic, circuit, corner, cores, folder, cache)
 
     arrivals, waiting, last = {}, list(range(samples)), {}
     for attempt in range(MONTE_CARLO_RERUNS + 1):

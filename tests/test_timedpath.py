@@ -345,3 +345,45 @@ def test_the_largest_stage_difference_is_taken_in_either_order(order):
     entry = {"stages": stages}
     assert paths_report.largest_stage(entry) == pytest.approx(0.10)
     assert paths_report.largest_stage(entry, "slew") == pytest.approx(-0.50)
+
+
+# Monte Carlo of a path against a second simulation
+
+def xor_chain():
+    bits = {"a": 2, "b": 3, "c": 4, "y": 5}
+    ports = {name: {"direction": "output" if name == "y" else "input", "bits": [bit]} for name, bit in bits.items()}
+    xor = "sky130_fd_sc_hd__xor2_1"
+    cells = {"u1": {"type": xor, "connections": {"A": [2], "B": [3], "X": [10]}},
+             "u2": {"type": xor, "connections": {"A": [10], "B": [4], "X": [5]}}}
+    return timedpath.Logic({"ports": ports, "cells": cells}, {xor: {"X": "A^B"}}, {xor: ("A", "B")})
+
+
+def test_a_path_sample_against_a_second_simulation(tmp_path):
+    from asnear import corners, engine
+    from second import run_deck
+
+    corner = corners.parse("sky130", "tt_025C_1v80")
+    logic = xor_chain()
+    stage = lambda name: Stage(name, "sky130_fd_sc_hd__xor2_1", "A", "X", "rise", "rise", SLEW, SLEW, LOAD, 100e-12, 0.0)
+    path = timedpath.Path_("a", "rise", "y", "rise", (stage("u1"), stage("u2")), 200e-12)
+    held = {"b": 0, "c": 0}
+    make = lambda stretch: timedpath.bench("sky130", corner, "chain", "example", logic, path, held, SLEW, LOAD,
+                                           timedpath.kit("sky130").header(), stretch)
+    circuit, deck = make(1)
+    record = {"kit": "sky130", "design": "chain", "worst_path": "a rise", "paths": [{"start": "a rise", "depth": 2}]}
+    prepared = timedpath.Prepared(record, [(circuit, deck)], [make], logic)
+    found = timedpath.montecarlo(prepared, record, corner, 10, 2, tmp_path / "run", None)
+    (nominal,), = engine.run([(circuit, [deck])], 1, tmp_path / "run", None)
+    nominal_arrival = nominal.values["t_stage1"] - nominal.values["t_launch"]
+    assert len(set(found["arrivals_s"])) == 10
+    assert min(found["arrivals_s"]) < nominal_arrival < max(found["arrivals_s"])
+
+    # the sample furthest from nominal, its shifts written by plain alter commands into a batch deck of the same circuit
+    far = max(range(10), key=lambda sample: abs(found["arrivals_s"][sample] - nominal_arrival))
+    assert abs(found["arrivals_s"][far] - nominal_arrival) > 0.01 * nominal_arrival
+    alters = timedpath.shift_alters("sky130", "chain", logic, circuit, corner, 1, tmp_path / "run", None)(far)
+    assert len({value for _, _, value in alters}) == len(alters)
+    lines = [circuit.title, *circuit.lines, ".control", *(f"alter @{device}[{name}]={value!r}" for device, name, value in alters),
+             *deck.commands, ".endc", ".end"]
+    second = run_deck(tmp_path, "\n".join(lines).replace("{", "{{").replace("}", "}}"))
+    assert second["t_stage1"] - second["t_launch"] == pytest.approx(found["arrivals_s"][far], rel=1e-3)
