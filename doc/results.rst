@@ -65,6 +65,92 @@ ci-ihp      typ_1p20V_25C  54 of 54               1.6% (delay, A to X rise when 
 
 The arcs items include pin capacitance, leakage per state and rise plus fall energy, which ``signoff`` compares only within a factor of 1.35. Our own tests compare energy and leakage of sky130 xor2_1 with hand-written second simulations, to 3% and 1% (``tests/test_benches.py``). Both verdicts were SIGNOFF OPEN: every failed item is a cell or corner that is not built yet and stands on ``signoff/pending``.
 
+Timed paths
+-----------
+
+Every direct library maps a small design in Yosys, and OpenSTA's longest path and the longest path from the other edge of the same input run in ngspice with the kit's transistors (``doc/method.rst``, Mapping and timed paths). The error is OpenSTA's arrival against ngspice's, and the gate bounds the larger of the two paths' errors by 10%. In CI, ``make ci-paths`` maps the parity and compare block onto the four CI libraries. At commit b62fcf2 on a clean clone under ``taskset -c 0,1`` it took 113 s, and every path passed:
+
+==========  ===============  =====  ========================  ===========  ===========  =====  ==========
+kit         corner           cells  gated path                OpenSTA      ngspice      error  other edge
+==========  ===============  =====  ========================  ===========  ===========  =====  ==========
+sky130      tt_025C_1v80     47     a[6] rise to parity rise  780.4 ps     774.2 ps     +0.8%  +0.5%
+sky130      ss_n40C_1v60     47     a[6] rise to parity rise  1454.6 ps    1436.0 ps    +1.3%  +1.1%
+ihp-sg13g2  typ_1p20V_25C    48     a[11] rise to equal fall  732.5 ps     703.8 ps     +4.1%  +3.7%
+ihp-sg13g2  slow_1p08V_125C  48     a[15] fall to equal rise  1135.6 ps    1094.7 ps    +3.7%  +2.2%
+==========  ===============  =====  ========================  ===========  ===========  =====  ==========
+
+In full runs ``make all-paths CORES=6`` at commit ede05e0 under ``taskset -c 2-7`` timed the six-cell library of every shipped corner (``make all-direct``, whose tables were written again from the cache at f67bbc0 with the templates that ABC reads), the one-cell libraries of sky130 inv_8 and IHP nand2_2 at the same corners with their own designs, and the CI cells at their study corners (``make ci-libs SET=ci-study``). Every path is five stages deep but the NAND parity tree's seven. The full tables, with the largest stage and slew differences and the stages outside their tables, are in ``runs/2026-12-22-timed-paths.md``.
+
+============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
+corner        design (library)          cells  depth  gated path                OpenSTA    ngspice    error  other edge  verdict
+============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
+ff_100C_1v65  inv_chain (inv_8)         20     5      a fall to y rise          430.6 ps   443.7 ps   -2.9%  -2.0%       passed
+ff_100C_1v65  parity_compare (6 cells)  46     5      a[10] rise to equal rise  803.3 ps   785.7 ps   +2.2%  +0.6%       passed
+ff_100C_1v95  inv_chain (inv_8)         20     5      a fall to y rise          359.9 ps   368.2 ps   -2.3%  -0.9%       passed
+ff_100C_1v95  parity_compare (6 cells)  46     5      a[10] rise to equal rise  615.3 ps   609.8 ps   +0.9%  +0.2%       passed
+ff_n40C_1v56  inv_chain (inv_8)         20     5      a fall to y rise          499.4 ps   509.4 ps   -2.0%  -1.7%       passed
+ff_n40C_1v56  parity_compare (6 cells)  46     5      a[10] rise to equal rise  1047.4 ps  1004.9 ps  +4.2%  +1.6%       passed
+ff_n40C_1v65  inv_chain (inv_8)         20     5      a fall to y rise          446.9 ps   458.5 ps   -2.5%  -1.6%       passed
+ff_n40C_1v65  parity_compare (6 cells)  46     5      a[10] rise to equal rise  896.6 ps   867.7 ps   +3.3%  +1.1%       passed
+ff_n40C_1v76  inv_chain (inv_8)         20     5      a fall to y rise          402.9 ps   412.2 ps   -2.3%  -1.0%       passed
+ff_n40C_1v76  parity_compare (6 cells)  46     5      a[10] rise to equal rise  765.6 ps   749.2 ps   +2.2%  +0.6%       passed
+ff_n40C_1v95  inv_chain (inv_8)         20     5      a fall to y rise          350.3 ps   359.9 ps   -2.7%  -0.7%       passed
+ff_n40C_1v95  parity_compare (6 cells)  46     5      a[10] rise to equal rise  619.7 ps   616.4 ps   +0.5%  -0.2%       passed
+ss_100C_1v40  inv_chain (inv_8)         20     5      a fall to y rise          785.7 ps   827.3 ps   -5.0%  -5.0%       passed
+ss_100C_1v40  parity_compare (5 cells)  46     5      a[10] rise to equal rise  1807.8 ps  1722.2 ps  +5.0%  +1.5%       passed
+ss_100C_1v60  inv_chain (inv_8)         20     5      a fall to y rise          587.3 ps   614.9 ps   -4.5%  -3.8%       passed
+ss_100C_1v60  parity_compare (6 cells)  46     5      a[10] rise to equal rise  1250.0 ps  1207.5 ps  +3.5%  +0.8%       passed
+ss_n40C_1v28  inv_chain (inv_8)         20     5      a rise to y fall          1647.1 ps  1705.8 ps  -3.4%  -0.6%       passed
+ss_n40C_1v28  parity_compare (5 cells)  46     5      a[10] rise to equal rise  5546.8 ps  5134.9 ps  +8.0%  +3.3%       passed
+ss_n40C_1v35  inv_chain (inv_8)         20     5      a rise to y fall          1171.7 ps  1213.4 ps  -3.4%  -1.1%       passed
+ss_n40C_1v35  parity_compare (5 cells)  46     5      a[10] rise to equal rise  3714.5 ps  3459.2 ps  +7.4%  +3.1%       passed
+ss_n40C_1v40  inv_chain (inv_8)         20     5      a rise to y fall          972.8 ps   1003.9 ps  -3.1%  -1.0%       passed
+ss_n40C_1v40  parity_compare (6 cells)  46     5      a[10] rise to equal rise  2966.5 ps  2762.9 ps  +7.4%  +3.4%       passed
+ss_n40C_1v44  inv_chain (inv_8)         20     5      a rise to y fall          858.3 ps   882.9 ps   -2.8%  -1.0%       passed
+ss_n40C_1v44  parity_compare (6 cells)  46     5      a[10] rise to equal rise  2521.6 ps  2368.2 ps  +6.5%  +2.7%       passed
+ss_n40C_1v60  inv_chain (inv_8)         20     5      a rise to y fall          595.4 ps   606.2 ps   -1.8%  -1.0%       passed
+ss_n40C_1v60  parity_compare (6 cells)  46     5      a[10] rise to equal rise  1570.0 ps  1492.9 ps  +5.2%  +2.1%       passed
+ss_n40C_1v76  inv_chain (inv_8)         20     5      a fall to y rise          540.6 ps   547.0 ps   -1.2%  -0.9%       passed
+ss_n40C_1v76  parity_compare (6 cells)  46     5      a[10] rise to equal rise  1139.8 ps  1098.1 ps  +3.8%  +1.4%       passed
+tt_025C_0v60  parity_compare (2 cells)  47     5      a[1] fall to parity rise  2.548 us   2.585 us   -1.4%  -1.2%       passed
+tt_025C_0v90  parity_compare (2 cells)  47     5      a[1] fall to parity rise  29.62 ns   30.46 ns   -2.8%  -2.7%       passed
+tt_025C_1v80  inv_chain (inv_8)         20     5      a fall to y rise          421.2 ps   435.8 ps   -3.3%  -1.9%       passed
+tt_025C_1v80  parity_compare (6 cells)  46     5      a[10] rise to equal rise  824.0 ps   803.9 ps   +2.5%  +0.7%       passed
+tt_100C_1v80  inv_chain (inv_8)         20     5      a fall to y rise          411.6 ps   426.6 ps   -3.5%  -2.3%       passed
+tt_100C_1v80  parity_compare (6 cells)  46     5      a[10] rise to equal rise  789.7 ps   768.3 ps   +2.8%  +1.1%       passed
+============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
+
+===============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
+corner           design (library)          cells  depth  gated path                OpenSTA    ngspice    error  other edge  verdict
+===============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
+fast_1p32V_m40C  nand_parity (nand2_2)     47     7      a[1] fall to parity rise  257.5 ps   238.3 ps   +8.1%  +7.2%       passed
+fast_1p32V_m40C  parity_compare (6 cells)  46     5      a[15] fall to equal fall  489.5 ps   473.1 ps   +3.5%  +3.0%       passed
+fast_1p65V_m40C  nand_parity (nand2_2)     47     7      a[1] fall to parity rise  183.2 ps   166.7 ps   +9.9%  +9.0%       passed
+fast_1p65V_m40C  parity_compare (6 cells)  46     5      a[15] fall to equal fall  346.3 ps   330.2 ps   +4.9%  +4.4%       passed
+slow_1p08V_125C  nand_parity (nand2_2)     47     7      a[1] fall to parity rise  528.6 ps   511.6 ps   +3.3%  +3.3%       passed
+slow_1p08V_125C  parity_compare (6 cells)  46     5      a[15] fall to equal fall  1134.1 ps  1101.0 ps  +3.0%  +2.8%       passed
+slow_1p35V_125C  nand_parity (nand2_2)     47     7      a[1] fall to parity rise  360.0 ps   338.1 ps   +6.5%  +5.8%       passed
+slow_1p35V_125C  parity_compare (6 cells)  46     5      a[15] fall to equal fall  736.3 ps   713.2 ps   +3.2%  +3.1%       passed
+typ_0p45V_125C   parity_compare (2 cells)  48     5      a[15] rise to equal fall  18.62 ns   18.47 ns   +0.8%  +0.6%       passed
+typ_0p45V_25C    parity_compare (2 cells)  48     5      a[11] fall to equal rise  65.60 ns   60.99 ns   +7.5%  +3.1%       passed
+typ_0p70V_25C    parity_compare (2 cells)  48     5      a[15] fall to equal rise  3838.6 ps  3694.1 ps  +3.9%  +1.3%       passed
+typ_1p20V_25C    nand_parity (nand2_2)     47     7      a[1] fall to parity rise  362.3 ps   343.4 ps   +5.5%  +4.9%       passed
+typ_1p20V_25C    parity_compare (6 cells)  46     5      a[15] fall to equal fall  733.9 ps   713.1 ps   +2.9%  +2.6%       passed
+typ_1p50V_25C    nand_parity (nand2_2)     47     7      a[1] fall to parity rise  252.0 ps   233.0 ps   +8.2%  +7.4%       passed
+typ_1p50V_25C    parity_compare (6 cells)  46     5      a[15] fall to equal fall  496.1 ps   478.8 ps   +3.6%  +3.3%       passed
+===============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
+
+One study corner misses. At sky130 tt_125C_0v60 the path from a[6] falling is 76.34 ns in OpenSTA against 69.24 ns in ngspice (+10.2%), while its path from a[6] rising is -2.5%. OpenSTA takes the fall slew at each xor2_1 output from the default group, 11.03 ns from A rising with B high, where the path's own state gives 5.17 ns and ngspice 4.68 ns (design review W12). That corner is left out of the CI sample's study libraries and stands on ``signoff/pending`` with its error. The IHP nand2_2 chain comes closest to the bound at the fast corners (+9.9% at fast_1p65V_m40C), with five stages whose load lies below the first load point of their tables and stage differences up to 40% that largely cancel (design review W8). With OpenSTA's default setting, which times with the default groups, the parity paths are 1 to 22% longer than ngspice's, because those groups hold the slowest state of every entry whatever input edge gave it. The same libraries with the rise and fall tables of sky130 inv_8 swapped fail the chain at all 16 sky130 corners, by -11.3% to -17.9% on the path from the falling input (``scripts/swapped_edges.py``).
+
+The Monte Carlo of the gated path at each kit's lowest 25 C study supply draws every transistor of the mapped netlist (200 samples, bootstrap 95% intervals). It is reported and not gated. OpenSTA's POCV figure cannot be set beside it yet, because the libraries carry no sigma tables.
+
+==========  =============  ==========  ===========  ===============================  =======================  ===============================
+kit         corner         path        ngspice      mean                             sigma/mean               99.865% point (log-normal fit)
+==========  =============  ==========  ===========  ===============================  =======================  ===============================
+sky130      tt_025C_0v60   a[1] fall   2.585 us     3.118 us [3.021, 3.207]          0.2148 [0.1895, 0.2396]  5.698 us [5.257, 6.108]
+ihp-sg13g2  typ_0p45V_25C  a[11] fall  60.99 ns     63.72 ns [63.00, 64.48]          0.0839 [0.0761, 0.0909]  81.57 ns [79.42, 83.49]
+==========  =============  ==========  ===========  ===============================  =======================  ===============================
+
 Monte Carlo of the threshold voltages
 -------------------------------------
 
