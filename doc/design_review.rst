@@ -44,12 +44,12 @@ First review
      - The written Liberty had no pin capacitance. In a parity chain of xor2_1 at tt_025C_1v80 each stage drives about 4.4 fF, so OpenSTA would time every stage about 40% short.
      - high
      - The table bench measures input capacitance as charge over swing, rise and fall apart, and it is written at every corner.
-     - ``tests/test_benches.py::test_pin_capacitance_against_gate_geometry`` compares sky130 xor2_1 pin A with a hand calculation from its gate geometry; ``signoff`` compares it with its own runs within a factor of 1.35. The timed-path gate is not built yet; pending as ``asnear:gate:timed-paths``.
+     - ``tests/test_benches.py::test_pin_capacitance_against_gate_geometry`` compares sky130 xor2_1 pin A with a hand calculation from its gate geometry; ``signoff`` compares it with its own runs within a factor of 1.35. The timed-path gate times the parity block at tt_025C_1v80 in CI and at tt_025C_0v60 in full runs. With every pin capacitance of the six-cell sky130 library halved or doubled it fails by -19.4% and +38.2%, and with a fifth less it passes at -7.2% (``scripts/library_fault.py``, ``runs/2026-12-22-timed-paths.md``).
    * - R7
      - The timed-path POCV quantile could not meet 10%. For five stages of s = 0.6 the normal mode overstates the 99.865% point by 16%.
      - high
      - The 10% gate applies to the nominal path arrival, and the POCV quantile is reported with its interval until moment tables and ``skew_normal`` mode exist.
-     - Not built yet; pending as ``asnear:gate:timed-paths``.
+     - The nominal gate runs in CI (``make ci-paths``). The 200-sample Monte Carlo of the path runs in full runs at each kit's lowest 25 C study supply (``doc/results.rst``, Timed paths). OpenSTA's POCV quantile waits for the sigma tables, pending as ``asnear:liberty:ocv-sigma``.
    * - R8
      - The ranking gate was decided by seeds. sigma/mean has a 16 to 21% standard error at 50 samples, and sky130 xor2_1 and xnor2_1 are near-equal.
      - medium
@@ -109,7 +109,7 @@ The second review read the plan and the specification without simulating. Each c
      - The locked CI libraries cannot map the parity and compare block. Both IHP sample cells give 0 when all inputs are 0, so no network of them makes an equality output, and neither CI library has an inverter.
      - high
      - Wrong in its reason, as the third review showed (T6). ``abc -liberty`` refuses any library of two cell classes, whatever the design, and an a21oi_2 with its inputs tied is an inverter. The parity block is mapped onto each locked library with a Yosys ``techmap`` instead.
-     - Not built yet; pending as ``asnear:gate:yosys-mapping`` and ``asnear:gate:timed-paths``.
+     - Built, with ``abc -g`` and ``techmap`` and a SAT proof of the result (design review W2); ``make ci-paths``.
    * - S5
      - The fit rule N x (1 - q) < 10 treats the 0.135% quantile as resolved by 50 samples, so the early delay is read from the smallest sample, about -2.25 sigma instead of -3.
      - medium
@@ -157,7 +157,7 @@ Third review
      - The separate mapping library rested on a wrong reason (S4). ``abc -liberty`` stops with "Library with only 2 cell classes cannot be used" for either locked library, even on an 8-bit parity block, while a Yosys ``techmap`` maps that block onto seven sky130 xor2_1.
      - medium
      - The parity block is mapped onto each locked library by ``techmap`` and timed there. A further library is used only if a sign-off configuration judges it.
-     - Not built yet; pending as ``asnear:gate:yosys-mapping``.
+     - Built; ``make ci-paths`` maps the block onto each locked library (design review W2).
    * - T7
      - Step control was not fixed by the plan. A 12-step xor2_1 deck at a 34.6 ns period with ``tstep`` of a 200th of the period and reltol 1e-4 was 12.2 ps off on its worst edge.
      - low

@@ -140,7 +140,7 @@ typ_1p50V_25C    nand_parity (nand2_2)     47     7      a[1] fall to parity ris
 typ_1p50V_25C    parity_compare (6 cells)  46     5      a[15] fall to equal fall  496.1 ps   478.8 ps   +3.6%  +3.3%       passed
 ===============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
 
-One study corner misses. At sky130 tt_125C_0v60 the path from a[6] falling is 76.34 ns in OpenSTA against 69.24 ns in ngspice (+10.2%), while its path from a[6] rising is -2.5%. OpenSTA takes the fall slew at each xor2_1 output from the default group, 11.03 ns from A rising with B high, where the path's own state gives 5.17 ns and ngspice 4.68 ns (design review W12). That corner is left out of the CI sample's study libraries and stands on ``signoff/pending`` with its error. The IHP nand2_2 chain comes closest to the bound at the fast corners (+9.9% at fast_1p65V_m40C), with five stages whose load lies below the first load point of their tables and stage differences up to 40% that largely cancel (design review W8). With OpenSTA's default setting, which times with the default groups, the parity paths are 1 to 22% longer than ngspice's, because those groups hold the slowest state of every entry whatever input edge gave it. The same libraries with the rise and fall tables of sky130 inv_8 swapped fail the chain at all 16 sky130 corners, by -11.3% to -17.9% on the path from the falling input (``scripts/swapped_edges.py``).
+One study corner misses. At sky130 tt_125C_0v60 the path from a[6] falling is 76.34 ns in OpenSTA against 69.24 ns in ngspice (+10.2%), while its path from a[6] rising is -2.5%. OpenSTA takes the fall slew at each xor2_1 output from the default group, 11.03 ns from A rising with B high, where the path's own state gives 5.17 ns and ngspice 4.68 ns (design review W12). That corner is left out of the CI sample's study libraries and stands on ``signoff/pending`` with its error. The IHP nand2_2 chain comes closest to the bound at the fast corners (+9.9% at fast_1p65V_m40C), with five stages whose load lies below the first load point of their tables and stage differences up to 40% that largely cancel (design review W8). With OpenSTA's default setting, which times with the default groups, the parity paths are 1 to 22% longer than ngspice's, because those groups hold the slowest state of every entry whatever input edge gave it. The same libraries with the rise and fall tables of sky130 inv_8 swapped fail the chain at all 16 sky130 corners, by -11.3% to -17.9% on the path from the falling input (``scripts/library_fault.py swap``).
 
 The Monte Carlo of the gated path at each kit's lowest 25 C study supply draws every transistor of the mapped netlist (200 samples, bootstrap 95% intervals). It is reported and not gated. OpenSTA's POCV figure cannot be set beside it yet, because the libraries carry no sigma tables.
 

@@ -1,6 +1,7 @@
-"""Times a library's small design with its rise and fall tables swapped, to show the timed-path gate catch it.
+"""Times a library's small design with a fault put into a copy of the library, to show the timed-path gate catch it.
 
-    .venv/bin/python scripts/swapped_edges.py KIT CORNER LIBRARY
+    .venv/bin/python scripts/library_fault.py swap KIT CORNER LIBRARY          rise and fall tables exchanged
+    .venv/bin/python scripts/library_fault.py capacitance=F KIT CORNER LIBRARY every pin capacitance times F
 """
 
 import re
@@ -12,6 +13,7 @@ from asnear.paths import BUILD, RUN_FOLDER
 
 SWAPS = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
          "fall_transition": "rise_transition"}
+CAPACITANCE = re.compile(r"^(\s*(?:capacitance|rise_capacitance|fall_capacitance) : )([-0-9.eE+]+);$", re.M)
 
 
 def swapped(text):
@@ -22,15 +24,30 @@ def swapped(text):
     return changed
 
 
+def scaled(text, factor):
+    """The library text with every input pin capacitance multiplied by factor."""
+    changed, count = CAPACITANCE.subn(lambda m: f"{m[1]}{float(m[2]) * factor:.10g};", text)
+    if not count:
+        raise SystemExit("no pin capacitance found to scale")
+    return changed
+
+
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
-    kit_name, corner_name, source = sys.argv[1:]
+    fault, kit_name, corner_name, source = sys.argv[1:]
+    text = Path(source).read_text()
+    if fault == "swap":
+        text = swapped(text)
+    elif fault.startswith("capacitance="):
+        text = scaled(text, float(fault.split("=", 1)[1]))
+    else:
+        raise SystemExit(__doc__)
     corner = corners.parse(kit_name, corner_name)
-    folder = BUILD / "swapped" / kit_name / corner_name
+    folder = BUILD / "faults" / fault / kit_name / corner_name
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / Path(source).name
-    copy.write_text(swapped(Path(source).read_text()))
+    copy.write_text(text)
     prepared = timedpath.prepare(kit_name, corner, copy, folder)
     results = engine.run([(circuit, [deck]) for circuit, deck in prepared.jobs], 2, RUN_FOLDER, engine.cache_folder())
     record = timedpath.finish(prepared, [result for (result,) in results])

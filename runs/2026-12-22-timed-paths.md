@@ -5,7 +5,7 @@ Commands, under `taskset -c 2-7` on this machine (8 cores), beside CI runs on co
 1. In the worktree of `runs/2026-12-22-all-direct.md`, moved to commit f67bbc0, every cell library and corner library was deleted and `make all-direct ALL_JOBS=3 CORES=2` run again, so that the tables were written with the templates that carry their index (design review W1). It ran 45 decks and took 35,667 from that worktree's cache, and both sign-offs gave the verdicts and per-corner figures of `runs/2026-12-22-all-direct.md` to every printed digit: sky130-direct SIGNOFF OPEN on the three fa_1 rows of `signoff/pending`, ihp-direct SIGNOFF PASS.
 2. In the worktree of the CI sample's study corners, moved to commit 698ab2e, the libraries of the six study corners were deleted and `make -j 3 ci-libs SET=ci-study CORES=2` run again from its cache, then `signoff run signoff/ci-sky130-study.toml` and `signoff run signoff/ci-ihp-study.toml`: SIGNOFF PASS on both, with tt_125C_0v60 still judged at that commit.
 3. The study-corner libraries were copied beside those of step 1, and `make all-paths CORES=6` ran there at commit 698ab2e with `CORES=4` (exit 1 on the miss below; its Monte Carlo took 570 s for sky130 and 1,453 s for IHP) and again at commit ede05e0, which leaves tt_125C_0v60 out and measures each stage's output slew: 1,737 s wall on 6 cores, exit 0. The arrivals and Monte Carlo figures of both runs agree to every printed digit.
-4. At ede05e0, `asnear timed-path sky130 tt_125C_0v60` in the same worktree, for the stage slews of the corner that was left out (exit 1, the miss). `scripts/swapped_edges.py sky130 CORNER LIB` ran on the inv_8 library of step 1 at every sky130 shipped corner, from the working tree of main just before commit ede05e0, whose script and timed-path code it used.
+4. At ede05e0, `asnear timed-path sky130 tt_125C_0v60` in the same worktree, for the stage slews of the corner that was left out (exit 1, the miss). The swap of `scripts/library_fault.py` ran, under the script's earlier name `scripts/swapped_edges.py`, on the inv_8 library of step 1 at every sky130 shipped corner, from the working tree of main just before commit ede05e0, whose timed-path code it used.
 
 ## The miss at sky130 tt_125C_0v60
 
@@ -24,7 +24,7 @@ OpenSTA's `report_dcalc -from u16/A -to u16/X` with B held low by case analysis 
 
 ## Swapped rise and fall (design review W3)
 
-`scripts/swapped_edges.py` exchanges every delay and slew table's rise and fall in a copy of the sky130 inv_8 library and times the inverter chain with it.
+`scripts/library_fault.py swap` exchanges every delay and slew table's rise and fall in a copy of the sky130 inv_8 library and times the inverter chain with it.
 
 | corner | longest path | path from the other edge | verdict |
 |---|---|---|---|
@@ -44,6 +44,19 @@ OpenSTA's `report_dcalc -from u16/A -to u16/X` with B held low by case analysis 
 | ff_n40C_1v95 | OpenSTA 349.3 ps, ngspice 302.8 ps, +15.3% | OpenSTA 300.4 ps, ngspice 359.9 ps, -16.5% | failed: -16.5% on the path from a fall |
 | ff_100C_1v65 | OpenSTA 431.8 ps, ngspice 398.8 ps, +8.3% | OpenSTA 391.2 ps, ngspice 443.7 ps, -11.8% | failed: -11.8% on the path from a fall |
 | ff_100C_1v95 | OpenSTA 359.4 ps, ngspice 325.1 ps, +10.6% | OpenSTA 321.9 ps, ngspice 368.2 ps, -12.6% | failed: -12.6% on the path from a fall |
+
+## Pin capacitance scaled (design review R6)
+
+`scripts/library_fault.py capacitance=F sky130 tt_025C_1v80 LIB` on the six-cell library of step 1, every input pin capacitance (and its rise and fall figures) multiplied by F, from the working tree of main on commit 16ff6e8 with the script as it was committed next:
+
+| F | path from a[10] falling | path from a[10] rising | verdict |
+|---|---|---|---|
+| 0.5 | OpenSTA 725.5 ps, ngspice 900.2 ps, -19.4% | OpenSTA 673.7 ps, ngspice 803.9 ps, -16.2% | failed |
+| 0.8 | OpenSTA 835.6 ps, ngspice 900.2 ps, -7.2% | OpenSTA 765.5 ps, ngspice 803.9 ps, -4.8% | passed |
+| 1.25 | OpenSTA 992.4 ps, ngspice 900.2 ps, +10.2% | OpenSTA 894.7 ps, ngspice 803.9 ps, +11.3% | failed |
+| 2 | OpenSTA 1244.2 ps, ngspice 900.2 ps, +38.2% | OpenSTA 1100.6 ps, ngspice 803.9 ps, +36.9% | failed |
+
+A pin capacitance a fifth low passes the gate, as the bound allows. `signoff` compares each pin capacitance with its own runs within a factor of 1.35 only.
 
 ## Every record
 
