@@ -26,6 +26,8 @@ make ci-study CI_STUDY_SET=lowest           # only both xor2_1 at the lowest 25 
 make all-study STUDY_JOBS=3 CORES=2         # every cell at every study supply and temperature, 200 samples, then the tables in doc/
 ```
 
+`make ci-paths` takes about 2 minutes on 2 cores, as CI runs it. `make all-paths CORES=6` took 29 minutes on six cores, 22 of them for the two Monte Carlo runs of 200 samples (`runs/2026-12-22-timed-paths.md`). It needs the libraries of `make all-direct` and `make ci-libs SET=ci-study`, and fails when a path misses the 10% bound.
+
 `make all-direct` runs `ALL_JOBS` cells at once with `CORES` workers each. A cell that fails at a corner is left out of that corner's library, and the run goes on with the others. With `ALL_JOBS=3 CORES=2` on six cores it took 1 h 19 min from an empty cache (`runs/2026-12-22-all-direct.md`), of which the sky130 fa_1 needs about 7 minutes per corner.
 
 `make all-study` runs `STUDY_JOBS` cells and conditions at once. It writes one record per cell and condition under `build/results/study/n200/`, and `asnear study-report` then writes the paper's supply and temperature tables to `doc/study_tables.rst`. It also writes a table of every arc and edge to `build/study-arcs-nSAMPLES.rst`, with the nominal delay, mean, max, sigma/mean, the median and the 0.135% and 99.865% points. The mean, sigma/mean and each point carry their bootstrap 95% interval, and each point its source (the samples, a normal or a log-normal fit). Every record keeps its sample delays by sample index, so the conditions table gives intervals for the cell's mean and largest sigma/mean too, and the temperature table for the change of mean, whose samples share their draws at both temperatures. Both name the command and the commit that made the records. The report fails when a condition has no record or when a condition without statistics has no row on `signoff/pending`. A run that stops resumes from the records and the cache. The 240 conditions take many hours: one Monte Carlo sample of fa_1 is a 131-step transient, and the run of `runs/2026-12-21-all-study.md` took about 7 hours 15 minutes on 8 cores, half of it for fa_1.
