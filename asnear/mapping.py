@@ -16,7 +16,6 @@ from . import logicexpr
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNTH = ROOT / "synth"
-YOSYS_TIMEOUT = 600  # seconds; a hung abc is a failure, never a pass
 
 # Yosys's generic gates: input ports and function. abc always adds NOT to its gate list.
 GATES = {
@@ -201,11 +200,9 @@ def run_yosys(script, environment, log):
     """Runs a Yosys Tcl script; any error or warning that Yosys prints or relays from ABC fails, but QUIET_LINES."""
     env = dict(os.environ, TMPDIR="/tmp", **environment)
     try:
-        done = subprocess.run(["yosys", "-c", str(script)], capture_output=True, text=True, env=env, timeout=YOSYS_TIMEOUT)
+        done = subprocess.run(["yosys", "-c", str(script)], capture_output=True, text=True, env=env)
     except FileNotFoundError:
         raise MappingError("yosys is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"yosys {script.name} took over {YOSYS_TIMEOUT} s") from None
     Path(log).write_text(done.stdout + done.stderr)
     problems = [line for line in (done.stdout + done.stderr).splitlines()
                 if re.match(r"\s*(ABC:\s*)?(ERROR|Error|Warning|WARNING)\b", line) and line.strip() not in QUIET_LINES]

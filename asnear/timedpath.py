@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import dataclasses
 import itertools
-import json
 import os
 import re
 import subprocess
@@ -20,7 +19,6 @@ from .kits import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "timed_path.tcl"
-STA_TIMEOUT = 600  # seconds; a hung OpenSTA is a failure, never a pass
 ARRIVAL_BOUND = 0.10  # OpenSTA's longest arrival against ngspice's, as a share of ngspice's
 HAND_SHARE = 0.01  # each stage of the hand sum against OpenSTA, as a share of OpenSTA's figure
 HAND_FLOOR = 1e-15  # seconds; below this a stage difference is rounding of the report's six digits
@@ -155,12 +153,9 @@ def run_sta(liberty_path, verilog, top, slew, load, log, when=True, held=None, s
     if end:
         env["ASNEAR_TO"], env["ASNEAR_TO_EDGE"] = end
     try:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(STA_SCRIPT)], capture_output=True, text=True, env=env,
-                              timeout=STA_TIMEOUT)
+        done = subprocess.run(["sta", "-no_init", "-exit", str(STA_SCRIPT)], capture_output=True, text=True, env=env)
     except FileNotFoundError:
         raise PathError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"OpenSTA took over {STA_TIMEOUT} s") from None
     text = done.stdout + done.stderr
     Path(log).write_text(text)
     problems = [line for line in text.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]

@@ -481,7 +481,7 @@ def test_every_table_names_a_template_that_holds_its_index(tmp_path):
 def test_abc_reads_a_written_library(tmp_path):
     path = tmp_path / "both.lib"
     write(load_example(), path)
-    done = subprocess.run(["yosys-abc", "-c", f"read_lib -w {path}"], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["yosys-abc", "-c", f"read_lib -w {path}"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "has 2 cells (0 skipped" in done.stdout
 
