@@ -590,7 +590,7 @@ The plan's mapping and timed-path gates were changed when they were built: ``abc
      - The order is area, then shared pins, then tied pins, then the cell's name, and each record lists the realisation of every gate.
      - ``tests/test_mapping.py::test_the_smaller_of_two_cells_is_taken``
    * - W11
-     - With OpenSTA's default setting the parity path at tt_025C_1v80 is 1015 ps against 858 ps in ngspice (+18%). The default group of an XOR holds the slowest side state of every entry, whatever input edge gave it, so no set of side inputs gives that path.
+     - With OpenSTA's default setting the parity path on the CI library at tt_025C_1v80 is 919.5 ps against 797.1 ps in ngspice (+15.4%). The default group of an XOR holds the slowest side state of every entry, whatever input edge gave it, so no set of side inputs gives that path.
      - medium
      - OpenSTA times with the groups that have ``when``, whose every path has one set of side inputs, and the default-group arrival is reported beside it, not gated.
      - the default-groups column of the paths tables

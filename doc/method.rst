@@ -164,6 +164,6 @@ nand_parity      parity of eight bits                                one two-inp
 
 ``abc -liberty`` cannot map onto our libraries. It refuses a library of fewer than three cell classes (both locked CI libraries have two), and of the six-cell libraries the sky130 one has no two-input AND or NAND, which ABC's ``map`` needs, and the IHP one has no inverter, without which ``&nf`` crashes (Yosys 0.69). So ``asnear.mapping`` reads the library's function strings and finds, for each of Yosys's generic gates, the smallest cell that realises it with its other inputs tied to a rail (a21oi_2 with B1 low is a NAND, xor2_1 with B high an inverter). A realisation that drives two pins of a cell from one gate input is taken only where no tie will do, because an edge on such an input moves two pins at once and no Liberty group times that. Among equals the smaller area wins, then the fewer tied pins, then the cell's name (sky130 xor2_1, xnor2_1 and a21oi_2 all have 8.7584 um\ :sup:`2`), and each record lists the realisation of every gate. ``abc -g`` then maps to the gates found, ``techmap`` puts the cells in, and the mapped netlist is written as Verilog and JSON. The gate fails when a generic gate is left, when the netlist holds a cell that the library lacks, when abc cannot build the design from the gates (a library that cannot express it) or when Yosys prints an error or warning, its own or relayed from ABC. The one relayed line let through is ABC's note that the network is combinational, which its ``scorr`` prints on every run of ``abc -g``. Yosys then proves the mapped netlist equal to the design at every output by SAT over a miter, with each cell's logic read by ``read_liberty`` from the same function strings. The inverter chain keeps each inverter as a module of its own until it is mapped, and its nets are kept, so that abc folds no pair of inverters and no side load is swept away. The gate counts the inverters on every stage of the mapped chain (four, and three beside the output port on the last).
 
-OpenSTA (``sta/timed_path.tcl``) reads the library and the mapped Verilog with no wire load, so every net carries exactly the pin capacitances of the library. Every input has a slew of ten times the library's smallest slew index point (100 ps at sky130's shipped corners, 167 ps at IHP's, 322 ns at sky130 tt_025C_0v60, whose index is scaled with the corner's drive), so that the first stage lies inside its tables, and every output a 5 fF load. Where a cell has groups with ``when``, OpenSTA is run with ``sta_cond_default_arcs_enabled`` off, so that it times with those groups and leaves out the default group. The default group holds the slowest side state at every entry, whatever input edge gave it. On an XOR its rise table is the larger of A rising with B low and A falling with B high, so a path timed with it has no single set of side inputs in ngspice. With the default group OpenSTA's parity path at tt_025C_1v80 is 1015 ps, against 871 ps with the ``when`` groups and 858 ps in ngspice. The gate takes the ``when`` figure and the report gives the other beside it.
+OpenSTA (``sta/timed_path.tcl``) reads the library and the mapped Verilog with no wire load, so every net carries exactly the pin capacitances of the library. Every input has a slew of ten times the library's smallest slew index point (100 ps at sky130's shipped corners, 167 ps at IHP's, 322 ns at sky130 tt_025C_0v60, whose index is scaled with the corner's drive), so that the first stage lies inside its tables, and every output a 5 fF load. Where a cell has groups with ``when``, OpenSTA is run with ``sta_cond_default_arcs_enabled`` off, so that it times with those groups and leaves out the default group. The default group holds the slowest side state at every entry, whatever input edge gave it. On an XOR its rise table is the larger of A rising with B low and A falling with B high, so a path timed with it has no single set of side inputs in ngspice. With the default group OpenSTA's parity path on the CI library at tt_025C_1v80 is 919.5 ps, against 800.9 ps with the ``when`` groups and 797.1 ps in ngspice (``runs/2026-12-22-ci-paths.md``). The gate takes the ``when`` figure and the report gives the other beside it.
 
 Each cell on the reported path takes the side state whose group is slowest at the input slew and load that OpenSTA reports, among those that give the reported input and output edges and agree with pins tied to a rail. A depth-first search over the other inputs, with three-valued simulation of the mapped netlist before and after the edge, finds levels that hold every side input at its state and move every path net with its reported edge. OpenSTA then times the same route again with those levels held by case analysis, and a different route fails the gate. The longest path from the same input with its other edge, to the same output, is timed the same way, because a swapped rise and fall can leave the longest of the two nearly unchanged while the other moves (sky130 inv_8 with its rise and fall tables swapped gave +9.5% on the chain's longest path at tt_025C_1v80 and -13.3% from the other edge, design review W3). ngspice runs the whole mapped netlist (``decks/path_bench.sp``), each cell the kit's subcircuit, the path's input ramping over the stated slew by the kit's thresholds and derate, the other inputs held, each output loaded by 5 fF. The arrival runs from the input's threshold crossing to the last output's, and the gate holds OpenSTA's arrival of both paths within 10% of it. The bench also measures each stage's output slew, and the report gives the largest difference of a stage's delay and of its output slew, and the stages whose slew or load lies outside their table, which OpenSTA extrapolates (on IHP the first load point can lie above a single pin's capacitance). OpenSTA takes the slew at a cell output from the cell's default group, the slowest state of every entry, even with the ``when`` groups in use and the side inputs held, so a cell whose states give very different slews is timed slow downstream (design review W12). As a hand check, each stage's delay is interpolated from its group's table at the slew and load that OpenSTA reports, and must agree with OpenSTA's within 1%. OpenSTA's slews are not checked this way, because it takes the largest transition of every enabled group into a pin, whichever input moved.

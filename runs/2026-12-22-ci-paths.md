@@ -32,3 +32,5 @@ Every step keeps to its line. The lines for surrogate training, unseen points an
 | ihp-sg13g2 | typ_1p20V_25C | a[11] fall to equal fall | 711.0 ps | 685.7 ps | +3.7% |
 | ihp-sg13g2 | slow_1p08V_125C | a[15] fall to equal rise | 1135.6 ps | 1094.7 ps | +3.7% |
 | ihp-sg13g2 | slow_1p08V_125C | a[15] rise to equal rise | 1094.0 ps | 1070.5 ps | +2.2% |
+
+With its default setting, which times with each cell's default group, OpenSTA gave 919.5 ps (+15.4% against ngspice's longest path) at sky130 tt_025C_1v80, 1814.5 ps (+22.4%) at ss_n40C_1v60, 815.7 ps (+15.9%) at IHP typ_1p20V_25C and 1269.4 ps (+16.0%) at slow_1p08V_125C. These are reported and not gated.
