@@ -79,7 +79,7 @@ ihp-sg13g2  typ_1p20V_25C    48     a[11] rise to equal fall  732.5 ps     703.8
 ihp-sg13g2  slow_1p08V_125C  48     a[15] fall to equal rise  1135.6 ps    1094.7 ps    +3.7%  +2.2%
 ==========  ===============  =====  ========================  ===========  ===========  =====  ==========
 
-In full runs ``make all-paths CORES=6`` at commit ede05e0 under ``taskset -c 2-7`` timed the six-cell library of every shipped corner (``make all-direct``, whose tables were written again from the cache at f67bbc0 with the templates that ABC reads), the one-cell libraries of sky130 inv_8 and IHP nand2_2 at the same corners with their own designs, and the CI cells at their study corners (``make ci-libs SET=ci-study``). Every path is five stages deep but the NAND parity tree's seven. The full tables, with the largest stage and slew differences and the stages outside their tables, are in ``runs/2026-12-22-timed-paths.md``.
+In full runs ``make all-paths CORES=6`` at commit ede05e0 under ``taskset -c 2-7`` timed the six-cell library of every shipped corner (``make all-direct``, whose tables were written again from the cache with the templates that ABC reads, at a first version of commit a29ce2a that lacked one test fixture), the one-cell libraries of sky130 inv_8 and IHP nand2_2 at the same corners with their own designs, and the CI cells at their study corners (``make ci-libs SET=ci-study``). Every path is five stages deep but the NAND parity tree's seven. The full tables, with the largest stage and slew differences and the stages outside their tables, are in ``runs/2026-12-22-timed-paths.md``.
 
 ============  ========================  =====  =====  ========================  =========  =========  =====  ==========  =======
 corner        design (library)          cells  depth  gated path                OpenSTA    ngspice    error  other edge  verdict

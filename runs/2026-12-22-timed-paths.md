@@ -2,7 +2,7 @@
 
 Commands, under `taskset -c 2-7` on this machine (8 cores), beside CI runs on cores 0 and 1:
 
-1. In the worktree of `runs/2026-12-22-all-direct.md`, moved to commit f67bbc0, every cell library and corner library was deleted and `make all-direct ALL_JOBS=3 CORES=2` run again, so that the tables were written with the templates that carry their index (design review W1). It ran 45 decks and took 35,667 from that worktree's cache, and both sign-offs gave the verdicts and per-corner figures of `runs/2026-12-22-all-direct.md` to every printed digit: sky130-direct SIGNOFF OPEN on the three fa_1 rows of `signoff/pending`, ihp-direct SIGNOFF PASS.
+1. In the worktree of `runs/2026-12-22-all-direct.md`, moved to f67bbc0 (commit a29ce2a before a test fixture was added to it, with no other difference), every cell library and corner library was deleted and `make all-direct ALL_JOBS=3 CORES=2` run again, so that the tables were written with the templates that carry their index (design review W1). It ran 45 decks and took 35,667 from that worktree's cache, and both sign-offs gave the verdicts and per-corner figures of `runs/2026-12-22-all-direct.md` to every printed digit: sky130-direct SIGNOFF OPEN on the three fa_1 rows of `signoff/pending`, ihp-direct SIGNOFF PASS.
 2. In the worktree of the CI sample's study corners, moved to commit 698ab2e, the libraries of the six study corners were deleted and `make -j 3 ci-libs SET=ci-study CORES=2` run again from its cache, then `signoff run signoff/ci-sky130-study.toml` and `signoff run signoff/ci-ihp-study.toml`: SIGNOFF PASS on both, with tt_125C_0v60 still judged at that commit.
 3. The study-corner libraries were copied beside those of step 1, and `make all-paths CORES=6` ran there at commit 698ab2e with `CORES=4` (exit 1 on the miss below; its Monte Carlo took 570 s for sky130 and 1,453 s for IHP) and again at commit ede05e0, which leaves tt_125C_0v60 out and measures each stage's output slew: 1,737 s wall on 6 cores, exit 0. The arrivals and Monte Carlo figures of both runs agree to every printed digit.
 4. At ede05e0, `asnear timed-path sky130 tt_125C_0v60` in the same worktree, for the stage slews of the corner that was left out (exit 1, the miss). The swap of `scripts/library_fault.py` ran, under the script's earlier name `scripts/swapped_edges.py`, on the inv_8 library of step 1 at every sky130 shipped corner, from the working tree of main just before commit ede05e0, whose timed-path code it used.
