@@ -183,7 +183,7 @@ def design_for(cells):
 @dataclasses.dataclass(frozen=True)
 class Mapped:
     design: str
-    top: str
+    library: dict  # {cell name: LibraryCell} of the library it was mapped onto
     verilog: Path
     netlist: dict  # Yosys's JSON of the top module
     cells: dict  # {instance: cell name}
@@ -245,7 +245,7 @@ def map_design(liberty_path, folder, design=None):
     for kind in instances.values():
         counts[kind] = counts.get(kind, 0) + 1
     realised = {gate: f"{r.cell} ({', '.join(f'{pin}={source}' for pin, source in r.pins)})" for gate, r in found.items()}
-    return Mapped(design, design, verilog, netlist, instances, dict(sorted(counts.items())), realised)
+    return Mapped(design, cells, verilog, netlist, instances, dict(sorted(counts.items())), realised)
 
 
 CHAIN_STAGES = 5

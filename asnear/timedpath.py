@@ -400,8 +400,7 @@ def bench(kit_name, corner, design, library_name, logic, path, held, slew, load,
     start = length
     stop = start + length + stretch * STOP_ARRIVALS * path.arrival
     launch = node_of(logic.ports[path.start][1], logic)
-    sources = [f"v{launch} {launch} 0 pwl(0 {0 if rising else corner.vdd:.9g} {start:.6g} {0 if rising else corner.vdd:.9g} "
-               f"{start + length:.6g} {corner.vdd if rising else 0:.9g})"]
+    sources = [f"v{launch} {launch} 0 pwl({decks.pwl((int(not rising),), [(start, length, int(rising))], corner.vdd)})"]
     for label, level in held.items():
         name = node_of(logic.ports[label][1], logic)
         sources.append(f"v{name} {name} 0 {level * corner.vdd:.9g}")
@@ -511,7 +510,7 @@ def prepare(kit_name, corner, liberty_path, folder, design=None):
     liberty_path = Path(liberty_path).resolve()
     mapped = mapping.map_design(liberty_path, folder, design)
     design = mapped.design
-    library = mapping.read_library(liberty_path)
+    library = mapped.library
     inputs_of = {name: cell.inputs for name, cell in library.items()}
     arcs, functions = read_timing(liberty_path)
     slew, load = input_slew(arcs), OUTPUT_LOAD
