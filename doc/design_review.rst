@@ -599,3 +599,23 @@ The plan's mapping and timed-path gates were changed when they were built: ``abc
      - high
      - None found yet. Without the default group OpenSTA would still take the larger of both states' slews wherever the side input is not held. The corner is left out of the CI sample's study libraries and stands on ``signoff/pending`` with its error. The path bench now measures every stage's output slew, so the report shows where OpenSTA's slews depart from ngspice's.
      - ``runs/2026-12-22-timed-paths.md``; pending as ``ci-sky130-study:liberty:tt_125C_0v60/present``
+
+Review of the netlists
+----------------------
+
+A check outside the project's runs compared sky130 xor2_1 with its extracted layout against the direct library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - No document said which layout parasitics the simulated netlists lack, so a reader could take the libraries for views of placed cells and time a chip fast.
+     - medium
+     - README and method say so.
+     - none: documents only

@@ -1,7 +1,7 @@
 Method
 ======
 
-asnear times the kit's own transistor netlist of a cell with the kit's own device models in ngspice, and writes what it measures as Liberty. Two testbenches serve. The paper bench follows the reference paper (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section IV). Each input of the cell is driven by the kit's ``inv_1`` from an ideal ramp, and the output drives the kit's ``inv_4``, four times the driver (fanout 4). The table bench drives each input with an ideal ramp and loads each output with a capacitor, as Liberty's tables assume. Both templates lie in ``decks/``.
+asnear times the kit's own transistor netlist of a cell with the kit's own device models in ngspice, and writes what it measures as Liberty. The kit's netlist holds no wiring, and sky130's no diffusion areas either (IHP's gives each device estimated ones), so every figure is that of the schematic cell, without extracted layout parasitics. Two testbenches serve. The paper bench follows the reference paper (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section IV). Each input of the cell is driven by the kit's ``inv_1`` from an ideal ramp, and the output drives the kit's ``inv_4``, four times the driver (fanout 4). The table bench drives each input with an ideal ramp and loads each output with a capacitor, as Liberty's tables assume. Both templates lie in ``decks/``.
 
 Kits
 ----

@@ -1,6 +1,6 @@
 # asnear
 
-asnear characterises standard cells near and below threshold supply and checks every figure against direct ngspice runs. It simulates the kits' own transistor netlists with the kits' own device models, so every number in its Liberty files comes from its own runs. The cells are those of sky130_fd_sc_hd (sky130A) and sg13g2_stdcell (ihp-sg13g2). The method follows the reference paper (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section IV): each cell is checked for its logic first, then every arc is timed for rise and fall separately.
+asnear characterises standard cells near and below threshold supply and checks every figure against direct ngspice runs. It simulates the kits' own transistor netlists with the kits' own device models, so every number in its Liberty files comes from its own runs. Those netlists carry no wiring capacitance, and sky130's carry no diffusion areas or perimeters either (IHP's give each device estimated ones), so the libraries describe the schematic cell. The wiring of a laid-out cell, and on sky130 its junctions, add capacitance, so a laid-out cell is slower, most at light load, and has a larger pin capacitance and internal energy. The libraries are not sign-off views of placed cells. The cells are those of sky130_fd_sc_hd (sky130A) and sg13g2_stdcell (ihp-sg13g2). The method follows the reference paper (title in translation: XOR Logic Gates: Impact of PVT Variability on Performance in 32nm Technology, section IV): each cell is checked for its logic first, then every arc is timed for rise and fall separately.
 
 ## Set-up and use
 
